@@ -1,0 +1,41 @@
+* pa_bias
+.subckt pa_bias IBIAS GCT EN FC VDD VSS
+
+* enable and fast-charge complements
+XIE1 ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ; small, drives two switch gates
+XIE2 ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ; twice the nMOS for a symmetric edge
+XIF1 FCB FC VSS VSS sg13_lv_nmos w=2u l=0.13u ; strong, turns the bypass switch on at once
+XIF2 FCB FC VDD VDD sg13_lv_pmos w=0.3u l=1u ; weak, so the bypass switch turns off over a few ns
+XID1 FCD FCB VSS VSS sg13_lv_nmos w=1u l=0.13u ; restores FC after the bypass gate, see below
+XID2 FCD FCB VDD VDD sg13_lv_pmos w=2u l=0.13u ; twice the nMOS
+
+* bias current switch
+XSW VB ENB IBIAS VDD sg13_lv_pmos w=10u l=0.13u ; wide, under 10 mV drop at 50 uA keeps the IBIAS headroom
+
+* replica of the pair's unit finger
+XMR VB VB VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 ; two unit fingers, 1/100 of a side
+XCV VB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ; holds VB at VSS in power-down
+
+* bias resistor to the gate centre tap
+XRS RHA FC VB VDD sg13_lv_pmos w=4u l=0.13u ; opens the replica from GCT while FC is high, so VB settles at once
+XRH RHA GCT VSS rhigh w=1u l=3u ; about 4.3 kohm, isolates the replica from the RF centre tap
+
+* gate centre-tap damper
+XCG GCT DMP cap_cmim w=45u l=45u ; 3 pF, shorts the centre tap at the common-mode loop frequencies
+XRG DMP VSS VSS rsil w=1u l=14u ; about 100 ohm, sized with the common-mode root solver
+
+* fast-charge reference
+* The reference runs from FCD, which falls only after the slow bypass gate has
+* passed the switch threshold. Stopping the current first would let the fast
+* replica discharge GCT through the closing bypass.
+XMM NP VB NS VSS sg13_hv_nmos w=48u l=0.45u ng=8 ; eight unit fingers, 4 x IBIAS
+XMS NS FCD VSS VSS sg13_lv_nmos w=8u l=0.13u ; conducts only during FC
+XP1 NP NP VDD VDD sg13_lv_pmos w=20u l=0.13u ng=2 ; mirror input, low VSG keeps XMM saturated
+XPU NP FCD VDD VDD sg13_lv_pmos w=2u l=0.13u ; holds the mirror off outside FC
+XP2 VF NP VDD VDD sg13_lv_pmos w=200u l=0.13u ng=20 ; 10 x XP1, 40 x IBIAS into the fast replica
+
+* fast replica and bypass
+XMF VF VF VSS VSS sg13_hv_nmos w=480u l=0.45u ng=80 ; 80 unit fingers at the replica's current density
+XBP GCT FCB VF VDD sg13_lv_pmos w=100u l=0.13u ng=20 ; passes 2 mA at 0.27 V overdrive with its body at VDD
+XBD GCT FC GCT VDD sg13_lv_pmos w=50u l=0.13u ng=10 ; half-size dummy, takes up the bypass switch's channel charge
+.ends pa_bias

@@ -1,0 +1,211 @@
+"""Bench figures from the transient records."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from divotpa import measure
+
+CARRIER_HZ = 2.45e9
+SOURCE_OHM = 50.0
+LOAD_OHM = 50.0
+MEASURE_CYCLES = 10
+
+
+def emf_to_dbm(emf_peak):
+    """Available power in dBm of a source with this EMF peak and 50 ohm."""
+    return measure.dbm(emf_peak ** 2 / (8 * SOURCE_OHM))
+
+
+def transducer_gain_db(out_peak, emf_peak):
+    """Transducer gain from a 50 ohm source EMF to a 50 ohm load voltage."""
+    return 20 * math.log10(2 * out_peak / emf_peak) + 10 * math.log10(
+        SOURCE_OHM / LOAD_OHM)
+
+
+def plateaus(t, amp, least):
+    """Return (start, end, value) of each stretch of constant amp lasting least."""
+    t = np.asarray(t, dtype=float)
+    amp = np.asarray(amp, dtype=float)
+    steady = np.abs(np.diff(amp)) <= 1e-9 * max(1.0, float(np.max(np.abs(amp))))
+    found = []
+    index = 0
+    while index < steady.size:
+        if not steady[index]:
+            index += 1
+            continue
+        first = index
+        while index < steady.size and steady[index]:
+            index += 1
+        if t[index] - t[first] >= least:
+            found.append((float(t[first]), float(t[index]), float(amp[first])))
+    if not found:
+        raise ValueError("no level plateau found in the amplitude record")
+    return found
+
+
+def sweep(folder):
+    names = ["v(amp)", "v(rfout)", "v(vsup)", "i(vidd)", "i(vib)",
+             "v(xdut.dp)", "v(xdut.dn)", "v(xdut.gp)", "v(xdut.gn)"]
+    data = measure.read_wrdata(Path(folder) / "sweep.dat", names)
+    t = data["time"]
+    period = 1 / CARRIER_HZ
+    window = MEASURE_CYCLES * period
+
+    # Measure each level over its last whole cycles
+    pin, pout, pdc, vdd, starts = [], [], [], [], []
+    for start, end, emf in plateaus(t, data["v(amp)"], 1.5 * window):
+        if emf <= 0:
+            raise ValueError("a sweep level has no drive")
+        first = end - window
+        out = abs(measure.fundamental(t, data["v(rfout)"], CARRIER_HZ, first,
+                                      MEASURE_CYCLES))
+        supply = measure.average(t, data["v(vsup)"], first, end)
+        current = measure.average(t, data["i(vidd)"] + data["i(vib)"], first, end)
+        pin.append(emf_to_dbm(emf))
+        pout.append(measure.dbm(measure.load_power(out, LOAD_OHM)))
+        pdc.append(supply * current)
+        vdd.append(supply)
+        starts.append(first)
+    pin, pout, pdc = map(np.asarray, (pin, pout, pdc))
+    print(f"sweep: {pin.size} levels from {pin.min():.1f} to {pin.max():.1f} dBm")
+    for level_in, level_out, power in zip(pin, pout, pdc):
+        print(f"  level {level_in:6.2f} dBm in  {level_out:6.2f} dBm out  "
+              f"gain {level_out - level_in:5.2f} dB  pdc {1e3 * power:6.2f} mW")
+
+    # Compression, efficiency and saturation
+    print(f"p1db_dbm = {measure.p1db(pin, pout):.4f}")
+    print(f"pae_pct = {measure.pae_at(pout, pin, pdc, 8.0):.4f}")
+    print(f"psat_dbm = {measure.psat(pout):.4f}")
+
+    # Device peaks over the whole sweep
+    settle = starts[0]
+    dp, dn = data["v(xdut.dp)"], data["v(xdut.dn)"]
+    gp, gn = data["v(xdut.gp)"], data["v(xdut.gn)"]
+    vds = max(measure.peak(t, dp, settle), measure.peak(t, dn, settle))
+    vgd = max(measure.peak(t, dp - gp, settle), measure.peak(t, dn - gn, settle))
+    vgs = max(measure.peak(t, gp, settle), measure.peak(t, gn, settle))
+    print(f"vds_peak_v = {vds:.4f}")
+    print(f"vgd_peak_v = {vgd:.4f}")
+    print(f"vgs_peak_v = {vgs:.4f}")
+
+    # Common-mode residue at 8 dBm output and at the top level
+    near = int(np.argmin(np.abs(pout - 8.0)))
+    residues = []
+    for index in sorted({near, int(np.argmax(pin))}):
+        vcm = (dp + dn) / 2
+        residues.append(measure.cm_remainder(t, vcm, CARRIER_HZ, starts[index],
+                                             MEASURE_CYCLES))
+        print(f"  common-mode residue at {pout[index]:.2f} dBm out: "
+              f"{1e3 * residues[-1]:.3f} mV")
+    print(f"cm_residue_mv = {1e3 * max(residues):.4f}")
+
+
+def wake(folder):
+    names = ["v(rfout)", "v(pd)", "v(rfsrc)"]
+    data = measure.read_wrdata(Path(folder) / "wake.dat", names)
+    t = data["time"]
+    release = _falling_edge(t, data["v(pd)"])
+    times, amplitudes = measure.envelope(t, data["v(rfout)"], CARRIER_HZ,
+                                         t[0], t[-1])
+    final_cycles = 20
+    result = measure.wake_time(times, amplitudes, release, final_cycles)
+    emf = abs(measure.fundamental(t, data["v(rfsrc)"], CARRIER_HZ,
+                                  t[-1] - final_cycles / CARRIER_HZ, final_cycles))
+    final = float(np.mean(amplitudes[-final_cycles:]))
+    print(f"wake: PD released at {1e9 * release:.3f} ns, "
+          f"final output {1e3 * final:.3f} mV peak, settled {result.settled}")
+    print(f"wake_ns = {1e9 * result.time:.4f}")
+    print(f"gain_tran_db = {transducer_gain_db(final, emf):.4f}")
+
+
+def idle(folder):
+    names = ["v(pd)", "v(vsup)", "v(vdd)", "v(ibias)", "i(vidd)", "i(vib)"]
+    data = measure.read_wrdata(Path(folder) / "idle.dat", names)
+    t = data["time"]
+    release = _falling_edge(t, data["v(pd)"])
+    current = data["i(vidd)"] + data["i(vib)"]
+
+    # Power-down over the quiet stretch before release
+    if release < 40e-9:
+        raise ValueError("the record gives under 40 ns of power-down")
+    off = measure.average(t, current, release - 20e-9, release - 2e-9)
+    print(f"pd_current_ua = {1e6 * off:.6f}")
+
+    # Quiescent over the last 30 ns
+    end = t[-1]
+    if end - release < 150e-9:
+        raise ValueError("the record ends under 150 ns after release")
+    supply = measure.average(t, data["v(vsup)"], end - 30e-9, end)
+    on = measure.average(t, current, end - 30e-9, end)
+    headroom = measure.average(t, data["v(vdd)"] - data["v(ibias)"],
+                               end - 30e-9, end)
+    print(f"quiescent_mw = {1e3 * supply * on:.5f}")
+    print(f"ibias_headroom_v = {headroom:.5f}")
+
+
+def cmstep(folder):
+    names = ["v(pd)", "v(vsup)", "v(xdut.dp)", "v(xdut.dn)"]
+    data = measure.read_wrdata(Path(folder) / "cmstep.dat", names)
+    t = data["time"]
+    vcm = (data["v(xdut.dp)"] + data["v(xdut.dn)"]) / 2
+    release = _falling_edge(t, data["v(pd)"])
+    step = _rising_edge(t, data["v(vsup)"])
+    if step <= release + 40e-9:
+        raise ValueError("the supply step comes under 40 ns after release")
+
+    for name, event, stop in (("settle_pd_ns", release, step),
+                              ("settle_supply_ns", step, t[-1])):
+        ends, values = measure.ripple(t, vcm, event, stop)
+        result = measure.settle_time(ends, values, event)
+        print(f"  {name}: largest window {1e3 * np.max(values):.3f} mV, "
+              f"settled {result.settled}")
+        print(f"{name} = {1e9 * result.time:.4f}")
+
+
+def _edge(t, v, rising):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    middle = (np.max(v) + np.min(v)) / 2
+    if np.max(v) - np.min(v) <= 0:
+        raise ValueError("the record holds no edge")
+    above = v > middle
+    crossings = np.flatnonzero(above[1:] & ~above[:-1] if rising
+                               else ~above[1:] & above[:-1])
+    if crossings.size != 1:
+        raise ValueError(f"expected one {'rising' if rising else 'falling'} "
+                         f"edge, found {crossings.size}")
+    index = crossings[0]
+    fraction = (middle - v[index]) / (v[index + 1] - v[index])
+    return float(t[index] + fraction * (t[index + 1] - t[index]))
+
+
+def _falling_edge(t, v):
+    return _edge(t, v, rising=False)
+
+
+def _rising_edge(t, v):
+    return _edge(t, v, rising=True)
+
+
+BENCHES = {"sweep": sweep, "wake": wake, "idle": idle, "cmstep": cmstep}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m divotpa.benchpost {'|'.join(BENCHES)}",
+              file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    BENCHES[argv[0]](folder)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,497 @@
+"""Measurements on ngspice transients."""
+
+import math
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+MIN_SAMPLES_PER_CYCLE = 8
+RIPPLE_SAMPLES_PER_WINDOW = 40
+RESAMPLE_POINTS_PER_CYCLE = 64
+
+
+class Settling(NamedTuple):
+    """A time from an event, with settled False when the record ended first.
+
+    When settled is False, time is the record end less the event time, so it
+    fails any limit the record was sized to show.
+    """
+
+    time: float
+    settled: bool
+
+
+def read_wrdata(path, names):
+    """Read vectors from a file written by ngspice wrdata.
+
+    The file must be written with wr_singlescale and wr_vecnames set, so it
+    holds one header line of vector names and then rows whose first column is
+    the scale. The result maps each requested name, and the scale's own header
+    name, to a numpy array. Names match without regard to case because ngspice
+    writes them in lower case.
+    """
+    path = Path(path)
+    if isinstance(names, str):
+        names = [names]
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+
+    # Split non-blank lines into cells
+    lines = [(number, line.split())
+             for number, line in enumerate(path.read_text().splitlines(), 1)
+             if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+
+    # Check the header
+    header = lines[0][1]
+    if _is_number(header[0]):
+        raise ValueError(f"{path}: no header of vector names (set wr_vecnames)")
+    keys = [name.lower() for name in header]
+    repeated = sorted({key for key in keys if keys.count(key) > 1})
+    if repeated:
+        raise ValueError(f"{path}: header repeats {', '.join(repeated)} "
+                         "(set wr_singlescale)")
+
+    # Check and convert the rows
+    rows = lines[1:]
+    if not rows:
+        raise ValueError(f"{path}: header but no data rows")
+    for number, cells in rows:
+        if len(cells) != len(header):
+            raise ValueError(f"{path}:{number}: {len(cells)} cells where the "
+                             f"header names {len(header)}")
+    try:
+        data = np.array([cells for _, cells in rows], dtype=float)
+    except ValueError:
+        for number, cells in rows:
+            for cell in cells:
+                if not _is_number(cell):
+                    raise ValueError(f"{path}:{number}: non-numeric cell "
+                                     f"{cell!r}") from None
+        raise
+    bad = np.flatnonzero(~np.all(np.isfinite(data), axis=1))
+    if bad.size:
+        raise ValueError(f"{path}:{rows[bad[0]][0]}: NaN or infinite value")
+    backwards = np.flatnonzero(np.diff(data[:, 0]) <= 0)
+    if backwards.size:
+        raise ValueError(f"{path}:{rows[backwards[0] + 1][0]}: scale "
+                         f"{header[0]} does not increase")
+
+    # Pick the requested vectors
+    result = {header[0]: data[:, 0]}
+    for name in names:
+        if name.lower() not in keys:
+            raise ValueError(f"{path}: no vector {name!r} in header "
+                             f"{' '.join(header)}")
+        result[name] = data[:, keys.index(name.lower())]
+    return result
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def _trace(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise ValueError(f"time and value arrays differ in shape ({t.shape} "
+                         f"and {v.shape})")
+    if t.size < 2:
+        raise ValueError("a trace needs at least two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("trace holds NaN or infinite values")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time does not increase")
+    return t, v
+
+
+def _window(t, v, start, stop):
+    if not stop > start:
+        raise ValueError(f"empty window {start:.6g} s to {stop:.6g} s")
+
+    # Allow rounding at the record ends only
+    slack = 1e-9 * (stop - start)
+    if start < t[0] - slack or stop > t[-1] + slack:
+        raise ValueError(f"window {start:.6g} s to {stop:.6g} s lies outside "
+                         f"the data ({t[0]:.6g} s to {t[-1]:.6g} s)")
+    start = max(start, t[0])
+    stop = min(stop, t[-1])
+
+    # Add interpolated end points
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside],
+                             [np.interp(stop, t, v)]))
+    return times, values
+
+
+def _check_steps(times, longest, what):
+    step = np.diff(times)
+    worst = int(np.argmax(step))
+    if step[worst] > longest * (1 + 1e-9):
+        raise ValueError(f"step of {step[worst]:.4g} s at {times[worst]:.6g} s "
+                         f"is longer than {longest:.4g} s, too coarse for {what}")
+
+
+def _trapezoid(y, x):
+    return float(np.sum(np.diff(x) * (y[1:] + y[:-1])) / 2)
+
+
+def _check_count(value, label="cycles", least=1):
+    if isinstance(value, bool) or int(value) != value or value < least:
+        raise ValueError(f"{label} must be a whole number of at least {least}, "
+                         f"not {value!r}")
+    return int(value)
+
+
+def _check_frequency(f0):
+    if not (math.isfinite(f0) and f0 > 0):
+        raise ValueError(f"frequency must be positive, not {f0!r}")
+    return 1.0 / f0
+
+
+def _resample(t, v, grid):
+    # Use cubic Hermite pieces because linear interpolation leaves about 2% of a
+    # second harmonic behind at 50 points a cycle, which masks a small remainder.
+    step = np.diff(t)
+    slope = np.diff(v) / step
+    tangent = np.empty_like(v)
+    tangent[1:-1] = ((step[1:] * slope[:-1] + step[:-1] * slope[1:])
+                     / (step[1:] + step[:-1]))
+    tangent[0] = slope[0]
+    tangent[-1] = slope[-1]
+
+    index = np.clip(np.searchsorted(t, grid, side="right") - 1, 0, t.size - 2)
+    u = (grid - t[index]) / step[index]
+    return ((1 + 2 * u) * (1 - u) ** 2 * v[index]
+            + u * (1 - u) ** 2 * step[index] * tangent[index]
+            + u * u * (3 - 2 * u) * v[index + 1]
+            + u * u * (u - 1) * step[index] * tangent[index + 1])
+
+
+def fundamental(t, v, f0, t_start, cycles):
+    """Return the complex peak amplitude of the f0 component of v.
+
+    The quadrature runs over exactly `cycles` periods from t_start with the
+    trapezoid rule on the samples, so an adaptive grid is accepted. The phase
+    is referred to t = 0, so A cos(2 pi f0 t + phi) reads A exp(j phi).
+    """
+    t, v = _trace(t, v)
+    period = _check_frequency(f0)
+    cycles = _check_count(cycles)
+    return _fundamental(t, v, f0, t_start, cycles)
+
+
+def _fundamental(t, v, f0, start, cycles):
+    duration = cycles / f0
+    times, values = _window(t, v, start, start + duration)
+    _check_steps(times, 1 / f0 / MIN_SAMPLES_PER_CYCLE,
+                 f"{MIN_SAMPLES_PER_CYCLE} samples a cycle")
+    phase = 2 * math.pi * f0 * times
+    in_phase = _trapezoid(values * np.cos(phase), times)
+    quadrature = _trapezoid(values * np.sin(phase), times)
+    return complex(2 * in_phase / duration, -2 * quadrature / duration)
+
+
+def envelope(t, v, f0, t_start, t_stop):
+    """Return cycle centre times and the fundamental amplitude of each cycle.
+
+    Whole cycles are taken from t_start, and a part cycle before t_stop is
+    dropped.
+    """
+    t, v = _trace(t, v)
+    period = _check_frequency(f0)
+    count = int(math.floor((t_stop - t_start) / period + 1e-9))
+    if count < 1:
+        raise ValueError(f"no whole cycle between {t_start:.6g} s and "
+                         f"{t_stop:.6g} s")
+    starts = t_start + period * np.arange(count)
+    amplitudes = np.array([abs(_fundamental(t, v, f0, start, 1))
+                           for start in starts])
+    return starts + period / 2, amplitudes
+
+
+def wake_time(times, amplitudes, t_release, final_cycles, tol_db=1.0):
+    """Return the wake time after release as a Settling.
+
+    The final amplitude is the mean of the last `final_cycles` envelope values.
+    The wake time runs from t_release to the start of the first cycle from
+    which every cycle stays within tol_db of the final amplitude, and is never
+    negative. If that stretch starts inside the cycles that set the final
+    amplitude, the record is too short to show settling, and the result is the
+    record end from t_release with settled False. A final amplitude of zero
+    raises ValueError.
+    """
+    times, amplitudes = _trace(times, amplitudes)
+    final_cycles = _check_count(final_cycles, "final_cycles")
+    if final_cycles >= times.size:
+        raise ValueError(f"{final_cycles} final cycles leave none of the "
+                         f"{times.size} to judge")
+    if np.any(amplitudes < 0):
+        raise ValueError("envelope holds negative amplitudes")
+
+    # Take the cycle length from the centre spacing
+    spacing = np.diff(times)
+    period = float(np.mean(spacing))
+    if np.max(np.abs(spacing - period)) > 1e-6 * period:
+        raise ValueError("envelope cycles are not evenly spaced")
+    record_end = times[-1] + period / 2
+    if t_release >= record_end:
+        raise ValueError(f"release at {t_release:.6g} s is after the record "
+                         f"end {record_end:.6g} s")
+
+    # Find the last cycle outside tolerance
+    final = float(np.mean(amplitudes[-final_cycles:]))
+    if final <= 0:
+        raise ValueError("final amplitude is zero, so the part never woke")
+    with np.errstate(divide="ignore"):
+        level = 20 * np.log10(amplitudes / final)
+    outside = np.flatnonzero(np.abs(level) > tol_db)
+    first = outside[-1] + 1 if outside.size else 0
+
+    if first >= times.size - final_cycles:
+        return Settling(float(record_end - t_release), False)
+    return Settling(max(float(times[first] - period / 2 - t_release), 0.0), True)
+
+
+def ripple(t, v, t_start, t_stop, window=2e-9):
+    """Return window end times and the ripple of v in each window.
+
+    The ripple is the peak-to-peak of v less its least-squares straight line
+    over the window. The fit weights each sample by the time it covers, so a
+    dense stretch of an adaptive grid does not pull the line. A part window
+    before t_stop is dropped.
+    """
+    t, v = _trace(t, v)
+    if not window > 0:
+        raise ValueError(f"window must be positive, not {window!r}")
+    count = int(math.floor((t_stop - t_start) / window + 1e-9))
+    if count < 1:
+        raise ValueError(f"no whole window between {t_start:.6g} s and "
+                         f"{t_stop:.6g} s")
+
+    ends = t_start + window * np.arange(1, count + 1)
+    values = np.empty(count)
+    for index, end in enumerate(ends):
+        times, samples = _window(t, v, end - window, end)
+
+        # Require 40 samples a window so that a 5 GHz ring in 2 ns has four a period
+        _check_steps(times, window / RIPPLE_SAMPLES_PER_WINDOW,
+                     f"{RIPPLE_SAMPLES_PER_WINDOW} samples a ripple window")
+
+        # Fit the weighted straight line
+        step = np.diff(times)
+        weight = np.concatenate(([step[0]], step[:-1] + step[1:], [step[-1]])) / 2
+        offset = times - times[0]
+        matrix = np.column_stack((np.ones_like(offset), offset))
+        root = np.sqrt(weight)
+        line, *_ = np.linalg.lstsq(matrix * root[:, None], samples * root,
+                                   rcond=None)
+        residual = samples - matrix @ line
+        values[index] = np.ptp(residual)
+    return ends, values
+
+
+def settle_time(window_ends, ripples, t_event, threshold=2e-3):
+    """Return the settling time after t_event as a Settling.
+
+    The time is the end of the last window whose ripple is above threshold,
+    measured from t_event, or 0 if none is above. Windows that end at or
+    before t_event are ignored. If the last window is above threshold, the
+    result is the record end from t_event with settled False.
+    """
+    ends, values = _levels("window ends", window_ends, "ripples", ripples,
+                           least=1)
+    order = np.argsort(ends, kind="stable")
+    ends, values = ends[order], values[order]
+    if np.any(values < 0):
+        raise ValueError("ripple values are negative")
+
+    after = ends > t_event
+    if not after.any():
+        raise ValueError(f"no ripple window ends after the event at "
+                         f"{t_event:.6g} s")
+    ends, values = ends[after], values[after]
+
+    above = np.flatnonzero(values > threshold)
+    if above.size == 0:
+        return Settling(0.0, True)
+    if above[-1] == values.size - 1:
+        return Settling(float(ends[-1] - t_event), False)
+    return Settling(float(ends[above[-1]] - t_event), True)
+
+
+def _levels(*named, least=2):
+    labels = named[0::2]
+    arrays = [np.asarray(values, dtype=float) for values in named[1::2]]
+    for label, values in zip(labels, arrays):
+        if values.ndim != 1:
+            raise ValueError(f"{label} must be a one-dimensional array")
+        if values.size < least:
+            raise ValueError(f"{label} holds {values.size} values, fewer "
+                             f"than {least}")
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"{label} holds NaN or infinite values")
+    if len({values.size for values in arrays}) > 1:
+        raise ValueError(f"{', '.join(labels)} differ in length")
+    return arrays
+
+
+def _by_input(pin, *others):
+    order = np.argsort(pin, kind="stable")
+    pin = pin[order]
+    if np.any(np.diff(pin) == 0):
+        raise ValueError("input levels repeat")
+    return (pin,) + tuple(values[order] for values in others)
+
+
+def dbm(power_w):
+    """Convert watts to dBm."""
+    power = np.asarray(power_w, dtype=float)
+    if not np.all(np.isfinite(power)) or np.any(power <= 0):
+        raise ValueError(f"power must be positive and finite, not {power_w!r}")
+    result = 10 * np.log10(power / 1e-3)
+    return float(result) if result.ndim == 0 else result
+
+
+def watts(power_dbm):
+    """Convert dBm to watts."""
+    power = np.asarray(power_dbm, dtype=float)
+    if not np.all(np.isfinite(power)):
+        raise ValueError(f"power must be finite, not {power_dbm!r}")
+    result = 1e-3 * 10 ** (power / 10)
+    return float(result) if result.ndim == 0 else result
+
+
+def p1db(pin_dbm, pout_dbm, small_signal_points=1):
+    """Return the output power in dBm at 1 dB gain compression.
+
+    Levels may come in any order. The small-signal gain is the mean over the
+    `small_signal_points` lowest input levels. The result is interpolated
+    linearly in dB at the first level, with rising input, whose gain is 1 dB
+    or more below it. A sweep that never compresses by 1 dB raises ValueError.
+    """
+    pin, pout = _levels("input levels", pin_dbm, "output levels", pout_dbm)
+    pin, pout = _by_input(pin, pout)
+    small_signal_points = _check_count(small_signal_points, "small_signal_points")
+    if small_signal_points >= pin.size:
+        raise ValueError(f"{small_signal_points} small-signal levels leave "
+                         f"none of the {pin.size} to compress")
+
+    gain = pout - pin
+    compression = np.mean(gain[:small_signal_points]) - gain
+    hits = np.flatnonzero(compression >= 1.0)
+    if hits.size == 0:
+        raise ValueError(f"gain compresses by only {np.max(compression):.2f} dB "
+                         f"up to {pin[-1]:.2f} dBm input")
+    index = hits[0]
+    if index < small_signal_points:
+        raise ValueError("small-signal levels already differ by 1 dB or more")
+
+    # Interpolate between the levels either side of 1 dB
+    fraction = ((1.0 - compression[index - 1])
+                / (compression[index] - compression[index - 1]))
+    return float(pout[index - 1] + fraction * (pout[index] - pout[index - 1]))
+
+
+def pae_at(pout_dbm, pin_dbm, pdc_w, target_dbm):
+    """Return the PAE in percent at target_dbm output.
+
+    PAE is (Pout - Pin) / Pdc at each level, interpolated linearly in output
+    dBm at the first crossing of the target with rising input. A target
+    outside the swept output raises ValueError.
+    """
+    pout, pin, pdc = _levels("output levels", pout_dbm, "input levels", pin_dbm,
+                             "DC powers", pdc_w)
+    if np.any(pdc <= 0):
+        raise ValueError("DC power must be positive")
+    pin, pout, pdc = _by_input(pin, pout, pdc)
+    efficiency = 100 * (watts(pout) - watts(pin)) / pdc
+
+    # Find the first level pair that brackets the target
+    for index in range(pin.size - 1):
+        low, high = pout[index], pout[index + 1]
+        if low == target_dbm:
+            return float(efficiency[index])
+        if min(low, high) <= target_dbm <= max(low, high):
+            fraction = (target_dbm - low) / (high - low)
+            return float(efficiency[index] + fraction
+                         * (efficiency[index + 1] - efficiency[index]))
+    raise ValueError(f"{target_dbm} dBm lies outside the swept output "
+                     f"{np.min(pout):.2f} to {np.max(pout):.2f} dBm")
+
+
+def psat(pout_dbm):
+    """Return the highest output power of a sweep in dBm."""
+    (pout,) = _levels("output levels", pout_dbm, least=1)
+    return float(np.max(pout))
+
+
+def load_power(amplitude, resistance):
+    """Return the power in watts of a peak voltage amplitude into a resistor."""
+    if not resistance > 0:
+        raise ValueError(f"resistance must be positive, not {resistance!r}")
+    return abs(amplitude) ** 2 / (2 * resistance)
+
+
+def average(t, v, t_start, t_stop):
+    """Return the time average of v from t_start to t_stop."""
+    t, v = _trace(t, v)
+    times, values = _window(t, v, t_start, t_stop)
+    return _trapezoid(values, times) / (times[-1] - times[0])
+
+
+def dc_power(t, supply_current, vdd, f0, t_start, cycles):
+    """Return the DC power in watts drawn from vdd over whole cycles.
+
+    supply_current is the current drawn from the supply, positive. Note that
+    ngspice reports the branch current of a voltage source as negative while
+    it delivers power, so pass -i(vdd). A negative mean raises ValueError.
+    """
+    period = _check_frequency(f0)
+    cycles = _check_count(cycles)
+    current = average(t, supply_current, t_start, t_start + cycles * period)
+    if current < 0:
+        raise ValueError(f"mean supply current is negative ({current:.4g} A); "
+                         "pass the current drawn, -i(source)")
+    return vdd * current
+
+
+def cm_remainder(t, vcm, f0, t_start, cycles):
+    """Return the peak-to-peak of vcm(t) - vcm(t - T) over a window.
+
+    The data window is `cycles` carrier periods from t_start, so the
+    difference covers its last cycles - 1 periods. Both are taken on a uniform
+    grid of 64 points a period, resampled with cubic Hermite pieces. A signal
+    periodic in the carrier gives about zero, and a common-mode oscillation
+    at any other frequency f shows as 4 A |sin(pi f / f0)| peak to peak.
+    """
+    t, v = _trace(t, vcm)
+    period = _check_frequency(f0)
+    cycles = _check_count(cycles, least=2)
+    t_stop = t_start + cycles * period
+    times, _ = _window(t, v, t_start, t_stop)
+    _check_steps(times, period / MIN_SAMPLES_PER_CYCLE,
+                 f"{MIN_SAMPLES_PER_CYCLE} samples a cycle")
+
+    step = period / RESAMPLE_POINTS_PER_CYCLE
+    count = (cycles - 1) * RESAMPLE_POINTS_PER_CYCLE + 1
+    grid = np.clip(t_start + period + step * np.arange(count), t[0], t[-1])
+    difference = _resample(t, v, grid) - _resample(t, v, grid - period)
+    return float(np.ptp(difference))
+
+
+def peak(t, v, t_start):
+    """Return the largest |v| among the samples at or after t_start."""
+    t, v = _trace(t, v)
+    after = t >= t_start
+    if not after.any():
+        raise ValueError(f"no sample at or after {t_start:.6g} s")
+    return float(np.max(np.abs(v[after])))
