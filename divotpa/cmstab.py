@@ -1,0 +1,197 @@
+"""Common-mode damping of the PA at one corner."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+ROOT = Path(__file__).resolve().parent.parent
+TWO_PORT_HZ = 1e9
+FIT_HZ = np.geomspace(0.3e9, 30e9, 13)
+
+DECK = """\
+* divotpa common-mode extraction at {corner}
+.include {header}
+.include {netlist}
+.include {root}/benches/fixture.spice
+
+* whole circuit at its operating point, PD low, no RF
+VSUP vsup 0 {{vdd}}
+VRF rfsrc 0 0
+VPD pdsrc 0 0
+
+* core as a common-mode two-port, gates tied and drains tied
+VG1 g1 0 dc 0.8 ac 0
+VD1 d1 0 dc {{vdd}} ac 0
+VGT gt1 0 dc 0.8 ac 0
+VDT dt1 0 dc {{vdd}} ac 0
+IB1 vdd1 ib1 {{ibias}}
+VDD1 vdd1 0 {{vdd}}
+XTP g1 g1 gt1 d1 d1 dt1 0 ib1 vdd1 0 pa_core
+
+* output match alone
+VM1 m1 0 dc 0 ac 1
+XMA m1 0 pa_match
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vgct = v(xdut.gct)
+let vdct = v(vdd)
+echo "op_vgct = $&vgct"
+echo "op_vdct = $&vdct"
+alter vg1 dc = $&vgct
+alter vgt dc = $&vgct
+alter vdt dc = $&vdct
+alter vd1 dc = $&vdct
+op
+let ids = i(vd1)
+echo "op_pair_a = $&ids"
+
+* match capacitor
+ac lin 1 {two_port} {two_port}
+let cm = imag(-i(vm1))/(2*pi*{two_port})
+echo "cmatch = $&cm"
+
+* port 1 driven
+alter vg1 ac = 1
+ac lin 1 {two_port} {two_port}
+let y11 = -i(vg1)
+let y21 = -i(vd1)
+echo "y11 = $&y11[0] $&y11[1]"
+echo "y21 = $&y21[0] $&y21[1]"
+
+* port 2 driven
+alter vg1 ac = 0
+alter vd1 ac = 1
+ac lin 1 {two_port} {two_port}
+let y12 = -i(vg1)
+let y22 = -i(vd1)
+echo "y12 = $&y12[0] $&y12[1]"
+echo "y22 = $&y22[0] $&y22[1]"
+
+* gate centre tap admittance
+alter vd1 ac = 0
+alter vgt ac = 1
+ac dec 2 {fit_low} {fit_high}
+let ygt = -i(vgt)
+wrdata ygct.dat real(ygt) imag(ygt)
+
+* drain centre tap admittance
+alter vgt ac = 0
+alter vdt ac = 1
+ac dec 2 {fit_low} {fit_high}
+let ydt = -i(vdt)
+wrdata ydct.dat real(ydt) imag(ydt)
+.endc
+.end
+"""
+
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
+"""
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+             "SIGNOFF_CORNER", "PDK_ROOT"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"cmstab: {', '.join(missing)} not set")
+    return {name: os.environ[name] for name in names}
+
+
+def run_extraction(env):
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=env["PDK_ROOT"]))
+    deck = DECK.format(corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
+                       netlist=env["SIGNOFF_NETLIST"], root=ROOT,
+                       two_port=TWO_PORT_HZ, fit_low=FIT_HZ[0],
+                       fit_high=FIT_HZ[-1])
+    (folder / "extract.sp").write_text(deck)
+
+    # Run ngspice on one thread
+    print("cmstab: running the common-mode extraction in ngspice", flush=True)
+    result = subprocess.run(["ngspice", "-b", "extract.sp"], cwd=folder,
+                            capture_output=True, text=True, timeout=600)
+    (folder / "extract.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error", result.stdout, re.M):
+        raise SystemExit(f"cmstab: ngspice failed, see {folder / 'extract.log'}")
+    return result.stdout, folder
+
+
+def parse_values(text):
+    """Pick the echoed 'name = value [value]' lines of the extraction."""
+    values = {}
+    for name in ("op_vgct", "op_vdct", "op_pair_a", "cmatch",
+                 "y11", "y21", "y12", "y22"):
+        match = re.search(rf"^{name} = (\S+)(?: (\S+))?\s*$", text, re.M)
+        if not match:
+            raise ValueError(f"extraction printed no {name}")
+        numbers = [float(part) for part in match.groups() if part is not None]
+        values[name] = complex(*numbers) if len(numbers) == 2 else numbers[0]
+    return values
+
+
+def two_port_elements(values, frequency=TWO_PORT_HZ):
+    """Half-circuit device values from the tied two-port, Y halved."""
+    omega = 2 * np.pi * frequency
+    y11, y12, y21, y22 = (values[name] / 2 for name in ("y11", "y12", "y21", "y22"))
+    elements = {
+        "cgs": (y11 + y12).imag / omega,
+        "cgd": -y12.imag / omega,
+        "cds": (y22 + y12).imag / omega,
+        "gm": (y21 - y12).real,
+        "ro": 1 / y22.real if y22.real > 0 else float("inf"),
+    }
+    for name in ("cgs", "cgd", "cds", "gm"):
+        if not elements[name] > 0:
+            raise ValueError(f"two-port gives {name} = {elements[name]:.4g}")
+    return elements
+
+
+def read_admittance(path):
+    rows = np.loadtxt(path, skiprows=1)
+    if rows.ndim != 2 or rows.shape[1] != 3 or rows.shape[0] < 5:
+        raise ValueError(f"{path}: expected frequency, real and imaginary columns")
+    return rows[:, 0], rows[:, 1] + 1j * rows[:, 2]
+
+
+def fit_centre_tap(frequency, admittance):
+    """Fit Y = 1/rpar + s cpar + 1/(rdamp + 1/(s cdamp)) to a centre tap."""
+    s = 2j * np.pi * frequency
+
+    def model(p):
+        rpar, cpar, rdamp, cdamp = np.exp(p)
+        return 1 / rpar + s * cpar + 1 / (rdamp + 1 / (s * cdamp))
+
+    def residual(p):
+        error = (model(p) - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    start = np.log([1e4, 50e-15, 50.0, 5e-12])
+    fit = least_squares(residual, start, method="lm", max_nfev=20000)
+    worst = float(np.max(np.abs(residual(fit.x))))
+    rpar, cpar, rdamp, cdamp = np.exp(fit.x)
+    return {"rpar": rpar, "cpar": cpar, "rdamp": rdamp, "cdamp": cdamp}, worst
+
+
+def fixture_params():
+    text = (ROOT / "benches" / "fixture.spice").read_text()
+    match = re.search(r"^\.param (.*)$", text, re.M)
+    if not match:
+        raise ValueError("fixture has no .param line")
+    from divotpa.netlist import parse_value
+    return {key: parse_value(value) for key, value in
+            (item.split("=") for item in match.group(1).split())}
