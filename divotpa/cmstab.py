@@ -9,9 +9,15 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
+from divotpa.halfcircuit import (C, L, R, Device, HalfCircuit, Tap, least_damped,
+                                 natural_frequencies, series, winding_branch)
+from divotpa.netlist import read_params
+
 ROOT = Path(__file__).resolve().parent.parent
 TWO_PORT_HZ = 1e9
 FIT_HZ = np.geomspace(0.3e9, 30e9, 13)
+FIT_TOLERANCE = 0.05
+LBIAS_SWEEP = np.linspace(0.0, 2e-9, 21)
 
 DECK = """\
 * divotpa common-mode extraction at {corner}
@@ -187,11 +193,89 @@ def fit_centre_tap(frequency, admittance):
     return {"rpar": rpar, "cpar": cpar, "rdamp": rdamp, "cdamp": cdamp}, worst
 
 
-def fixture_params():
-    text = (ROOT / "benches" / "fixture.spice").read_text()
-    match = re.search(r"^\.param (.*)$", text, re.M)
-    if not match:
-        raise ValueError("fixture has no .param line")
-    from divotpa.netlist import parse_value
-    return {key: parse_value(value) for key, value in
-            (item.split("=") for item in match.group(1).split())}
+def winding_resistance(params, inductance):
+    return 2 * np.pi * params["f0"] * inductance / params["q"]
+
+
+def design_half_circuit(device, gct, dct, lbias, cw_scale=1.0):
+    """The PA's common-mode half-circuit from the model files and the corner run.
+
+    Everything shared at a centre tap (the bias line, both tap networks, the
+    package and the inter-winding capacitors) carries both halves' currents,
+    so it enters at twice its impedance.
+    """
+    balun = read_params(ROOT / "models" / "balun_in.spice", "balun_in")
+    output = read_params(ROOT / "models" / "xfmr_out.spice", "xfmr_out")
+    fixture = read_params(ROOT / "benches" / "fixture.spice")
+
+    # Gate: secondary half, then the inter-winding path and the bias line
+    primary = series(C(cw_scale * balun["cw"] / 2), L(balun["lpri"] / 2),
+                     R(winding_resistance(balun, balun["lpri"] / 2)))
+    bias = series(L(2 * lbias) if lbias > 0 else None, gct.shared())
+    gate = winding_branch(balun["lsec"] / 2,
+                          winding_resistance(balun, balun["lsec"] / 2),
+                          [primary, bias])
+
+    # Drain: drain winding half, then the load winding, decoupler and package
+    load = series(C(output["cw"] / 2), L(output["lsec"] / 2),
+                  R(winding_resistance(output, output["lsec"] / 2)))
+    package = series(L(2 * fixture["lpkg"]), R(2 * fixture["rpkg"]))
+    drain = winding_branch(output["lpri"] / 2,
+                           winding_resistance(output, output["lpri"] / 2),
+                           [load, dct.shared(), package])
+
+    return HalfCircuit(device=device, gate=gate, drain=drain,
+                       gate_c=balun["cend"], drain_c=output["cend"])
+
+
+def sweep(device, gct, dct, cw_scale=1.0):
+    """Least damping over the bias-line sweep, with its root and inductance."""
+    worst = None
+    for lbias in LBIAS_SWEEP:
+        half = design_half_circuit(device, gct, dct, lbias, cw_scale)
+        root, ratio = least_damped(natural_frequencies(half))
+        if worst is None or ratio < worst[1]:
+            worst = (root, ratio, lbias)
+    return worst
+
+
+def main():
+    env = environment()
+    text, folder = run_extraction(env)
+    values = parse_values(text)
+    device = Device(**two_port_elements(values))
+    print("cmstab: two-port cgs %.1f fF, cgd %.1f fF, cds %.1f fF, gm %.1f mS, ro %.0f ohm"
+          % (device.cgs * 1e15, device.cgd * 1e15, device.cds * 1e15,
+             device.gm * 1e3, device.ro), flush=True)
+
+    # Fit the centre-tap networks as simulated at this corner
+    taps = {}
+    for name in ("ygct", "ydct"):
+        frequency, admittance = read_admittance(folder / f"{name}.dat")
+        fit, error = fit_centre_tap(frequency, admittance)
+        if error > FIT_TOLERANCE:
+            raise SystemExit(f"cmstab: {name} fit is off by {error:.1%}")
+        print(f"cmstab: {name} rpar {fit['rpar']:.4g} ohm, cpar {fit['cpar'] * 1e15:.1f} fF, "
+              f"rdamp {fit['rdamp']:.4g} ohm, cdamp {fit['cdamp'] * 1e12:.3f} pF, "
+              f"worst error {error:.2%}", flush=True)
+        taps[name] = Tap(**fit)
+
+    # Sweep the bias line with the balun as drawn and with its capacitance doubled
+    results = {}
+    for label, scale in (("", 1.0), ("_2cw", 2.0)):
+        root, ratio, lbias = sweep(device, taps["ygct"], taps["ydct"], scale)
+        print(f"cmstab: least damped{label or ''} at lbias {lbias * 1e9:.2f} nH, "
+              f"{abs(root.imag) / 2e9 / np.pi:.3f} GHz", flush=True)
+        results[label] = (root, ratio)
+    print(f"zeta_min = {results[''][1]:.5f}")
+    print(f"zeta_min_2cw = {results['_2cw'][1]:.5f}")
+    print(f"zeta_freq_ghz = {abs(results[''][0].imag) / 2e9 / np.pi:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ValueError, OSError, subprocess.SubprocessError) as error:
+        print(f"cmstab: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -208,8 +208,9 @@ def test_wake_time_rejects_dead_output():
 # ripple and settle_time
 
 def test_ripple_of_steady_tone():
-    t = uneven_grid(12e-9, 10e-12)
-    v = 0.65 + 5e6 * t + 3e-3 * np.sin(2 * np.pi * 5e9 * t + 0.2)
+    # Centre the cosine on each window, so the trend fit does not tilt it
+    t = uneven_grid(12e-9, 2e-12)
+    v = 0.65 + 5e6 * t + 3e-3 * np.cos(2 * np.pi * 5e9 * t)
     ends, values = measure.ripple(t, v, 1e-9, 12e-9)
     assert ends == pytest.approx(1e-9 + 2e-9 * np.arange(1, 6))
     assert values == pytest.approx(np.full(5, 6e-3), rel=0.02)
