@@ -23,7 +23,7 @@ DECK = """\
 * divotpa common-mode extraction at {corner}
 .include {header}
 .include {netlist}
-.include {root}/benches/fixture.spice
+{fixture}
 
 * whole circuit at its operating point, PD low, no RF
 VSUP vsup 0 {{vdd}}
@@ -69,8 +69,12 @@ alter vg1 ac = 1
 ac lin 1 {two_port} {two_port}
 let y11 = -i(vg1)
 let y21 = -i(vd1)
-echo "y11 = $&y11[0] $&y11[1]"
-echo "y21 = $&y21[0] $&y21[1]"
+let y11r = real(y11)
+let y11i = imag(y11)
+echo "y11 = $&y11r $&y11i"
+let y21r = real(y21)
+let y21i = imag(y21)
+echo "y21 = $&y21r $&y21i"
 
 * port 2 driven
 alter vg1 ac = 0
@@ -78,8 +82,12 @@ alter vd1 ac = 1
 ac lin 1 {two_port} {two_port}
 let y12 = -i(vg1)
 let y22 = -i(vd1)
-echo "y12 = $&y12[0] $&y12[1]"
-echo "y22 = $&y22[0] $&y22[1]"
+let y12r = real(y12)
+let y12i = imag(y12)
+echo "y12 = $&y12r $&y12i"
+let y22r = real(y22)
+let y22i = imag(y22)
+echo "y22 = $&y22r $&y22i"
 
 * gate centre tap admittance
 alter vd1 ac = 0
@@ -117,12 +125,19 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def fixture_text():
+    """The benches' fixture, its includes made absolute for the run folder."""
+    text = (ROOT / "benches" / "fixture.spice").read_text()
+    return re.sub(r"^\.include\s+(\S+)",
+                  lambda match: f".include {ROOT / match.group(1)}", text, flags=re.M)
+
+
 def run_extraction(env):
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=env["PDK_ROOT"]))
     deck = DECK.format(corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
-                       netlist=env["SIGNOFF_NETLIST"], root=ROOT,
+                       netlist=env["SIGNOFF_NETLIST"], fixture=fixture_text(),
                        two_port=TWO_PORT_HZ, fit_low=FIT_HZ[0],
                        fit_high=FIT_HZ[-1])
     (folder / "extract.sp").write_text(deck)

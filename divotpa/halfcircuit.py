@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy import linalg
 
-from divotpa.rational import Ratio
+from numpy.polynomial import polynomial as poly
 
 # Elements are scaled to a 1 GHz radian frequency, so polynomial coefficients
 # stay within a few decades of each other.
@@ -14,6 +14,19 @@ OMEGA_UNIT = 2 * np.pi * 1e9
 # Two root sets agree when every root of one lies this close, relative to its
 # magnitude, to a root of the other.
 AGREE = 1e-4
+
+# Polished roots this close, relative to their magnitude, are one root.
+SAME_ROOT = 1e-6
+
+# The determinant vanishes at a root when it is this small against its terms.
+VANISHES = 1e-9
+
+# Natural frequencies are judged below this magnitude: above it every root is
+# an RC time constant of a few picoseconds, far above the device's transit
+# frequency, and the polynomial roots lose their accuracy there.
+BAND = 2 * np.pi * 200e9
+
+POLISH_STEPS = 20
 
 
 def R(value):
@@ -84,56 +97,141 @@ def winding_branch(inductance, resistance, paths):
 
 
 def _scaled(kind, value):
-    if kind == "L":
-        return value * OMEGA_UNIT
-    if kind == "C":
+    if kind in ("L", "C"):
         return value * OMEGA_UNIT
     return value
 
 
+def _sum(first, second):
+    """Sum of two ratios (numerator, denominator), lowest order first."""
+    return (poly.polyadd(poly.polymul(first[0], second[1]), poly.polymul(second[0], first[1])),
+            poly.polymul(first[1], second[1]))
+
+
+def _product(first, second):
+    return poly.polymul(first[0], second[0]), poly.polymul(first[1], second[1])
+
+
+def _flip(ratio):
+    return ratio[1], ratio[0]
+
+
 def impedance(tree):
-    """Rational impedance of a tree, in the scaled frequency s / OMEGA_UNIT."""
+    """Impedance of a tree as (numerator, denominator) in s / OMEGA_UNIT.
+
+    Polynomials are multiplied out without division, so no rounding enters
+    through a factorisation; the common factors are cancelled on the roots.
+    """
     kind, value = tree
     if kind == "R":
-        return Ratio.constant(value)
+        return np.array([float(value)]), np.ones(1)
     if kind == "L":
-        return Ratio([0.0, _scaled(kind, value)])
+        return np.array([0.0, _scaled(kind, value)]), np.ones(1)
     if kind == "C":
         if not value > 0:
             raise ValueError("a capacitor of zero has no impedance")
-        return Ratio.fraction([1.0], [0.0, _scaled(kind, value)])
+        return np.ones(1), np.array([0.0, _scaled(kind, value)])
     if kind == "series":
-        total = Ratio.constant(0.0)
+        total = (np.zeros(1), np.ones(1))
         for part in value:
-            total = total + impedance(part)
+            total = _sum(total, impedance(part))
         return total
     if kind == "parallel":
-        admittance = Ratio.constant(0.0)
+        admittance = (np.zeros(1), np.ones(1))
         for part in value:
-            admittance = admittance + impedance(part).reciprocal()
-        return admittance.reciprocal()
+            admittance = _sum(admittance, _flip(impedance(part)))
+        return _flip(admittance)
     raise ValueError(f"unknown element {kind!r}")
 
 
+def impedance_at(tree, s):
+    """Impedance of a tree at one complex frequency s in rad/s."""
+    kind, value = tree
+    if kind == "R":
+        return value
+    if kind == "L":
+        return s * value
+    if kind == "C":
+        return 1 / (s * value)
+    if kind == "series":
+        return sum(impedance_at(part, s) for part in value)
+    if kind == "parallel":
+        return 1 / sum(1 / impedance_at(part, s) for part in value)
+    raise ValueError(f"unknown element {kind!r}")
+
+
+def _loop_determinant(zg, zgs, zgd, zd, gm, add, times):
+    # Equations 1 to 4: loop 1 through the gate branch and Cgs, loop 2 through
+    # Cgd and the drain node; z11 z22 - z12 z21 reduces to this form
+    return add(times(zg, add(add(add(zgd, zgs), zd), times(times(gm, zd), zgs))),
+               times(zgs, add(zgd, zd)))
+
+
 def determinant(half):
-    """det Z of the two-loop network, equations 1 to 4 of the cited analysis."""
+    """det Z of the two-loop network as (numerator, denominator)."""
     device = half.device
-    zg = impedance(half.gate)
-    zgs = impedance(C(device.cgs + half.gate_c))
-    zgd = impedance(C(device.cgd))
-
-    # Drain node: Cds, ro and the drain branch in parallel
-    yd = impedance(C(device.cds + half.drain_c)).reciprocal() + impedance(half.drain).reciprocal()
+    ydrain = _sum(_flip(impedance(C(device.cds + half.drain_c))), _flip(impedance(half.drain)))
     if np.isfinite(device.ro):
-        yd = yd + 1.0 / device.ro
-    zd = yd.reciprocal()
+        ydrain = _sum(ydrain, (np.array([1.0 / device.ro]), np.ones(1)))
+    return _loop_determinant(impedance(half.gate), impedance(C(device.cgs + half.gate_c)),
+                             impedance(C(device.cgd)), _flip(ydrain),
+                             (np.array([device.gm]), np.ones(1)), _sum, _product)
 
-    # Expand z11 z22 - z12 z21, which reduces to the form below
-    return zg * (zgd + zgs + zd + device.gm * zd * zgs) + zgs * (zgd + zd)
+
+def determinant_at(half, s):
+    """det Z at one complex frequency s in rad/s, and the size of its terms."""
+    device = half.device
+    ydrain = s * (device.cds + half.drain_c) + 1 / impedance_at(half.drain, s)
+    if np.isfinite(device.ro):
+        ydrain = ydrain + 1 / device.ro
+    parts = (impedance_at(half.gate, s), 1 / (s * (device.cgs + half.gate_c)),
+             1 / (s * device.cgd), 1 / ydrain, device.gm)
+    value = _loop_determinant(*parts, lambda a, b: a + b, lambda a, b: a * b)
+    size = _loop_determinant(*(abs(part) for part in parts),
+                             lambda a, b: a + b, lambda a, b: a * b)
+    return value, size
+
+
+def _polish(half, root):
+    """Newton steps on the directly evaluated determinant.
+
+    Returns the root and |det Z| against the size of its terms there: near
+    zero at a natural frequency, of order one at a cancelled common factor.
+    """
+    for _ in range(POLISH_STEPS):
+        step = 1e-7 * abs(root)
+        value, _ = determinant_at(half, root)
+        slope = (determinant_at(half, root + step)[0]
+                 - determinant_at(half, root - step)[0]) / (2 * step)
+        if slope == 0 or not np.isfinite(slope):
+            break
+        move = value / slope
+        if abs(move) > 0.1 * abs(root):
+            break
+        root = root - move
+        if abs(move) <= 1e-13 * abs(root):
+            break
+    value, size = determinant_at(half, root)
+    return root, abs(value) / size
 
 
 def roots_by_determinant(half):
-    return determinant(half).zeros() * OMEGA_UNIT
+    """Zeros of det Z within the band, common factors cancelled.
+
+    The multiplied-out numerator also holds the factors that its denominator
+    shares. Each numerator root is polished on the determinant as evaluated
+    from the element values, and kept only where the determinant vanishes.
+    """
+    numerator, _ = determinant(half)
+    zeros = poly.polyroots(numerator) * OMEGA_UNIT
+    kept = []
+    for zero in zeros[(np.abs(zeros) > 1e-6 * OMEGA_UNIT) & (np.abs(zeros) < BAND)]:
+        root, residue = _polish(half, zero)
+        if residue > VANISHES or abs(root) >= BAND:
+            continue
+        if all(abs(root - other) > SAME_ROOT * abs(root) for other in kept):
+            kept.append(root)
+    return np.array(kept, dtype=complex)
 
 
 class _Nodal:
@@ -206,8 +304,8 @@ def roots_by_eigenvalues(half):
 
     # Solve G x = -s C x, keeping the finite eigenvalues
     values = linalg.eig(g, -c, right=False)
-    finite = values[np.isfinite(values) & (np.abs(values) < 1e6)]
-    return finite * OMEGA_UNIT
+    values = values[np.isfinite(values)] * OMEGA_UNIT
+    return values[np.abs(values) < BAND]
 
 
 def _significant(roots):
