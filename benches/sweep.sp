@@ -15,7 +15,7 @@ VPD pdsrc 0 0
 
 .control
 save v(amp) v(rfout) v(vsup) i(vidd) i(vib) v(xdut.dp) v(xdut.dn) v(xdut.gp) v(xdut.gn)
-tran 8p 112n 0 8p
+tran 4p 112n 0 4p
 set wr_singlescale
 set wr_vecnames
 wrdata sweep.dat v(amp) v(rfout) v(vsup) i(vidd) i(vib) v(xdut.dp) v(xdut.dn) v(xdut.gp) v(xdut.gn)

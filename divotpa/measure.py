@@ -465,26 +465,29 @@ def dc_power(t, supply_current, vdd, f0, t_start, cycles):
 
 
 def cm_remainder(t, vcm, f0, t_start, cycles):
-    """Return the peak-to-peak of vcm(t) - vcm(t - T) over a window.
+    """Return the peak-to-peak of vcm(t) - 2 vcm(t - T) + vcm(t - 2T) over a window.
 
-    The data window is `cycles` carrier periods from t_start, so the
-    difference covers its last cycles - 1 periods. Both are taken on a uniform
+    The data window is `cycles` carrier periods from t_start, so the second
+    difference covers its last cycles - 2 periods. Both are taken on a uniform
     grid of 64 points a period, resampled with cubic Hermite pieces. A signal
-    periodic in the carrier gives about zero, and a common-mode oscillation
-    at any other frequency f shows as 4 A |sin(pi f / f0)| peak to peak.
+    periodic in the carrier gives about zero, and so does one whose mean or
+    harmonic amplitudes still drift linearly, as they do while the bias
+    settles after a level step. A common-mode oscillation at any other
+    frequency f shows as 8 A sin(pi f / f0)**2 peak to peak.
     """
     t, v = _trace(t, vcm)
     period = _check_frequency(f0)
-    cycles = _check_count(cycles, least=2)
+    cycles = _check_count(cycles, least=3)
     t_stop = t_start + cycles * period
     times, _ = _window(t, v, t_start, t_stop)
     _check_steps(times, period / MIN_SAMPLES_PER_CYCLE,
                  f"{MIN_SAMPLES_PER_CYCLE} samples a cycle")
 
     step = period / RESAMPLE_POINTS_PER_CYCLE
-    count = (cycles - 1) * RESAMPLE_POINTS_PER_CYCLE + 1
-    grid = np.clip(t_start + period + step * np.arange(count), t[0], t[-1])
-    difference = _resample(t, v, grid) - _resample(t, v, grid - period)
+    count = (cycles - 2) * RESAMPLE_POINTS_PER_CYCLE + 1
+    grid = np.clip(t_start + 2 * period + step * np.arange(count), t[0], t[-1])
+    difference = (_resample(t, v, grid) - 2 * _resample(t, v, grid - period)
+                  + _resample(t, v, grid - 2 * period))
     return float(np.ptp(difference))
 
 

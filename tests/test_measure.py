@@ -386,12 +386,22 @@ def test_cm_remainder_of_periodic_signal():
     assert measure.cm_remainder(t, v, F0, 20e-9, 40) < 5e-3 * np.ptp(v)
 
 
-@pytest.mark.parametrize("frequency", [F0 / 2, 5e9])
+def test_cm_remainder_ignores_settling_drift():
+    # Harmonic amplitude and mean drifting by 1% and 2 mV a period, as while
+    # the bias settles; the first difference would read about 5 mV here
+    t = uneven_grid(60e-9, PERIOD / 100)
+    drift = t / PERIOD
+    v = (0.9 + 2e-3 * drift
+         + 0.25 * (1 + 0.01 * drift) * np.cos(4 * np.pi * F0 * t + 0.3))
+    assert measure.cm_remainder(t, v, F0, 20e-9, 40) < 0.2e-3
+
+
+@pytest.mark.parametrize("frequency", [F0 / 2, 6e9, 11.1e9])
 def test_cm_remainder_shows_oscillation(frequency):
     t = uneven_grid(60e-9, PERIOD / 50)
     v = (0.9 + 0.05 * np.cos(4 * np.pi * F0 * t)
          + 5e-3 * np.sin(2 * np.pi * frequency * t + 0.3))
-    expected = 4 * 5e-3 * abs(math.sin(math.pi * frequency / F0))
+    expected = 8 * 5e-3 * math.sin(math.pi * frequency / F0) ** 2
     assert measure.cm_remainder(t, v, F0, 20e-9, 40) == pytest.approx(
         expected, rel=0.05)
 
@@ -400,7 +410,7 @@ def test_cm_remainder_rejects_bad_window():
     t = uneven_grid(20e-9, PERIOD / 50)
     v = np.cos(2 * np.pi * F0 * t)
     with pytest.raises(ValueError, match="whole number"):
-        measure.cm_remainder(t, v, F0, 5e-9, 1)
+        measure.cm_remainder(t, v, F0, 5e-9, 2)
     with pytest.raises(ValueError, match="outside the data"):
         measure.cm_remainder(t, v, F0, 5e-9, 40)
 
