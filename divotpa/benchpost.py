@@ -14,6 +14,10 @@ SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
 MEASURE_CYCLES = 10
 
+# Highest input at which the device peaks stay within the 3.3 V rating at
+# ff_cold; the sweep runs past it to find P1dB and Psat
+RATED_INPUT_DBM = 5.0
+
 
 def emf_to_dbm(emf_peak):
     """Available power in dBm of a source with this EMF peak and 50 ohm."""
@@ -57,7 +61,8 @@ def sweep(folder):
 
     # Measure each level over its last whole cycles
     pin, pout, pdc, vdd, starts = [], [], [], [], []
-    for start, end, emf in plateaus(t, data["v(amp)"], 1.5 * window):
+    levels = plateaus(t, data["v(amp)"], 1.5 * window)
+    for start, end, emf in levels:
         if emf <= 0:
             raise ValueError("a sweep level has no drive")
         first = end - window
@@ -81,16 +86,22 @@ def sweep(folder):
     print(f"pae_pct = {measure.pae_at(pout, pin, pdc, 8.0):.4f}")
     print(f"psat_dbm = {measure.psat(pout):.4f}")
 
-    # Device peaks over the whole sweep
-    settle = starts[0]
+    # Device peaks up to the rated input
     dp, dn = data["v(xdut.dp)"], data["v(xdut.dn)"]
     gp, gn = data["v(xdut.gp)"], data["v(xdut.gn)"]
-    vds = max(measure.peak(t, dp, settle), measure.peak(t, dn, settle))
-    vgd = max(measure.peak(t, dp - gp, settle), measure.peak(t, dn - gn, settle))
-    vgs = max(measure.peak(t, gp, settle), measure.peak(t, gn, settle))
-    print(f"vds_peak_v = {vds:.4f}")
-    print(f"vgd_peak_v = {vgd:.4f}")
-    print(f"vgs_peak_v = {vgs:.4f}")
+    peaks = {"vds": [], "vgd": [], "vgs": []}
+    for level, (start, end, _) in enumerate(levels):
+        for name, (left, right) in (("vds", (dp, dn)), ("vgd", (dp - gp, dn - gn)),
+                                    ("vgs", (gp, gn))):
+            peaks[name].append(max(measure.peak_between(t, left, start, end),
+                                   measure.peak_between(t, right, start, end)))
+        print(f"  level {pin[level]:6.2f} dBm in  vds {peaks['vds'][-1]:.3f} V  "
+              f"vgd {peaks['vgd'][-1]:.3f} V  vgs {peaks['vgs'][-1]:.3f} V")
+    rated = pin <= RATED_INPUT_DBM + 0.01
+    if not rated.any():
+        raise ValueError(f"no sweep level at or below the rated {RATED_INPUT_DBM} dBm input")
+    for name in ("vds", "vgd", "vgs"):
+        print(f"{name}_peak_v = {max(np.asarray(peaks[name])[rated]):.4f}")
 
     # Common-mode residue at 8 dBm output and at the top level
     near = int(np.argmin(np.abs(pout - 8.0)))

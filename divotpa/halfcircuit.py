@@ -361,6 +361,6 @@ def published_case(lg, rg, ld, rd, cg=None, device=None):
 
     A gate capacitor cg in series with the gate inductor gives Section IV-B.
     """
-    gate = series(L(lg), R(rg), C(cg) if cg else None)
+    gate = series(L(lg), R(rg), C(cg) if cg is not None else None)
     drain = series(L(ld), R(rd))
     return HalfCircuit(device=device, gate=gate, drain=drain)

@@ -491,6 +491,15 @@ def cm_remainder(t, vcm, f0, t_start, cycles):
     return float(np.ptp(difference))
 
 
+def peak_between(t, v, t_start, t_stop):
+    """Return the largest |v| among the samples from t_start to t_stop."""
+    t, v = _trace(t, v)
+    inside = (t >= t_start) & (t <= t_stop)
+    if not inside.any():
+        raise ValueError(f"no sample from {t_start:.6g} to {t_stop:.6g} s")
+    return float(np.max(np.abs(v[inside])))
+
+
 def peak(t, v, t_start):
     """Return the largest |v| among the samples at or after t_start."""
     t, v = _trace(t, v)

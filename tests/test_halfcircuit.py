@@ -1,0 +1,332 @@
+"""Tests of the half-circuit solver."""
+
+import itertools
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from divotpa import cmstab  # noqa: E402
+from divotpa.halfcircuit import (C, L, R, Device, HalfCircuit, Tap,  # noqa: E402
+                                 impedance_at, least_damped, natural_frequencies,
+                                 parallel, published_case, roots_by_determinant,
+                                 roots_by_eigenvalues, series)
+from divotpa.netlist import read_params  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+GHZ = 2 * np.pi * 1e9
+
+
+def published():
+    with open(CASES / "published_cases.toml", "rb") as file:
+        return tomllib.load(file)
+
+
+def paper_device(with_ro):
+    values = dict(published()["device"])
+    if not with_ro:
+        values.pop("ro")
+    return Device(**values)
+
+
+def winding_r(section):
+    """Series resistances of the gate and drain inductors from Q at its frequency."""
+    return (2 * np.pi * section["q_hz"] * section["lg"] / section["q"],
+            2 * np.pi * section["q_hz"] * section["ld"] / section["q"])
+
+
+def section_3(with_ro=False):
+    case = published()["section_3"]
+    rg, rd = winding_r(case)
+    return published_case(case["lg"], rg, case["ld"], rd, device=paper_device(with_ro))
+
+
+def section_4b(rg=None):
+    case = published()["section_4b"]
+    rg_q, rd = winding_r(case)
+    return published_case(case["lg"], rg_q if rg is None else rg, case["ld"], rd,
+                          cg=case["cg"], device=paper_device(True))
+
+
+def ghz(root):
+    return abs(root.imag) / GHZ
+
+
+def report(label, roots):
+    print(label + ": " + ", ".join(f"{root.real / GHZ:+.3f}{root.imag / GHZ:+.3f}j GHz"
+                                   for root in roots))
+
+
+def upper(roots):
+    return [root for root in roots if root.imag > 0]
+
+
+def one_near(roots, frequency, tolerance):
+    near = [root for root in upper(roots) if abs(ghz(root) - frequency) < tolerance]
+    assert len(near) == 1, f"{len(near)} roots within {tolerance} GHz of {frequency} GHz"
+    return near[0]
+
+
+# published cases
+
+def test_section_3_roots():
+    """Section III gives a damped pair at 40.94 GHz and an unstable pair at 23.45 GHz."""
+    half = section_3()
+    roots = natural_frequencies(half)
+    report("Section III", roots)
+
+    # Two complex pairs and nothing else
+    assert len(roots) == 4
+    assert all(abs(root.imag) > 0 for root in roots)
+    assert len(upper(roots)) == 2
+
+    damped = one_near(roots, 40.94, 0.01)
+    unstable = one_near(roots, 23.45, 0.01)
+    assert damped.real < 0
+    assert unstable.real > 0
+
+    # Printed as 40.93 x 2 pi (-0.34 +- j) and 23.46 x 2 pi (0.15 +- j) Grad/s
+    assert -damped.real / damped.imag == pytest.approx(0.34, abs=0.005)
+    assert unstable.real / unstable.imag == pytest.approx(0.15, abs=0.005)
+
+    # No root near 43.76 GHz
+    assert all(abs(ghz(root) - 43.76) > 0.5 for root in roots)
+
+
+def test_section_3_methods_agree():
+    """Determinant roots and nodal eigenvalues of Section III agree root by root to 1e-4."""
+    half = section_3()
+    by_det = list(roots_by_determinant(half))
+    by_eig = [root for root in roots_by_eigenvalues(half) if abs(root) > 1e-6 * GHZ]
+    assert len(by_det) == len(by_eig) == 4
+    for root in by_det:
+        distance = [abs(root - other) / abs(root) for other in by_eig]
+        best = int(np.argmin(distance))
+        assert distance[best] < 1e-4, f"{root} has no eigenvalue within 1e-4"
+        by_eig.pop(best)
+
+
+def test_section_3_with_ro():
+    """Section III with ro 549 ohm moves the unstable pair to the printed 23.49 GHz."""
+    roots = natural_frequencies(section_3(with_ro=True))
+    report("Section III with ro", roots)
+    unstable = one_near(roots, 23.49, 0.01)
+    assert unstable.real > 0
+    root, ratio = least_damped(roots)
+    assert ratio < 0 and root.real == unstable.real
+
+
+def test_section_4b_roots():
+    """Section IV-B with Cg 150 fF has its unstable pair at 30.72 GHz."""
+    # The printed roots come out with 150 fF in series with the gate, although
+    # the section's text sets Cg to half the 150 fF coupling capacitance. With
+    # 75 fF the unstable pair sits at 36.47 GHz.
+    roots = natural_frequencies(section_4b())
+    report("Section IV-B", roots)
+    assert len(upper(roots)) == 2
+
+    unstable = one_near(roots, 30.72, 0.01)
+    assert unstable.real > 0
+    assert unstable.real / unstable.imag == pytest.approx(0.06, abs=0.005)
+    damped = one_near(roots, 44.3, 0.05)
+    assert damped.real < 0
+
+
+# design half-circuit
+
+def series_groups(tree):
+    """Every series group in a tree, as lists of leaf elements."""
+    kind, value = tree
+    if kind == "series":
+        yield [part for part in value if part[0] in ("R", "L", "C")]
+    if kind in ("series", "parallel"):
+        for part in value:
+            yield from series_groups(part)
+
+
+def exactly(value):
+    """Equal to rounding, with no absolute floor (pytest's default is 1e-12)."""
+    return pytest.approx(value, rel=1e-12, abs=0)
+
+
+def leaves(tree):
+    kind, value = tree
+    if kind in ("series", "parallel"):
+        for part in value:
+            yield from leaves(part)
+    else:
+        yield kind, value
+
+
+DESIGN_DEVICE = Device(cgs=1.66e-12, cgd=0.318e-12, cds=0.292e-12, gm=55.9e-3, ro=757.0)
+GCT = Tap(rpar=5.1e3, cpar=89e-15, rdamp=104.0, cdamp=3.0e-12)
+DCT = Tap(rpar=1.7e8, cpar=22e-15, rdamp=16.0, cdamp=9.6e-12)
+
+
+@pytest.mark.parametrize("scale", [1.0, 2.0])
+def test_design_gate_coupling_is_half_cw(scale):
+    """The gate branch holds the balun's inter-winding capacitance halved, times cw_scale."""
+    balun = read_params(ROOT / "models" / "balun_in.spice", "balun_in")
+    half = cmstab.design_half_circuit(DESIGN_DEVICE, GCT, DCT, 1e-9, cw_scale=scale)
+
+    # Find the primary half by its inductance
+    primary = [group for group in series_groups(half.gate)
+               if ("L", exactly(balun["lpri"] / 2)) in group]
+    assert len(primary) == 1
+    capacitors = [value for kind, value in primary[0] if kind == "C"]
+    assert capacitors == [exactly(scale * balun["cw"] / 2)]
+    print(f"cw_scale {scale}: gate coupling {capacitors[0] * 1e15:.1f} fF, "
+          f"cw {balun['cw'] * 1e15:.1f} fF")
+
+    # No other gate capacitor carries that value by chance
+    gate_c = [value for kind, value in leaves(half.gate) if kind == "C"]
+    assert sum(value == exactly(scale * balun["cw"] / 2) for value in gate_c) == 1
+
+
+def test_tap_shared_doubles_impedance():
+    """Tap.shared() holds R 2 rpar, C cpar/2, R 2 rdamp and C cdamp/2."""
+    tap = Tap(rpar=1.2e3, cpar=70e-15, rdamp=33.0, cdamp=4.7e-12)
+    shared = tap.shared()
+    assert shared == parallel(R(2.4e3), C(35e-15), series(R(66.0), C(2.35e-12)))
+
+    # Twice the whole network's impedance at three frequencies
+    for frequency in (0.1e9, 2.45e9, 30e9):
+        s = 2j * np.pi * frequency
+        whole = 1 / (1 / tap.rpar + s * tap.cpar + 1 / (tap.rdamp + 1 / (s * tap.cdamp)))
+        assert impedance_at(shared, s) == exactly(2 * whole)
+
+
+# missing values
+
+@pytest.mark.parametrize("label", ["gate C(0)", "cgd 0", "gate C(nan)"])
+def test_missing_capacitance_raises(label):
+    """A zero or NaN capacitor in the gate branch, or a zero Cgd, raises ValueError."""
+    device = paper_device(True)
+    gate = series(L(300e-12), R(2.5), C(150e-15))
+    if label == "gate C(0)":
+        gate = series(L(300e-12), R(2.5), C(0))
+    elif label == "cgd 0":
+        device.cgd = 0.0
+    else:
+        gate = series(L(300e-12), R(2.5), C(float("nan")))
+    half = HalfCircuit(device=device, gate=gate, drain=series(L(200e-12), R(1.7)))
+    with pytest.raises(ValueError):
+        natural_frequencies(half)
+
+
+# ngspice ring-down
+
+def netlist(tree, a, b, count, kick=None):
+    """SPICE lines for an impedance tree from node a to node b.
+
+    The first inductor gets the start current kick, if one is given.
+    """
+    kind, value = tree
+    if kind == "series":
+        lines = []
+        for index, part in enumerate(value):
+            end = b if index == len(value) - 1 else f"n{next(count)}"
+            lines += netlist(part, a, end, count, kick)
+            a = end
+        return lines
+    if kind == "parallel":
+        return [line for part in value for line in netlist(part, a, b, count, kick)]
+    line = f"{kind}{next(count)} {a} {b} {value:.12g}"
+    if kind == "L" and kick:
+        line += f" ic={kick.pop()}"
+    return [line]
+
+
+RING_DECK = """\
+* bare common-mode half-circuit ring-down
+{gate}
+{drain}
+CGS g 0 {cgs:.12g}
+CGD g d {cgd:.12g}
+CDS d 0 {cds:.12g}
+RO d 0 {ro:.12g}
+GM d 0 g 0 {gm:.12g}
+.options method=trap reltol=1e-7 abstol=1e-18 vntol=1e-12 chgtol=1e-20
+.control
+tran {step:.6g} {stop:.6g} 0 {step:.6g} uic
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata ring.txt v(g) v(d)
+.endc
+.end
+"""
+
+
+def run_ngspice(folder, deck):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    run = subprocess.run([ngspice, "-b", deck], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    assert run.returncode == 0, log
+    assert not re.search(r"^Error", log, re.M), log
+    return log
+
+
+def zero_crossings(time, value):
+    index = np.nonzero(np.sign(value[:-1]) != np.sign(value[1:]))[0]
+    return time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+
+def envelope_peaks(time, value):
+    """Peaks of |value|, refined by a parabola through each peak and its neighbours."""
+    size = np.abs(value)
+    index = np.nonzero((size[1:-1] > size[:-2]) & (size[1:-1] >= size[2:]))[0] + 1
+    before, peak, after = size[index - 1], size[index], size[index + 1]
+    shift = 0.5 * (before - after) / (before - 2 * peak + after)
+    return time[index] + shift * (time[1] - time[0]), peak - 0.25 * (before - after) * shift
+
+
+def test_ring_down_matches_ngspice(tmp_path):
+    """The bare half-circuit in ngspice rings at the least-damped root: 1% in frequency, 5% in decay."""
+    # Section IV-B with the gate resistance raised to 25 ohm, so every root is damped
+    half = section_4b(rg=25.0)
+    root, ratio = least_damped(natural_frequencies(half))
+    assert 0.02 < ratio < 0.2
+    frequency, decay = abs(root.imag) / (2 * np.pi), -root.real
+    print(f"solver: {frequency / 1e9:.4f} GHz, decay {decay:.5g} 1/s, damping {ratio:.4f}")
+
+    # 1 mA start current in the gate inductor, 0.05 ps step, 700 ps
+    count = itertools.count(1)
+    device = half.device
+    deck = RING_DECK.format(gate="\n".join(netlist(half.gate, "g", "0", count, ["1m"])),
+                            drain="\n".join(netlist(half.drain, "d", "0", count)),
+                            cgs=device.cgs + half.gate_c, cgd=device.cgd,
+                            cds=device.cds + half.drain_c, ro=device.ro, gm=device.gm,
+                            step=0.05e-12, stop=700e-12)
+    assert deck.count(" ic=") == 1
+    (tmp_path / "ring.sp").write_text(deck)
+    run_ngspice(tmp_path, "ring.sp")
+
+    rows = np.loadtxt(tmp_path / "ring.txt", skiprows=1)
+    assert rows.ndim == 2 and rows.shape[1] == 3 and rows.shape[0] > 10000
+    assert frequency * (rows[1, 0] - rows[0, 0]) < 1 / 200
+
+    # Fit from 100 ps, where the faster pair has decayed by e^-10, to 600 ps
+    for column, node in ((1, "v(g)"), (2, "v(d)")):
+        window = (rows[:, 0] > 100e-12) & (rows[:, 0] < 600e-12)
+        time, value = rows[window, 0], rows[window, column]
+        crossings = zero_crossings(time, value)
+        assert len(crossings) > 20
+        measured = 1 / (2 * np.polyfit(np.arange(len(crossings)), crossings, 1)[0])
+        peak_time, peak = envelope_peaks(time, value)
+        assert len(peak_time) > 20
+        measured_decay = -np.polyfit(peak_time, np.log(peak), 1)[0]
+        print(f"ngspice {node}: {measured / 1e9:.4f} GHz, decay {measured_decay:.5g} 1/s")
+        assert measured == pytest.approx(frequency, rel=0.01)
+        assert measured_decay == pytest.approx(decay, rel=0.05)
