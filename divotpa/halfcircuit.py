@@ -18,8 +18,9 @@ AGREE = 1e-4
 # Polished roots this close, relative to their magnitude, are one root.
 SAME_ROOT = 1e-6
 
-# The determinant vanishes at a root when it is this small against its terms.
-VANISHES = 1e-9
+# The determinant vanishes at a root when it is this small against its terms;
+# at a cancelled common factor it stays of order one.
+VANISHES = 1e-6
 
 # Natural frequencies are judged below this magnitude: above it every root is
 # an RC time constant of a few picoseconds, far above the device's transit
