@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and the cases below were worked by hand. This table keeps each case with its severity, the fix that the design carries, and the test or run of this project that covers it. Figures are from the whole sign-off run of 2026-12-22 unless another run is named. Every figure is on the schematic, because the core is not drawn yet.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - With rhigh alone at the gate centre tap, the gate loop (Cgs, the balun secondary half and the inter-winding capacitance) is damped to a ratio of about 0.05.
+     - high
+     - A damper at GCT (3 pF cap_cmim in series with about 110 ohm of rppd) and a damped decoupler at DCT (9.6 pF with about 16 ohm of rppd), both sized with the solver.
+     - The damping row at every corner (0.102 to 0.112). The mode is real: with the GCT damper a thousand times too large (the planted fault gct_damper_resistor) cmstab gives 0.0175 at tt, 0.0185 at ff_cold and 0.0162 at ss_hot, all near 11.3 GHz. The faults check applies the same patch and expects the damping row to fail.
+   * - R2
+     - A one-side two-port counts the capacitors across the drains as Cds.
+     - high
+     - cmstab measures a common-mode two-port, gates tied and drains tied, Y halved.
+     - tests/test_twoport.py: 2 pF across DP and DN leaves every element within 1e-6, and 2 pF from DP to ground raises cds by 1 pF.
+   * - R3
+     - An uncancelled branch pole becomes a false zero of the determinant (43.76 GHz on the published case).
+     - medium
+     - Branches are rational functions of s multiplied out exactly. Each numerator root is polished on the determinant evaluated from the element values and kept only where the determinant vanishes, and the set is checked against the nodal eigenvalues.
+     - tests/test_halfcircuit.py: the Section III case gives exactly two root pairs (40.94 GHz damped, 23.45 GHz unstable), nothing near 43.76 GHz, and both methods agree within 1e-4.
+   * - R4
+     - The inter-winding capacitance was ambiguous by a factor of two.
+     - medium
+     - The models hold 300 fF between the winding centres, and design_half_circuit enters half of it.
+     - tests/test_halfcircuit.py: Section IV-B gives 30.72 GHz with 150 fF, and the solver's gate branch holds cw/2 of the balun model (cw with twice the capacitance).
+   * - R5
+     - Without secondary tuning the output transformer loses 1.7 dB.
+     - medium
+     - pa_match at RFOUT (two cap_cmim, 1.81 pF in all as cmstab measures it at tt).
+     - Still missing: no run prints the loss of the output network. It is listed in signoff/pending.
+   * - R6
+     - Gain at ss_hot does not close at 3 mA a side.
+     - high
+     - About 5.4 mA a side at tt (10.9 mA supply current at tt, 9.8 mA at ss_hot).
+     - The gain row at every corner. It is still missed at ss_hot (9.84 dB), and P1dB at ss_hot is 6.54 dBm. Both are pending, with their attempts in doc/failures.rst.
+   * - R7
+     - The replica may leave no headroom for the IBIAS source at 1.08 V and -40 C.
+     - high
+     - The replica's current density was chosen against an operating point at ss_cold.
+     - The ibias_headroom row. The idle bench at ss_cold (signoff sim idle --corner ss_cold, 2026-12-22) gives VDD - V(IBIAS) of 0.2016 V and 9.93 mW quiescent power. Its ten mismatch samples spread from 0.193 to 0.206 V, so the margin is thin and is the next thing to widen.
+   * - R8
+     - The end of the fast-charge phase kicks the common mode after 30 ns.
+     - high
+     - The phase ends by 21 ns at its slowest corner, and the bypass switch turns off slowly.
+     - The cm_pd_step row (26 ns at tt, the worst corner) and the clamp bench's fast_charge_end rows (20.7 ns at ss_cold).
+   * - R9
+     - The gate-to-drain voltage passes 3.3 V at the top of the input sweep at ff_cold.
+     - medium
+     - The rated input is 5 dBm. The sweep goes on to 7 dBm for P1dB and Psat, and the peaks are judged up to the rated input.
+     - The vds_peak and vgd_peak rows (3.17 and 3.13 V at ff_cold, against 3.37 and 3.49 V at 7 dBm). Still open: the run with PD high and RF present, and the pair's length of 0.45 um against a rating stated for 0.6 um, which the datasheet must state. Both are listed in signoff/pending.
+   * - R10
+     - CI time overruns once the core is extracted.
+     - medium
+     - A 14-level sweep and a wake run to 250 ns, with the timepoint cost recorded.
+     - README, Benches: 97 s for the whole sign-off on eight cores, 0.72 ms a timepoint of the schematic. To be measured again on the extracted core.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 64
+
+   * - Case
+     - Finding
+     - Outcome
+   * - 1
+     - Only the leaf cells are checked, so a fault in the assembled core (EN and FC swapped, a long drain route) would pass every leaf check.
+     - Not built yet. The drawn core must be drawn, checked and extracted as one block, in a configuration of kind analog that carries the gain, P1dB, PAE and damping rows, with kind models kept for the schematic parts. The replica fingers belong to pa_bias. Listed in signoff/pending (drawn_core, fault_layout).
+   * - 2
+     - Elements shared at a centre tap must enter the half-circuit at twice their impedance.
+     - Held for the plan, and fixed. Tap.shared() doubles the tap's resistances and halves its capacitances, and design_half_circuit enters the bias line at twice its inductance and the package at twice its inductance and resistance. tests/test_halfcircuit.py checks the doubling. No test yet compares the solver with the ringing of the full two-sided netlist.
+   * - 3
+     - The solver read damper values from the cell netlists, not at the corner.
+     - Held, and fixed. cmstab measures the admittance of each centre-tap network in the same ngspice run and fits its elements there. The fits showed the effect: with rsil the GCT damper read 71.7 ohm at ff_cold and 146 ohm at ss_hot (104 ohm at tt), and damping fell to 0.077 at ff_cold. Both dampers are now rppd, which reads 99 to 119 ohm over the corners.
+   * - 4
+     - No bench could see a common-mode oscillation while the PA delivers power.
+     - Already handled, and sharpened. The sweep takes the drain common mode over ten carrier periods at 8 dBm output and at the top input level, and the cm_residue row holds its second difference over successive periods under 2 mV. The first difference read 3.4 mV at tt from the bias still settling after each level step, with no spectral line off the carrier harmonics, so the second difference, which cancels a linear drift, is used (doc/failures.rst). Worst 1.82 mV at ff_cold.

@@ -1,0 +1,57 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and its fix. Attempts at a row that is still missed are kept under that row. Figures name the run that gave them.
+
+Gain, P1dB and function at ss_hot
+---------------------------------
+
+At 1.08 V and 105 C the gain row reads 9.84 dB against 10 dB, the transient gain of the function row 9.53 dB, and output P1dB 6.54 dBm against 8 dBm (whole sign-off run of 2026-12-22). The other corners meet all three, with P1dB of 10.9 to 14.3 dBm. The pair carries about 4.9 mA a side at ss_hot, and its gm of 43 mS a side (cmstab's two-port at ss_hot) is too low to hold both gain and compression at the drain load of 70 to 80 ohm.
+
+The first three attempts were run in an earlier session. Their logs did not survive a restart of the machine, so only their outcome is kept.
+
+1. The drain winding of the output transformer was lowered to 1.6 to 2.0 nH, for a lower drain load. Gain at ss_hot did not rise.
+2. The drains were tuned harder. P1dB rose and gain fell by about as much, so neither row closed.
+3. The bias was raised to 13 mA a side. P1dB at ss_hot reached about 11 dBm, but quiescent power rose to about 28 mW, over the 20 mW row.
+
+The rows stay pending with these figures. The next step is a wider pair at the same current density, which raises gm at ss_hot without the quiescent cost of attempt 3, with the balun retuned for the larger Cgs.
+
+Drain centre-tap mode at 15 GHz
+-------------------------------
+
+With about 5 ohm in series with the drain decoupler, the solver found a mode near 15 GHz with a damping ratio of 0.089 at tt. It is the drain winding half with half the output inter-winding capacitance and the load winding half, damped only by the winding loss and the decoupler's resistor. That resistor's resistor was raised to about 16 ohm, which moves the least-damped root to the gate loop at 11 GHz.
+
+GCT damper spread over the corners
+----------------------------------
+
+The GCT damper was first drawn in rsil. Its fitted value was 71.7 ohm at ff_cold and 146 ohm at ss_hot, against 104 ohm at tt, because salicided poly moves by about 0.3% per kelvin on top of its process corner. The damping row read 0.077 at ff_cold. Both dampers were redrawn in rppd, whose value is flat with temperature, and the GCT damper was sized to about 110 ohm. The row now reads 0.102 to 0.112 over the corners.
+
+Determinant roots lost in the polynomial arithmetic
+---------------------------------------------------
+
+The first solver kept every branch as a ratio of factored polynomials and cancelled factors as it went. On the PA's half-circuit (degree 13, roots from 4 MHz to 1.3 THz) its value at low frequency differed from the directly evaluated determinant by orders of magnitude, and its roots disagreed with the nodal eigenvalues, so cmstab stopped with an error. The branches are now multiplied out without division, each numerator root is polished by Newton steps on the determinant evaluated from the element values, and a root is kept only where the determinant vanishes against the size of its terms. A first tolerance of 1e-9 of the terms dropped a true real root at -192 GHz (residue 1.3e-9), which the eigenvalue check caught. The tolerance is now 1e-6, where a cancelled common factor sits near 1.
+
+cmstab could not find the fixture
+---------------------------------
+
+The extraction deck included the benches' fixture, whose includes are relative to the project root, from the run folder, and ngspice stopped. The deck now writes the fixture in line with its includes made absolute.
+
+Common-mode residue under drive read the bias settling
+------------------------------------------------------
+
+The sweep's residue was first the first difference of the drain common mode over successive carrier periods. At tt it read 3.4 mV at the top input level against the 2 mV row. The per-period means of the difference were under 0.1 mV, the spectrum held only the carrier harmonics, and the difference was the same in every period, so the 540 mV second harmonic was still changing by about 0.5% a period while the bias settled after the level step. The residue is now the second difference, which cancels a linear drift and shows an oscillation at f as 8 A sin^2(pi f / f0) peak to peak. It reads 0.63 mV at tt and 1.82 mV at ff_cold.
+
+Sweep time step
+---------------
+
+With an 8 ps limit on the time step, P1dB at tt read 11.86 dBm, and with 4 ps it read 11.61 dBm. The sweep now runs at 4 ps, which costs about 2 s more at tt.
+
+Device peaks at the top of the sweep
+------------------------------------
+
+At ff_cold the drain reached 3.37 V and the drain-to-gate voltage 3.49 V at 7 dBm input, over the 3.3 V rating. The rated input is 5 dBm, where they are 3.17 and 3.13 V, and the peak rows judge the levels up to it. The sweep still runs to 7 dBm to find P1dB and Psat.
+
+Ripple test expectation
+-----------------------
+
+A test of the ripple windows expected a value that ignored the tilt that the trend fit leaves on a cosine. The test signal is now a cosine centred on each window, on a 2 ps grid, whose answer is exact.
