@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/divotpa.toml
 BENCHES := gain sweep wake idle cmstep clamp cmstab
 
-.PHONY: deps typical test check
+.PHONY: deps typical test check plots
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -22,3 +22,8 @@ test: deps
 
 check: test
 	signoff run $(CONFIG)
+
+# Datasheet plots from the last sign-off run
+plots:
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) doc/plots.py

@@ -14,12 +14,12 @@ The first three attempts were run in an earlier session. Their logs did not surv
 2. The drains were tuned harder. P1dB rose and gain fell by about as much, so neither row closed.
 3. The bias was raised to 13 mA a side. P1dB at ss_hot reached about 11 dBm, but quiescent power rose to about 28 mW, over the 20 mW row.
 
-The rows stay pending with these figures. The next step is a wider pair at the same current density, which raises gm at ss_hot without the quiescent cost of attempt 3, with the balun retuned for the larger Cgs.
+The change of both dampers from rsil to rppd (below) moved P1dB at ss_hot from 7.00 to 6.54 dBm (whole sign-off runs of 2026-12-22 before and after it), with the GCT damper going from 146 to 119 ohm at that corner. The damper carries the gates' second-harmonic common-mode current, so its value bears on the bias point under drive. The rows stay pending with these figures. The next step is a wider pair at the same current density, which raises gm at ss_hot without the quiescent cost of attempt 3, with the balun retuned for the larger Cgs.
 
 Drain centre-tap mode at 15 GHz
 -------------------------------
 
-With about 5 ohm in series with the drain decoupler, the solver found a mode near 15 GHz with a damping ratio of 0.089 at tt. It is the drain winding half with half the output inter-winding capacitance and the load winding half, damped only by the winding loss and the decoupler's resistor. That resistor's resistor was raised to about 16 ohm, which moves the least-damped root to the gate loop at 11 GHz.
+With about 5 ohm in series with the drain decoupler, the solver found a mode near 15 GHz with a damping ratio of 0.089 at tt. It is the drain winding half with half the output inter-winding capacitance and the load winding half, damped only by the winding loss and the decoupler's resistor. That resistor was raised to about 16 ohm, which moves the least-damped root to the gate loop at 11 GHz.
 
 GCT damper spread over the corners
 ----------------------------------

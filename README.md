@@ -36,6 +36,10 @@ Every figure below is from the whole sign-off run (`signoff run signoff/divotpa.
 | psat (stretch) | at least 12 dBm | 11.98 dBm | ss_hot | schematic | pending |
 | damping_2cw (stretch) | at least 0.1 | 0.123 | ss_hot | schematic | met on the schematic |
 
+![Power sweep at the five corners](doc/sweep.png)
+
+The plot is made by `make plots` (doc/plots.py) from the same run. The dotted lines mark the rated input of 5 dBm and the 8 dBm output of the PAE row. At ss_hot the gain falls from about 2 dBm of output onwards, well before the other corners.
+
 The project adds rows of its own to the sign-off configuration.
 
 | Row | Limit | Worst figure | Corner | Status |
