@@ -16,6 +16,7 @@ from divotpa.netlist import read_params
 ROOT = Path(__file__).resolve().parent.parent
 TWO_PORT_HZ = 1e9
 FIT_HZ = np.geomspace(0.3e9, 30e9, 13)
+FIT_POINTS_PER_DECADE = 6
 FIT_TOLERANCE = 0.05
 LBIAS_SWEEP = np.linspace(0.0, 2e-9, 21)
 
@@ -64,11 +65,30 @@ ac lin 1 {two_port} {two_port}
 let cm = imag(-i(vm1))/(2*pi*{two_port})
 echo "cmatch = $&cm"
 
+{two_port_steps}
+* gate centre tap admittance
+alter vgt ac = 1
+ac dec {fit_points} {fit_low} {fit_high}
+let ygt = -i(vgt)
+wrdata ygct.dat real(ygt) imag(ygt)
+
+* drain centre tap admittance
+alter vgt ac = 0
+alter vdt ac = 1
+ac dec {fit_points} {fit_low} {fit_high}
+let ydt = -i(vdt)
+wrdata ydct.dat real(ydt) imag(ydt)
+.endc
+.end
+"""
+
+# Tied two-port at one frequency: port 1 the gates, port 2 the drains
+TWO_PORT_STEPS = """\
 * port 1 driven
-alter vg1 ac = 1
-ac lin 1 {two_port} {two_port}
-let y11 = -i(vg1)
-let y21 = -i(vd1)
+alter {gate} ac = 1
+ac lin 1 {frequency} {frequency}
+let y11 = -i({gate})
+let y21 = -i({drain})
 let y11r = real(y11)
 let y11i = imag(y11)
 echo "y11 = $&y11r $&y11i"
@@ -77,33 +97,18 @@ let y21i = imag(y21)
 echo "y21 = $&y21r $&y21i"
 
 * port 2 driven
-alter vg1 ac = 0
-alter vd1 ac = 1
-ac lin 1 {two_port} {two_port}
-let y12 = -i(vg1)
-let y22 = -i(vd1)
+alter {gate} ac = 0
+alter {drain} ac = 1
+ac lin 1 {frequency} {frequency}
+let y12 = -i({gate})
+let y22 = -i({drain})
 let y12r = real(y12)
 let y12i = imag(y12)
 echo "y12 = $&y12r $&y12i"
 let y22r = real(y22)
 let y22i = imag(y22)
 echo "y22 = $&y22r $&y22i"
-
-* gate centre tap admittance
-alter vd1 ac = 0
-alter vgt ac = 1
-ac dec 2 {fit_low} {fit_high}
-let ygt = -i(vgt)
-wrdata ygct.dat real(ygt) imag(ygt)
-
-* drain centre tap admittance
-alter vgt ac = 0
-alter vdt ac = 1
-ac dec 2 {fit_low} {fit_high}
-let ydt = -i(vdt)
-wrdata ydct.dat real(ydt) imag(ydt)
-.endc
-.end
+alter {drain} ac = 0
 """
 
 SPICEINIT = """\
@@ -138,8 +143,10 @@ def run_extraction(env):
     (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=env["PDK_ROOT"]))
     deck = DECK.format(corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
                        netlist=env["SIGNOFF_NETLIST"], fixture=fixture_text(),
-                       two_port=TWO_PORT_HZ, fit_low=FIT_HZ[0],
-                       fit_high=FIT_HZ[-1])
+                       two_port=TWO_PORT_HZ, fit_low=FIT_HZ[0], fit_high=FIT_HZ[-1],
+                       fit_points=FIT_POINTS_PER_DECADE,
+                       two_port_steps=TWO_PORT_STEPS.format(gate="vg1", drain="vd1",
+                                                            frequency=TWO_PORT_HZ))
     (folder / "extract.sp").write_text(deck)
 
     # Run ngspice on one thread
@@ -152,11 +159,13 @@ def run_extraction(env):
     return result.stdout, folder
 
 
-def parse_values(text):
+EXTRACTED = ("op_vgct", "op_vdct", "op_pair_a", "cmatch", "y11", "y21", "y12", "y22")
+
+
+def parse_values(text, names=EXTRACTED):
     """Pick the echoed 'name = value [value]' lines of the extraction."""
     values = {}
-    for name in ("op_vgct", "op_vdct", "op_pair_a", "cmatch",
-                 "y11", "y21", "y12", "y22"):
+    for name in names:
         match = re.search(rf"^{name} = (\S+)(?: (\S+))?\s*$", text, re.M)
         if not match:
             raise ValueError(f"extraction printed no {name}")

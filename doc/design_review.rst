@@ -81,7 +81,7 @@ Second review of the plan
      - Not built yet. The drawn core must be drawn, checked and extracted as one block, in a configuration of kind analog that carries the gain, P1dB, PAE and damping rows, with kind models kept for the schematic parts. The replica fingers belong to pa_bias. Listed in signoff/pending (drawn_core, fault_layout).
    * - 2
      - Elements shared at a centre tap must enter the half-circuit at twice their impedance.
-     - Held for the plan, and fixed. Tap.shared() doubles the tap's resistances and halves its capacitances, and design_half_circuit enters the bias line at twice its inductance and the package at twice its inductance and resistance. tests/test_halfcircuit.py checks the doubling. No test yet compares the solver with the ringing of the full two-sided netlist.
+     - Held for the plan, and fixed. Tap.shared() doubles the tap's resistances and halves its capacitances, and design_half_circuit enters the bias line at twice its inductance and the package at twice its inductance and resistance. tests/test_halfcircuit.py checks the doubling, and compares the half-circuit with the full two-sided netlist (both transformer models, both tap networks at netlist value, the package) in an ngspice AC sweep from 0.3 to 60 GHz: gate and drain voltages agree within 1e-9 at 2 nH and 0.7 nH of bias line, so every mode seen at the gates and drains has the same natural frequency. With the gate tap left undoubled the responses differ by 31% and the least damping moves from 0.107 to 0.051 at 2 nH. On this design the error lowers the damping instead of raising it, but either direction misjudges the row. The ringing of the two-sided netlist is not compared, because its many overlapping modes make a transient fit less exact than the AC comparison.
    * - 3
      - The solver read damper values from the cell netlists, not at the corner.
      - Held, and fixed. cmstab measures the admittance of each centre-tap network in the same ngspice run and fits its elements there. The fits showed the effect: with rsil the GCT damper read 71.7 ohm at ff_cold and 146 ohm at ss_hot (104 ohm at tt), and damping fell to 0.077 at ff_cold. Both dampers are now rppd, which reads 99 to 119 ohm over the corners.

@@ -330,3 +330,188 @@ def test_ring_down_matches_ngspice(tmp_path):
         print(f"ngspice {node}: {measured / 1e9:.4f} GHz, decay {measured_decay:.5g} 1/s")
         assert measured == pytest.approx(frequency, rel=0.01)
         assert measured_decay == pytest.approx(decay, rel=0.05)
+
+
+# two-sided netlist against the half-circuit
+
+TWO_SIDED_DEVICE = Device(cgs=1655.7e-15, cgd=318.0e-15, cds=292.0e-15, gm=55.9e-3, ro=757.0)
+TWO_SIDED_GCT = Tap(rpar=5124.0, cpar=89.4e-15, rdamp=103.8, cdamp=3.022e-12)
+TWO_SIDED_DCT = Tap(rpar=1.73e8, cpar=21.7e-15, rdamp=16.2, cdamp=9.624e-12)
+
+# 0.3 to 60 GHz at 20 points a decade
+AC_START, AC_STOP, AC_POINTS = 0.3e9, 60e9, 20
+
+TWO_SIDED_DECK = """\
+* two-sided common-mode circuit: both sides, the real balun and output transformer
+.include {balun}
+.include {output}
+
+* windings, with the balun primary ends and the load winding ends grounded
+XB 0 0 gp gn ct balun_in
+XO dp dn dct 0 0 xfmr_out
+
+* bias line and gate centre-tap network
+LBIAS ct gct {lbias:.12g}
+{gct}
+
+* drain centre-tap network and package
+{dct}
+LPKG dct pkg {lpkg:.12g}
+RPKG pkg 0 {rpkg:.12g}
+
+* one linear device a side
+{plus}
+{minus}
+
+* 1 A into each gate, in common mode
+IGP 0 gp ac 1
+IGN 0 gn ac 1
+.control
+ac dec {points} {start:.6g} {stop:.6g}
+set wr_singlescale
+set wr_vecnames
+wrdata {output_file} v(gp) v(gn) v(dp) v(dn)
+.endc
+.end
+"""
+
+HALF_DECK = """\
+* common-mode half-circuit, 1 A into the gate
+{gate}
+{drain}
+CEG g 0 {gate_c:.12g}
+CED d 0 {drain_c:.12g}
+{device}
+IG 0 g ac 1
+.control
+ac dec {points} {start:.6g} {stop:.6g}
+set wr_singlescale
+set wr_vecnames
+wrdata {output_file} v(g) v(d)
+.endc
+.end
+"""
+
+
+def device_lines(device, gate, drain, side):
+    """A linear device: Cgs, Cgd, Cds, gm from the gate voltage into the drain, and ro."""
+    return "\n".join([f"CGS{side} {gate} 0 {device.cgs:.12g}",
+                      f"CGD{side} {gate} {drain} {device.cgd:.12g}",
+                      f"CDS{side} {drain} 0 {device.cds:.12g}",
+                      f"GM{side} {drain} 0 {gate} 0 {device.gm:.12g}",
+                      f"RO{side} {drain} 0 {device.ro:.12g}"])
+
+
+def tap_lines(tap, node, name):
+    """A centre-tap network at its netlist values: rpar, cpar and rdamp in series with cdamp."""
+    return "\n".join([f"RPAR{name} {node} 0 {tap.rpar:.12g}",
+                      f"CPAR{name} {node} 0 {tap.cpar:.12g}",
+                      f"RDAMP{name} {node} damp{name} {tap.rdamp:.12g}",
+                      f"CDAMP{name} damp{name} 0 {tap.cdamp:.12g}"])
+
+
+def read_ac(path, names):
+    """Frequencies and complex node voltages from a wrdata file of an AC run."""
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    assert header == ["frequency"] + [name for name in names for _ in range(2)], header
+    rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    assert rows.shape[1] == 1 + 2 * len(names)
+    assert np.all(np.isfinite(rows))
+    voltages = {name: rows[:, 1 + 2 * index] + 1j * rows[:, 2 + 2 * index]
+                for index, name in enumerate(names)}
+    return rows[:, 0], voltages
+
+
+def run_half_deck(folder, half, label):
+    """Run one half-circuit in ngspice; return its frequencies, v(g) and v(d)."""
+    count = itertools.count(1)
+    deck = HALF_DECK.format(gate="\n".join(netlist(half.gate, "g", "0", count)),
+                            drain="\n".join(netlist(half.drain, "d", "0", count)),
+                            gate_c=half.gate_c, drain_c=half.drain_c,
+                            device=device_lines(half.device, "g", "d", ""),
+                            points=AC_POINTS, start=AC_START, stop=AC_STOP,
+                            output_file=f"{label}.txt")
+    (folder / f"{label}.sp").write_text(deck)
+    log = run_ngspice(folder, f"{label}.sp")
+    assert not re.search(r"^Warning", log, re.M), log
+    frequency, voltages = read_ac(folder / f"{label}.txt", ["v(g)", "v(d)"])
+    return frequency, voltages["v(g)"], voltages["v(d)"]
+
+
+def relative_error(value, reference):
+    return np.abs(value - reference) / np.abs(reference)
+
+
+def gate_branch(balun, lbias, tap_tree):
+    """The gate branch as design_half_circuit builds it, with the given tap tree."""
+    primary = series(C(balun["cw"] / 2), L(balun["lpri"] / 2),
+                     R(cmstab.winding_resistance(balun, balun["lpri"] / 2)))
+    bias = series(L(2 * lbias) if lbias > 0 else None, tap_tree)
+    return cmstab.winding_branch(balun["lsec"] / 2,
+                                 cmstab.winding_resistance(balun, balun["lsec"] / 2),
+                                 [primary, bias])
+
+
+@pytest.mark.parametrize("lbias", [2e-9, 0.7e-9])
+def test_half_circuit_equals_two_sided_netlist(tmp_path, lbias):
+    """The half-circuit matches the two-sided netlist at gates and drains within 0.5% over 0.3 to 60 GHz, so the modes seen there share natural frequencies."""
+    balun_path = ROOT / "models" / "balun_in.spice"
+    output_path = ROOT / "models" / "xfmr_out.spice"
+    fixture = read_params(ROOT / "benches" / "fixture.spice")
+    device, gct, dct = TWO_SIDED_DEVICE, TWO_SIDED_GCT, TWO_SIDED_DCT
+
+    # Run the two-sided circuit with its taps at their netlist values
+    deck = TWO_SIDED_DECK.format(balun=balun_path, output=output_path, lbias=lbias,
+                                 gct=tap_lines(gct, "gct", "G"),
+                                 dct=tap_lines(dct, "dct", "D"),
+                                 lpkg=fixture["lpkg"], rpkg=fixture["rpkg"],
+                                 plus=device_lines(device, "gp", "dp", "P"),
+                                 minus=device_lines(device, "gn", "dn", "N"),
+                                 points=AC_POINTS, start=AC_START, stop=AC_STOP,
+                                 output_file="two_sided.txt")
+    (tmp_path / "two_sided.sp").write_text(deck)
+    log = run_ngspice(tmp_path, "two_sided.sp")
+    assert not re.search(r"^Warning", log, re.M), log
+    frequency, two = read_ac(tmp_path / "two_sided.txt", ["v(gp)", "v(gn)", "v(dp)", "v(dn)"])
+    assert len(frequency) == int(np.floor(AC_POINTS * np.log10(AC_STOP / AC_START))) + 1
+    assert frequency[0] == pytest.approx(AC_START) and frequency[-1] <= AC_STOP
+
+    # Check that both sides move together
+    symmetry = max(np.max(relative_error(two["v(gn)"], two["v(gp)"])),
+                   np.max(relative_error(two["v(dn)"], two["v(dp)"])))
+    print(f"lbias {lbias * 1e9:.2f} nH: two-sided symmetry, largest error {symmetry:.2e}")
+    assert symmetry < 1e-6
+
+    # Run the solver's half-circuit and compare it point by point
+    half = cmstab.design_half_circuit(device, gct, dct, lbias)
+    half_frequency, gate, drain = run_half_deck(tmp_path, half, "half")
+    assert np.array_equal(half_frequency, frequency)
+    gate_error = relative_error(gate, two["v(gp)"])
+    drain_error = relative_error(drain, two["v(dp)"])
+    print(f"lbias {lbias * 1e9:.2f} nH: half-circuit against two-sided, largest error "
+          f"{np.max(gate_error):.2e} at the gate ({frequency[np.argmax(gate_error)] / 1e9:.2f} GHz), "
+          f"{np.max(drain_error):.2e} at the drain ({frequency[np.argmax(drain_error)] / 1e9:.2f} GHz)")
+    assert np.max(gate_error) < 0.005
+    assert np.max(drain_error) < 0.005
+
+    root, ratio = least_damped(natural_frequencies(half))
+    print(f"lbias {lbias * 1e9:.2f} nH: least damped root {ghz(root):.3f} GHz, ratio {ratio:.4f}")
+
+    # Build the same half-circuit with the gate tap not doubled
+    balun = read_params(balun_path, "balun_in")
+    assert gate_branch(balun, lbias, gct.shared()) == half.gate
+    whole = parallel(R(gct.rpar), C(gct.cpar), series(R(gct.rdamp), C(gct.cdamp)))
+    wrong = HalfCircuit(device=device, gate=gate_branch(balun, lbias, whole), drain=half.drain,
+                        gate_c=half.gate_c, drain_c=half.drain_c)
+
+    # Show the comparison catches it, in the response and in the damping; at
+    # these values the undoubled tap reads the damping lower, not higher
+    _, wrong_gate, wrong_drain = run_half_deck(tmp_path, wrong, "undoubled")
+    wrong_error = max(np.max(relative_error(wrong_gate, two["v(gp)"])),
+                      np.max(relative_error(wrong_drain, two["v(dp)"])))
+    wrong_root, wrong_ratio = least_damped(natural_frequencies(wrong))
+    print(f"lbias {lbias * 1e9:.2f} nH: gate tap not doubled, largest error {wrong_error:.1%}, "
+          f"least damped root {ghz(wrong_root):.3f} GHz, ratio {wrong_ratio:.4f}")
+    assert wrong_error > 0.05
+    assert abs(wrong_ratio - ratio) > 0.1 * ratio

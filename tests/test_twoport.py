@@ -11,7 +11,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from divotpa.cmstab import SPICEINIT, TWO_PORT_HZ, two_port_elements  # noqa: E402
+from divotpa.cmstab import (SPICEINIT, TWO_PORT_HZ, TWO_PORT_STEPS,  # noqa: E402
+                            parse_values, two_port_elements)
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRA_C = 2e-12
@@ -32,30 +33,7 @@ X1 g g dp dn 0 pa_pair
 {extra}
 
 .control
-* port 1 driven
-alter vg ac = 1
-ac lin 1 {frequency} {frequency}
-let y11 = -i(vg)
-let y21 = -i(vd)
-let y11r = real(y11)
-let y11i = imag(y11)
-echo "y11 = $&y11r $&y11i"
-let y21r = real(y21)
-let y21i = imag(y21)
-echo "y21 = $&y21r $&y21i"
-
-* port 2 driven
-alter vg ac = 0
-alter vd ac = 1
-ac lin 1 {frequency} {frequency}
-let y12 = -i(vg)
-let y22 = -i(vd)
-let y12r = real(y12)
-let y12i = imag(y12)
-echo "y12 = $&y12r $&y12i"
-let y22r = real(y22)
-let y22i = imag(y22)
-echo "y22 = $&y22r $&y22i"
+{steps}
 .endc
 .end
 """
@@ -72,16 +50,6 @@ def kit_root():
     return pdk
 
 
-def parse_y(text):
-    """The four echoed 'yij = re im' lines as complex values in S."""
-    values = {}
-    for name in ("y11", "y21", "y12", "y22"):
-        match = re.search(rf"^{name} = (\S+) (\S+)\s*$", text, re.M)
-        assert match, f"ngspice printed no {name}:\n{text}"
-        values[name] = complex(float(match.group(1)), float(match.group(2)))
-    return values
-
-
 def pair_elements(folder, extra):
     """Run the tied pair with an extra element line and return the halved device values."""
     ngspice = shutil.which("ngspice")
@@ -94,12 +62,13 @@ def pair_elements(folder, extra):
     (folder / ".spiceinit").write_text(spiceinit)
     (folder / "pair.sp").write_text(DECK.format(
         models=f"{pdk}/ihp-sg13g2/libs.tech/ngspice/models",
-        cell=ROOT / "cells" / "pa_pair.spice", extra=extra, frequency=TWO_PORT_HZ))
+        cell=ROOT / "cells" / "pa_pair.spice", extra=extra,
+        steps=TWO_PORT_STEPS.format(gate="vg", drain="vd", frequency=TWO_PORT_HZ)))
     run = subprocess.run([ngspice, "-b", "pair.sp"], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     assert run.returncode == 0, log
     assert not re.search(r"^Error", log, re.M), log
-    elements = two_port_elements(parse_y(log))
+    elements = two_port_elements(parse_values(log, ("y11", "y21", "y12", "y22")))
     print(f"{extra or 'as drawn'}: " + ", ".join(f"{name} {value:.6g}"
                                                  for name, value in elements.items()))
     return elements

@@ -107,4 +107,4 @@ At every corner the least-damped root is the gate loop near 11 GHz at 2 nH of bi
 
 ## Tests
 
-`python3 -m pytest -q tests` runs the measurement tests and the solver tests. The solver tests reproduce the published Section III roots (40.94 GHz damped, 23.45 GHz unstable) and the Section IV-B root (30.72 GHz), compare a bare half-circuit's ringing in ngspice with the solver, and check that a capacitor across the drains leaves the common-mode two-port unchanged. tests/faults holds the planted faults that the sign-off applies to a copy of the project.
+`python3 -m pytest -q tests` runs the measurement tests and the solver tests. The solver tests reproduce the published Section III roots (40.94 GHz damped, 23.45 GHz unstable) and the Section IV-B root (30.72 GHz), compare a bare half-circuit's ringing in ngspice with the solver, show that the half-circuit with its doubled shared elements responds exactly as the full two-sided netlist does, and check that a capacitor across the drains leaves the common-mode two-port unchanged. tests/faults holds the planted faults that the sign-off applies to a copy of the project.
