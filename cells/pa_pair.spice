@@ -9,5 +9,5 @@ XM1 DP GP VSS VSS sg13_hv_nmos w=30u l=0.45u ng=5 m=40 ; L at the thick-oxide mi
 XM2 DN GN VSS VSS sg13_hv_nmos w=30u l=0.45u ng=5 m=40 ; mirror of XM1
 
 * differential drain tuning
-XCD DP DN cap_cmim w=14u l=14u ; 0.3 pF, with the device's 0.29 pF tunes the output winding
+XCD DP DN cap_cmim w=13u l=13u ; 0.25 pF, with the device's 0.29 pF tunes the output winding; more trades gain at ss_hot for P1dB
 .ends pa_pair

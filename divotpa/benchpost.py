@@ -16,7 +16,7 @@ MEASURE_CYCLES = 10
 
 # Highest input at which the device peaks stay within the 3.3 V rating at
 # ff_cold; the sweep runs past it to find P1dB and Psat
-RATED_INPUT_DBM = 5.0
+RATED_INPUT_DBM = 4.0
 
 
 def emf_to_dbm(emf_peak):
@@ -103,11 +103,12 @@ def sweep(folder):
     for name in ("vds", "vgd", "vgs"):
         print(f"{name}_peak_v = {max(np.asarray(peaks[name])[rated]):.4f}")
 
-    # Common-mode residue at 8 dBm output and at the top level
-    near = int(np.argmin(np.abs(pout - 8.0)))
+    # Common-mode residue at every level after the first
+    # The first level also holds the start-up of the tuned windings, so it is
+    # left out; an oscillation at any drive shows at the levels around it.
+    vcm = (dp + dn) / 2
     residues = []
-    for index in sorted({near, int(np.argmax(pin))}):
-        vcm = (dp + dn) / 2
+    for index in range(1, len(pin)):
         residues.append(measure.cm_remainder(t, vcm, CARRIER_HZ, starts[index],
                                              MEASURE_CYCLES))
         print(f"  common-mode residue at {pout[index]:.2f} dBm out: "

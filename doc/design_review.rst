@@ -18,8 +18,8 @@ Review of the plan
    * - R1
      - With rhigh alone at the gate centre tap, the gate loop (Cgs, the balun secondary half and the inter-winding capacitance) is damped to a ratio of about 0.05.
      - high
-     - A damper at GCT (3 pF cap_cmim in series with about 110 ohm of rppd) and a damped decoupler at DCT (9.6 pF with about 16 ohm of rppd), both sized with the solver.
-     - The damping row at every corner (0.102 to 0.112). The mode is real: with the GCT damper a thousand times too large (the planted fault gct_damper_resistor) cmstab gives 0.0175 at tt, 0.0185 at ff_cold and 0.0162 at ss_hot, all near 11.3 GHz. The faults check applies the same patch and expects the damping row to fail.
+     - A damper at GCT (3 pF cap_cmim in series with about 113 ohm of rppd) and a damped decoupler at DCT (9.6 pF with about 16 ohm of rppd), both sized with the solver.
+     - The damping row at every corner (0.102 to 0.114). The mode is real: with the GCT damper a thousand times too large (the planted fault gct_damper_resistor, applied to a copy and run with signoff sim cmstab at each corner) the least damping is 0.0162 to 0.0186 over the five corners, always near 11.3 GHz. The faults check applies the same patch and expects the damping row to fail.
    * - R2
      - A one-side two-port counts the capacitors across the drains as Cds.
      - high
@@ -38,13 +38,13 @@ Review of the plan
    * - R5
      - Without secondary tuning the output transformer loses 1.7 dB.
      - medium
-     - pa_match at RFOUT (two cap_cmim, 1.81 pF in all as cmstab measures it at tt).
+     - pa_match at RFOUT (two cap_cmim, 2.25 pF in all, tuning the 1.2 nH load winding).
      - Still missing: no run prints the loss of the output network. It is listed in signoff/pending.
    * - R6
      - Gain at ss_hot does not close at 3 mA a side.
      - high
      - About 5.4 mA a side at tt (10.9 mA supply current at tt, 9.8 mA at ss_hot).
-     - The gain row at every corner. It is still missed at ss_hot (9.84 dB), and P1dB at ss_hot is 6.54 dBm. Both are pending, with their attempts in doc/failures.rst.
+     - The gain, P1dB and function rows. Gain (10.10 dB) and P1dB (8.06 dBm) at ss_hot are met by under 0.1 dB after the output network was retuned. The function row is still missed at ss_hot (9.79 dB) and is pending, with five attempts in doc/failures.rst.
    * - R7
      - The replica may leave no headroom for the IBIAS source at 1.08 V and -40 C.
      - high
@@ -58,13 +58,13 @@ Review of the plan
    * - R9
      - The gate-to-drain voltage passes 3.3 V at the top of the input sweep at ff_cold.
      - medium
-     - The rated input is 5 dBm. The sweep goes on to 7 dBm for P1dB and Psat, and the peaks are judged up to the rated input.
-     - The vds_peak and vgd_peak rows (3.17 and 3.13 V at ff_cold, against 3.37 and 3.49 V at 7 dBm). Still open: the run with PD high and RF present, and the pair's length of 0.45 um against a rating stated for 0.6 um, which the datasheet must state. Both are listed in signoff/pending.
+     - The rated input is 4 dBm. The sweep goes on to 7 dBm for P1dB and Psat, and the peaks are judged up to the rated input.
+     - The vds_peak and vgd_peak rows (3.17 and 3.02 V at ff_cold, against 3.44 and 3.53 V at 7 dBm). Still open: the run with PD high and RF present, and the pair's length of 0.45 um against a rating stated for 0.6 um, which the datasheet must state. Both are listed in signoff/pending.
    * - R10
      - CI time overruns once the core is extracted.
      - medium
      - A 14-level sweep and a wake run to 250 ns, with the timepoint cost recorded.
-     - README, Benches: 97 s for the whole sign-off on eight cores, 0.72 ms a timepoint of the schematic. To be measured again on the extracted core.
+     - README, Benches: 102 s for the whole sign-off on eight cores, 0.79 ms a timepoint of the schematic. To be measured again on the extracted core.
 
 Second review of the plan
 -------------------------
@@ -84,7 +84,7 @@ Second review of the plan
      - Held for the plan, and fixed. Tap.shared() doubles the tap's resistances and halves its capacitances, and design_half_circuit enters the bias line at twice its inductance and the package at twice its inductance and resistance. tests/test_halfcircuit.py checks the doubling, and compares the half-circuit with the full two-sided netlist (both transformer models, both tap networks at netlist value, the package) in an ngspice AC sweep from 0.3 to 60 GHz: gate and drain voltages agree within 1e-9 at 2 nH and 0.7 nH of bias line, so every mode seen at the gates and drains has the same natural frequency. With the gate tap left undoubled the responses differ by 31% and the least damping moves from 0.107 to 0.051 at 2 nH. On this design the error lowers the damping instead of raising it, but either direction misjudges the row. The ringing of the two-sided netlist is not compared, because its many overlapping modes make a transient fit less exact than the AC comparison.
    * - 3
      - The solver read damper values from the cell netlists, not at the corner.
-     - Held, and fixed. cmstab measures the admittance of each centre-tap network in the same ngspice run and fits its elements there. The fits showed the effect: with rsil the GCT damper read 71.7 ohm at ff_cold and 146 ohm at ss_hot (104 ohm at tt), and damping fell to 0.077 at ff_cold. Both dampers are now rppd, which reads 99 to 119 ohm over the corners.
+     - Held, and fixed. cmstab measures the admittance of each centre-tap network in the same ngspice run and fits its elements there. The fits showed the effect: with rsil the GCT damper read 71.7 ohm at ff_cold and 146 ohm at ss_hot (104 ohm at tt), and damping fell to 0.077 at ff_cold. Both dampers are now rppd, and the GCT damper reads 102 to 122 ohm over the corners.
    * - 4
      - No bench could see a common-mode oscillation while the PA delivers power.
-     - Already handled, and sharpened. The sweep takes the drain common mode over ten carrier periods at 8 dBm output and at the top input level, and the cm_residue row holds its second difference over successive periods under 2 mV. The first difference read 3.4 mV at tt from the bias still settling after each level step, with no spectral line off the carrier harmonics, so the second difference, which cancels a linear drift, is used (doc/failures.rst). Worst 1.82 mV at ff_cold.
+     - Already handled, and sharpened. The sweep takes the drain common mode over the last ten carrier periods of every level after the first, and the cm_residue row holds its second difference over successive periods under 2 mV. The first difference read 3.4 mV at tt from the bias still settling after each level step, with no spectral line off the carrier harmonics, so the second difference, which cancels a linear drift, is used, and the levels were lengthened from 8 to 12 ns (doc/failures.rst). The row caught tunings that oscillated differentially near 2.3 GHz at ff_cold while the retune for ss_hot was searched. Worst 1.89 mV at ff_cold.

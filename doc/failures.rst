@@ -6,15 +6,20 @@ Each note gives what failed, its cause and its fix. Attempts at a row that is st
 Gain, P1dB and function at ss_hot
 ---------------------------------
 
-At 1.08 V and 105 C the gain row reads 9.84 dB against 10 dB, the transient gain of the function row 9.53 dB, and output P1dB 6.54 dBm against 8 dBm (whole sign-off run of 2026-12-22). The other corners meet all three, with P1dB of 10.9 to 14.3 dBm. The pair carries about 4.9 mA a side at ss_hot, and its gm of 43 mS a side (cmstab's two-port at ss_hot) is too low to hold both gain and compression at the drain load of 70 to 80 ohm.
+At 1.08 V and 105 C the first cut read 9.84 dB of gain against 10 dB, 9.53 dB of transient gain in the function row, and 6.54 dBm output P1dB against 8 dBm (whole sign-off run of 2026-12-22, before the retune below). The other corners met all three. The pair carries about 4.9 mA a side at ss_hot, and its gm there is 43 mS a side against 56 mS at tt (cmstab's two-port), so this corner sets both rows.
 
 The first three attempts were run in an earlier session. Their logs did not survive a restart of the machine, so only their outcome is kept.
 
-1. The drain winding of the output transformer was lowered to 1.6 to 2.0 nH, for a lower drain load. Gain at ss_hot did not rise.
+1. The drain winding of the output transformer was lowered to 1.6 to 2.0 nH. Gain at ss_hot did not rise.
 2. The drains were tuned harder. P1dB rose and gain fell by about as much, so neither row closed.
 3. The bias was raised to 13 mA a side. P1dB at ss_hot reached about 11 dBm, but quiescent power rose to about 28 mW, over the 20 mW row.
 
-The change of both dampers from rsil to rppd (below) moved P1dB at ss_hot from 7.00 to 6.54 dBm (whole sign-off runs of 2026-12-22 before and after it), with the GCT damper going from 146 to 119 ohm at that corner. The damper carries the gates' second-harmonic common-mode current, so its value bears on the bias point under drive. The rows stay pending with these figures. The next step is a wider pair at the same current density, which raises gm at ss_hot without the quiescent cost of attempt 3, with the balun retuned for the larger Cgs.
+The change of both dampers from rsil to rppd moved P1dB at ss_hot from 7.00 to 6.54 dBm, with the GCT damper going from 146 to 119 ohm at that corner. The damper carries the gates' second-harmonic common-mode current, so its value bears on the bias point under drive.
+
+4. The pair was widened to 240 fingers a side (6.5 mA a side at the same current density) and the balun secondary swept from 2.1 to 3.5 nH to tune out the larger Cgs. Gain at ss_hot was at best 9.85 dB (3.4 nH gave 6.7 dB, 2.7 nH 9.85 dB) and P1dB 6.45 dBm, because a smaller secondary steps the gate voltage up less. Scratch runs with signoff sim at ss_hot.
+5. The output load winding, its tuning at RFOUT, the drain tuning capacitor and the balun secondary were swept together (load winding 0.6 to 3.0 nH, drain capacitor 0.15 to 0.35 pF, balun secondary 3.0 to 3.6 nH, about 40 tunings, gain and sweep benches at ss_hot, the sweep also at ff_cold). A smaller load winding raises P1dB at ss_hot and costs little gain, so both rows close below about 1.2 nH. Every tuning with a load winding of 0.8 nH or less oscillated differentially near 2.3 GHz at ff_cold, with common-mode residues of 25 to 380 mV under drive, and 1.0 nH rang with up to 5 mV. The tuning chosen is a load winding of 1.2 nH with 2.25 pF at RFOUT, 0.25 pF across the drains and a 3.5 nH balun secondary. It gives 10.10 dB of gain and 8.06 dBm P1dB at ss_hot and a worst residue of 1.89 mV at ff_cold (whole sign-off run of 2026-12-22, after the retune).
+
+The function row is still missed at ss_hot with 9.79 dB, because the -10 dBm tone already compresses there by 0.3 dB. It stays pending. More gain at ss_hot from the tuning alone costs either P1dB or differential stability at ff_cold, so the next step must raise gm at ss_hot, for example with a bias that rises with temperature, which the quiescent row at tt alone allows.
 
 Drain centre-tap mode at 15 GHz
 -------------------------------
@@ -24,7 +29,7 @@ With about 5 ohm in series with the drain decoupler, the solver found a mode nea
 GCT damper spread over the corners
 ----------------------------------
 
-The GCT damper was first drawn in rsil. Its fitted value was 71.7 ohm at ff_cold and 146 ohm at ss_hot, against 104 ohm at tt, because salicided poly moves by about 0.3% per kelvin on top of its process corner. The damping row read 0.077 at ff_cold. Both dampers were redrawn in rppd, whose value is flat with temperature, and the GCT damper was sized to about 110 ohm. The row now reads 0.102 to 0.112 over the corners.
+The GCT damper was first drawn in rsil. Its fitted value was 71.7 ohm at ff_cold and 146 ohm at ss_hot, against 104 ohm at tt, because salicided poly moves by about 0.3% per kelvin on top of its process corner. The damping row read 0.077 at ff_cold. Both dampers were redrawn in rppd, whose value is flat with temperature, and the GCT damper was sized to about 113 ohm. The row now reads 0.102 to 0.114 over the corners.
 
 Determinant roots lost in the polynomial arithmetic
 ---------------------------------------------------
@@ -39,7 +44,7 @@ The extraction deck included the benches' fixture, whose includes are relative t
 Common-mode residue under drive read the bias settling
 ------------------------------------------------------
 
-The sweep's residue was first the first difference of the drain common mode over successive carrier periods. At tt it read 3.4 mV at the top input level against the 2 mV row. The per-period means of the difference were under 0.1 mV, the spectrum held only the carrier harmonics, and the difference was the same in every period, so the 540 mV second harmonic was still changing by about 0.5% a period while the bias settled after the level step. The residue is now the second difference, which cancels a linear drift and shows an oscillation at f as 8 A sin^2(pi f / f0) peak to peak. It reads 0.63 mV at tt and 1.82 mV at ff_cold.
+The sweep's residue was first the first difference of the drain common mode over successive carrier periods. At tt it read 3.4 mV at the top input level against the 2 mV row. The per-period means of the difference were under 0.1 mV, the spectrum held only the carrier harmonics, and the difference was the same in every period, so the 540 mV second harmonic was still changing by about 0.5% a period while the bias settled after the level step. The residue is now the second difference, which cancels a linear drift and shows an oscillation at f as 8 A sin^2(pi f / f0) peak to peak. The sweep also had 8 ns levels, whose last 4 ns still held the settling of the tuned windings (a second difference of 3.2 mV at -15 dBm input at ff_cold, falling period by period). The levels are now 12 ns long, and the residue is judged at every level after the first, which caught the oscillating tunings of attempt 5 above. It reads 0.71 mV at tt and 1.89 mV at ff_cold.
 
 Sweep time step
 ---------------
@@ -49,7 +54,7 @@ With an 8 ps limit on the time step, P1dB at tt read 11.86 dBm, and with 4 ps it
 Device peaks at the top of the sweep
 ------------------------------------
 
-At ff_cold the drain reached 3.37 V and the drain-to-gate voltage 3.49 V at 7 dBm input, over the 3.3 V rating. The rated input is 5 dBm, where they are 3.17 and 3.13 V, and the peak rows judge the levels up to it. The sweep still runs to 7 dBm to find P1dB and Psat.
+At ff_cold the drain reached 3.37 V and the drain-to-gate voltage 3.49 V at 7 dBm input, over the 3.3 V rating. The peak rows now judge the levels up to the rated input, and the sweep still runs to 7 dBm to find P1dB and Psat. The rated input was first 5 dBm. After the retune the peaks at 5 dBm are 3.28 and 3.19 V, too close to the rating, so the rated input is 4 dBm, where they are 3.17 and 3.02 V.
 
 Ripple test expectation
 -----------------------

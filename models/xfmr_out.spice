@@ -2,7 +2,7 @@
 * Same construction as balun_in, with the centre-tapped winding on the drains
 * (PP to PN, tap CT) and the plain winding on the load (S1 to S2, centre SM).
 .subckt xfmr_out PP PN CT S1 S2
-.param lpri=2.8n lsec=1.5n k=0.75 q=10 f0=2.45g cw=300f cend=30f
+.param lpri=2.8n lsec=1.2n k=0.75 q=10 f0=2.45g cw=300f cend=30f
 
 * drain winding, PP to PN, centre tap CT
 LPA PP PA1 {lpri/2}

@@ -1,6 +1,6 @@
 # divotpa
 
-divotpa is a 2.45 GHz push-pull PA driver hard macro on IHP SG13G2 for a duty-cycled radio SoC. A single-ended 50 ohm input drives a lumped balun whose secondary feeds the gates of a pair of thick-oxide nMOS (sg13_hv_nmos, L 0.45 um). The drains drive a lumped output transformer, tuned on its secondary by pa_match, into a 50 ohm load. The pair is biased from a diode replica through rhigh at the balun centre tap (GCT). Both centre taps carry a common-mode damper, a cap_cmim in series with an rppd resistor, sized with the common-mode root solver. PD high clamps the gates and cuts every bias current, and PD low starts a fast-charge phase of about 20 ns that brings the bias up.
+divotpa is a 2.45 GHz push-pull PA driver hard macro on IHP SG13G2 for a duty-cycled radio SoC. A single-ended 50 ohm input drives a lumped balun whose secondary feeds the gates of a pair of thick-oxide nMOS (sg13_hv_nmos, L 0.45 um). The drains drive a lumped output transformer, tuned on its secondary by pa_match, into a 50 ohm load. The pair is biased from a diode replica through rhigh at the balun centre tap (GCT). Both centre taps carry a common-mode damper, a cap_cmim in series with an rppd resistor, sized with the common-mode root solver. The output transformer has a 2.8 nH drain winding and a 1.2 nH load winding, tuned by 0.25 pF across the drains and 2.25 pF at RFOUT. PD high clamps the gates and cuts every bias current, and PD low starts a fast-charge phase of about 20 ns that brings the bias up.
 
 The design target is at least 8 dBm output P1dB from 1.08 to 1.32 V over -40 to 105 C, with no common-mode oscillation. Common-mode stability is judged by a root solver on the common-mode half-circuit (divotpa/halfcircuit.py), after "Common-Mode Stability Analysis of a Transformer-Based Push-Pull Power Amplifier", Sections III and IV. Its device elements and centre-tap networks come from ngspice at each corner.
 
@@ -21,32 +21,34 @@ Every figure below is from the whole sign-off run (`signoff run signoff/divotpa.
 
 | Row | Limit | Worst figure | Corner | From | Status |
 |---|---|---|---|---|---|
-| gain | at least 10 dB | 9.84 dB | ss_hot | schematic | pending (11.54 dB at tt) |
-| p1db | at least 8 dBm | 6.54 dBm | ss_hot | schematic | pending (11.61 dBm at tt, from the sweep bench) |
-| pae | at least 18% | 19.42% | ff_hot | schematic | met on the schematic |
-| damping | at least 0.1 | 0.102 | ff_hot | schematic | met on the schematic |
-| wake | at most 150 ns | 67.7 ns | ss_hot | schematic | met on the schematic |
+| gain | at least 10 dB | 10.10 dB | ss_hot | schematic | met on the schematic, under 0.1 dB of margin |
+| p1db | at least 8 dBm | 8.06 dBm | ss_hot | schematic | met on the schematic, under 0.1 dB of margin |
+| pae | at least 18% | 20.24% | ff_hot | schematic | met on the schematic |
+| damping | at least 0.1 | 0.102 | ss_hot | schematic | met on the schematic |
+| wake | at most 150 ns | 55.9 ns | ss_hot | schematic | met on the schematic |
 | pd_current | at most 10 uA | 1.28 nA | ff_hot | schematic | met on the schematic |
 | quiescent | at most 20 mW | 14.31 mW | tt, worst of 10 mismatch samples | schematic | met on the schematic |
 | cm_supply_step | at most 30 ns | 2 ns | every corner | schematic | met on the schematic |
 | cm_pd_step | at most 30 ns | 26 ns | tt | schematic | met on the schematic |
-| function_tt | at least 10 dB | 11.29 dB | tt, worst of 6 mismatch samples | schematic | met |
-| function | at least 10 dB | 9.53 dB | ss_hot | schematic | pending |
+| function_tt | at least 10 dB | 11.04 dB | tt, worst of 6 mismatch samples | schematic | met |
+| function | at least 10 dB | 9.79 dB | ss_hot | schematic | pending |
 | model_p1db | at most 1 dB | none | none | model | pending, the model is not built |
-| psat (stretch) | at least 12 dBm | 11.98 dBm | ss_hot | schematic | pending |
-| damping_2cw (stretch) | at least 0.1 | 0.123 | ss_hot | schematic | met on the schematic |
+| psat (stretch) | at least 12 dBm | 11.93 dBm | ss_hot | schematic | pending |
+| damping_2cw (stretch) | at least 0.1 | 0.120 | ss_hot | schematic | met on the schematic |
+
+At tt the small-signal gain is 11.40 dB with an input return loss of 4.5 dB, P1dB is 11.84 dBm, PAE at 8 dBm output 23.3% and the supply current 10.9 mA.
 
 ![Power sweep at the five corners](doc/sweep.png)
 
-The plot is made by `make plots` (doc/plots.py) from the same run. The dotted lines mark the rated input of 5 dBm and the 8 dBm output of the PAE row. At ss_hot the gain falls from about 2 dBm of output onwards, well before the other corners.
+The plot is made by `make plots` (doc/plots.py) from the same run. The dotted lines mark the rated input of 4 dBm and the 8 dBm output of the PAE row. At ss_hot the gain falls gradually from low drive, which sets P1dB there, while ff_cold expands before it compresses.
 
 The project adds rows of its own to the sign-off configuration.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| vds_peak, up to the rated 5 dBm input | at most 3.3 V | 3.17 V | ff_cold | met on the schematic |
-| vgd_peak, up to the rated 5 dBm input | at most 3.3 V | 3.13 V | ff_cold | met on the schematic |
-| cm_residue, drive on | at most 2 mV | 1.82 mV | ff_cold | met on the schematic |
+| vds_peak, up to the rated 4 dBm input | at most 3.3 V | 3.17 V | ff_cold | met on the schematic |
+| vgd_peak, up to the rated 4 dBm input | at most 3.3 V | 3.02 V | ff_cold | met on the schematic |
+| cm_residue, every sweep level after the first | at most 2 mV | 1.89 mV | ff_cold | met on the schematic |
 | ibias_headroom | at least 0.2 V | 0.202 V | ss_cold | met on the schematic |
 | fast_charge_end | at most 25 ns | 20.7 ns | ss_cold | met on the schematic |
 | fast_charge_end_short_pd | at most 25 ns | 20.7 ns | ss_cold | met on the schematic |
@@ -90,20 +92,20 @@ The benches in benches/ share one fixture (benches/fixture.spice): 1 nH and 0.1 
 | Bench | Prints | CI time at tt |
 |---|---|---|
 | gain | small-signal gain and S11 at 2.45 GHz | 1.1 s |
-| sweep | P1dB, PAE at 8 dBm, Psat, device peaks, common-mode residue under drive (14 levels, -25 to +7 dBm) | 19.4 s |
+| sweep | P1dB, PAE at 8 dBm, Psat, device peaks, common-mode residue under drive (14 levels of 12 ns, -25 to +7 dBm) | 40.3 s |
 | wake | wake time and settled transient gain (6 mismatch samples at tt) | 28.9 s |
 | idle | power-down current, quiescent power, bias headroom (10 mismatch samples) | 7.9 s |
 | cmstep | common-mode settling after PD release and a 5% supply step | 5.4 s |
 | clamp | pa_clamp alone, fast-charge timing | 10.5 s |
 | cmstab | common-mode damping from the root solver | 2.6 s |
 
-The times are wall-clock times of `signoff sim` at tt, one bench after the other, on an 8-core machine. The whole sign-off took 97 s there (11.4 CPU minutes over five corners). A timepoint of the whole circuit costs 0.72 ms: the sweep took 20.8 s for 28,901 timepoints.
+The times are wall-clock times of `signoff sim` at tt, one bench after the other, on an 8-core machine (the sweep's after its levels were lengthened, the others before the final retune, which does not change their decks). The whole sign-off took 102 s there. A timepoint of the whole circuit costs 0.79 ms: the sweep's ngspice run took 34.3 s for 43,353 timepoints at tt.
 
 ## Common-mode stability
 
 cmstab runs one ngspice deck at the corner, through the kit's corner models and the sign-off's netlist. It measures the pair as a common-mode two-port at its operating point (gates tied, drains tied, Y halved), and the admittance of each centre-tap network from 0.3 to 30 GHz, to which it fits a parallel R and C and a series R and C. Every element shared at a centre tap carries both halves' currents, so it enters the half-circuit at twice its impedance (half its capacitance). The solver finds the zeros of the loop determinant of equations 1 to 4 of the cited analysis, polishes them on the determinant evaluated from the element values, and checks them against the generalized eigenvalues of the nodal matrices. It sweeps the bias line from 0 to 2 nH and prints the least damping ratio (zeta_min), the same with twice the balun's inter-winding capacitance (zeta_min_2cw), and the frequency of the least-damped root (zeta_freq_ghz). Roots are judged below 200 GHz.
 
-At every corner the least-damped root is the gate loop near 11 GHz at 2 nH of bias line, or a mode near 54 GHz at 0 nH at the slow corners. Without the GCT damper the gate loop falls to a damping ratio of 0.016 to 0.019 (doc/design_review.rst, R1).
+At every corner the least-damped root is the gate loop near 11 GHz at 2 nH of bias line, or a mode near 54 GHz at 0 nH at the slow corners. Without the GCT damper the gate loop falls to a damping ratio of 0.016 to 0.019 over the five corners (doc/design_review.rst, R1).
 
 ## Tests
 
