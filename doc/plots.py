@@ -38,7 +38,7 @@ def main():
     # Axes
     left.set_xlabel("Available input power (dBm)")
     left.set_ylabel("Output power (dBm)")
-    left.axvline(5.0, color="grey", linestyle=":", linewidth=1)
+    left.axvline(4.0, color="grey", linestyle=":", linewidth=1)
     right.set_xlabel("Output power (dBm)")
     right.set_ylabel("Transducer gain (dB)")
     right.axvline(8.0, color="grey", linestyle=":", linewidth=1)
