@@ -82,34 +82,29 @@ wrdata ydct.dat real(ydt) imag(ydt)
 .end
 """
 
-# Tied two-port at one frequency: port 1 the gates, port 2 the drains
-TWO_PORT_STEPS = """\
-* port 1 driven
-alter {gate} ac = 1
+# One port of the tied two-port driven at one frequency
+PORT_STEPS = """\
+* port {port} driven
+alter {source} ac = 1
 ac lin 1 {frequency} {frequency}
-let y11 = -i({gate})
-let y21 = -i({drain})
-let y11r = real(y11)
-let y11i = imag(y11)
-echo "y11 = $&y11r $&y11i"
-let y21r = real(y21)
-let y21i = imag(y21)
-echo "y21 = $&y21r $&y21i"
-
-* port 2 driven
-alter {gate} ac = 0
-alter {drain} ac = 1
-ac lin 1 {frequency} {frequency}
-let y12 = -i({gate})
-let y22 = -i({drain})
-let y12r = real(y12)
-let y12i = imag(y12)
-echo "y12 = $&y12r $&y12i"
-let y22r = real(y22)
-let y22i = imag(y22)
-echo "y22 = $&y22r $&y22i"
-alter {drain} ac = 0
+let y1{port} = -i({gate})
+let y2{port} = -i({drain})
+let y1{port}r = real(y1{port})
+let y1{port}i = imag(y1{port})
+echo "y1{port} = $&y1{port}r $&y1{port}i"
+let y2{port}r = real(y2{port})
+let y2{port}i = imag(y2{port})
+echo "y2{port} = $&y2{port}r $&y2{port}i"
+alter {source} ac = 0
 """
+
+
+def two_port_steps(gate, drain, frequency):
+    """ngspice steps that echo y11, y21, y12 and y22: port 1 the gates, port 2 the drains."""
+    return "\n".join(PORT_STEPS.format(port=port, source=source, gate=gate, drain=drain,
+                                        frequency=frequency)
+                     for port, source in ((1, gate), (2, drain)))
+
 
 SPICEINIT = """\
 set num_threads=1
@@ -145,8 +140,7 @@ def run_extraction(env):
                        netlist=env["SIGNOFF_NETLIST"], fixture=fixture_text(),
                        two_port=TWO_PORT_HZ, fit_low=FIT_HZ[0], fit_high=FIT_HZ[-1],
                        fit_points=FIT_POINTS_PER_DECADE,
-                       two_port_steps=TWO_PORT_STEPS.format(gate="vg1", drain="vd1",
-                                                            frequency=TWO_PORT_HZ))
+                       two_port_steps=two_port_steps("vg1", "vd1", TWO_PORT_HZ))
     (folder / "extract.sp").write_text(deck)
 
     # Run ngspice on one thread

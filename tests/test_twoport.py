@@ -11,8 +11,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from divotpa.cmstab import (SPICEINIT, TWO_PORT_HZ, TWO_PORT_STEPS,  # noqa: E402
-                            parse_values, two_port_elements)
+from divotpa.cmstab import (SPICEINIT, TWO_PORT_HZ, parse_values,  # noqa: E402
+                            two_port_elements, two_port_steps)
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRA_C = 2e-12
@@ -63,7 +63,7 @@ def pair_elements(folder, extra):
     (folder / "pair.sp").write_text(DECK.format(
         models=f"{pdk}/ihp-sg13g2/libs.tech/ngspice/models",
         cell=ROOT / "cells" / "pa_pair.spice", extra=extra,
-        steps=TWO_PORT_STEPS.format(gate="vg", drain="vd", frequency=TWO_PORT_HZ)))
+        steps=two_port_steps("vg", "vd", TWO_PORT_HZ)))
     run = subprocess.run([ngspice, "-b", "pair.sp"], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     assert run.returncode == 0, log
