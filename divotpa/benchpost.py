@@ -60,7 +60,7 @@ def sweep(folder):
     window = MEASURE_CYCLES * period
 
     # Measure each level over its last whole cycles
-    pin, pout, pdc, vdd, starts = [], [], [], [], []
+    pin, pout, pdc, starts = [], [], [], []
     levels = plateaus(t, data["v(amp)"], 1.5 * window)
     for start, end, emf in levels:
         if emf <= 0:
@@ -73,7 +73,6 @@ def sweep(folder):
         pin.append(emf_to_dbm(emf))
         pout.append(measure.dbm(measure.load_power(out, LOAD_OHM)))
         pdc.append(supply * current)
-        vdd.append(supply)
         starts.append(first)
     pin, pout, pdc = map(np.asarray, (pin, pout, pdc))
     print(f"sweep: {pin.size} levels from {pin.min():.1f} to {pin.max():.1f} dBm")
