@@ -1,6 +1,6 @@
 # divotpa
 
-divotpa is a 2.45 GHz push-pull PA driver hard macro on IHP SG13G2 for a duty-cycled radio SoC. A single-ended 50 ohm input drives a lumped balun whose secondary feeds the gates of a pair of thick-oxide nMOS (sg13_hv_nmos, L 0.45 um). The drains drive a lumped output transformer, tuned on its secondary by pa_match, into a 50 ohm load. The pair is biased from a diode replica through rhigh at the balun centre tap (GCT). Both centre taps carry a common-mode damper, a cap_cmim in series with an rppd resistor, sized with the common-mode root solver. The output transformer has a 2.8 nH drain winding and a 1.2 nH load winding, tuned by 0.25 pF across the drains and 2.25 pF at RFOUT. PD high clamps the gates and cuts every bias current, and PD low starts a fast-charge phase of about 20 ns that brings the bias up.
+divotpa is a 2.45 GHz push-pull PA driver hard macro on IHP SG13G2 for a duty-cycled radio SoC. A single-ended 50 ohm input drives a lumped balun whose secondary feeds the gates of a pair of thick-oxide nMOS (sg13_hv_nmos, L 0.45 um). The drains drive a lumped output transformer, tuned on its secondary by pa_match, into a 50 ohm load. The pair is biased from a diode replica through rhigh at the balun centre tap (GCT). Both centre taps carry a common-mode damper, a cap_cmim in series with an rppd resistor, sized with the common-mode root solver. The output transformer has a 2.8 nH drain winding and a 1.2 nH load winding, tuned by 0.25 pF across the drains and 2.25 pF at RFOUT. PD high clamps the gates and cuts every bias current, and PD low starts a fast-charge phase of 11 to 21 ns, depending on the corner, that brings the bias up.
 
 The design target is at least 8 dBm output P1dB from 1.08 to 1.32 V over -40 to 105 C, with no common-mode oscillation. Common-mode stability is judged by a root solver on the common-mode half-circuit (divotpa/halfcircuit.py), after "Common-Mode Stability Analysis of a Transformer-Based Push-Pull Power Amplifier", Sections III and IV. Its device elements and centre-tap networks come from ngspice at each corner.
 
