@@ -15,7 +15,8 @@ from divotpa.netlist import read_params
 
 ROOT = Path(__file__).resolve().parent.parent
 TWO_PORT_HZ = 1e9
-FIT_HZ = np.geomspace(0.3e9, 30e9, 13)
+FIT_LOW_HZ = 0.3e9
+FIT_HIGH_HZ = 30e9
 FIT_POINTS_PER_DECADE = 6
 FIT_TOLERANCE = 0.05
 LBIAS_SWEEP = np.linspace(0.0, 2e-9, 21)
@@ -138,7 +139,7 @@ def run_extraction(env):
     (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=env["PDK_ROOT"]))
     deck = DECK.format(corner=env["SIGNOFF_CORNER"], header=env["SIGNOFF_HEADER"],
                        netlist=env["SIGNOFF_NETLIST"], fixture=fixture_text(),
-                       two_port=TWO_PORT_HZ, fit_low=FIT_HZ[0], fit_high=FIT_HZ[-1],
+                       two_port=TWO_PORT_HZ, fit_low=FIT_LOW_HZ, fit_high=FIT_HIGH_HZ,
                        fit_points=FIT_POINTS_PER_DECADE,
                        two_port_steps=two_port_steps("vg1", "vd1", TWO_PORT_HZ))
     (folder / "extract.sp").write_text(deck)

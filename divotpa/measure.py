@@ -498,12 +498,3 @@ def peak_between(t, v, t_start, t_stop):
     if not inside.any():
         raise ValueError(f"no sample from {t_start:.6g} to {t_stop:.6g} s")
     return float(np.max(np.abs(v[inside])))
-
-
-def peak(t, v, t_start):
-    """Return the largest |v| among the samples at or after t_start."""
-    t, v = _trace(t, v)
-    after = t >= t_start
-    if not after.any():
-        raise ValueError(f"no sample at or after {t_start:.6g} s")
-    return float(np.max(np.abs(v[after])))

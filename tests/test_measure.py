@@ -416,17 +416,6 @@ def test_cm_remainder_rejects_bad_window():
 
 
 @pytest.mark.parametrize("early, late", [(3.5, -2.9), (-2.9, 3.5)])
-def test_peak_after_start(early, late):
-    t = np.linspace(0, 10e-9, 1001)
-    v = np.where(np.abs(t - 2e-9) < 0.1e-9, early, 0.0)
-    v = v + np.where(np.abs(t - 7e-9) < 0.1e-9, late, 0.0)
-    assert measure.peak(t, v, 5e-9) == abs(late)
-    assert measure.peak(t, v, 0.0) == 3.5
-    with pytest.raises(ValueError, match="no sample"):
-        measure.peak(t, v, 11e-9)
-
-
-@pytest.mark.parametrize("early, late", [(3.5, -2.9), (-2.9, 3.5)])
 def test_peak_between_bounds(early, late):
     """peak_between sees only its window and fails on an empty one."""
     t = np.linspace(0, 10e-9, 1001)
