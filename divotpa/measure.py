@@ -9,6 +9,36 @@ import numpy as np
 MIN_SAMPLES_PER_CYCLE = 8
 RIPPLE_SAMPLES_PER_WINDOW = 40
 RESAMPLE_POINTS_PER_CYCLE = 64
+RING_MIN_SAMPLES = 64
+RING_RANK_TOLERANCE = 1e-3
+RING_MAX_ORDER = 40
+RING_FIT_TOLERANCE = 0.02
+RING_SIGNIFICANCE = 0.05
+RING_SAMPLES_PER_CYCLE = 4
+
+
+class Mode(NamedTuple):
+    """One damped exponential of a ringing record.
+
+    rate is Re(s), negative for a decaying mode. zeta is -Re(s)/|s|, so a
+    non-oscillating mode reads 1 when it decays and -1 when it grows. peak is
+    the mode's largest magnitude within the fitted record.
+    """
+
+    frequency: float
+    zeta: float
+    rate: float
+    peak: float
+    significant: bool
+
+
+class Ringing(NamedTuple):
+    """The least-damped significant mode of a record, with every mode fitted."""
+
+    frequency: float
+    zeta: float
+    modes: tuple
+    residual: float
 
 
 class Settling(NamedTuple):
@@ -498,3 +528,90 @@ def peak_between(t, v, t_start, t_stop):
     if not inside.any():
         raise ValueError(f"no sample from {t_start:.6g} to {t_stop:.6g} s")
     return float(np.max(np.abs(v[inside])))
+
+
+def ringing(t, v, t_start, t_stop, step, least):
+    """Fit v from t_start to t_stop as a sum of damped exponentials.
+
+    The record is resampled with cubic Hermite pieces on a uniform grid of
+    `step`, no coarser than the record itself, and its mean is removed. The
+    poles come from a matrix pencil whose order is the number of singular
+    values of the Hankel matrix above 1e-3 of the largest, and the amplitudes
+    from a linear least-squares fit to the samples. A mode whose magnitude
+    changes by less than a factor e over the record is taken as the level and
+    is not judged. Of the other modes, those whose peak within the record is
+    at least 5% of the largest are significant, and the least-damped of them
+    is returned. A growing mode gives a negative zeta.
+
+    A record that is too short, whose peak-to-peak is `least` or less, that
+    does not fit within 2% rms, or whose significant modes are not
+    oscillating and do not grow, raises ValueError.
+    """
+    t, v = _trace(t, v)
+    if not (math.isfinite(step) and step > 0):
+        raise ValueError(f"resampling step must be positive, not {step!r}")
+    count = int(math.floor((t_stop - t_start) / step + 1e-9)) + 1
+    if count < RING_MIN_SAMPLES:
+        raise ValueError(f"{t_start:.6g} s to {t_stop:.6g} s holds {count} samples "
+                         f"of {step:.4g} s, fewer than {RING_MIN_SAMPLES}")
+    times, _ = _window(t, v, t_start, t_stop)
+    _check_steps(times, step, "the ringing fit's resampling step")
+
+    # Resample and check for a response
+    grid = np.minimum(t_start + step * np.arange(count), t[-1])
+    samples = _resample(t, v, grid)
+    samples = samples - np.mean(samples)
+    if not np.ptp(samples) > least:
+        raise ValueError(f"no ringing: the record moves by {np.ptp(samples):.4g} "
+                         f"peak to peak, not more than {least:.4g}")
+
+    # Find the poles by matrix pencil
+    columns = count // 3 + 1
+    hankel = np.lib.stride_tricks.sliding_window_view(samples, columns)
+    _, singular, right = np.linalg.svd(hankel, full_matrices=False)
+    order = int(np.sum(singular > RING_RANK_TOLERANCE * singular[0]))
+    if order > RING_MAX_ORDER:
+        raise ValueError(f"no clear model order: {order} singular values lie "
+                         f"within {RING_RANK_TOLERANCE:g} of the largest")
+    basis = right[:order].T
+    poles = np.linalg.eigvals(np.linalg.pinv(basis[:-1]) @ basis[1:])
+
+    # Fit the amplitudes and check the fit
+    powers = poles[None, :] ** np.arange(count)[:, None]
+    if not np.all(np.isfinite(powers)):
+        raise ValueError("a fitted mode grows beyond the range of the numbers")
+    amplitudes, *_ = np.linalg.lstsq(powers, samples.astype(complex), rcond=None)
+    residual = float(np.sqrt(np.mean((samples - (powers @ amplitudes).real) ** 2))
+                     / np.sqrt(np.mean(samples ** 2)))
+    if residual > RING_FIT_TOLERANCE:
+        raise ValueError(f"the record does not fit damped sinusoids: {residual:.1%} "
+                         f"rms left over with {order} modes")
+
+    # Describe each mode once, without its conjugate and without the level
+    duration = grid[-1] - grid[0]
+    with np.errstate(divide="ignore"):
+        rates = np.log(poles.astype(complex)) / step
+    found = []
+    for rate, amplitude, pole in zip(rates, amplitudes, poles):
+        if pole.imag < 0 or abs(rate) * duration < 1:
+            continue
+        scale = 2 if pole.imag > 0 else 1
+        peak = scale * abs(amplitude) * max(1.0, math.exp(rate.real * duration))
+        found.append((rate.imag / (2 * math.pi), -rate.real / abs(rate),
+                      rate.real, peak))
+    if not found:
+        raise ValueError("no ringing: the record holds only its level")
+
+    # Pick the least-damped significant mode
+    largest = max(peak for *_, peak in found)
+    modes = tuple(sorted((Mode(*mode, mode[3] >= RING_SIGNIFICANCE * largest)
+                          for mode in found), key=lambda mode: -mode.frequency))
+    chosen = min((mode for mode in modes if mode.significant),
+                 key=lambda mode: mode.zeta)
+    if chosen.frequency == 0 and chosen.zeta > 0:
+        raise ValueError("no ringing: no significant mode oscillates or grows")
+    fastest = max(mode.frequency for mode in modes if mode.significant)
+    if fastest * step * RING_SAMPLES_PER_CYCLE > 1:
+        raise ValueError(f"a significant mode at {fastest / 1e9:.3f} GHz has fewer "
+                         f"than {RING_SAMPLES_PER_CYCLE} samples a cycle")
+    return Ringing(chosen.frequency, chosen.zeta, modes, residual)

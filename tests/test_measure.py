@@ -428,3 +428,91 @@ def test_peak_between_bounds(early, late):
         measure.peak_between(t, v, 11e-9, 12e-9)
     with pytest.raises(ValueError):
         measure.peak_between(t[:-1], v, 0.0, 4e-9)
+
+
+# ringing
+
+def damped(t, modes, start=0.0):
+    """Sum of (amplitude, frequency, zeta, phase) modes from start, zero before."""
+    elapsed = np.clip(t - start, 0, None)
+    total = np.zeros_like(t)
+    for amplitude, frequency, zeta, phase in modes:
+        omega = 2 * np.pi * frequency
+        rate = -zeta * omega / math.sqrt(1 - zeta ** 2)
+        total += amplitude * np.exp(rate * elapsed) * np.cos(omega * elapsed + phase)
+    return np.where(t >= start, total, 0.0)
+
+
+def test_ringing_of_one_mode():
+    t = uneven_grid(32e-9, 4e-12)
+    v = 1.2 + damped(t, [(0.03, 2.24e9, 0.016, 0.4)], 1e-9)
+    result = measure.ringing(t, v, 1.1e-9, 32e-9, 10e-12, 1e-4)
+    assert result.frequency == pytest.approx(2.24e9, rel=1e-3)
+    assert result.zeta == pytest.approx(0.016, rel=1e-2)
+    assert [mode.significant for mode in result.modes] == [True]
+
+
+@pytest.mark.parametrize("light, heavy", [
+    ((0.01, 2.2e9, 0.02, 0.0), (0.05, 7e9, 0.2, 1.0)),
+    ((0.05, 2.2e9, 0.2, 0.0), (0.01, 7e9, 0.02, 1.0)),
+    ((0.01, 7e9, 0.2, 0.0), (0.05, 2.2e9, 0.02, 1.0)),
+    ((0.05, 7e9, 0.02, 0.0), (0.01, 2.2e9, 0.2, 1.0)),
+])
+def test_ringing_picks_least_damped(light, heavy):
+    t = uneven_grid(20e-9, 3e-12)
+    v = 0.8 + damped(t, [light, heavy])
+    least = min(light, heavy, key=lambda mode: mode[2])
+    result = measure.ringing(t, v, 0.0, 20e-9, 6e-12, 1e-4)
+    assert result.frequency == pytest.approx(least[1], rel=1e-3)
+    assert result.zeta == pytest.approx(least[2], rel=1e-2)
+    assert len(result.modes) == 2
+
+
+@pytest.mark.parametrize("share, expected", [(0.02, 0.1), (0.1, 0.01)])
+def test_ringing_judges_small_modes_by_share(share, expected):
+    """A mode under 5% of the largest peak is fitted but not judged."""
+    t = uneven_grid(20e-9, 3e-12)
+    v = damped(t, [(0.05, 3e9, 0.1, 0.0), (0.05 * share, 5e9, 0.01, 0.5)])
+    result = measure.ringing(t, v, 0.0, 20e-9, 6e-12, 1e-5)
+    assert result.zeta == pytest.approx(expected, rel=1e-2)
+    assert len(result.modes) == 2
+
+
+def test_ringing_grows():
+    t = uneven_grid(20e-9, 4e-12)
+    v = 1.2 + damped(t, [(1e-3, 2.24e9, -0.01, 0.0), (0.02, 7e9, 0.2, 0.3)], 1e-9)
+    result = measure.ringing(t, v, 1.1e-9, 20e-9, 10e-12, 1e-4)
+    assert result.zeta == pytest.approx(-0.01, rel=1e-2)
+    assert result.frequency == pytest.approx(2.24e9, rel=1e-3)
+
+
+def test_ringing_rejects_bad_records():
+    t = uneven_grid(20e-9, 4e-12)
+    v = damped(t, [(0.03, 2.24e9, 0.03, 0.0)])
+    with pytest.raises(ValueError, match="at least two samples"):
+        measure.ringing([], [], 0.0, 20e-9, 10e-12, 1e-4)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.ringing(t, np.where(t > 5e-9, np.nan, v), 0.0, 20e-9, 10e-12, 1e-4)
+    with pytest.raises(ValueError, match="differ in shape"):
+        measure.ringing(t[:-1], v, 0.0, 20e-9, 10e-12, 1e-4)
+    with pytest.raises(ValueError, match="fewer than 64"):
+        measure.ringing(t, v, 0.0, 0.5e-9, 10e-12, 1e-4)
+    with pytest.raises(ValueError, match="outside the data"):
+        measure.ringing(t, v, 1e-9, 25e-9, 10e-12, 1e-4)
+    with pytest.raises(ValueError, match="too coarse"):
+        measure.ringing(t, v, 0.0, 20e-9, 2e-12, 1e-4)
+    with pytest.raises(ValueError, match="must be positive"):
+        measure.ringing(t, v, 0.0, 20e-9, 0.0, 1e-4)
+
+
+@pytest.mark.parametrize("record, message", [
+    ("flat", "moves by"), ("decay", "oscillates or grows"), ("level", "only its level"),
+    ("noise", "model order")])
+def test_ringing_needs_ringing(record, message):
+    t = uneven_grid(20e-9, 4e-12)
+    v = {"flat": np.full_like(t, 1.2),
+         "decay": 1.2 + 0.05 * np.exp(-t / 2e-9),
+         "level": 1.2 + 0.05 * np.exp(-t / 200e-9),
+         "noise": np.random.default_rng(3).normal(1.2, 0.01, t.size)}[record]
+    with pytest.raises(ValueError, match=message):
+        measure.ringing(t, v, 0.0, 20e-9, 10e-12, 1e-4)
