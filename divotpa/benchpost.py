@@ -14,6 +14,16 @@ SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
 MEASURE_CYCLES = 10
 
+# Ringing fits after a current kick
+KICK_CLEAR = 40e-12
+LEAST_BEFORE_KICK = 0.5e-9
+BIAS_DRIFT = 1e-4
+RESPONSE_FLOOR = 1e-4
+GROWTH_REFERENCE = 2e-9
+GROWTH_LIMIT = 4
+DM_STEP = 10e-12
+CM_STEP = 4e-12
+
 # Highest input at which the device peaks stay within the 3.3 V rating at
 # ff_cold; the sweep runs past it to find P1dB and Psat
 RATED_INPUT_DBM = 4.0
@@ -177,6 +187,78 @@ def cmstep(folder):
         print(f"{name} = {1e9 * result.time:.4f}")
 
 
+def dmkick(folder):
+    names = ["v(kick)", "v(xdut.dp)", "v(xdut.dn)", "v(xdut.gct)"]
+    data = measure.read_wrdata(Path(folder) / "dmkick.dat", names)
+    t = data["time"]
+    start, end = _kick(t, data["v(kick)"])
+    _check_bias(t, data["v(xdut.gct)"], start)
+    result = _ring("drain difference", t, data["v(xdut.dp)"] - data["v(xdut.dn)"],
+                   start, end, DM_STEP)
+    print(f"dm_zeta = {result.zeta:.5f}")
+    print(f"dm_ghz = {result.frequency / 1e9:.4f}")
+
+
+def cmring(folder):
+    names = ["v(kick)", "v(xdut.gp)", "v(xdut.gn)", "v(xdut.dp)", "v(xdut.dn)",
+             "v(xdut.gct)"]
+    data = measure.read_wrdata(Path(folder) / "cmring.dat", names)
+    t = data["time"]
+    start, end = _kick(t, data["v(kick)"])
+    _check_bias(t, data["v(xdut.gct)"], start)
+    results = [_ring(label, t, (data[f"v(xdut.{left})"] + data[f"v(xdut.{right})"]) / 2,
+                     start, end, CM_STEP)
+               for label, left, right in (("gate common mode", "gp", "gn"),
+                                          ("drain common mode", "dp", "dn"))]
+    worst = min(results, key=lambda result: result.zeta)
+    print(f"ring_zeta = {worst.zeta:.5f}")
+    print(f"ring_ghz = {worst.frequency / 1e9:.4f}")
+
+
+def _kick(t, kick):
+    start, end = _rising_edge(t, kick), _falling_edge(t, kick)
+    if end <= start:
+        raise ValueError("the kick ends before it starts")
+    if start - t[0] < LEAST_BEFORE_KICK:
+        raise ValueError(f"the record gives under {1e9 * LEAST_BEFORE_KICK:.1f} ns "
+                         "before the kick")
+    return start, end
+
+
+def _check_bias(t, gct, start):
+    drift = np.ptp(np.asarray(gct)[np.asarray(t) <= start - KICK_CLEAR])
+    if drift > BIAS_DRIFT:
+        raise ValueError(f"GCT moves by {1e3 * drift:.3f} mV before the kick, "
+                         "so the bias has not settled")
+
+
+def _ring(label, t, response, kick_start, kick_end, step):
+    base = measure.average(t, response, t[0], kick_start)
+    start = kick_end + KICK_CLEAR
+
+    # End a growing response before it saturates
+    # The fit stops where the response first leaves four times its largest
+    # excursion of the first 2 ns, because a large swing is no longer linear.
+    deviation = np.abs(response - base)
+    early = (t >= start) & (t <= start + GROWTH_REFERENCE)
+    if not early.any():
+        raise ValueError("the record ends at the kick")
+    beyond = np.flatnonzero((t > start + GROWTH_REFERENCE)
+                            & (deviation > GROWTH_LIMIT * np.max(deviation[early])))
+    stop = float(t[beyond[0]]) if beyond.size else float(t[-1])
+
+    result = measure.ringing(t, response, start, stop, step, RESPONSE_FLOOR)
+    print(f"  {label}: fitted from {1e9 * start:.3f} to {1e9 * stop:.3f} ns, "
+          f"{100 * result.residual:.2f}% rms left over")
+    for mode in result.modes:
+        note = "" if mode.significant else "  (not significant)"
+        print(f"    {mode.frequency / 1e9:8.3f} GHz  zeta {mode.zeta:8.4f}  "
+              f"peak {1e3 * mode.peak:9.4f} mV{note}")
+    print(f"  {label}: least damped {result.frequency / 1e9:.4f} GHz, "
+          f"zeta {result.zeta:.5f}")
+    return result
+
+
 def _edge(t, v, rising):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -202,7 +284,8 @@ def _rising_edge(t, v):
     return _edge(t, v, rising=True)
 
 
-BENCHES = {"sweep": sweep, "wake": wake, "idle": idle, "cmstep": cmstep}
+BENCHES = {"sweep": sweep, "wake": wake, "idle": idle, "cmstep": cmstep,
+           "dmkick": dmkick, "cmring": cmring}
 
 
 def main(argv):
