@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/divotpa.toml
 BENCHES := gain sweep wake idle cmstep clamp cmstab
 
-.PHONY: deps typical test check plots
+.PHONY: deps typical test check plots layout
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -27,3 +27,7 @@ check: test
 plots:
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) doc/plots.py
+
+# Layout of pa_core from the kit's PCells, into build/layout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_core.py

@@ -1,0 +1,478 @@
+# pa_core layout
+import math
+import os
+import sys
+
+import klayout.db as kdb
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+import loop_inductance as loop  # noqa: E402
+
+OUT = os.environ.get("LAYOUT_OUT", os.path.join(ROOT, "build", "layout"))
+GRID = 0.005
+
+# Layers
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0),
+    "Metal1": (8, 0), "pSD": (14, 0), "Via1": (19, 0), "Metal2": (10, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "MIM": (36, 0),
+    "Substrate": (40, 0), "ThickGateOx": (44, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+# Cut below each metal: name, size, space in large arrays, enclosure below and above
+CUTS = {
+    "Metal2": ("Via1", 0.19, 0.29, 0.06, 0.06),
+    "Metal3": ("Via2", 0.19, 0.29, 0.06, 0.06),
+    "Metal4": ("Via3", 0.19, 0.29, 0.06, 0.06),
+    "Metal5": ("Via4", 0.19, 0.29, 0.06, 0.06),
+    "TopMetal1": ("TopVia1", 0.42, 0.42, 0.1, 0.42),
+    "TopMetal2": ("TopVia2", 0.9, 1.06, 0.5, 0.5),
+}
+
+# Metal stack of the kit's typical ITF, bottom and top in um above the substrate
+STACK_Z = {
+    "GatPoly": (0.40, 0.56), "Metal1": (1.08, 1.50), "Metal2": (2.00, 2.49),
+    "Metal3": (3.03, 3.52), "Metal4": (4.06, 4.55), "Metal5": (5.09, 5.58),
+    "TopMetal1": (6.43, 8.43), "TopMetal2": (11.23, 14.23),
+}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def z_mid(layer):
+    low, high = STACK_Z[layer]
+    return (low + high) / 2
+
+
+def z_thick(layer):
+    low, high = STACK_Z[layer]
+    return high - low
+
+
+class Canvas:
+    """Drawing helpers for one cell of the layout."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.name = name
+
+    def layer(self, name, purpose=0):
+        number, datatype = LAYERS[name]
+        return self.layout.layer(number, purpose if purpose else datatype)
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.layer(layer)).insert(kdb.DBox(x1, y1, x2, y2))
+        return (x1, y1, x2, y2)
+
+    def cut_array(self, cut, size, space, x1, y1, x2, y2):
+        """Fill a box with a centred array of square cuts."""
+        pitch = size + space
+        columns = max(1, int((x2 - x1 - size) / pitch + 1e-9) + 1)
+        rows = max(1, int((y2 - y1 - size) / pitch + 1e-9) + 1)
+        if x2 - x1 < size - 1e-9 or y2 - y1 < size - 1e-9:
+            raise ValueError(f"{self.name}: no room for {cut} in {x1, y1, x2, y2}")
+        left = snap((x1 + x2 - (columns - 1) * pitch - size) / 2)
+        bottom = snap((y1 + y2 - (rows - 1) * pitch - size) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x = left + column * pitch
+                y = bottom + row * pitch
+                self.box(cut, x, y, x + size, y + size)
+        return columns * rows
+
+    def stack(self, bottom, top, x1, y1, x2, y2):
+        """Draw every metal from bottom to top over a box, with full cut arrays."""
+        low = METALS.index(bottom)
+        high = METALS.index(top)
+        for metal in METALS[low:high + 1]:
+            self.box(metal, x1, y1, x2, y2)
+        for metal in METALS[low + 1:high + 1]:
+            cut, size, space, below, above = CUTS[metal]
+            margin = max(below, above)
+            self.cut_array(cut, size, space, x1 + margin, y1 + margin, x2 - margin, y2 - margin)
+
+    def pin(self, layer, net, x1, y1, x2, y2):
+        """Label a port: a pin box and its text, on metal that is drawn under it."""
+        number, _ = LAYERS[layer]
+        pin_layer = self.layout.layer(number, 2)
+        box = kdb.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
+        self.cell.shapes(pin_layer).insert(box)
+        text = kdb.DText(net, kdb.DTrans(box.center().x, box.center().y))
+        text.size = 0.5
+        self.cell.shapes(pin_layer).insert(text)
+
+    def place(self, child, x=0.0, y=0.0, rotation=0, mirror=False):
+        trans = kdb.DTrans(rotation, mirror, snap(x), snap(y))
+        return self.cell.insert(kdb.DCellInstArray(child.cell_index(), trans))
+
+    def device(self, pcell, params, x=0.0, y=0.0, rotation=0, mirror=False):
+        """Place one kit PCell variant and return the placed instance."""
+        variant = self.layout.create_cell(pcell, "SG13_dev", params)
+        if variant is None:
+            raise RuntimeError(f"the kit has no PCell {pcell}")
+        return self.place(variant, x, y, rotation, mirror)
+
+    def shapes_of(self, instance, layer, purpose=None):
+        """Boxes of a placed instance on one layer, in this cell's coordinates."""
+        number, datatype = LAYERS[layer]
+        index = self.layout.find_layer(number, datatype if purpose is None else purpose)
+        if index is None:
+            return []
+        boxes = []
+        iterator = self.layout.begin_shapes(instance.cell, index)
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if shape.is_box() or shape.is_polygon():
+                box = shape.dbbox().transformed(iterator.dtrans()).transformed(instance.dcplx_trans)
+                boxes.append((box.left, box.bottom, box.right, box.top))
+            iterator.next()
+        return sorted(boxes)
+
+
+def write_cell(layout, cell, path):
+    options = kdb.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    options.write_context_info = False
+    layout.write(path, options)
+    print(f"wrote {os.path.relpath(path, ROOT)}")
+
+
+# Damper: cap_cmim units from the centre tap to a middle node, rppd to VSS
+#
+# The centre tap enters on TopMetal1 at the bottom edge (y = 0), above a VSS
+# strap that stacks Metal1 to Metal5. The rppd lies across the entry, its
+# width along x, between that strap and the capacitors, so the current goes
+# up into the top plates, comes back on the Metal5 bottom plates to the
+# resistor and returns through the strap under the entry. The loop then
+# encloses only the few um between the metal levels.
+
+def draw_damper(layout, name, tap, middle, unit_um, columns, rows, res_width, res_length):
+    canvas = Canvas(layout, name)
+    cap_pitch = unit_um + 1.2
+    array_width = columns * cap_pitch - 1.2
+    feed = min(res_width + 4.0, 28.0)
+    half = max(array_width / 2, feed / 2 + 2.0)
+    centre = snap(half + 0.6)
+
+    # VSS strap and substrate tie under the entry
+    strap_bottom, strap_top = 0.0, 3.0
+    strap_half = max(res_width / 2 + 1.0, feed / 2)
+    canvas.stack("Metal1", "Metal5", centre - strap_half, strap_bottom, centre + strap_half, strap_top)
+    tie = canvas.device("ptap1", {"w": f"{2 * strap_half - 1.0:.3f}u", "l": "1.0u"},
+                        centre - strap_half + 0.5, 1.0)
+
+    # rppd across the entry
+    res_y = 4.0
+    canvas.device("rppd", {"w": f"{res_width}u", "l": f"{res_length}u", "b": "0"},
+                  centre - res_width / 2, res_y)
+    res_top = res_y + res_length
+    canvas.box("Metal1", centre - res_width / 2 + 0.02, strap_top - 0.5,
+               centre + res_width / 2 - 0.02, res_y - 0.13)
+
+    # middle node from the resistor head up to the bottom plates
+    head_bottom = res_top + 0.13
+    head_top = head_bottom + 2.4
+    canvas.stack("Metal1", "Metal5", centre - res_width / 2 + 0.02, head_bottom,
+                 centre + res_width / 2 - 0.02, head_top)
+    array_y = head_top + 1.4
+    canvas.box("Metal5", centre - res_width / 2 + 0.02, head_bottom,
+               centre + res_width / 2 - 0.02, array_y - 0.6)
+
+    # cap_cmim units, bottom plates abutted on Metal5, top plates bridged on TopMetal1
+    left = centre - array_width / 2
+    for column in range(columns):
+        for row in range(rows):
+            canvas.device("cmim", {"w": f"{unit_um}u", "l": f"{unit_um}u"},
+                          left + column * cap_pitch, array_y + row * cap_pitch)
+    inset = 0.47
+    for column in range(columns - 1):
+        x = left + (column + 1) * cap_pitch - 1.2
+        for row in range(rows):
+            y = array_y + row * cap_pitch
+            canvas.box("TopMetal1", x - inset - 1.0, y + unit_um / 2 - 10.0,
+                       x + 1.2 + inset + 1.0, y + unit_um / 2 + 10.0)
+    for row in range(rows - 1):
+        y = array_y + (row + 1) * cap_pitch - 1.2
+        for column in range(columns):
+            x = left + column * cap_pitch
+            canvas.box("TopMetal1", x + unit_um / 2 - 10.0, y - inset - 1.0,
+                       x + unit_um / 2 + 10.0, y + 1.2 + inset + 1.0)
+
+    # centre-tap feed on TopMetal1 from the entry into the top plates
+    canvas.box("TopMetal1", centre - feed / 2, 0.0, centre + feed / 2, array_y + inset + 2.0)
+
+    # ports at the entry
+    canvas.pin("TopMetal1", tap, centre - feed / 2, 0.0, centre + feed / 2, 2.0)
+    canvas.pin("Metal5", "VSS", centre - strap_half, 0.0, centre + strap_half, 2.0)
+
+    # loop from the drawn coordinates
+    array_depth = rows * cap_pitch - 1.2
+    plate_reach = array_y + array_depth / 3
+    via_y = (head_bottom + head_top) / 2
+    strap_y = (strap_bottom + strap_top) / 2
+    entry_y = 1.0
+    top_z = z_mid("TopMetal1")
+    bottom_z = z_mid("Metal5")
+    m1_z = z_mid("Metal1")
+    poly_z = z_mid("GatPoly")
+    res_size = (res_width, 0, z_thick("GatPoly"))
+    bars = [
+        loop.Bar("centre-tap feed, TopMetal1", (centre, entry_y, top_z), (centre, plate_reach, top_z),
+                 (feed, 0, z_thick("TopMetal1"))),
+        loop.Bar("top to bottom plate", (centre, plate_reach, top_z), (centre, plate_reach, bottom_z),
+                 (array_width, array_depth / 3, 0)),
+        loop.Bar("bottom plates, Metal5", (centre, plate_reach, bottom_z), (centre, via_y, bottom_z),
+                 (min(array_width, res_width), 0, z_thick("Metal5"))),
+        loop.Bar("middle-node vias", (centre, via_y, bottom_z), (centre, via_y, m1_z),
+                 (res_width, head_top - head_bottom, 0)),
+        loop.Bar("resistor head, Metal1", (centre, via_y, m1_z), (centre, res_top, m1_z),
+                 (res_width, 0, z_thick("Metal1"))),
+        loop.Bar("resistor contacts", (centre, res_top, m1_z), (centre, res_top, poly_z),
+                 (res_width, 0.3, 0)),
+        loop.Bar("rppd body", (centre, res_top, poly_z), (centre, res_y, poly_z), res_size),
+        loop.Bar("resistor tail contacts", (centre, res_y, poly_z), (centre, res_y, m1_z),
+                 (res_width, 0.3, 0)),
+        loop.Bar("VSS tail, Metal1", (centre, res_y, m1_z), (centre, strap_y, m1_z),
+                 (res_width, 0, z_thick("Metal1"))),
+        loop.Bar("VSS strap vias", (centre, strap_y, m1_z), (centre, strap_y, bottom_z),
+                 (2 * strap_half, strap_top - strap_bottom, 0)),
+        loop.Bar("VSS strap, Metal5", (centre, strap_y, bottom_z), (centre, entry_y, bottom_z),
+                 (2 * strap_half, 0, z_thick("Metal5"))),
+        loop.Bar("entry, VSS to tap", (centre, entry_y, bottom_z), (centre, entry_y, top_z),
+                 (feed, 2.0, 0)),
+    ]
+    return canvas, bars
+
+
+def draw_decap(layout):
+    return draw_damper(layout, "pa_decap", "DCT", "MID", 40.0, 2, 2, 30.0, 1.6)
+
+
+def draw_gct_damper(layout):
+    return draw_damper(layout, "pa_gct_damper", "GCT", "DMP", 45.0, 1, 1, 4.3, 1.6)
+
+
+# pa_clamp: thin-oxide PD buffer, GCT clamp and fast-charge one-shot
+#
+# One row of nMOS over the VSS rail and one of pMOS under the VDD rail, each
+# device in an x slot of its own, so that the Metal2 risers of the two rows
+# never share a column. Every net but the rails has one Metal3 track in the
+# channel between the rows. The two rppd lie under the VSS rail and the
+# cap_cmim beside the rows.
+
+CLAMP_DEVICES = [
+    # name, type, w, l, ng, drain, gate, source
+    ("MN1", "n", 0.3, 0.13, 1, "PDB", "PD", "VSS"),
+    ("MP1", "p", 0.5, 0.13, 1, "PDB", "PD", "VDD"),
+    ("MN2", "n", 0.5, 0.13, 1, "PDI", "PDB", "VSS"),
+    ("MP2", "p", 1.0, 0.13, 1, "PDI", "PDB", "VDD"),
+    ("MN3", "n", 1.0, 0.13, 1, "EN", "PDI", "VSS"),
+    ("MP3", "p", 2.0, 0.13, 1, "EN", "PDI", "VDD"),
+    ("MN4", "n", 4.0, 0.13, 2, "GCT", "PDI", "VSS"),
+    ("MN12", "n", 0.5, 0.13, 1, "ER", "PDI", "VSS"),
+    ("MP12", "p", 1.0, 0.13, 1, "ER", "PDI", "VDD"),
+    ("MN5", "n", 0.5, 0.13, 1, "X", "PDI", "VSS"),
+    ("MP6", "p", 1.0, 0.13, 1, "A", "X", "VDD"),
+    ("MP7", "p", 1.0, 0.13, 1, "Y", "X", "A"),
+    ("MN7", "n", 0.5, 0.13, 1, "Y", "X", "B"),
+    ("MN6", "n", 0.5, 0.13, 1, "B", "X", "VSS"),
+    ("MN8", "n", 0.3, 0.13, 1, "B", "Y", "VDD"),
+    ("MP8", "p", 0.3, 0.13, 1, "A", "Y", "VSS"),
+    ("MN9", "n", 0.5, 0.13, 1, "Z", "Y", "VSS"),
+    ("MP9", "p", 1.0, 0.13, 1, "Z", "Y", "VDD"),
+    ("MP10", "p", 4.0, 0.13, 1, "S", "Z", "VDD"),
+    ("MP11", "p", 4.0, 0.13, 1, "FC", "PDI", "S"),
+    ("MN10", "n", 1.0, 1.0, 1, "FC", "Z", "FS"),
+    ("MN11", "n", 0.5, 0.13, 1, "FC", "PDI", "VSS"),
+]
+CLAMP_TRACKS = ["VSS", "GCT", "PD", "PDB", "PDI", "EN", "ER", "X", "B", "A", "Y", "Z",
+                "S", "FC", "FS", "VDD"]
+CLAMP_PORTS = ["PD", "GCT", "EN", "FC"]
+
+RISER = 0.2        # Metal2 riser width
+TRACK = 0.3        # Metal3 track width
+TRACK_PITCH = 0.6
+COLUMN = 0.51      # contact column pitch of a 0.13 um device
+SLOT_GAP = 0.6
+
+
+def via_pad(canvas, x, y):
+    """Land a Via1 on Metal1 at (x, y)."""
+    canvas.box("Metal1", x - 0.15, y - 0.18, x + 0.15, y + 0.18)
+    canvas.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def riser(canvas, x, y_from, y_to):
+    """Metal2 from a Via1 at y_from to a Via2 on the Metal3 track at y_to."""
+    low, high = sorted((y_from, y_to))
+    high = max(high, low + 0.6)
+    canvas.box("Metal2", x - RISER / 2, low - 0.15, x + RISER / 2, high + 0.15)
+    canvas.box("Via2", x - 0.095, y_to - 0.095, x + 0.095, y_to + 0.095)
+
+
+def draw_mos(canvas, device, x_gate, rows, tracks, taps):
+    """Place one MOS with its gate head one column left of its first strip."""
+    name, kind, width, length, fingers, drain, gate, source = device
+    pcell = "nmos" if kind == "n" else "pmos"
+    params = {"w": f"{width}u", "l": f"{length}u", "ng": str(fingers)}
+    variant = canvas.layout.create_cell(pcell, "SG13_dev", params)
+    finger = width / fingers
+    metal = kdb.Region(variant.begin_shapes_rec(canvas.layer("Metal1"))).merged()
+    strips = sorted(box.to_dtype(canvas.layout.dbu) for box in (poly.bbox() for poly in metal.each()))
+    poly = kdb.Region(variant.begin_shapes_rec(canvas.layer("GatPoly"))).merged()
+    poly_right = max(box.to_dtype(canvas.layout.dbu).right for box in (p.bbox() for p in poly.each()))
+    first = strips[0].center().x
+    origin_x = x_gate + COLUMN - first
+    if kind == "n":
+        origin_y = rows["n_bottom"]
+        bottom, top = origin_y, origin_y + finger
+        head_y = top + 0.25
+    else:
+        origin_y = rows["p_bottom"]
+        bottom, top = origin_y, origin_y + finger
+        head_y = bottom - 0.25
+    canvas.place(variant, origin_x, origin_y)
+
+    # gate bar and head
+    canvas.box("GatPoly", x_gate - 0.15, head_y - 0.15, origin_x + poly_right, head_y + 0.15)
+    canvas.box("Cont", x_gate - 0.08, head_y - 0.08, x_gate + 0.08, head_y + 0.08)
+    canvas.box("Metal1", x_gate - 0.15, head_y - 0.17, x_gate + 0.15, head_y + 0.17)
+    canvas.box("Via1", x_gate - 0.095, head_y - 0.095, x_gate + 0.095, head_y + 0.095)
+    riser(canvas, x_gate, head_y, tracks[gate])
+    taps.setdefault(gate, []).append(x_gate)
+
+    # sources and drains: rail sources in Metal1, the rest on risers
+    rail = "VSS" if kind == "n" else "VDD"
+    middle = (bottom + top) / 2
+    for index, strip in enumerate(strips):
+        x = origin_x + strip.center().x
+        net = source if index % 2 == 0 else drain
+        if net == rail:
+            if kind == "n":
+                canvas.box("Metal1", x - 0.08, rows["vss_top"] - 0.2, x + 0.08, bottom + 0.1)
+            else:
+                canvas.box("Metal1", x - 0.08, top - 0.1, x + 0.08, rows["vdd_bottom"] + 0.2)
+        else:
+            via_pad(canvas, x, middle)
+            riser(canvas, x, middle, tracks[net])
+            taps.setdefault(net, []).append(x)
+    return origin_x + strips[-1].center().x
+
+
+def draw_clamp(layout):
+    canvas = Canvas(layout, "pa_clamp")
+    rows = {"vss_top": 1.6, "n_bottom": 2.6}
+    channel = 5.6
+    tracks = {net: channel + TRACK_PITCH * (index + 0.5) for index, net in enumerate(CLAMP_TRACKS)}
+    channel_top = channel + TRACK_PITCH * len(CLAMP_TRACKS)
+    rows["p_bottom"] = channel_top + 0.9
+    tallest = max(device[2] / device[4] for device in CLAMP_DEVICES if device[1] == "p")
+    rows["vdd_bottom"] = rows["p_bottom"] + tallest + 0.9
+    vdd_top = rows["vdd_bottom"] + 1.6
+    taps = {}
+
+    # rail risers at the left edge
+    riser(canvas, 0.6, 0.8, tracks["VSS"])
+    canvas.box("Via1", 0.6 - 0.095, 0.8 - 0.095, 0.6 + 0.095, 0.8 + 0.095)
+    riser(canvas, 1.2, rows["vdd_bottom"] + 0.8, tracks["VDD"])
+    canvas.box("Via1", 1.2 - 0.095, rows["vdd_bottom"] + 0.705, 1.2 + 0.095, rows["vdd_bottom"] + 0.895)
+    taps["VSS"] = [0.6]
+    taps["VDD"] = [1.2]
+
+    # devices, one slot each
+    x_gate = 2.0
+    for device in CLAMP_DEVICES:
+        last = draw_mos(canvas, device, x_gate, rows, tracks, taps)
+        x_gate = last + SLOT_GAP + COLUMN - 0.15
+    row_end = x_gate
+
+    # rppd under the VSS rail, along x
+    def resistor(length, y, left):
+        instance = canvas.device("rppd", {"w": "0.5u", "l": f"{length}u", "b": "0"},
+                                 left + 0.43 + length, y, rotation=1)
+        heads = canvas.shapes_of(instance, "Metal1")
+        return [((box[0] + box[2]) / 2, (box[1] + box[3]) / 2) for box in heads]
+
+    fs_head, vss_head = resistor(30.0, -2.4, row_end + 2.5)
+    er_head, x_head = resistor(32.0, -4.9, row_end + 1.0)
+    canvas.box("Metal1", vss_head[0] - 0.15, vss_head[1], vss_head[0] + 0.15, 0.2)
+    for net, head in (("FS", fs_head), ("ER", er_head), ("X", x_head)):
+        canvas.box("Via1", head[0] - 0.095, head[1] - 0.095, head[0] + 0.095, head[1] + 0.095)
+        riser(canvas, head[0], head[1], tracks[net])
+        taps[net].append(head[0])
+
+    # cap_cmim from X to VSS beside the rows
+    cap_x = row_end + 4.0
+    cap_y = 2.4
+    canvas.device("cmim", {"w": "20u", "l": "20u"}, cap_x, cap_y)
+    canvas.stack("Metal1", "Metal5", cap_x, 0.1, cap_x + 20.0, 1.5)
+    canvas.box("Metal5", cap_x, 0.1, cap_x + 20.0, cap_y)
+    island = cap_x + 21.6
+    y = tracks["X"]
+    canvas.box("Metal3", island - 0.5, y - TRACK / 2, island + 2.4, y + TRACK / 2)
+    canvas.stack("Metal3", "Metal5", island, y - 1.2, island + 2.4, y + 1.2)
+    canvas.stack("Metal5", "TopMetal1", island, y - 1.2, island + 2.4, y + 1.2)
+    canvas.box("TopMetal1", cap_x + 19.0, y - 1.2, island + 2.4, y + 1.2)
+    taps["X"].append(island + 1.2)
+
+    # rails, substrate and well ties
+    right = max(x_head[0], island + 2.4) + 0.6
+    canvas.box("Metal1", 0.0, 0.0, right, rows["vss_top"])
+    canvas.device("ptap1", {"w": f"{right - 1.0:.3f}u", "l": "1.0u"}, 0.5, 0.3)
+    canvas.box("Metal1", 0.0, rows["vdd_bottom"], row_end, vdd_top)
+    canvas.device("ntap1", {"w": f"{row_end - 1.0:.3f}u", "l": "1.0u"}, 0.5, rows["vdd_bottom"] + 0.3)
+    canvas.box("NWell", 0.0, rows["p_bottom"] - 0.9, row_end, vdd_top + 0.3)
+
+    # tracks, the ports reaching the left edge
+    for net, xs in taps.items():
+        if net in CLAMP_PORTS:
+            xs = xs + [0.0]
+        y = tracks[net]
+        canvas.box("Metal3", max(0.0, min(xs) - 0.3), y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
+
+    # ports
+    for net in CLAMP_PORTS:
+        y = tracks[net]
+        canvas.pin("Metal3", net, 0.0, y - TRACK / 2, 0.6, y + TRACK / 2)
+    canvas.pin("Metal1", "VSS", 0.0, 0.0, 2.0, rows["vss_top"])
+    canvas.pin("Metal1", "VDD", 0.0, rows["vdd_bottom"], 2.0, vdd_top)
+    return canvas
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+
+    # Draw the parts
+    decap, decap_loop = draw_decap(layout)
+    damper, damper_loop = draw_gct_damper(layout)
+    clamp = draw_clamp(layout)
+
+    # Estimate the damper loops
+    print("== loop inductance")
+    estimates = {
+        "pa_decap": loop.report("pa_decap (DCT to VSS)", decap_loop),
+        "pa_gct_damper": loop.report("GCT damper (GCT to VSS)", damper_loop),
+    }
+
+    # Write each part and the core
+    for canvas in (decap, damper, clamp):
+        write_cell(layout, canvas.cell, os.path.join(OUT, f"{canvas.name}.gds"))
+    with open(os.path.join(OUT, "loop_inductance.txt"), "w") as handle:
+        for name, value in estimates.items():
+            handle.write(f"{name} {value * 1e12:.1f} pH\n")
+
+
+main()
