@@ -449,6 +449,177 @@ def draw_clamp(layout):
     return canvas
 
 
+# pa_pair: the common-source pair as two mirrored rows
+#
+# Row U lies above the shared VSS strap and row L is its mirror image. Along
+# each row the units alternate between the sides, and the slot that is P in
+# row U is N in row L, so the P side's devices, buses and feeds are the mirror
+# image of the N side's about the strap. Per row, the drain tracks (Metal3 to
+# Metal5) lie next to the gate bars and the TopMetal1 gate tracks outside
+# them; the P side takes the inner drain track and the outer gate track in
+# row U, and the N side the same in row L.
+
+PAIR_UNITS_PER_SIDE = 40
+PAIR_UNIT_W = 30.0
+PAIR_UNIT_L = 0.45
+PAIR_UNIT_NG = 5
+PAIR_DUMMIES_PER_END = 1
+PAIR_SLOT_PITCH = 5.2
+PAIR_TUNING_CAP_UM = 13.0
+
+PAIR_ROW_Y = 2.0                 # active edge nearest the strap
+PAIR_STRAP_HALF = 1.2            # VSS strap, Metal1 to Metal5
+PAIR_DRAIN_TRACKS = ((9.2, 12.2), (12.8, 15.8))
+PAIR_GATE_TRACKS = ((17.6, 20.6), (22.3, 25.3))
+PAIR_FEED = (0.9, 5.0)           # TopMetal1 feeds over row U (mirrored for row L)
+PAIR_VERTICAL = 4.0              # TopMetal2 centre verticals
+
+
+def pair_slots():
+    """Side of every slot of row U: 'P', 'N' or 'dummy'; row L takes the other side."""
+    per_row = PAIR_UNITS_PER_SIDE
+    slots = ["dummy"] * PAIR_DUMMIES_PER_END
+    slots += ["P" if index % 2 == 0 else "N" for index in range(per_row)]
+    slots += ["dummy"] * PAIR_DUMMIES_PER_END
+    return slots
+
+
+def draw_pair(layout):
+    canvas = Canvas(layout, "pa_pair")
+    finger = PAIR_UNIT_W / PAIR_UNIT_NG
+    variant = layout.create_cell("nmosHV", "SG13_dev", {
+        "w": f"{PAIR_UNIT_W}u", "l": f"{PAIR_UNIT_L}u", "ng": str(PAIR_UNIT_NG)})
+    metal = kdb.Region(variant.begin_shapes_rec(canvas.layer("Metal1"))).merged()
+    columns = sorted(box.to_dtype(layout.dbu).center().x for box in (p.bbox() for p in metal.each()))
+    poly = kdb.Region(variant.begin_shapes_rec(canvas.layer("GatPoly"))).merged()
+    poly_boxes = sorted(box.to_dtype(layout.dbu) for box in (p.bbox() for p in poly.each()))
+    sources = columns[0::2]
+    drains = columns[1::2]
+    poly_left = min(poly_boxes[0].left, sources[0] - 0.15)
+    poly_right = max(poly_boxes[-1].right, sources[-1] + 0.15)
+    slots = pair_slots()
+    length = len(slots) * PAIR_SLOT_PITCH
+    centre = length / 2
+    top = PAIR_ROW_Y + finger
+    bar = (top + 0.10, top + 0.70)
+    head = (bar[0] + bar[1]) / 2
+
+    def rect(layer, x1, y1, x2, y2, sign):
+        canvas.box(layer, x1, sign * y1, x2, sign * y2)
+
+    def vias(cut, x1, y1, x2, y2, sign):
+        low, high = sorted((sign * y1, sign * y2))
+        size, space = (0.42, 0.42) if cut == "TopVia1" else (0.9, 1.06) if cut == "TopVia2" else (0.19, 0.29)
+        canvas.cut_array(cut, size, space, x1, low, x2, high)
+
+    # rows: the side of a slot in row L is the other one
+    for sign, flip in ((1, False), (-1, True)):
+        for index, side in enumerate(slots):
+            if side != "dummy" and sign < 0:
+                side = "N" if side == "P" else "P"
+            x0 = index * PAIR_SLOT_PITCH + (PAIR_SLOT_PITCH - 4.45) / 2
+            canvas.place(variant, x0, sign * PAIR_ROW_Y, mirror=flip)
+            rect("GatPoly", x0 + poly_left, bar[0], x0 + poly_right, bar[1], sign)
+            for x in sources:
+                rect("Cont", x0 + x - 0.08, head - 0.08, x0 + x + 0.08, head + 0.08, sign)
+                rect("Metal1", x0 + x - 0.15, head - 0.15, x0 + x + 0.15, head + 0.15, sign)
+                rect("Metal1", x0 + x - 0.08, PAIR_STRAP_HALF, x0 + x + 0.08, PAIR_ROW_Y + 0.1, sign)
+            if side == "dummy":
+                # gate and drains to the strap
+                for x in sources:
+                    rect("Metal1", x0 + x - 0.08, top - 0.1, x0 + x + 0.08, head, sign)
+                for x in drains:
+                    rect("Metal1", x0 + x - 0.08, PAIR_STRAP_HALF, x0 + x + 0.08, PAIR_ROW_Y + 0.1, sign)
+                continue
+
+            # drains up to their track
+            inner = (side == "P") == (sign > 0)
+            drain_track = PAIR_DRAIN_TRACKS[0 if inner else 1]
+            gate_track = PAIR_GATE_TRACKS[1 if inner else 0]
+            for x in drains:
+                x = x0 + x
+                rect("Metal1", x - 0.13, PAIR_ROW_Y, x + 0.13, top, sign)
+                vias("Via1", x - 0.13, PAIR_ROW_Y + 0.05, x + 0.13, top - 0.05, sign)
+                rect("Metal2", x - 0.15, PAIR_ROW_Y + 0.05, x + 0.15, drain_track[1] - 0.05, sign)
+                vias("Via2", x - 0.15, drain_track[0] + 0.1, x + 0.15, drain_track[1] - 0.1, sign)
+
+            # gate heads up to their TopMetal1 track
+            for x in sources:
+                x = x0 + x
+                rect("Via1", x - 0.095, head - 0.095, x + 0.095, head + 0.095, sign)
+                rect("Metal2", x - 0.15, head - 0.15, x + 0.15, gate_track[1] - 0.2, sign)
+                rect("Via2", x - 0.095, gate_track[1] - 0.5, x + 0.095, gate_track[1] - 0.31, sign)
+            left = x0 + sources[0] - 0.4
+            right = x0 + sources[-1] + 0.4
+            pad = (gate_track[0] + 0.2, gate_track[1] - 0.2)
+            for metal in ("Metal3", "Metal4", "Metal5"):
+                rect(metal, left, pad[0], right, pad[1], sign)
+            vias("Via3", left + 0.06, pad[0] + 0.06, right - 0.06, pad[1] - 0.06, sign)
+            vias("Via4", left + 0.06, pad[0] + 0.06, right - 0.06, pad[1] - 0.06, sign)
+            vias("TopVia1", left + 0.1, pad[0] + 0.42, right - 0.1, pad[1] - 0.42, sign)
+
+        # drain tracks on Metal3 to Metal5, gate tracks on TopMetal1
+        start = PAIR_DUMMIES_PER_END * PAIR_SLOT_PITCH
+        end = length - start
+        for track in PAIR_DRAIN_TRACKS:
+            for metal in ("Metal3", "Metal4", "Metal5"):
+                rect(metal, start, track[0], end, track[1], sign)
+            vias("Via3", start + 0.1, track[0] + 0.1, end - 0.1, track[1] - 0.1, sign)
+            vias("Via4", start + 0.1, track[0] + 0.1, end - 0.1, track[1] - 0.1, sign)
+        for track in PAIR_GATE_TRACKS:
+            rect("TopMetal1", start - 1.0, track[0], end + 1.0, track[1], sign)
+
+    # shared VSS strap with its substrate tie
+    canvas.stack("Metal1", "Metal5", 0.0, -PAIR_STRAP_HALF, length, PAIR_STRAP_HALF)
+    canvas.device("ptap1", {"w": f"{length - 1.0:.3f}u", "l": "1.0u"}, 0.5, -0.5)
+    canvas.box("ThickGateOx", -0.5, -(bar[1] + 0.5), length + 0.5, bar[1] + 0.5)
+
+    # centre verticals on TopMetal2: each joins its net's two tracks and feed
+    def vertical(x, upper, lower, feed_sign, drain):
+        x1, x2 = x - PAIR_VERTICAL / 2, x + PAIR_VERTICAL / 2
+        canvas.box("TopMetal2", x1, -lower[1], x2, upper[1])
+        for y1, y2 in ((upper[0], upper[1]), (-lower[1], -lower[0]), (feed_sign * PAIR_FEED[0], feed_sign * PAIR_FEED[1])):
+            y1, y2 = sorted((y1, y2))
+            if drain and (y1, y2) != tuple(sorted((feed_sign * PAIR_FEED[0], feed_sign * PAIR_FEED[1]))):
+                canvas.box("TopMetal1", x1, y1 + 0.2, x2, y2 - 0.2)
+                canvas.cut_array("TopVia1", 0.42, 0.42, x1 + 0.42, y1 + 0.62, x2 - 0.42, y2 - 0.62)
+            canvas.cut_array("TopVia2", 0.9, 1.06, x1 + 0.5, y1 + 0.7, x2 - 0.5, y2 - 0.7)
+
+    outer_gate, inner_gate = PAIR_GATE_TRACKS[1], PAIR_GATE_TRACKS[0]
+    inner_drain, outer_drain = PAIR_DRAIN_TRACKS
+    gp_x, gn_x = centre - 12.0, centre - 4.0
+    dp_x, dn_x = centre + 4.0, centre + 12.0
+    vertical(gp_x, outer_gate, inner_gate, 1, False)
+    vertical(gn_x, inner_gate, outer_gate, -1, False)
+    vertical(dp_x, inner_drain, outer_drain, 1, True)
+    vertical(dn_x, outer_drain, inner_drain, -1, True)
+
+    # feeds on TopMetal1: gates from the left edge, drains to the right edge
+    left_edge = -8.0
+    cap_x = length + 4.0
+    right_edge = cap_x + PAIR_TUNING_CAP_UM + 6.0
+    low, high = PAIR_FEED
+    canvas.box("TopMetal1", left_edge, low, gp_x + PAIR_VERTICAL / 2, high)
+    canvas.box("TopMetal1", left_edge, -high, gn_x + PAIR_VERTICAL / 2, -low)
+    canvas.box("TopMetal1", dp_x - PAIR_VERTICAL / 2, low, right_edge, high)
+    canvas.box("TopMetal1", dn_x - PAIR_VERTICAL / 2, -high, right_edge, -low)
+
+    # drain tuning cap_cmim: top plate on the DP feed, bottom plate down to the DN feed
+    cap_y = high + 2.0
+    canvas.device("cmim", {"w": f"{PAIR_TUNING_CAP_UM}u", "l": f"{PAIR_TUNING_CAP_UM}u"}, cap_x, cap_y)
+    canvas.box("TopMetal1", cap_x + 3.0, high - 1.0, cap_x + PAIR_TUNING_CAP_UM - 3.0, cap_y + 3.0)
+    canvas.box("Metal5", cap_x + 1.0, -high + 0.5, cap_x + 5.0, cap_y)
+    canvas.cut_array("TopVia1", 0.42, 0.42, cap_x + 1.1, -high + 0.9, cap_x + 4.9, -low - 0.4)
+
+    # ports
+    canvas.pin("TopMetal1", "GP", left_edge, low, left_edge + 2.0, high)
+    canvas.pin("TopMetal1", "GN", left_edge, -high, left_edge + 2.0, -low)
+    canvas.pin("TopMetal1", "DP", right_edge - 2.0, low, right_edge, high)
+    canvas.pin("TopMetal1", "DN", right_edge - 2.0, -high, right_edge, -low)
+    canvas.pin("Metal5", "VSS", 0.0, -PAIR_STRAP_HALF, 2.0, PAIR_STRAP_HALF)
+    return canvas
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
     layout = kdb.Layout()
@@ -459,6 +630,7 @@ def main():
     decap, decap_loop = draw_decap(layout)
     damper, damper_loop = draw_gct_damper(layout)
     clamp = draw_clamp(layout)
+    pair = draw_pair(layout)
 
     # Estimate the damper loops
     print("== loop inductance")
@@ -468,7 +640,7 @@ def main():
     }
 
     # Write each part and the core
-    for canvas in (decap, damper, clamp):
+    for canvas in (decap, damper, clamp, pair):
         write_cell(layout, canvas.cell, os.path.join(OUT, f"{canvas.name}.gds"))
     with open(os.path.join(OUT, "loop_inductance.txt"), "w") as handle:
         for name, value in estimates.items():
