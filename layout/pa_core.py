@@ -90,15 +90,20 @@ class Canvas:
                 self.box(cut, x, y, x + size, y + size)
         return columns * rows
 
-    def stack(self, bottom, top, x1, y1, x2, y2):
-        """Draw every metal from bottom to top over a box, with full cut arrays."""
+    def stack(self, bottom, top, x1, y1, x2, y2, cuts=True):
+        """Draw every metal from bottom to top over a box, with full cut arrays.
+
+        The cuts keep 0.15 um from the box's edges, so that stacks can abut.
+        """
         low = METALS.index(bottom)
         high = METALS.index(top)
         for metal in METALS[low:high + 1]:
             self.box(metal, x1, y1, x2, y2)
+        if not cuts:
+            return
         for metal in METALS[low + 1:high + 1]:
             cut, size, space, below, above = CUTS[metal]
-            margin = max(below, above)
+            margin = max(below, above, 0.15)
             self.cut_array(cut, size, space, x1 + margin, y1 + margin, x2 - margin, y2 - margin)
 
     def pin(self, layer, net, x1, y1, x2, y2):
@@ -212,6 +217,9 @@ def draw_damper(layout, name, tap, middle, unit_um, columns, rows, res_width, re
     canvas.box("TopMetal1", centre - feed / 2, 0.0, centre + feed / 2, array_y + inset + 2.0)
 
     # ports at the entry
+    canvas.centre = centre
+    canvas.feed = feed
+    canvas.strap_half = strap_half
     canvas.pin("TopMetal1", tap, centre - feed / 2, 0.0, centre + feed / 2, 2.0)
     canvas.pin("Metal5", "VSS", centre - strap_half, 0.0, centre + strap_half, 2.0)
 
@@ -371,13 +379,8 @@ def draw_mos(canvas, device, x_gate, rows, tracks, taps):
 
 def draw_clamp(layout):
     canvas = Canvas(layout, "pa_clamp")
-    rows = {"vss_top": 1.6, "n_bottom": 2.6}
-    channel = 5.6
-    tracks = {net: channel + TRACK_PITCH * (index + 0.5) for index, net in enumerate(CLAMP_TRACKS)}
-    channel_top = channel + TRACK_PITCH * len(CLAMP_TRACKS)
-    rows["p_bottom"] = channel_top + 0.9
-    tallest = max(device[2] / device[4] for device in CLAMP_DEVICES if device[1] == "p")
-    rows["vdd_bottom"] = rows["p_bottom"] + tallest + 0.9
+    rows = clamp_rows()
+    tracks = {net: clamp_track_y(net) for net in CLAMP_TRACKS}
     vdd_top = rows["vdd_bottom"] + 1.6
     taps = {}
 
@@ -466,6 +469,7 @@ PAIR_UNIT_NG = 5
 PAIR_DUMMIES_PER_END = 1
 PAIR_SLOT_PITCH = 5.2
 PAIR_TUNING_CAP_UM = 13.0
+PAIR_GATE_OFFSET = 0.45          # gate riser, left of the first source column
 
 PAIR_ROW_Y = 2.0                 # active edge nearest the strap
 PAIR_STRAP_HALF = 1.2            # VSS strap, Metal1 to Metal5
@@ -536,20 +540,23 @@ def draw_pair(layout):
             inner = (side == "P") == (sign > 0)
             drain_track = PAIR_DRAIN_TRACKS[0 if inner else 1]
             gate_track = PAIR_GATE_TRACKS[1 if inner else 0]
+            # The drain vias sit at the far end of each strip, and the gate
+            # leaves on one riser beside the device, so that no drain metal
+            # runs along its own gate.
             for x in drains:
                 x = x0 + x
-                rect("Metal1", x - 0.13, PAIR_ROW_Y, x + 0.13, top, sign)
-                vias("Via1", x - 0.13, PAIR_ROW_Y + 0.05, x + 0.13, top - 0.05, sign)
-                rect("Metal2", x - 0.15, PAIR_ROW_Y + 0.05, x + 0.15, drain_track[1] - 0.05, sign)
+                rect("Metal1", x - 0.145, top - 0.4, x + 0.145, top, sign)
+                rect("Via1", x - 0.095, top - 0.295, x + 0.095, top - 0.105, sign)
+                rect("Metal2", x - 0.15, top - 0.35, x + 0.15, drain_track[1] - 0.05, sign)
                 vias("Via2", x - 0.15, drain_track[0] + 0.1, x + 0.15, drain_track[1] - 0.1, sign)
 
-            # gate heads up to their TopMetal1 track
-            for x in sources:
-                x = x0 + x
-                rect("Via1", x - 0.095, head - 0.095, x + 0.095, head + 0.095, sign)
-                rect("Metal2", x - 0.15, head - 0.15, x + 0.15, gate_track[1] - 0.2, sign)
-                rect("Via2", x - 0.095, gate_track[1] - 0.5, x + 0.095, gate_track[1] - 0.31, sign)
-            left = x0 + sources[0] - 0.4
+            # gate strap on Metal1 over the bar, one riser to the TopMetal1 track
+            riser_x = x0 + sources[0] - PAIR_GATE_OFFSET
+            rect("Metal1", riser_x - 0.15, head - 0.15, x0 + sources[-1] + 0.15, head + 0.15, sign)
+            rect("Via1", riser_x - 0.095, head - 0.095, riser_x + 0.095, head + 0.095, sign)
+            rect("Metal2", riser_x - 0.15, head - 0.15, riser_x + 0.15, gate_track[1] - 0.2, sign)
+            rect("Via2", riser_x - 0.095, gate_track[1] - 0.5, riser_x + 0.095, gate_track[1] - 0.31, sign)
+            left = riser_x - 0.4
             right = x0 + sources[-1] + 0.4
             pad = (gate_track[0] + 0.2, gate_track[1] - 0.2)
             for metal in ("Metal3", "Metal4", "Metal5"):
@@ -620,6 +627,146 @@ def draw_pair(layout):
     return canvas
 
 
+# pa_core: the frame that holds the parts
+#
+# Inputs enter on the left edge and outputs leave on the right edge, each
+# pair of ports mirrored about the pair's VSS strap (y = 0) with its centre
+# tap between them: the GCT damper faces the GCT entry and the decoupler the
+# DCT entry. A VSS frame of Metal1 to Metal5 joins the pair's strap to the
+# dampers' returns at the entries. pa_clamp sits under the left frame, and
+# the room to its right is kept for pa_bias.
+
+CORE_FEED = 4.0          # TopMetal1 width of the port feeds
+CORE_VSS = 3.0           # width of the VSS frame
+BIAS_ROOM = (100.0, 285.0)
+
+
+def draw_core(layout, pair, damper, decap, clamp):
+    canvas = Canvas(layout, "pa_core")
+    dbu = layout.dbu
+
+    def extent(child):
+        return child.cell.dbbox()
+
+    # GCT damper at the left edge, entry facing left
+    damp_box = extent(damper)
+    damp_half = max(damper.centre - damp_box.left, damp_box.right - damper.centre)
+    canvas.place(damper.cell, 0.0, damper.centre, rotation=3)
+    damp_depth = damp_box.top
+
+    # pair to the right of the damper and the gate feeds
+    pair_box = extent(pair)
+    gate_jog = damp_depth + 3.0
+    pair_x = gate_jog + CORE_FEED + 4.0 - pair_box.left
+    canvas.place(pair.cell, pair_x, 0.0)
+    pair_left = pair_x + pair_box.left
+    pair_right = pair_x + pair_box.right
+    strap_left = pair_x
+    strap_right = pair_x + len(pair_slots()) * PAIR_SLOT_PITCH
+
+    # decoupler at the right edge, entry facing right
+    decap_box = extent(decap)
+    drain_jog = pair_right
+    right_edge = drain_jog + CORE_FEED + 4.0 + decap_box.top
+    canvas.place(decap.cell, right_edge, -decap.centre, rotation=1)
+
+    # gate and drain feeds on TopMetal1, mirrored about the strap
+    low, high = PAIR_FEED
+    gate_y = damp_half + 3.0
+    drain_y = max(decap.centre - decap_box.left, decap_box.right - decap.centre) + 3.0
+    for sign, gate, drain in ((1, "GP", "DP"), (-1, "GN", "DN")):
+        def rect(layer, x1, y1, x2, y2):
+            canvas.box(layer, x1, sign * y1, x2, sign * y2)
+        rect("TopMetal1", 0.0, gate_y, gate_jog + CORE_FEED, gate_y + CORE_FEED)
+        rect("TopMetal1", gate_jog, low, gate_jog + CORE_FEED, gate_y + CORE_FEED)
+        rect("TopMetal1", gate_jog, low, pair_left + 1.0, high)
+        rect("TopMetal1", pair_right - 1.0, low, drain_jog + CORE_FEED, high)
+        rect("TopMetal1", drain_jog, low, drain_jog + CORE_FEED, drain_y + CORE_FEED)
+        rect("TopMetal1", drain_jog, drain_y, right_edge, drain_y + CORE_FEED)
+        y1, y2 = sorted((sign * gate_y, sign * (gate_y + CORE_FEED)))
+        canvas.pin("TopMetal1", gate, 0.0, y1, 2.0, y2)
+        y1, y2 = sorted((sign * drain_y, sign * (drain_y + CORE_FEED)))
+        canvas.pin("TopMetal1", drain, right_edge - 2.0, y1, right_edge, y2)
+
+    # VSS frame: entry straps at both edges, bars round the feeds, posts to the strap
+    # Pieces abut, and where a piece lies on a part's own strap it adds metal only.
+    left_bar = gate_y + CORE_FEED + 3.0
+    right_bar = drain_y + CORE_FEED + 3.0
+    clamp_box = extent(clamp)
+    clamp_top = -left_bar - CORE_VSS - 4.0
+    clamp_y = clamp_top - clamp_box.top
+    clamp_x = CORE_VSS + 1.0
+    bottom = clamp_y + clamp_box.bottom
+
+    def piece(x1, y1, x2, y2, keep_out=None):
+        canvas.stack("Metal1", "Metal5", x1, y1, x2, y2, cuts=False)
+        spans = [(y1, y2)] if keep_out is None else [(y1, -keep_out), (keep_out, y2)]
+        for low_y, high_y in spans:
+            canvas.stack("Metal1", "Metal5", x1, low_y, x2, high_y)
+
+    left_top = left_bar + CORE_VSS
+    right_top = right_bar + CORE_VSS
+    piece(0.0, bottom, CORE_VSS, left_top, damper.strap_half + 0.5)
+    piece(right_edge - CORE_VSS, -right_top, right_edge, right_top, decap.strap_half + 0.5)
+    left_post = strap_left - 0.5 - 5.0
+    right_post = strap_right
+    for sign in (1, -1):
+        y1, y2 = sorted((sign * left_bar, sign * left_top))
+        piece(CORE_VSS, y1, left_post, y2)
+        y1, y2 = sorted((sign * right_bar, sign * right_top))
+        piece(right_post + 2.6, y1, right_edge - CORE_VSS, y2)
+    piece(left_post, -left_top, left_post + 5.0, left_top)
+    canvas.stack("Metal1", "Metal5", left_post + 5.0, -PAIR_STRAP_HALF, strap_left, PAIR_STRAP_HALF, cuts=False)
+    piece(right_post, -right_top, right_post + 2.6, right_top)
+    canvas.pin("Metal5", "VSS", 0.0, left_bar, CORE_VSS, left_top)
+
+    # pa_clamp under the left frame, its rail tied to the frame
+    canvas.place(clamp.cell, clamp_x, clamp_y)
+    canvas.box("Metal1", CORE_VSS - 0.5, clamp_y, clamp_x + 0.5, clamp_y + 1.6)
+
+    # clamp's GCT from the damper entry on TopMetal2
+    gct_y = clamp_y + clamp_track_y("GCT")
+    canvas.box("TopMetal2", 0.0, gct_y - 1.0, CORE_VSS, 4.0)
+    canvas.cut_array("TopVia2", 0.9, 1.06, 0.5, -3.5, 2.5, 3.5)
+    stack_x = CORE_VSS + 0.5
+    canvas.box("Metal3", stack_x, gct_y - TRACK / 2, clamp_x + 0.3, gct_y + TRACK / 2)
+    canvas.box("Via3", stack_x + 0.2, gct_y - 0.095, stack_x + 0.39, gct_y + 0.095)
+    canvas.box("Metal4", stack_x, gct_y - 0.25, stack_x + 2.0, gct_y + 0.25)
+    canvas.box("Metal5", stack_x, gct_y - 1.0, stack_x + 2.0, gct_y + 1.0)
+    canvas.cut_array("Via4", 0.19, 0.29, stack_x + 0.06, gct_y - 0.19, stack_x + 1.94, gct_y + 0.19)
+    canvas.box("TopMetal1", 0.0, gct_y - 1.0, stack_x + 2.0, gct_y + 1.0)
+    canvas.cut_array("TopVia1", 0.42, 0.42, stack_x + 0.1, gct_y - 0.58, stack_x + 1.58, gct_y + 0.58)
+    canvas.cut_array("TopVia2", 0.9, 1.06, 0.5, gct_y - 0.5, 2.5, gct_y + 0.5)
+
+    # ports of the parts that the frame does not route yet
+    canvas.pin("TopMetal1", "GCT", 0.0, -damper.feed / 2, 2.0, damper.feed / 2)
+    canvas.pin("TopMetal1", "DCT", right_edge - 2.0, -decap.feed / 2, right_edge, decap.feed / 2)
+    pd_y = clamp_y + clamp_track_y("PD")
+    canvas.pin("Metal3", "PD", clamp_x, pd_y - TRACK / 2, clamp_x + 0.6, pd_y + TRACK / 2)
+    vdd = clamp_rows()["vdd_bottom"]
+    canvas.pin("Metal1", "VDD", clamp_x, clamp_y + vdd, clamp_x + 2.0, clamp_y + vdd + 1.6)
+
+    # IBIAS enters at the room kept for pa_bias
+    ibias_x = BIAS_ROOM[0] + 10.0
+    canvas.box("Metal3", ibias_x, bottom, ibias_x + 2.0, bottom + 4.0)
+    canvas.pin("Metal3", "IBIAS", ibias_x, bottom, ibias_x + 2.0, bottom + 2.0)
+    return canvas
+
+
+def clamp_rows():
+    """Row heights of pa_clamp, as draw_clamp sets them."""
+    channel = 5.6
+    channel_top = channel + TRACK_PITCH * len(CLAMP_TRACKS)
+    p_bottom = channel_top + 0.9
+    tallest = max(device[2] / device[4] for device in CLAMP_DEVICES if device[1] == "p")
+    return {"vss_top": 1.6, "n_bottom": 2.6, "channel": channel, "p_bottom": p_bottom,
+            "vdd_bottom": p_bottom + tallest + 0.9}
+
+
+def clamp_track_y(net):
+    return clamp_rows()["channel"] + TRACK_PITCH * (CLAMP_TRACKS.index(net) + 0.5)
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
     layout = kdb.Layout()
@@ -631,6 +778,7 @@ def main():
     damper, damper_loop = draw_gct_damper(layout)
     clamp = draw_clamp(layout)
     pair = draw_pair(layout)
+    core = draw_core(layout, pair, damper, decap, clamp)
 
     # Estimate the damper loops
     print("== loop inductance")
@@ -640,7 +788,7 @@ def main():
     }
 
     # Write each part and the core
-    for canvas in (decap, damper, clamp, pair):
+    for canvas in (decap, damper, clamp, pair, core):
         write_cell(layout, canvas.cell, os.path.join(OUT, f"{canvas.name}.gds"))
     with open(os.path.join(OUT, "loop_inductance.txt"), "w") as handle:
         for name, value in estimates.items():
