@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/divotpa.toml
 BENCHES := gain sweep wake idle cmstep clamp cmstab
 
-.PHONY: deps typical test check plots layout
+.PHONY: deps typical test check plots layout layout-plot
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -31,3 +31,7 @@ plots:
 # Layout of pa_core from the kit's PCells, into build/layout
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_core.py
+
+# Picture of the drawn core for the docs
+layout-plot: layout
+	klayout -zz -r layout/plot.py

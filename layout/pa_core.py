@@ -1,5 +1,5 @@
 # pa_core layout
-import math
+import json
 import os
 import sys
 
@@ -161,22 +161,23 @@ def write_cell(layout, cell, path):
 # resistor and returns through the strap under the entry. The loop then
 # encloses only the few um between the metal levels.
 
-def draw_damper(layout, name, tap, middle, unit_um, columns, rows, res_width, res_length):
+def draw_damper(layout, name, tap, unit_um, columns, rows, res_width, res_length):
     canvas = Canvas(layout, name)
     cap_pitch = unit_um + 1.2
     array_width = columns * cap_pitch - 1.2
+    # Keep the feed under 30 um, the widest TopMetal1 that needs no slits
     feed = min(res_width + 4.0, 28.0)
     half = max(array_width / 2, feed / 2 + 2.0)
     centre = snap(half + 0.6)
 
-    # VSS strap and substrate tie under the entry
+    # Stack the VSS strap and tie under the entry
     strap_bottom, strap_top = 0.0, 3.0
     strap_half = max(res_width / 2 + 1.0, feed / 2)
     canvas.stack("Metal1", "Metal5", centre - strap_half, strap_bottom, centre + strap_half, strap_top)
-    tie = canvas.device("ptap1", {"w": f"{2 * strap_half - 1.0:.3f}u", "l": "1.0u"},
+    canvas.device("ptap1", {"w": f"{2 * strap_half - 1.0:.3f}u", "l": "1.0u"},
                         centre - strap_half + 0.5, 1.0)
 
-    # rppd across the entry
+    # Lay the rppd across the entry
     res_y = 4.0
     canvas.device("rppd", {"w": f"{res_width}u", "l": f"{res_length}u", "b": "0"},
                   centre - res_width / 2, res_y)
@@ -184,7 +185,7 @@ def draw_damper(layout, name, tap, middle, unit_um, columns, rows, res_width, re
     canvas.box("Metal1", centre - res_width / 2 + 0.02, strap_top - 0.5,
                centre + res_width / 2 - 0.02, res_y - 0.13)
 
-    # middle node from the resistor head up to the bottom plates
+    # Lift the middle node to the bottom plates
     head_bottom = res_top + 0.13
     head_top = head_bottom + 2.4
     canvas.stack("Metal1", "Metal5", centre - res_width / 2 + 0.02, head_bottom,
@@ -193,7 +194,7 @@ def draw_damper(layout, name, tap, middle, unit_um, columns, rows, res_width, re
     canvas.box("Metal5", centre - res_width / 2 + 0.02, head_bottom,
                centre + res_width / 2 - 0.02, array_y - 0.6)
 
-    # cap_cmim units, bottom plates abutted on Metal5, top plates bridged on TopMetal1
+    # Place the cap_cmim units and bridge their top plates
     left = centre - array_width / 2
     for column in range(columns):
         for row in range(rows):
@@ -213,17 +214,17 @@ def draw_damper(layout, name, tap, middle, unit_um, columns, rows, res_width, re
             canvas.box("TopMetal1", x + unit_um / 2 - 10.0, y - inset - 1.0,
                        x + unit_um / 2 + 10.0, y + 1.2 + inset + 1.0)
 
-    # centre-tap feed on TopMetal1 from the entry into the top plates
+    # Feed the centre tap into the top plates
     canvas.box("TopMetal1", centre - feed / 2, 0.0, centre + feed / 2, array_y + inset + 2.0)
 
-    # ports at the entry
+    # Label the entry
     canvas.centre = centre
     canvas.feed = feed
     canvas.strap_half = strap_half
     canvas.pin("TopMetal1", tap, centre - feed / 2, 0.0, centre + feed / 2, 2.0)
     canvas.pin("Metal5", "VSS", centre - strap_half, 0.0, centre + strap_half, 2.0)
 
-    # loop from the drawn coordinates
+    # Trace the loop on the drawn coordinates
     array_depth = rows * cap_pitch - 1.2
     plate_reach = array_y + array_depth / 3
     via_y = (head_bottom + head_top) / 2
@@ -263,11 +264,11 @@ def draw_damper(layout, name, tap, middle, unit_um, columns, rows, res_width, re
 
 
 def draw_decap(layout):
-    return draw_damper(layout, "pa_decap", "DCT", "MID", 40.0, 2, 2, 30.0, 1.6)
+    return draw_damper(layout, "pa_decap", "DCT", 40.0, 2, 2, 30.0, 1.6)
 
 
 def draw_gct_damper(layout):
-    return draw_damper(layout, "pa_gct_damper", "GCT", "DMP", 45.0, 1, 1, 4.3, 1.6)
+    return draw_damper(layout, "pa_gct_damper", "GCT", 45.0, 1, 1, 4.3, 1.6)
 
 
 # pa_clamp: thin-oxide PD buffer, GCT clamp and fast-charge one-shot
@@ -351,7 +352,7 @@ def draw_mos(canvas, device, x_gate, rows, tracks, taps):
         head_y = bottom - 0.25
     canvas.place(variant, origin_x, origin_y)
 
-    # gate bar and head
+    # Contact the gate bar
     canvas.box("GatPoly", x_gate - 0.15, head_y - 0.15, origin_x + poly_right, head_y + 0.15)
     canvas.box("Cont", x_gate - 0.08, head_y - 0.08, x_gate + 0.08, head_y + 0.08)
     canvas.box("Metal1", x_gate - 0.15, head_y - 0.17, x_gate + 0.15, head_y + 0.17)
@@ -359,7 +360,7 @@ def draw_mos(canvas, device, x_gate, rows, tracks, taps):
     riser(canvas, x_gate, head_y, tracks[gate])
     taps.setdefault(gate, []).append(x_gate)
 
-    # sources and drains: rail sources in Metal1, the rest on risers
+    # Tie rail sources in Metal1, riser the rest
     rail = "VSS" if kind == "n" else "VDD"
     middle = (bottom + top) / 2
     for index, strip in enumerate(strips):
@@ -384,7 +385,7 @@ def draw_clamp(layout):
     vdd_top = rows["vdd_bottom"] + 1.6
     taps = {}
 
-    # rail risers at the left edge
+    # Riser the rails at the left edge
     riser(canvas, 0.6, 0.8, tracks["VSS"])
     canvas.box("Via1", 0.6 - 0.095, 0.8 - 0.095, 0.6 + 0.095, 0.8 + 0.095)
     riser(canvas, 1.2, rows["vdd_bottom"] + 0.8, tracks["VDD"])
@@ -392,14 +393,14 @@ def draw_clamp(layout):
     taps["VSS"] = [0.6]
     taps["VDD"] = [1.2]
 
-    # devices, one slot each
+    # Place the devices, one slot each
     x_gate = 2.0
     for device in CLAMP_DEVICES:
         last = draw_mos(canvas, device, x_gate, rows, tracks, taps)
         x_gate = last + SLOT_GAP + COLUMN - 0.15
     row_end = x_gate
 
-    # rppd under the VSS rail, along x
+    # Lay the rppd under the VSS rail
     def resistor(length, y, left):
         instance = canvas.device("rppd", {"w": "0.5u", "l": f"{length}u", "b": "0"},
                                  left + 0.43 + length, y, rotation=1)
@@ -414,7 +415,7 @@ def draw_clamp(layout):
         riser(canvas, head[0], head[1], tracks[net])
         taps[net].append(head[0])
 
-    # cap_cmim from X to VSS beside the rows
+    # Place the cap_cmim beside the rows
     cap_x = row_end + 4.0
     cap_y = 2.4
     canvas.device("cmim", {"w": "20u", "l": "20u"}, cap_x, cap_y)
@@ -428,7 +429,7 @@ def draw_clamp(layout):
     canvas.box("TopMetal1", cap_x + 19.0, y - 1.2, island + 2.4, y + 1.2)
     taps["X"].append(island + 1.2)
 
-    # rails, substrate and well ties
+    # Draw the rails and ties
     right = max(x_head[0], island + 2.4) + 0.6
     canvas.box("Metal1", 0.0, 0.0, right, rows["vss_top"])
     canvas.device("ptap1", {"w": f"{right - 1.0:.3f}u", "l": "1.0u"}, 0.5, 0.3)
@@ -436,14 +437,14 @@ def draw_clamp(layout):
     canvas.device("ntap1", {"w": f"{row_end - 1.0:.3f}u", "l": "1.0u"}, 0.5, rows["vdd_bottom"] + 0.3)
     canvas.box("NWell", 0.0, rows["p_bottom"] - 0.9, row_end, vdd_top + 0.3)
 
-    # tracks, the ports reaching the left edge
+    # Draw the tracks
     for net, xs in taps.items():
         if net in CLAMP_PORTS:
             xs = xs + [0.0]
         y = tracks[net]
         canvas.box("Metal3", max(0.0, min(xs) - 0.3), y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
 
-    # ports
+    # Label the ports
     for net in CLAMP_PORTS:
         y = tracks[net]
         canvas.pin("Metal3", net, 0.0, y - TRACK / 2, 0.6, y + TRACK / 2)
@@ -516,7 +517,7 @@ def draw_pair(layout):
         size, space = (0.42, 0.42) if cut == "TopVia1" else (0.9, 1.06) if cut == "TopVia2" else (0.19, 0.29)
         canvas.cut_array(cut, size, space, x1, low, x2, high)
 
-    # rows: the side of a slot in row L is the other one
+    # Draw both rows
     for sign, flip in ((1, False), (-1, True)):
         for index, side in enumerate(slots):
             if side != "dummy" and sign < 0:
@@ -529,14 +530,14 @@ def draw_pair(layout):
                 rect("Metal1", x0 + x - 0.15, head - 0.15, x0 + x + 0.15, head + 0.15, sign)
                 rect("Metal1", x0 + x - 0.08, PAIR_STRAP_HALF, x0 + x + 0.08, PAIR_ROW_Y + 0.1, sign)
             if side == "dummy":
-                # gate and drains to the strap
+                # Tie the dummy to the strap
                 for x in sources:
                     rect("Metal1", x0 + x - 0.08, top - 0.1, x0 + x + 0.08, head, sign)
                 for x in drains:
                     rect("Metal1", x0 + x - 0.08, PAIR_STRAP_HALF, x0 + x + 0.08, PAIR_ROW_Y + 0.1, sign)
                 continue
 
-            # drains up to their track
+            # Riser the drains to their track
             inner = (side == "P") == (sign > 0)
             drain_track = PAIR_DRAIN_TRACKS[0 if inner else 1]
             gate_track = PAIR_GATE_TRACKS[1 if inner else 0]
@@ -550,7 +551,7 @@ def draw_pair(layout):
                 rect("Metal2", x - 0.15, top - 0.35, x + 0.15, drain_track[1] - 0.05, sign)
                 vias("Via2", x - 0.15, drain_track[0] + 0.1, x + 0.15, drain_track[1] - 0.1, sign)
 
-            # gate strap on Metal1 over the bar, one riser to the TopMetal1 track
+            # Strap the gate and riser it
             riser_x = x0 + sources[0] - PAIR_GATE_OFFSET
             rect("Metal1", riser_x - 0.15, head - 0.15, x0 + sources[-1] + 0.15, head + 0.15, sign)
             rect("Via1", riser_x - 0.095, head - 0.095, riser_x + 0.095, head + 0.095, sign)
@@ -565,7 +566,7 @@ def draw_pair(layout):
             vias("Via4", left + 0.06, pad[0] + 0.06, right - 0.06, pad[1] - 0.06, sign)
             vias("TopVia1", left + 0.1, pad[0] + 0.42, right - 0.1, pad[1] - 0.42, sign)
 
-        # drain tracks on Metal3 to Metal5, gate tracks on TopMetal1
+        # Draw the drain and gate tracks
         start = PAIR_DUMMIES_PER_END * PAIR_SLOT_PITCH
         end = length - start
         for track in PAIR_DRAIN_TRACKS:
@@ -576,12 +577,12 @@ def draw_pair(layout):
         for track in PAIR_GATE_TRACKS:
             rect("TopMetal1", start - 1.0, track[0], end + 1.0, track[1], sign)
 
-    # shared VSS strap with its substrate tie
+    # Stack the shared VSS strap
     canvas.stack("Metal1", "Metal5", 0.0, -PAIR_STRAP_HALF, length, PAIR_STRAP_HALF)
     canvas.device("ptap1", {"w": f"{length - 1.0:.3f}u", "l": "1.0u"}, 0.5, -0.5)
     canvas.box("ThickGateOx", -0.5, -(bar[1] + 0.5), length + 0.5, bar[1] + 0.5)
 
-    # centre verticals on TopMetal2: each joins its net's two tracks and feed
+    # Join each net's tracks and feed at the centre
     def vertical(x, upper, lower, feed_sign, drain):
         x1, x2 = x - PAIR_VERTICAL / 2, x + PAIR_VERTICAL / 2
         canvas.box("TopMetal2", x1, -lower[1], x2, upper[1])
@@ -601,7 +602,7 @@ def draw_pair(layout):
     vertical(dp_x, inner_drain, outer_drain, 1, True)
     vertical(dn_x, outer_drain, inner_drain, -1, True)
 
-    # feeds on TopMetal1: gates from the left edge, drains to the right edge
+    # Feed the gates from the left, the drains to the right
     left_edge = -8.0
     cap_x = length + 4.0
     right_edge = cap_x + PAIR_TUNING_CAP_UM + 6.0
@@ -611,14 +612,14 @@ def draw_pair(layout):
     canvas.box("TopMetal1", dp_x - PAIR_VERTICAL / 2, low, right_edge, high)
     canvas.box("TopMetal1", dn_x - PAIR_VERTICAL / 2, -high, right_edge, -low)
 
-    # drain tuning cap_cmim: top plate on the DP feed, bottom plate down to the DN feed
+    # Place the drain tuning cap
     cap_y = high + 2.0
     canvas.device("cmim", {"w": f"{PAIR_TUNING_CAP_UM}u", "l": f"{PAIR_TUNING_CAP_UM}u"}, cap_x, cap_y)
     canvas.box("TopMetal1", cap_x + 3.0, high - 1.0, cap_x + PAIR_TUNING_CAP_UM - 3.0, cap_y + 3.0)
     canvas.box("Metal5", cap_x + 1.0, -high + 0.5, cap_x + 5.0, cap_y)
     canvas.cut_array("TopVia1", 0.42, 0.42, cap_x + 1.1, -high + 0.9, cap_x + 4.9, -low - 0.4)
 
-    # ports
+    # Label the ports
     canvas.pin("TopMetal1", "GP", left_edge, low, left_edge + 2.0, high)
     canvas.pin("TopMetal1", "GN", left_edge, -high, left_edge + 2.0, -low)
     canvas.pin("TopMetal1", "DP", right_edge - 2.0, low, right_edge, high)
@@ -638,23 +639,22 @@ def draw_pair(layout):
 
 CORE_FEED = 4.0          # TopMetal1 width of the port feeds
 CORE_VSS = 3.0           # width of the VSS frame
-BIAS_ROOM = (100.0, 285.0)
+BIAS_ROOM_X = 100.0     # left end of the room under the pair kept for pa_bias
 
 
 def draw_core(layout, pair, damper, decap, clamp):
     canvas = Canvas(layout, "pa_core")
-    dbu = layout.dbu
 
     def extent(child):
         return child.cell.dbbox()
 
-    # GCT damper at the left edge, entry facing left
+    # Place the GCT damper, entry facing left
     damp_box = extent(damper)
     damp_half = max(damper.centre - damp_box.left, damp_box.right - damper.centre)
     canvas.place(damper.cell, 0.0, damper.centre, rotation=3)
     damp_depth = damp_box.top
 
-    # pair to the right of the damper and the gate feeds
+    # Place the pair
     pair_box = extent(pair)
     gate_jog = damp_depth + 3.0
     pair_x = gate_jog + CORE_FEED + 4.0 - pair_box.left
@@ -664,13 +664,13 @@ def draw_core(layout, pair, damper, decap, clamp):
     strap_left = pair_x
     strap_right = pair_x + len(pair_slots()) * PAIR_SLOT_PITCH
 
-    # decoupler at the right edge, entry facing right
+    # Place the decoupler, entry facing right
     decap_box = extent(decap)
     drain_jog = pair_right
     right_edge = drain_jog + CORE_FEED + 4.0 + decap_box.top
     canvas.place(decap.cell, right_edge, -decap.centre, rotation=1)
 
-    # gate and drain feeds on TopMetal1, mirrored about the strap
+    # Route the mirrored feeds
     low, high = PAIR_FEED
     gate_y = damp_half + 3.0
     drain_y = max(decap.centre - decap_box.left, decap_box.right - decap.centre) + 3.0
@@ -688,8 +688,9 @@ def draw_core(layout, pair, damper, decap, clamp):
         y1, y2 = sorted((sign * drain_y, sign * (drain_y + CORE_FEED)))
         canvas.pin("TopMetal1", drain, right_edge - 2.0, y1, right_edge, y2)
 
-    # VSS frame: entry straps at both edges, bars round the feeds, posts to the strap
-    # Pieces abut, and where a piece lies on a part's own strap it adds metal only.
+    # Build the VSS frame
+    # Pieces abut, and where a piece lies on a part's own strap it adds metal
+    # only, so that no two cut arrays overlap.
     left_bar = gate_y + CORE_FEED + 3.0
     right_bar = drain_y + CORE_FEED + 3.0
     clamp_box = extent(clamp)
@@ -720,11 +721,11 @@ def draw_core(layout, pair, damper, decap, clamp):
     piece(right_post, -right_top, right_post + 2.6, right_top)
     canvas.pin("Metal5", "VSS", 0.0, left_bar, CORE_VSS, left_top)
 
-    # pa_clamp under the left frame, its rail tied to the frame
+    # Place the clamp
     canvas.place(clamp.cell, clamp_x, clamp_y)
     canvas.box("Metal1", CORE_VSS - 0.5, clamp_y, clamp_x + 0.5, clamp_y + 1.6)
 
-    # clamp's GCT from the damper entry on TopMetal2
+    # Bring GCT to the clamp on TopMetal2
     gct_y = clamp_y + clamp_track_y("GCT")
     canvas.box("TopMetal2", 0.0, gct_y - 1.0, CORE_VSS, 4.0)
     canvas.cut_array("TopVia2", 0.9, 1.06, 0.5, -3.5, 2.5, 3.5)
@@ -738,7 +739,7 @@ def draw_core(layout, pair, damper, decap, clamp):
     canvas.cut_array("TopVia1", 0.42, 0.42, stack_x + 0.1, gct_y - 0.58, stack_x + 1.58, gct_y + 0.58)
     canvas.cut_array("TopVia2", 0.9, 1.06, 0.5, gct_y - 0.5, 2.5, gct_y + 0.5)
 
-    # ports of the parts that the frame does not route yet
+    # Label the ports
     canvas.pin("TopMetal1", "GCT", 0.0, -damper.feed / 2, 2.0, damper.feed / 2)
     canvas.pin("TopMetal1", "DCT", right_edge - 2.0, -decap.feed / 2, right_edge, decap.feed / 2)
     pd_y = clamp_y + clamp_track_y("PD")
@@ -746,8 +747,8 @@ def draw_core(layout, pair, damper, decap, clamp):
     vdd = clamp_rows()["vdd_bottom"]
     canvas.pin("Metal1", "VDD", clamp_x, clamp_y + vdd, clamp_x + 2.0, clamp_y + vdd + 1.6)
 
-    # IBIAS enters at the room kept for pa_bias
-    ibias_x = BIAS_ROOM[0] + 10.0
+    # Stub IBIAS at the room kept for pa_bias
+    ibias_x = BIAS_ROOM_X + 10.0
     canvas.box("Metal3", ibias_x, bottom, ibias_x + 2.0, bottom + 4.0)
     canvas.pin("Metal3", "IBIAS", ibias_x, bottom, ibias_x + 2.0, bottom + 2.0)
     return canvas
@@ -773,26 +774,30 @@ def main():
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
 
-    # Draw the parts
+    # Draw the parts and the frame
     decap, decap_loop = draw_decap(layout)
     damper, damper_loop = draw_gct_damper(layout)
     clamp = draw_clamp(layout)
     pair = draw_pair(layout)
     core = draw_core(layout, pair, damper, decap, clamp)
+    for canvas in (decap, damper, clamp, pair, core):
+        box = canvas.cell.dbbox()
+        print(f"{canvas.name:<14} {box.width():7.1f} x {box.height():6.1f} um")
 
-    # Estimate the damper loops
-    print("== loop inductance")
+    # Estimate the damper loops, each closed at its entry
     estimates = {
-        "pa_decap": loop.report("pa_decap (DCT to VSS)", decap_loop),
-        "pa_gct_damper": loop.report("GCT damper (GCT to VSS)", damper_loop),
+        "pa_decap": loop.report("pa_decap, DCT to VSS", decap_loop),
+        "pa_gct_damper": loop.report("GCT damper, GCT to VSS", damper_loop),
     }
 
-    # Write each part and the core
+    # Write each part, the core and the estimates
     for canvas in (decap, damper, clamp, pair, core):
         write_cell(layout, canvas.cell, os.path.join(OUT, f"{canvas.name}.gds"))
-    with open(os.path.join(OUT, "loop_inductance.txt"), "w") as handle:
-        for name, value in estimates.items():
-            handle.write(f"{name} {value * 1e12:.1f} pH\n")
+    path = os.path.join(OUT, "loop_inductance.json")
+    with open(path, "w") as handle:
+        json.dump({name: {"loop_h": value, "bars": len(bars)} for (name, value), bars
+                   in zip(estimates.items(), (decap_loop, damper_loop))}, handle, indent=1)
+    print(f"wrote {os.path.relpath(path, ROOT)}")
 
 
 main()
