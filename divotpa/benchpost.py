@@ -7,11 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from divotpa import measure
+from divotpa import measure, sparam as sparameters
 
 CARRIER_HZ = 2.45e9
 SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
+BAND_HZ = (2.40e9, 2.4835e9)
 MEASURE_CYCLES = 10
 
 # Ringing fits after a current kick
@@ -24,9 +25,9 @@ GROWTH_LIMIT = 4
 DM_STEP = 10e-12
 CM_STEP = 4e-12
 
-# Highest input at which the device peaks stay within the 3.3 V rating at
-# ff_cold; the sweep runs past it to find P1dB and Psat
-RATED_INPUT_DBM = 4.0
+# Highest input at which the device peaks stay within the 3.0 V limit of the
+# kit's model cards at ff_cold; the sweep runs past it to find P1dB and Psat
+RATED_INPUT_DBM = 3.0
 
 
 def emf_to_dbm(emf_peak):
@@ -187,6 +188,22 @@ def cmstep(folder):
         print(f"{name} = {1e9 * result.time:.4f}")
 
 
+def overstress(folder):
+    names = ["v(xdut.dp)", "v(xdut.dn)", "v(xdut.gp)", "v(xdut.gn)"]
+    data = measure.read_wrdata(Path(folder) / "overstress.dat", names)
+    t = data["time"]
+    dp, dn = data["v(xdut.dp)"], data["v(xdut.dn)"]
+    gp, gn = data["v(xdut.gp)"], data["v(xdut.gn)"]
+
+    # Peaks over the last half, after the windings have rung up
+    start = t[-1] / 2
+    for name, (left, right) in (("vds", (dp, dn)), ("vgd", (dp - gp, dn - gn)),
+                                ("vgs", (gp, gn))):
+        peak = max(measure.peak_between(t, left, start, t[-1]),
+                   measure.peak_between(t, right, start, t[-1]))
+        print(f"pd_{name}_peak_v = {peak:.4f}")
+
+
 def dmkick(folder):
     names = ["v(kick)", "v(xdut.dp)", "v(xdut.dn)", "v(xdut.gct)"]
     data = measure.read_wrdata(Path(folder) / "dmkick.dat", names)
@@ -258,6 +275,31 @@ def _ring(label, t, response, kick_start, kick_end, step):
           f"zeta {result.zeta:.5f}")
     return result
 
+def sparam(folder):
+    folder = Path(folder)
+
+    # Stability over the whole sweep
+    frequency, s11, s21, s12, s22 = sparameters.read(folder / "sparam_wide.dat")
+    port1, port2 = sparameters.mu(s11, s21, s12, s22)
+    least = np.minimum(port1, port2)
+    worst = int(np.argmin(least))
+    print(f"sparam: {frequency.size} points from {frequency[0] / 1e9:.2f} to "
+          f"{frequency[-1] / 1e9:.2f} GHz, least mu {least[worst]:.4f} at "
+          f"{frequency[worst] / 1e9:.3f} GHz")
+    print(f"mu_min = {least[worst]:.5f}")
+
+    # Carrier and band
+    frequency, s11, s21, s12, s22 = sparameters.read(folder / "sparam_band.dat")
+    inside = (frequency >= BAND_HZ[0] * (1 - 1e-9)) & (frequency <= BAND_HZ[1] * (1 + 1e-9))
+    if not inside.any():
+        raise ValueError("no point of the band record lies in the band")
+    print(f"sparam: at {CARRIER_HZ / 1e9:.2f} GHz |S21| "
+          f"{sparameters.db(sparameters.at(frequency, s21, CARRIER_HZ)):.3f} dB, "
+          f"|S22| {sparameters.db(sparameters.at(frequency, s22, CARRIER_HZ)):.3f} dB")
+    print(f"s11_db = {sparameters.db(sparameters.at(frequency, s11, CARRIER_HZ)):.4f}")
+    print(f"s12_db = {sparameters.db(sparameters.at(frequency, s12, CARRIER_HZ)):.4f}")
+    print(f"gain_band_db = {np.min(sparameters.db(s21[inside])):.4f}")
+
 
 def _edge(t, v, rising):
     t = np.asarray(t, dtype=float)
@@ -285,7 +327,8 @@ def _rising_edge(t, v):
 
 
 BENCHES = {"sweep": sweep, "wake": wake, "idle": idle, "cmstep": cmstep,
-           "dmkick": dmkick, "cmring": cmring}
+           "dmkick": dmkick, "cmring": cmring, "sparam": sparam,
+           "overstress": overstress}
 
 
 def main(argv):
