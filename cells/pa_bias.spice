@@ -22,7 +22,7 @@ XRH RHA GCT VSS rhigh w=1u l=3u ; about 4.3 kohm, isolates the replica from the 
 
 * gate centre-tap damper
 XCG GCT DMP cap_cmim w=45u l=45u ; 3 pF, shorts the centre tap at the common-mode loop frequencies
-XRG DMP VSS VSS rppd w=4.3u l=1.6u ; about 113 ohm, sized with the common-mode root solver; rppd holds it within 9% over corners and temperature, where rsil spread from 72 to 146 ohm
+XRG DMP VSS VSS rppd w=3.5u l=1.6u ; about 140 ohm, sized with the common-mode root solver between the gate loop near 11 GHz and a gate mode near 44 GHz; rppd holds it within 9% over corners and temperature, where rsil spread from 72 to 146 ohm
 
 * fast-charge reference
 * The reference runs from FCD, which falls only after the slow bypass gate has
