@@ -4,7 +4,17 @@ PYTHON ?= python3
 CONFIG := signoff/divotpa.toml
 BENCHES := gain sweep wake idle cmstep clamp cmstab dmkick cmring
 
-.PHONY: deps typical test check plots layout layout-plot
+# Runs outside CI, recorded in doc/crossings.rst
+OUTSIDE := crossings/divotpa-crossings.toml
+JOBS := 3
+CROSSING_CORNERS := ff_1v08_hot,ss_bcs_1v08_hot,ss_bcs_1v08_cold,ff_wcs_1v08_hot,ff_wcs_1v08_cold
+CROSSING_BENCHES := gain sparam dmkick idle wake clamp cmstab outloss
+VSWR_CORNERS := ss_hot,ff_cold
+VSWR_PHASES := 0,45,90,135,180,225,270,315
+MISMATCH_CASES := sparam:ff_cold cmstab:ss_hot
+MISMATCH_SAMPLES := 30
+
+.PHONY: deps typical test check plots layout layout-plot crossings vswr mismatch
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -35,3 +45,40 @@ layout:
 # Picture of the drawn core for the docs
 layout-plot: layout
 	klayout -zz -r layout/plot.py
+
+# Shortest bench of each block at the crossings beyond the locked corners
+# Each target writes its table even when a run or a row fails, then fails.
+crossings: deps
+	@start=$$(date +%s); status=0; \
+	signoff sim $(OUTSIDE) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+	    -j $(JOBS) --out build/crossings || status=1; \
+	$(PYTHON) -m divotpa.crossings crossings --config $(OUTSIDE) --build build/crossings \
+	    --corners $(CROSSING_CORNERS) --benches "$(CROSSING_BENCHES)" \
+	    --seconds $$(( $$(date +%s) - start )) || status=1; \
+	exit $$status
+
+# Differential kick into VSWR 2 loads at eight phases, and into 50 ohm
+vswr: deps
+	@start=$$(date +%s); status=0; \
+	signoff sim $(OUTSIDE) dmkick_vswr --corner $(VSWR_CORNERS) --at phase=$(VSWR_PHASES) \
+	    -j $(JOBS) --out build/vswr/loads || status=1; \
+	signoff sim $(OUTSIDE) dmkick --corner $(VSWR_CORNERS) -j $(JOBS) \
+	    --out build/vswr/matched || status=1; \
+	$(PYTHON) -m divotpa.crossings vswr --config $(OUTSIDE) --build build/vswr \
+	    --corners $(VSWR_CORNERS) --phases $(VSWR_PHASES) \
+	    --seconds $$(( $$(date +%s) - start )) || status=1; \
+	exit $$status
+
+# Fixed-seed mismatch samples
+mismatch: deps
+	@start=$$(date +%s); status=0; \
+	for case in $(MISMATCH_CASES); do \
+	    bench=$${case%%:*}; corner=$${case#*:}; \
+	    echo "== $$bench at $$corner, $(MISMATCH_SAMPLES) samples"; \
+	    signoff sim $(OUTSIDE) $$bench --corner $$corner --samples $(MISMATCH_SAMPLES) \
+	        -j $(JOBS) --out build/mismatch/$$bench || status=1; \
+	done; \
+	$(PYTHON) -m divotpa.crossings mismatch --config $(OUTSIDE) --build build/mismatch \
+	    --cases "$(MISMATCH_CASES)" --samples $(MISMATCH_SAMPLES) \
+	    --seconds $$(( $$(date +%s) - start )) || status=1; \
+	exit $$status

@@ -67,7 +67,7 @@ Run the tests and the whole sign-off (this is the test command that CI runs):
 
     make check
 
-Both commands install the Python packages of requirements.txt first. While you work on one bench, run it at one corner, for example `signoff sim signoff/divotpa.toml sweep --corner tt`. Each run leaves its deck, log and waveforms in build/signoff/.
+Both commands install the Python packages of requirements.txt first. Three more targets run outside CI and record their tables in doc/crossings.rst: `make crossings` (each block's shortest bench at the crossings of the specification's ranges beyond the five corners), `make vswr` (the differential kick into VSWR 2 loads at eight phases) and `make mismatch` (30 mismatch samples of sparam and cmstab). While you work on one bench, run it at one corner, for example `signoff sim signoff/divotpa.toml sweep --corner tt`. Each run leaves its deck, log and waveforms in build/signoff/.
 
 ## Blocks
 
