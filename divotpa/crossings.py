@@ -289,7 +289,7 @@ def vswr(arguments):
                   f"{reactance:+.2f}j ohm, dm_zeta {number(zeta)} at {ghz:.3f} GHz")
             cells += [number(zeta), f"{ghz:.3f}"]
             if not row.meets(zeta):
-                kind = "grows" if zeta < 0 else f"is under the dmkick row's {row.limit()}"
+                kind = "grows" if zeta < 0 else f"is under the limit of the dmkick row ({row.limit()})"
                 findings.append(f"phase {phase:g} at {corner}: dm_zeta {number(zeta)} "
                                 f"at {ghz:.3f} GHz {kind}")
         table.append(cells)
