@@ -328,6 +328,7 @@ def vswr(arguments):
 def mismatch(arguments):
     rows = load_rows(arguments.config)
     failures = []
+    lost = []
     table = []
     for case in arguments.cases:
         bench, _, corner = case.partition(":")
@@ -337,28 +338,39 @@ def mismatch(arguments):
         names = list(bench_rows) + EXTRA.get(bench, [])
         if not names:
             raise ValueError(f"no figure is tabulated for bench {bench}")
+        found = sorted(folder.glob(f"{corner}_sample_*"))
+        if len(found) != arguments.samples:
+            message = f"{folder} holds {len(found)} samples at {corner}, not {arguments.samples}"
+            print(f"mismatch: {message}")
+            failures.append(message)
         try:
             nominal = read_figures(folder / corner, names)
-            samples = {}
-            for index in range(1, arguments.samples + 1):
-                samples[index] = read_figures(folder / f"{corner}_sample_{index}", names)
-            extra = sorted(folder.glob(f"{corner}_sample_*"))
-            if len(extra) != arguments.samples:
-                raise ValueError(f"{folder} holds {len(extra)} samples at {corner}, "
-                                 f"not {arguments.samples}")
         except (OSError, ValueError) as error:
             print(f"mismatch: {error}")
-            failures.append(f"{bench} at {corner}: {error}")
+            failures.append(f"{bench} at {corner}, nominal run: {error}")
             continue
+
+        # Read each sample, listing those that give no figure
+        samples = {}
+        for index in range(1, arguments.samples + 1):
+            try:
+                samples[index] = read_figures(folder / f"{corner}_sample_{index}", names)
+            except (OSError, ValueError) as error:
+                print(f"mismatch: {error}")
+                failures.append(f"{bench} at {corner}, sample {index}: {error}")
+                lost.append(f"{bench} at {corner}, sample {index}")
+        if not samples:
+            continue
+
         for name in names:
             row = bench_rows.get(name)
             result = spread({index: figures[name] for index, figures in samples.items()}, row)
             worst = "none" if row is None else f"{number(result.worst_value)} (sample {result.worst})"
             meeting = "no row" if row is None else f"{result.meeting} of {arguments.samples}"
             print(f"mismatch: {bench}.{name} at {corner}: nominal {number(nominal[name])}, "
-                  f"{number(result.least)} to {number(result.greatest)}, mean "
-                  f"{number(result.mean)}, worst {worst}, meeting {meeting}")
-            if row is not None and result.meeting < arguments.samples and not row.stretch:
+                  f"{number(result.least)} to {number(result.greatest)} over {len(samples)} "
+                  f"samples, mean {number(result.mean)}, worst {worst}, meeting {meeting}")
+            if row is not None and result.meeting < len(samples) and not row.stretch:
                 failures.append(f"{bench}.{name} at {corner}: {meeting} samples meet "
                                 f"row {row.name}")
             table.append([f"{bench}.{name}", corner,
@@ -371,6 +383,13 @@ def mismatch(arguments):
     lines += list_table(["Figure", "Corner", "Row", "Nominal", "Least", "Mean", "Greatest",
                          "Worst", "Samples meeting"], table,
                         [14, 8, 16, 9, 9, 9, 9, 12, 9])
+    lines.append("")
+    if lost:
+        lines.append("Samples that gave no figure, left out of the spread and counted as not meeting:")
+        lines.append("")
+        lines += [f"- {name}" for name in lost]
+    else:
+        lines.append("Every sample gave its figures.")
     return lines, failures
 
 

@@ -151,3 +151,24 @@ def test_section_needs_its_markers(tmp_path):
     page.write_text("Title\n\n.. end vswr\n")
     with pytest.raises(ValueError):
         crossings.write_section(page, "vswr", ["table"])
+
+
+# Mismatch table
+
+def test_mismatch_lists_a_sample_without_figures(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "run_note", lambda target, seconds: "run note")
+    folder = tmp_path / "dmkick" / "spec" / "dmkick"
+    for name, zeta in (("ff_cold", 0.14), ("ff_cold_sample_1", 0.15),
+                       ("ff_cold_sample_2", 0.09), ("ff_cold_sample_3", None)):
+        text = "" if zeta is None else f"dm_zeta = {zeta}\ndm_ghz = 2.3\n"
+        log(folder / name, "post.log", text)
+    arguments = crossings.argparse.Namespace(
+        config="tests/cases/crossings_rows.toml", build=str(tmp_path), seconds=60,
+        cases=["dmkick:ff_cold"], samples=3)
+    monkeypatch.chdir(ROOT)
+    lines, failures = crossings.mismatch(arguments)
+    text = "\n".join(lines)
+    assert "0.09 (sample 2)" in text and "1 of 3" in text
+    assert "- dmkick at ff_cold, sample 3" in text
+    assert any("sample 3" in failure for failure in failures)
+    assert any("1 of 3 samples meet row kick" in failure for failure in failures)
