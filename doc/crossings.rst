@@ -70,7 +70,7 @@ Each block's shortest bench is run once at the crossings below. The supply is 1.
 
 Slow transistors and passives at 1.08 V and -40 C is the locked ss_cold corner. CI runs every row there, so it is not repeated.
 
-The passive crossings are run at 1.08 V at both temperatures because that supply leaves less margin on every row that is close to its limit. A screening of the eight benches at both supplies on commit 860144ef09 showed it, with the 1.32 V corners that the configuration keeps for that purpose (``signoff sim crossings/divotpa-crossings.toml gain sparam dmkick idle wake clamp cmstab outloss --samples 0 -j 3`` with ``--corner`` listing the four passive crossings at each supply). The rows nearest their limits, at the crossing where each is least:
+The passive crossings are run at 1.08 V at both temperatures because that supply leaves less margin on every row that is close to its limit. A screening of the eight benches at both supplies, on the circuit of commit 860144ef09, showed it, with the 1.32 V corners that the configuration keeps for that purpose (``signoff sim crossings/divotpa-crossings.toml gain sparam dmkick idle wake clamp cmstab outloss --samples 0 -j 3`` with ``--corner`` listing the four passive crossings at each supply). The rows nearest their limits, at the crossing where each is least:
 
 .. list-table::
    :header-rows: 1
@@ -119,6 +119,8 @@ The passive crossings are run at 1.08 V at both temperatures because that supply
 
 Three figures were worse at 1.32 V, each by little against its limit: s11 at ss_bcs hot (-18.71 against -19.20 dB, limit -10 dB), dmkick at ff_wcs hot (0.1463 against 0.1467) and pd_current at ff_wcs hot (1.29 against 1.08 uA, limit 10 uA). The specification sets pd_current at ff_hot, 1.32 V, where CI runs it.
 
+The benches that stand for each block are these:
+
 .. list-table::
    :header-rows: 1
    :widths: 14 30 56
@@ -148,9 +150,169 @@ The long benches are not run at the crossings: sweep (p1db, pae, psat, the devic
 
 .. begin crossings (written by make crossings, edits here are lost)
 
-No run yet.
+These figures are from ``make crossings`` on commit 51b227dbc7, run on 2026-12-22. It took 1.4 minutes of wall-clock time with three simulations at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 16 10 9 9 9 9 9 14
+
+   * - Block
+     - Row (figure)
+     - Limit
+     - ff_1v08_hot
+     - ss_bcs_1v08_hot
+     - ss_bcs_1v08_cold
+     - ff_wcs_1v08_hot
+     - ff_wcs_1v08_cold
+     - Status
+   * - pa_pair
+     - gain (gain.gain_db)
+     - at least 10 dB
+     - 11.314
+     - 11.13
+     - 13.454
+     - 11.441
+     - 13.73
+     - met
+   * - pa_pair
+     - mu_min (sparam.mu_min)
+     - at least 1
+     - 1.0022
+     - 1.0022
+     - 1.0022
+     - 1.0019
+     - 1.0019
+     - met
+   * - pa_pair
+     - s11 (sparam.s11_db)
+     - at most -10 dB
+     - -20.631
+     - -19.197
+     - -31.013
+     - -20.749
+     - -14.988
+     - met
+   * - pa_pair
+     - s12 (sparam.s12_db)
+     - at most -20 dB
+     - -40.837
+     - -40.339
+     - -40.345
+     - -40.714
+     - -40.774
+     - met
+   * - pa_pair
+     - gain_band (sparam.gain_band_db)
+     - at least 10 dB
+     - 11.236
+     - 10.824
+     - 13.289
+     - 11.21
+     - 13.442
+     - met
+   * - pa_pair
+     - dmkick (dmkick.dm_zeta)
+     - at least 0.1
+     - 0.13982
+     - 0.14302
+     - 0.14198
+     - 0.14665
+     - 0.14558
+     - met
+   * - pa_bias
+     - pd_current (idle.pd_current_ua)
+     - at most 10 uA
+     - 1.0816
+     - 0.036328
+     - 8.6e-05
+     - 1.0816
+     - 0.002646
+     - met (for information, the row is set at ff_hot)
+   * - pa_bias
+     - quiescent (idle.quiescent_mw)
+     - at most 20 mW
+     - 12.913
+     - 11.689
+     - 11.451
+     - 12.728
+     - 12.478
+     - met (for information, the row is set at tt)
+   * - pa_bias
+     - ibias_headroom (idle.ibias_headroom_v)
+     - at least 0.2 V
+     - 0.37911
+     - 0.24197
+     - 0.20136
+     - 0.37942
+     - 0.33793
+     - met
+   * - pa_bias
+     - wake (wake.wake_ns)
+     - at most 150 ns
+     - 18.317
+     - 61.174
+     - 70.562
+     - 10.562
+     - 28.521
+     - met
+   * - pa_bias
+     - function (wake.gain_tran_db)
+     - at least 10 dB
+     - 11.228
+     - 11.029
+     - 13.303
+     - 11.276
+     - 13.508
+     - met
+   * - pa_clamp
+     - fast_charge_end (clamp.fc_end_ns)
+     - at most 25 ns
+     - 11.668
+     - 13.943
+     - 15.126
+     - 16.079
+     - 16.566
+     - met
+   * - pa_clamp
+     - fast_charge_end_short_pd (clamp.fc_end3_ns)
+     - at most 25 ns
+     - 11.668
+     - 13.941
+     - 15.164
+     - 16.078
+     - 16.563
+     - met
+   * - pa_decap
+     - damping (cmstab.zeta_min)
+     - at least 0.1
+     - 0.10868
+     - 0.10595
+     - 0.10784
+     - 0.11237
+     - 0.11343
+     - met
+   * - pa_decap
+     - damping_2cw (cmstab.zeta_min_2cw)
+     - at least 0.1
+     - 0.11809
+     - 0.11572
+     - 0.12096
+     - 0.10265
+     - 0.10786
+     - stretch row, met
+   * - pa_match
+     - output_loss (outloss.outnet_loss_db)
+     - at most 1.3 dB
+     - 1.2283
+     - 1.2283
+     - 1.2284
+     - 1.193
+     - 1.193
+     - met
 
 .. end crossings
+
+In the run on commit 51b227dbc7 every row was met at all five crossings. The least margins were those of the locked corners' weak points: ibias_headroom at ss_bcs_1v08_cold (0.2014 V against 0.2 V, as at ss_cold, because the passives hardly move it), gain_band at ss_bcs_1v08_hot (10.82 dB) and the damping row at ss_bcs_1v08_hot (0.1060). The stretch row damping_2cw was least at ff_wcs_1v08_hot (0.1027). mu_min is least at the top of the sweep (30.2 GHz) at every crossing, where the passive network sets it, so it hardly moves.
 
 Load mismatch
 -------------
@@ -159,9 +321,90 @@ The differential kick of the dmkick bench (2 mA for 50 ps across the drains, PD 
 
 .. begin vswr (written by make vswr, edits here are lost)
 
-No run yet.
+These figures are from ``make vswr`` on commit 51b227dbc7, run on 2026-12-22. It took 0.6 minutes of wall-clock time with three simulations at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 10 9 8 9 8
+
+   * - Phase (deg)
+     - Load (ohm)
+     - Series element
+     - dm_zeta ss_hot
+     - GHz ss_hot
+     - dm_zeta ff_cold
+     - GHz ff_cold
+   * - 0
+     - 100.00 + j0.00
+     - none
+     - 0.12304
+     - 6.207
+     - 0.12365
+     - 6.648
+   * - 45
+     - 69.48 + j36.85
+     - 2.394 nH
+     - 0.10591
+     - 6.343
+     - 0.10205
+     - 6.819
+   * - 90
+     - 40.00 + j30.00
+     - 1.949 nH
+     - 0.10343
+     - 6.411
+     - 0.09905
+     - 6.897
+   * - 135
+     - 28.08 + j14.89
+     - 0.968 nH
+     - 0.12151
+     - 6.577
+     - 0.11805
+     - 7.106
+   * - 180
+     - 25.00 + j0.00
+     - none
+     - 0.20491
+     - 6.048
+     - 0.22089
+     - 6.420
+   * - 225
+     - 28.08 - j14.89
+     - 4.362 pF
+     - 0.18652
+     - 5.975
+     - 0.19906
+     - 6.342
+   * - 270
+     - 40.00 - j30.00
+     - 2.165 pF
+     - 0.15867
+     - 6.048
+     - 0.14855
+     - 2.344
+   * - 315
+     - 69.48 - j36.85
+     - 1.763 pF
+     - 0.13447
+     - 6.150
+     - 0.13726
+     - 6.577
+   * - matched
+     - 50
+     - none
+     - 0.15035
+     - 6.182
+     - 0.14016
+     - 2.296
+
+Cases under the dmkick row (at least 0.1):
+
+- phase 90 at ff_cold: dm_zeta 0.09905 at 6.897 GHz is under the limit of the dmkick row (at least 0.1)
 
 .. end vswr
+
+In the run on commit 51b227dbc7 no case grew, but one case is under the limit of the dmkick row: the inductive load of phase 90 degrees (40 + j30 ohm) at ff_cold, with a damping ratio of 0.0990 at 6.90 GHz. The inductive phases of 45 and 90 degrees lower that mode at both corners (0.102 to 0.106), and it is the least-damped mode in 15 of the 16 cases. Into 50 ohm the same mode, near 6.2 to 6.6 GHz, is damped to 0.150 at ss_hot and 0.156 at ff_cold.
 
 Mismatch
 --------
@@ -170,6 +413,90 @@ Mismatch
 
 .. begin mismatch (written by make mismatch, edits here are lost)
 
-No run yet.
+These figures are from ``make mismatch`` on commit 51b227dbc7, run on 2026-12-22. It took 0.6 minutes of wall-clock time with three simulations at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 16 9 9 9 9 12 9
+
+   * - Figure
+     - Corner
+     - Row
+     - Nominal
+     - Least
+     - Mean
+     - Greatest
+     - Worst
+     - Samples meeting
+   * - sparam.mu_min
+     - ff_cold
+     - mu_min, at least 1
+     - 1.0022
+     - 1.0022
+     - 1.0022
+     - 1.0022
+     - 1.0022 (sample 1)
+     - 30 of 30
+   * - sparam.s11_db
+     - ff_cold
+     - s11, at most -10 dB
+     - -15.64
+     - -17.019
+     - -15.913
+     - -14.448
+     - -14.448 (sample 11)
+     - 30 of 30
+   * - sparam.s12_db
+     - ff_cold
+     - s12, at most -20 dB
+     - -40.934
+     - -41.057
+     - -40.915
+     - -40.787
+     - -40.787 (sample 2)
+     - 30 of 30
+   * - sparam.gain_band_db
+     - ff_cold
+     - gain_band, at least 10 dB
+     - 13.947
+     - 13.632
+     - 13.997
+     - 14.533
+     - 13.632 (sample 24)
+     - 30 of 30
+   * - cmstab.zeta_min
+     - ss_hot
+     - damping, at least 0.1
+     - 0.10608
+     - 0.1037
+     - 0.10551
+     - 0.1073
+     - 0.1037 (sample 9)
+     - 28 of 30
+   * - cmstab.zeta_min_2cw
+     - ss_hot
+     - damping_2cw, at least 0.1 (stretch)
+     - 0.1007
+     - 0.09937
+     - 0.10032
+     - 0.10119
+     - 0.09937 (sample 9)
+     - 20 of 30
+   * - cmstab.zeta_freq_ghz
+     - ss_hot
+     - none
+     - 44.104
+     - 44.004
+     - 44.101
+     - 44.248
+     - none
+     - no row
+
+Samples that gave no figure, left out of the spread and counted as not meeting:
+
+- cmstab at ss_hot, sample 10
+- cmstab at ss_hot, sample 23
 
 .. end mismatch
+
+In the run on commit 51b227dbc7 every sparam sample met every row. Two cmstab samples at ss_hot (10 and 23) gave no figure, because the root solver stopped at its own cross-check: the determinant gave a real root near -2.18 GHz twice where the nodal eigenvalues hold it once. Every root in that set lies in the left half-plane, but the solver did not finish its bias-line sweep, so those samples are not judged. The other 28 samples all met the damping row, least 0.1037 (sample 9). The stretch row damping_2cw was under 0.1 in 8 of the 28 samples (least 0.0994) with 0.1007 nominal.
