@@ -196,9 +196,11 @@ def determinant_at(half, s):
 def _polish(half, root):
     """Newton steps on the directly evaluated determinant.
 
-    Returns the root and |det Z| against the size of its terms there: near
-    zero at a natural frequency, of order one at a cancelled common factor.
+    Returns the root, |det Z| against the size of its terms there (near zero
+    at a natural frequency, of order one at a cancelled common factor) and
+    whether the steps converged.
     """
+    converged = False
     for _ in range(POLISH_STEPS):
         step = 1e-7 * abs(root)
         value, _ = determinant_at(half, root)
@@ -211,9 +213,10 @@ def _polish(half, root):
             break
         root = root - move
         if abs(move) <= 1e-13 * abs(root):
+            converged = True
             break
     value, size = determinant_at(half, root)
-    return root, abs(value) / size
+    return root, abs(value) / size, converged or value == 0
 
 
 def roots_by_determinant(half):
@@ -222,13 +225,16 @@ def roots_by_determinant(half):
     The multiplied-out numerator also holds the factors that its denominator
     shares. Each numerator root is polished on the determinant as evaluated
     from the element values, and kept only where the determinant vanishes.
+    A cancelled factor close to a natural frequency can drift towards it
+    without converging, so only converged roots are kept; the natural
+    frequency itself is found from its own numerator root.
     """
     numerator, _ = determinant(half)
     zeros = poly.polyroots(numerator) * OMEGA_UNIT
     kept = []
     for zero in zeros[(np.abs(zeros) > 1e-6 * OMEGA_UNIT) & (np.abs(zeros) < BAND)]:
-        root, residue = _polish(half, zero)
-        if residue > VANISHES or abs(root) >= BAND:
+        root, residue, converged = _polish(half, zero)
+        if not converged or residue > VANISHES or abs(root) >= BAND:
             continue
         if all(abs(root - other) > SAME_ROOT * abs(root) for other in kept):
             kept.append(root)

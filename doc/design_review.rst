@@ -88,3 +88,78 @@ Second review of the plan
    * - 4
      - No bench could see a common-mode oscillation while the PA delivers power.
      - Already handled, and sharpened. The sweep takes the drain common mode over the last ten carrier periods of every level after the first, and the cm_residue row holds its second difference over successive periods under 2 mV. The first difference read 3.4 mV at tt from the bias still settling after each level step, with no spectral line off the carrier harmonics, so the second difference, which cancels a linear drift, is used, and the levels were lengthened from 8 to 12 ns (doc/failures.rst). The row caught tunings that oscillated differentially near 2.3 GHz at ff_cold while the retune for ss_hot was searched. Worst 1.89 mV at ff_cold.
+
+Review of the first transistor circuit
+--------------------------------------
+
+The first circuit was measured with runs of its own (S-parameters of the whole divotpa, a differential kick into the drains, a common-mode kick into GCT, AC runs with wiring added), and the plan's second revision was reviewed against them. Figures below are from the whole sign-off run of 2026-12-22 after the pair was neutralised, on the schematic, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R11
+     - The differential mode rang at 2.24 GHz with a damping ratio of 0.016 at ff_cold and oscillated into a 100 ohm load; |S22| exceeded 1 at the carrier.
+     - critical
+     - The pair is neutralised by 21 off sg13_hv_nmos devices of its own finger a side, gate on one side and source and drain on the other side's drain.
+     - The sparam rows mu_min (1.0019 or more from 0.1 to 30 GHz) and s12 (-40.3 dB or less), and the dmkick row (0.140 or more), at every corner. The VSWR-2 kicks at eight phases are a make target (doc/crossings.rst).
+   * - R12
+     - Gain at ss_hot was read on the skirt of a regenerative mode, and S11 at ff_cold was -1.4 dB.
+     - high
+     - Neutralisation and a retune of the balun, the drain tuning and pa_match (doc/failures.rst, attempts 6 to 11).
+     - The gain_band row (11.10 dB worst, ss_hot) and the s11 row (-15.6 dB worst, ff_cold) at every corner.
+   * - R13
+     - Extracted wiring costs more than the schematic's margin.
+     - high
+     - 1.19 dB of gain margin at ss_hot on the schematic, and a gate bus fed from its centre on TopMetal1 in the drawn core.
+     - Not covered yet: the core is not extracted into the benches. The first drawn pair array extracts 220 fF of gate and 150 fF of drain wiring a side, far above the schematic's estimates (doc/layout.rst). Listed in signoff/pending (drawn_core).
+   * - R14
+     - Bias headroom under mismatch at ss_cold fell to 0.193 V.
+     - medium
+     - HEADROOM_FIX
+     - HEADROOM_COVER
+   * - R15
+     - The common-mode residue cannot see a differential oscillation.
+     - medium
+     - As R11.
+     - The dmkick row and mu_min.
+   * - R16
+     - P1dB was resolved more coarsely than its margin.
+     - medium
+     - 0.5 dB level steps from -2 to +4 dBm.
+     - Partly covered. A run at twice the density moved P1dB at ss_hot by 0.2 dB, because each level is measured before the gate bias has settled from the previous step (doc/failures.rst). The sweep reads P1dB low, on the safe side of the row. Listed in signoff/pending (p1db_resolution).
+   * - R17
+     - The pair's length of 0.45 um against the kit's rating condition for 0.6 um.
+     - medium
+     - One attempt at 0.6 um gave 8.18 dB of gain at ss_hot, so the pair stays at 0.45 um. The datasheet states the rating condition and the peaks that the rows hold.
+     - The vds_peak, vgd_peak and vgs_peak rows. The datasheet is not written yet (signoff/pending).
+   * - R18
+     - Neutralisation sized against the schematic's Cgd would be wrong on the extracted core.
+     - high
+     - The neutralising devices are the pair's own finger, so their overlap moves with the pair's over corners and with pre_layout=0. Their overlap capacitance per device is 2.15 times the pair's Cgd on the schematic and 2.19 times with pre_layout=0 (an AC run of one device of each kind at tt).
+     - The s12 row at every corner (-40.3 to -41.1 dB on the schematic). To be judged again on the extracted core.
+   * - R19
+     - Over- and under-neutralisation fail at opposite corners, and mu alone cannot see an unstable terminated circuit.
+     - high
+     - A time-domain kick beside mu.
+     - The dmkick row at every corner (0.140 at ff_hot to 0.151 at ss_cold).
+   * - R20
+     - Capacitance-only extraction cannot see the damper loops' inductance.
+     - high
+     - Each damper is drawn at its centre-tap entry with a local VSS return. The loop estimates from the drawn bars are 3.0 pH (decoupler) and 8.2 pH (GCT damper), with Ruehli's partial-inductance sum of straight bars (doc/layout.rst).
+     - Not covered yet: the estimates are not entered in cmstab's tap networks, because the core is not yet drawn whole. Listed in signoff/pending (drawn_core).
+   * - R22
+     - A layout fault of a few tens of fF cannot move mu.
+     - medium
+     - The layout fault will be a damper's rppd drawn at a third of its length, aimed at the damping row.
+     - Not built yet (signoff/pending, fault_layout).
+   * - R23
+     - The device peaks were held to 3.3 V while the kit's model cards declare 3.0 V.
+     - medium
+     - The peak rows are at 3.0 V, judged up to a rated input of 3 dBm, and with PD high at the rated input.
+     - The vds_peak, vgd_peak, vgs_peak and pd_*_peak rows at every corner (2.94 V worst, vds at ff_cold). The datasheet must state that every drain passes the cards' 1.6 V VDB limit on every cycle, which disagrees with the process specification's 12 V junction breakdown.

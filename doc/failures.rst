@@ -19,7 +19,16 @@ The change of both dampers from rsil to rppd moved P1dB at ss_hot from 7.00 to 6
 4. The pair was widened to 240 fingers a side (6.5 mA a side at the same current density) and the balun secondary swept from 2.1 to 3.5 nH to tune out the larger Cgs. Gain at ss_hot was at best 9.85 dB (3.4 nH gave 6.7 dB, 2.7 nH 9.85 dB) and P1dB 6.45 dBm, because a smaller secondary steps the gate voltage up less. Scratch runs with signoff sim at ss_hot.
 5. The output load winding, its tuning at RFOUT, the drain tuning capacitor and the balun secondary were swept together (load winding 0.6 to 3.0 nH, drain capacitor 0.15 to 0.35 pF, balun secondary 3.0 to 3.6 nH, about 40 tunings, gain and sweep benches at ss_hot, the sweep also at ff_cold). A smaller load winding raises P1dB at ss_hot and costs little gain, so both rows close below about 1.2 nH. Every tuning with a load winding of 0.8 nH or less oscillated differentially near 2.3 GHz at ff_cold, with common-mode residues of 25 to 380 mV under drive, and 1.0 nH rang with up to 5 mV. The tuning chosen is a load winding of 1.2 nH with 2.25 pF at RFOUT, 0.25 pF across the drains and a 3.5 nH balun secondary. It gives 10.10 dB of gain and 8.06 dBm P1dB at ss_hot and a worst residue of 1.89 mV at ff_cold (whole sign-off run of 2026-12-22, after the retune).
 
-The function row is still missed at ss_hot with 9.79 dB, because the -10 dBm tone already compresses there by 0.3 dB. It stays pending. More gain at ss_hot from the tuning alone costs either P1dB or differential stability at ff_cold, so the next step must raise gm at ss_hot, for example with a bias that rises with temperature, which the quiescent row at tt alone allows.
+The function row was still missed at ss_hot with 9.79 dB after attempt 5, because the -10 dBm tone already compressed there by 0.3 dB.
+
+The review of that circuit found its gain at 2.45 GHz partly regenerative: the pair's Cgd coupled the tuned gate and drain windings, |S22| exceeded 1 at the carrier, and the differential mode near 2.24 GHz was damped to a ratio of 0.016 at ff_cold. The attempts below start from a neutralised pair. Unless another run is named, each figure is from signoff sim on a scratch copy at ss_hot, with sparam's least gain over the band.
+
+6. The pair was neutralised with 19 off devices of its own finger a side, gate on one side and source and drain on the other side's drain, nothing retuned. S12 fell from -9 to -40 dB at every corner and mu rose to 1.002 or more from 0.1 to 30 GHz, but the gain at ss_hot fell to 9.89 dB, because the gain had been regenerative and the neutralising devices add their own overlap to each drain.
+7. The balun, the drain capacitor and pa_match were searched for the most gain with an input match of 12 dB or better (coordinate search, about 300 sparam runs). The best was 10.88 dB with a drain-to-drain load of 123 ohm, where P1dB was 8.06 dBm. Every load that gave 8.8 dBm cost the gain target, by about 0.45 dB of gain for each 10 ohm of load.
+8. Narrower pairs at the same current (120 and 150 fingers a side, the input retuned) gave the same gain as 200 fingers within 0.1 dB at a fixed load, and one finger a device (less gate resistance) gave 0.3 dB more but 400 devices, so the pair stayed at five-finger devices.
+9. 20% more bias current raised the gain by 0.62 dB and lowered P1dB by 0.2 dB. P1dB at ss_hot is set by the drain swing reaching the knee, not by the current.
+10. The capacitor across the drains was replaced by one from each drain to VSS with the same differential tuning. These also shunt the drains' common-mode second harmonic, which otherwise rode on the drain swing, and P1dB at ss_hot rose from 8.37 to 9.23 dBm at the same gain (10.71 dB).
+11. The pair was widened to 225 fingers a side (5.6 mA a side at the replica's current density, 112.5 times IBIAS), with 21 neutralising devices, and the input retuned (balun 0.8 and 3.1 nH, 17.4 um drain capacitors, pa_match of two 25 um units for about 113 ohm drain to drain). This is the tuning chosen. The whole sign-off run of 2026-12-22 after it gave 11.19 dB of gain, 11.10 dB over the band, 9.07 dBm P1dB and 10.96 dB in the function row at ss_hot, and PAE of 21.7% or more at every corner. The function row is met at every corner.
 
 Drain centre-tap mode at 15 GHz
 -------------------------------
@@ -60,3 +69,34 @@ Ripple test expectation
 -----------------------
 
 A test of the ripple windows expected a value that ignored the tilt that the trend fit leaves on a cosine. The test signal is now a cosine centred on each window, on a 2 ps grid, whose answer is exact.
+
+Pair length of 0.6 um
+---------------------
+
+With the pair, the neutralising devices and the replica at L of 0.6 um and the input and drain tuning searched again (balun secondary 2.5 nH, 23 neutralising devices a side), the best gain at ss_hot was 8.18 dB against 11.10 dB at 0.45 um (signoff sim sparam on a scratch copy). The gain row would fail, so the pair stays at 0.45 um. The datasheet states the kit's rating condition beside the peaks that the rows hold.
+
+P1dB and the sweep's level steps
+--------------------------------
+
+The first sweep read P1dB from levels 1 to 2 dB apart. With the new tuning, a sweep with 0.5 dB steps from -2 to +4 dBm read 9.04 dBm at ss_hot against 8.79 dBm from the old levels, so the sweep now has 20 levels with 0.5 dB steps there. A check at twice that density (0.25 dB steps, 32 levels) read 9.25 dBm. The difference is not the interpolation: at the same input level the denser run reads 0.06 dB more gain and more supply current. A drive step lowers GCT by about 20 mV, because the gates' common-mode charge changes with the swing and must flow through rhigh, and GCT then recovers with a time constant of about 75 ns. Every level is therefore measured with the bias still short of its steady value, and the larger the step the more so. With 20 ns levels P1dB read 9.27 dBm (0.5 dB steps) and 9.47 dBm (0.25 dB steps), and with 40 ns levels 9.49 and 9.60 dBm (all at ss_hot, signoff sim sweep on scratch copies). The 12 ns sweep therefore reads P1dB low by about 0.5 dB at ss_hot, which errs on the safe side of the row. It does not resolve P1dB to 0.1 dB, and the item stays open in signoff/pending. A 1.5 kohm rhigh shortened the recovery only to about 50 ns.
+
+Common-mode damping with the neutralised pair
+---------------------------------------------
+
+In the common mode the neutralising devices add to Cgd (700 fF a side in cmstab's two-port at ss_hot, against 318 fF before), and with the GCT damper unchanged at about 113 ohm the damping row read 0.088 at ff_hot. Two modes now pull the damper's resistor in opposite directions: the gate loop near 11 GHz with 2 nH of bias line wants more resistance, and a gate mode near 44 GHz with no bias line wants less. The following were tried with cmstab at every corner and with the solver on the ss_hot elements:
+
+1. The damper's rppd at widths of 2.2 to 6 um (about 250 to 90 ohm). The best, 3.5 um (about 140 ohm), gives 0.106 at ss_hot, the 44 GHz mode, and 0.109 at ff_hot, the 11 GHz loop. It is the value chosen.
+2. The damper's capacitor from 2 to 5 pF, and the decoupler's resistor from 8 to 35 ohm with 6 to 16 pF. None moved the least damping by more than 0.002.
+3. A second series branch of 20 to 70 ohm with 0.3 to 1 pF beside the damper, and up to 200 ohm between GCT and the 97 fF of switch capacitance on it. Neither raised the least damping above 0.114 on the solver's ss_hot elements.
+
+The gate loop with 2 nH of bias line is damped mainly by the winding loss, because the bias line isolates the damper from it at 11 GHz. The damping row is met at every corner, but the 0.12 target is not, and it is listed in signoff/pending.
+
+Same-side gate-drain wiring in the first pair array
+---------------------------------------------------
+
+The first drawn array ran drain Metal2 over the fingers and raised a gate riser at every source column, which extracted 169 fF gate to drain on the same side against 47 fF across. With drain vias at the strip ends and one gate riser beside each device it is 67.6 fF against 50 fF (signoff extract on pa_pair, 2026-12-22). The first array's wiring is still far above the schematic's estimates (220 fF gate to VSS and 150 fF drain to VSS a side, against 25 and 40 fF).
+
+A cancelled factor counted as a second root
+-------------------------------------------
+
+In two of 30 mismatch samples of cmstab at ss_hot (make mismatch) the solver stopped with its own cross-check: the determinant gave a real root near -2.18 GHz twice, and the nodal eigenvalues once. A numerator root at -1.55 GHz, a factor that the denominator shares, had drifted under the Newton steps to within 1e-6 of the real root without converging, and its residue was already under the acceptance limit. A polished root is now kept only when its steps converged. On 300 random samples within 0.2% of that case the solver had stopped on 26 and now stops on none, and tests/test_halfcircuit.py holds the case.

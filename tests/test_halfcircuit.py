@@ -204,6 +204,26 @@ def test_tap_shared_doubles_impedance():
         assert impedance_at(shared, s) == exactly(2 * whole)
 
 
+def test_cancelled_factor_near_a_root_is_not_counted_twice():
+    """A cancelled factor that drifts towards a real root is dropped, not kept as a second root.
+
+    The elements are one mismatch sample of the PA at ss_hot, where a
+    numerator root at -1.55 GHz polished to within 1e-6 of the real root at
+    -2.19 GHz and the solver counted that root twice.
+    """
+    device = Device(cgs=1.9769474611905227e-12, cgd=7.004256875031093e-13,
+                    cds=1.0790843532557247e-12, gm=0.04857739340483278,
+                    ro=816.4348215516783)
+    gct = Tap(rpar=4257.2772592832935, cpar=9.744781467875e-14,
+              rdamp=151.92642429571615, cdamp=3.23391290441561e-12)
+    dct = Tap(rpar=30120000.0, cpar=2.57e-14, rdamp=17.755986379448874, cdamp=1.0585e-11)
+    half = cmstab.design_half_circuit(device, gct, dct, 0.1e-9)
+    roots = natural_frequencies(half)
+    near = [root for root in roots if abs(root / (2e9 * np.pi) + 2.1935) < 0.01]
+    assert len(near) == 1
+    assert len(roots) == len(roots_by_eigenvalues(half))
+
+
 # missing values
 
 @pytest.mark.parametrize("label", ["gate C(0)", "cgd 0", "gate C(nan)"])
