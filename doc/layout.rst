@@ -1,7 +1,7 @@
 Layout
 ======
 
-pa_core is drawn by one KLayout script, layout/pa_core.py, from the kit's PCells (library SG13_dev), placed one at a time and wired by hand. Each part is a cell of its own, so that it can be checked alone, and the top cell pa_core places them in the frame of the whole core. The pair and the bias are being redesigned, so pa_bias is not drawn yet and the pair is a first array of the present netlist, sized from constants at the head of its section of the script.
+pa_core is drawn by one KLayout script, layout/pa_core.py, from the kit's PCells (library SG13_dev), placed one at a time and wired by hand. Each part is a cell of its own, so that it can be checked alone, and the top cell pa_core places them in the frame of the whole core. pa_bias is being redesigned and is not drawn yet. The pair array is drawn for the present pa_pair netlist, with the active devices and the neutralising devices in one array and room kept at its middle for the replica fingers of pa_bias.
 
 .. image:: layout.png
    :alt: pa_core as drawn, the GCT damper on the left, the pair array in the middle and the decoupler on the right
@@ -33,10 +33,10 @@ What is drawn
      - 81.2 x 28.1
      - The netlist of pa_clamp as it is: 22 thin-oxide devices in an nMOS row and a pMOS row, one Metal3 track for each net in the channel between them, the two rppd under the VSS rail and the 20 x 20 um cap_cmim beside the rows.
    * - pa_pair
-     - 249.4 x 50.6
-     - The netlist of pa_pair as it is: 40 sg13_hv_nmos w=30u l=0.45u ng=5 a side in two rows of 42 slots, one dummy at each row end, and the 13 x 13 um drain tuning cap_cmim.
+     - 178.9 x 76.0
+     - The netlist of pa_pair as it is: 45 active and 21 neutralising sg13_hv_nmos w=30u l=0.45u ng=5 a side in six rows of 22 unit slots, a two-finger dummy at each row end, two empty slots in the middle of every row for pa_bias, and the two 17.4 x 17.4 um drain cap_cmim at the drain exits.
    * - pa_core
-     - 414.9 x 122.4
+     - 356.3 x 126.4
      - The frame: the parts above, the port feeds, the VSS frame and the room for pa_bias.
 
 Both dampers have the same plan. The centre tap enters on TopMetal1 at one edge, above a VSS strap of Metal1 to Metal5 that carries the VSS port of the entry. The rppd lies across that edge, between the strap and the capacitors, with its width along the edge. The current goes up into the top plates, comes back on the Metal5 bottom plates to the resistor head, and returns through the strap under the entry. No VSS metal lies under the bottom plates, because a plate there would bypass the resistor.
@@ -56,14 +56,14 @@ The inputs enter on the left edge and the outputs leave on the right edge. Each 
      - Layer
      - Place
    * - GP, GN
-     - TopMetal1
-     - Left edge, 26.1 to 30.1 um above and below the strap, past the GCT damper
+     - TopMetal1 and TopMetal2
+     - Left edge, 26.1 to 32.1 um above and below the strap, past the GCT damper
    * - GCT
      - TopMetal1
      - Left edge, at the strap, on the damper's feed
    * - DP, DN
-     - TopMetal1
-     - Right edge, 44.2 to 48.2 um above and below the strap, past the decoupler
+     - TopMetal1 and TopMetal2
+     - Right edge, 44.2 to 50.2 um above and below the strap, past the decoupler
    * - DCT
      - TopMetal1
      - Right edge, at the strap, on the decoupler's feed
@@ -80,9 +80,66 @@ The inputs enter on the left edge and the outputs leave on the right edge. Each 
      - Metal3
      - A stub on the bottom edge at the room kept for pa_bias
 
-The pair is two rows, U above the strap and L below it, each a mirror image of the other. Along each row the units alternate between the sides, and a slot that is P in row U is N in row L, so the P side's devices, tracks and feeds are the mirror image of the N side's. The sources of both rows go down in Metal1 to the shared strap (Metal1 to Metal5, 2.4 um wide, with a substrate tie). Each row has two drain tracks on Metal3 to Metal5 beside its gate bars and two gate tracks on TopMetal1 outside them. In row U the P side takes the inner drain track and the outer gate track, and in row L the N side does. Each device's drains rise on Metal2 from vias at the far ends of its strips, and its gate leaves on one Metal2 riser beside the device, so no drain metal runs along its own gate. Near the middle of the row a TopMetal2 vertical joins each net's two tracks and its feed, so every track is fed from its centre. The gate feeds come in on TopMetal1 from the left and the drain feeds leave on TopMetal1 to the right.
+The gate feeds run on TopMetal1 and TopMetal2 together, 6 um wide, round the GCT damper and into the pair 1 to 4 um above and below the strap. The drain exits leave the pair on TopMetal2 12 to 14 um from the strap and rise to the drain ports on the same stacked feed.
 
-A VSS frame of Metal1 to Metal5, 3 um wide, joins the pair's strap at both ends to the VSS straps of the two entries, passing outside the feeds. pa_clamp sits under the left part of the frame, its VSS rail tied to the frame and its GCT track fed from the GCT entry on TopMetal2. The room from x = 100 to 285 um under the pair is kept for pa_bias.
+A VSS frame of Metal1 to Metal5, 3 um wide, joins the pair's VSS bar at its left end and its cap post at its right end to the VSS straps of the two entries, passing outside the feeds. pa_clamp sits under the left part of the frame, its VSS rail tied to the frame and its GCT track fed from the GCT entry on TopMetal2. The room from x = 90 to 265 um under the pair is kept for pa_bias.
+
+The pair array
+--------------
+
+The array has two halves, mirror images about the centre VSS strap at y = 0, and the lower half is the upper half with the two sides exchanged. A unit drawn for side A is a P device in the upper half and an N device in the lower half, so each x slot holds a P unit in one half and an N unit in the other, both sides have the same centroid in x and in y, and every route of the P side is the mirror image of the N side's. The exceptions are the x positions of the collectors, which sit side by side, and of the row 1 gate crossings described below.
+
+Each half has three rows of 22 unit slots, every unit an sg13_hv_nmos w=30u l=0.45u ng=5 with its fingers along y, and a two-finger dummy at each row end. The middle two slots of every row are left empty for the replica fingers of pa_bias, which will then see the array's own gradient. The units of each row follow a four-slot pattern, mirrored about the middle, where M is an active device and N a neutraliser, and the letter is the side of its gate:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 60
+
+   * - Row
+     - Pattern
+     - Faces
+   * - 1
+     - MA NB MB NA
+     - the centre strap with its gates, row 2 with its drains
+   * - 2
+     - MA MA MB MB
+     - row 1 with its drains, row 3 with its gates
+   * - 3
+     - MA NA MB NB
+     - row 2 with its gates, the outer edge with its drains
+
+The active devices of the two sides alternate along every row. A neutraliser NB has its gate on side B and its source and drain on side A's drain, and it sits next to an active device of side B, either in its own row or across the gate channel, where it shares that device's gate connection. The last slot of row 3 holds a neutraliser in place of an active device, which gives 45 active devices and 21 neutralisers a half, and so XM1, XM2, XN1 and XN2 of the netlist in full over the two halves. Where two rows face each other, the units of one slot have the same drain (rows 1 and 2) or the same gate (rows 2 and 3), so one Metal2 link or one Metal5 link serves both. Every active device turns its source strip towards a neighbour of the other drain, so no two strips of DP and DN face each other.
+
+Every finger is contacted at its gate end, and the contacts are strapped on Metal2 to Metal4 across the unit and lifted on Metal5 to the gate track. The sources run down in Metal1 past the gate contacts to the VSS strap of their gate channel, which has a substrate tie under it. The drains are lifted at the drain end of their strips to a TopMetal1 pad under the drain track. The tracks run the length of the rows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 22 36
+
+   * - Track
+     - Layer
+     - y (um), upper half
+     - Serves
+   * - GA of row 1
+     - TopMetal1
+     - 2 to 4
+     - gates of row 1 in both halves; in the upper half it is GP and carries the GP feed on TopMetal2 (1 to 4 um)
+   * - DB, DA
+     - TopMetal2
+     - 6 to 8, 12 to 14
+     - drains of rows 1 and 2
+   * - GA, GB
+     - TopMetal1
+     - 16 to 18, 22 to 24
+     - gates of rows 2 and 3
+   * - DA, DB
+     - TopMetal2
+     - 26 to 28, 36 to 38
+     - drains of row 3
+
+Row 1's gates all go to the two tracks next to the centre strap, one in each half, so a row 1 unit with its gate on side B crosses the strap to the other half's track. The two halves cross in different parts of the slot, 1.25 um apart. Gate and drain tracks are on different top metals and lie apart in y, so no gate track lies over a drain track. Two tracks of one kind in one channel are 4 um apart, and the outer drain tracks of row 3 are 8 um apart, beyond the reach of the extraction's sideways coupling.
+
+Two TopMetal1 gate collectors, 2.6 um wide, run the height of the array in the empty middle slots, GP to the left of GN, and join every gate track of their net, so each gate track is fed from its centre. Where a collector passes a gate track of the other net, that track is cut and bridged on TopMetal2. The GP and GN feeds come in on TopMetal2 over the two row 1 tracks and end just past the collectors. The drain tracks run to two TopMetal1 drain collectors, 3 um wide and 6 um apart, beyond the right end of the array, and the DP and DN exits continue two of the tracks over the drain cap_cmim, which sit 8.5 um further right with a VSS post beside them. VSS bars of Metal1 to Metal3 join the strap ends at both ends of the array.
 
 Damper loop inductance
 ----------------------
@@ -107,12 +164,12 @@ A bar's own cross-section enters through its geometric mean distance, 0.2235 (w 
      - 8.2 pH
      - TopMetal1 feed (10.1 pH) against the Metal5 bottom plate (9.1 pH), with the 4.3 um wide resistor
 
-Both are under the 50 pH budget. The figures are from ``make layout`` on this revision. They stop at the entry, so the feeds from the entries to the pair, where the drain feeds run 3 um beside the VSS frame, are not part of them. tests/test_loop_inductance.py checks the sum against Grover's square loop, the parallel-plate limit and a long bar, and checks that an open loop or a bar off the axes fails.
+Both are under the 50 pH budget. The figures are from ``make layout`` on this revision. They stop at the entry, so the feeds from the entries to the pair are not part of them. tests/test_loop_inductance.py checks the sum against Grover's square loop, the parallel-plate limit and a long bar, and checks that an open loop or a bar off the axes fails.
 
 Checks
 ------
 
-Every part was checked by the sign-off with a configuration of kind analog that lists it as a cell (the kit's KLayout deck on one thread, then Magic and netgen), with ``signoff run CONFIG --only drc,lvs`` on 2026-12-22 on this revision. The GCT damper is checked against a one-off schematic that holds only XCG and XRG of pa_bias, with ports GCT and VSS. A cell entry reads, for example:
+Every part was checked by the sign-off with a configuration of kind analog that lists it as a cell (the kit's KLayout deck on one thread, then Magic and netgen), with ``signoff run CONFIG --only drc,lvs`` on 2026-12-22 on this revision. pa_core was checked with ``--only drc``. The GCT damper is checked against a one-off schematic that holds only XCG and XRG of pa_bias, with ports GCT and VSS. A cell entry reads, for example:
 
 .. code-block:: toml
 
@@ -143,7 +200,7 @@ Every part was checked by the sign-off with a configuration of kind analog that 
      - density, antenna
    * - pa_pair
      - no violation
-     - 3 devices and 5 ports match
+     - 6 devices and 5 ports match
      - density, antenna
    * - pa_core
      - no violation
@@ -152,44 +209,91 @@ Every part was checked by the sign-off with a configuration of kind analog that 
 
 The sign-off runs no density rules on a cell without density = true and no antenna rules. Nothing is extracted into the benches yet, so every row is still judged on the schematic.
 
+The neutralisers, with source and drain on one net and the gate on another, match as a device class of their own, with their size compared. With a one-off copy of the schematic that gives XN1 m=20, LVS fails with "XN1 is sg13_hv_nmos W=600 L=0.45 in the schematic and W=630 L=0.45 in the layout", and with XN1's source moved to DN it fails on the ports DP and DN.
+
 Extracted pair
 --------------
 
-``signoff extract`` on pa_pair alone (2026-12-22, this revision) gives these wiring capacitances, beside the estimates that the pa_core schematic still carries.
+``signoff extract CONFIG pa_pair``, with a configuration of kind analog that lists pa_pair alone, gives the wiring capacitances below. The first array is the previous revision's layout, extracted against the netlist that it was drawn for (40 active units a side and a drain tuning cap_cmim across the drains); the present array is this revision's, against the present netlist. Both were run on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 18 18 30
 
    * - Between
-     - Extracted (fF)
-     - Schematic estimate (fF)
+     - First array (fF)
+     - This array (fF)
+     - Units alone (fF)
    * - GP, GN and VSS
      - 219, 220
-     - 25 each
+     - 220, 220
+     - 172
    * - DP, DN and VSS
      - 149, 151
-     - 40 each
+     - 170, 170
+     - 117
    * - DP and DN
      - 143
+     - 26.5
      - none
    * - Gate and drain of one side (GP-DP, GN-DN)
      - 67.6, 67.7
-     - none
+     - 52.1, 51.9
+     - 30.6
    * - Gate and drain of opposite sides (GP-DN, GN-DP)
      - 49.8, 51.1
-     - none
+     - 50.3, 50.4
+     - 26.0
    * - GP and GN
      - 64
+     - 54.3
      - none
 
-The same-side gate-drain term exceeds the cross term by about 17 fF a side, which adds to the Cgd that the neutralisation must cancel. The first draft of the array, with drain metal along the fingers and a gate riser at every source column, read 169 fF same-side against 47 fF cross in the same extraction.
+Most of the capacitance to VSS belongs to the devices. The sign-off sets pre_layout=0 on extracted devices, which drops the model's fringe capacitance, and Magic puts it back as wiring: the poly fingers against the source and drain strips and the substrate. The last column is that part, from Magic on single units with their sources strapped and their gates joined by a bare poly bar: 2.81 fF gate to VSS and 2.30 fF drain to VSS for an active unit, 2.15 and 0.62 fF for a neutraliser, 0.68 fF from gate to drain of an active unit and 1.24 fF across a neutraliser, times 45 and 21 a side. The first array had 40 units a side and no neutralisers, so its own part was about 112 fF on the gate and 92 fF on the drain, and its wiring added about 108 and 58 fF. The present array has 66 gates and 66 drains a side, and its wiring adds about 48 fF on the gate, most of it at the contacts and Metal2 straps of the finger heads (0.5 to 0.9 fF a unit on single units), and 53 fF on the drain, mostly the TopMetal2 drain tracks. The 25 and 40 fF estimates in the pa_core schematic count wiring only.
 
-Magic extracts every finger of a multi-finger device as a device of its own. The pair extracts as 420 sg13_hv_nmos of w=6u (400 units and 20 dummy fingers) where the schematic has 80 instances of ng=5, so the kit's fixed gate resistance is divided by 200 a side in the extracted netlist and by 40 on the schematic, and the extracted core will hold far more than the 150 transistors that the budget allows.
+The wiring between gate and drain is now the same on both sides of the neutralisation: 21.5 fF same-side and 24.3 fF opposite-side a side above the units' own part, where the first array had 40 fF against 50 fF. DP to DN fell from 143 to 26.5 fF.
+
+The gate resistance of the wiring is not in the extracted netlist, because the sign-off extracts capacitance only. An estimate from the drawn widths, lengths and cut counts, with the sheet and cut resistances of the kit's Magic technology file (typical: TopMetal1 18 and TopMetal2 11 mohm a square, a contact 15 ohm, Via1 to Via4 9 ohm, TopVia1 2.2 ohm, TopVia2 1.1 ohm), gives for each side:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Part
+     - First array (ohm)
+     - This array (ohm)
+   * - Finger contacts to the gate track, all units in parallel
+     - 0.73
+     - 0.14
+   * - Gate tracks and collectors
+     - 0.05
+     - 0.10
+   * - Feed inside the pair
+     - 0.53
+     - 0.13
+   * - Feed from the port in pa_core
+     - 0.46
+     - 0.14
+   * - Sum
+     - 1.8
+     - 0.5
+
+The first array had one contact for each source column, a single Via1 and Via2 and a Metal2 riser of about 15 um for each unit, and a 4 um TopMetal1 feed. The poly of the fingers is not in the table, because the model's gate resistance already covers it.
+
+Transistor count
+----------------
+
+Magic extracts every finger of a multi-finger device as a device of its own. The pair extracts as 684 sg13_hv_nmos of w=6u: 450 fingers of XM1 and XM2, 210 of XN1 and XN2 and 24 dummy fingers, where the schematic has 132 instances of ng=5. pa_clamp extracts as 23 (MN4 has two fingers). With pa_bias as its present netlist stands (153 fingers), the extracted core would hold about 860 transistors against the 150 that the budget allows. The kit's fixed gate resistance is divided by the number of instances, so the extracted netlist divides it by 225 a side where the schematic divides it by 45.
+
+No setting of the sign-off changes the count: ``parasitics`` only chooses between capacitance and resistance extraction, and ``cell.extracted`` (or ``library.extracted``) replaces Magic's netlist with the project's own, which must match the schematic and hold at least half of Magic's capacitance. Even a netlist that kept the schematic's instances would hold 132 pair devices, so the budget cannot be met with the present pair netlist.
+
+Extracted drain junctions
+-------------------------
+
+In the netlist that ``signoff extract`` writes, the neutraliser fingers carry more drain junction than is drawn. DP and DN each have 728 um2 of junction area and 5805 um of perimeter, where the drawn diffusion is 574 um2 (297 under XM1 and 277 under XN1) and the kit's formulas give 3323 um. One neutraliser finger on each net has as=0.29241n ps=3.28338m, and the others have their share in ad and pd with as=0. A single neutraliser unit alone extracts with the drawn area and 1.49 times the perimeter. At zero bias the excess is about 130 fF of area junction and 60 fF of sidewall junction on each drain. The active devices' drain junctions match the kit's formulas exactly.
 
 Not drawn yet
 -------------
 
 - pa_bias and its replica fingers in the pair array, the connections of EN, FC, IBIAS and VDD between pa_clamp and pa_bias, and so LVS of pa_core.
-- The neutralising elements of the pair, which will cross between the sides beside the gate they feed.
 - The pa_core configuration of kind analog with its row, and the extracted core in the models configuration.

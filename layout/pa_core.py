@@ -453,178 +453,490 @@ def draw_clamp(layout):
     return canvas
 
 
-# pa_pair: the common-source pair as two mirrored rows
+# pa_pair: the common-source pair and its neutralisers, three rows a half
 #
-# Row U lies above the shared VSS strap and row L is its mirror image. Along
-# each row the units alternate between the sides, and the slot that is P in
-# row U is N in row L, so the P side's devices, buses and feeds are the mirror
-# image of the N side's about the strap. Per row, the drain tracks (Metal3 to
-# Metal5) lie next to the gate bars and the TopMetal1 gate tracks outside
-# them; the P side takes the inner drain track and the outer gate track in
-# row U, and the N side the same in row L.
+# The array has two halves, mirror images about the VSS strap at y = 0, and
+# the lower half is the upper half with the two sides exchanged: a device
+# drawn for side A is a P device above the strap and an N device below it.
+# Every row alternates the two sides' active devices along x and holds the
+# neutralisers among them, and every x slot is P in one half and N in the
+# other, so both sides have the same centroid in x and y.
+#
+# Each half has three rows of unit devices (w=30u ng=5) with fingers along
+# y. Row 1 has its gates toward the centre strap and row 3 toward row 2;
+# rows 1 and 2 face each other with their drains, rows 2 and 3 with their
+# gates. Per x slot the two rows that face each other have the same drain
+# (rows 1 and 2) or the same gate (rows 2 and 3), so one connection serves
+# both. Gate tracks are TopMetal1 and drain tracks TopMetal2, each track on
+# the row ends that it serves; the gate tracks meet TopMetal1 collectors in
+# the room at the middle of the array, where the TopMetal2 gate feeds end,
+# and the drain tracks meet TopMetal1 collectors beyond the right end.
 
-PAIR_UNITS_PER_SIDE = 40
-PAIR_UNIT_W = 30.0
-PAIR_UNIT_L = 0.45
-PAIR_UNIT_NG = 5
-PAIR_DUMMIES_PER_END = 1
-PAIR_SLOT_PITCH = 5.2
-PAIR_TUNING_CAP_UM = 13.0
-PAIR_GATE_OFFSET = 0.45          # gate riser, left of the first source column
+PAIR_UNIT = {"w": "30u", "l": "0.45u", "ng": "5"}
+PAIR_DUMMY = {"w": "12u", "l": "0.45u", "ng": "2"}
+PAIR_FINGER = 6.0
+PAIR_STRIP_PITCH = 0.83
+PAIR_ACTIVE = 4.45
+PAIR_PITCH = 5.0
+PAIR_COLUMNS = 22
+PAIR_ROOM_SLOTS = 2            # middle of the array, kept for the replica fingers of pa_bias
+PAIR_STRAP = 0.8               # half width of the centre VSS strap
+PAIR_HEAD_CLEAR = 0.68         # active edge to the VSS strap on the gate side
+PAIR_LINK_INSET = 0.8          # Metal5 gate links of rows 2 and 3, from the slot edges
 
-PAIR_ROW_Y = 2.0                 # active edge nearest the strap
-PAIR_STRAP_HALF = 1.2            # VSS strap, Metal1 to Metal5
-PAIR_DRAIN_TRACKS = ((9.2, 12.2), (12.8, 15.8))
-PAIR_GATE_TRACKS = ((17.6, 20.6), (22.3, 25.3))
-PAIR_FEED = (0.9, 5.0)           # TopMetal1 feeds over row U (mirrored for row L)
-PAIR_VERTICAL = 4.0              # TopMetal2 centre verticals
+# Rows of the upper half: name, 1 for gates below the fingers or -1 above,
+# and the y of the active edge on the gate side
+PAIR_ROWS = (("U1", 1, 1.48), ("U2", -1, 17.0), ("U3", 1, 19.96))
+PAIR_G2_STRAP = (17.68, 19.28)
+
+# Tracks of the upper half, (bottom, top) in um
+PAIR_GATE_TRACKS = {"C0": (2.0, 4.0), "G2A": (16.0, 18.0), "G2B": (22.0, 24.0)}
+PAIR_DRAIN_TRACKS = {"D1B": (6.0, 8.0), "D1A": (12.0, 14.0), "D3A": (26.0, 28.0), "D3B": (36.0, 38.0)}
+PAIR_FEED = (1.0, 4.0)         # TopMetal2 gate feed over the C0 track
+
+# Sides of the left eleven slots; the right eleven are their mirror image
+PAIR_SIDES_LEFT = "AABBAABBAAB"
+PAIR_PATTERNS = {
+    "U1": ("MA", "NB", "MB", "NA"),
+    "U2": ("MA", "MA", "MB", "MB"),
+    "U3": ("MA", "NA", "MB", "NB"),
+}
+
+# Gate and drain of each unit type: M active, N neutraliser
+PAIR_NETS = {"MA": ("A", "A"), "MB": ("B", "B"), "NA": ("A", "B"), "NB": ("B", "A")}
 
 
-def pair_slots():
-    """Side of every slot of row U: 'P', 'N' or 'dummy'; row L takes the other side."""
-    per_row = PAIR_UNITS_PER_SIDE
-    slots = ["dummy"] * PAIR_DUMMIES_PER_END
-    slots += ["P" if index % 2 == 0 else "N" for index in range(per_row)]
-    slots += ["dummy"] * PAIR_DUMMIES_PER_END
-    return slots
+def pair_rows():
+    """Unit types of the upper half, row by row, slot 0 at the left.
+
+    The right half of each row is the mirror image of its left half. Row 3's
+    last unit is a neutraliser rather than an active device, which gives 45
+    active devices and 21 neutralisers a half.
+    """
+    rows = {}
+    for name, pattern in PAIR_PATTERNS.items():
+        left = [pattern[index % 4] for index in range(len(PAIR_SIDES_LEFT))]
+        rows[name] = left + left[::-1]
+    rows["U3"][-1] = "NA"
+    return rows
+
+
+def pair_orientations(units):
+    """Pick the source end of each active unit so that no two facing strips
+    belong to different drains.
+
+    An active unit has a source strip at one end and a drain strip at the
+    other ("SD": source at the left). Facing strips of two drain nets would
+    couple DP to DN, so the pick is a shortest path over the row that
+    forbids that and prefers facing drains of the same net.
+    """
+    def ends(unit, orient):
+        if unit is None:
+            return (None, None)
+        drain = "D" + PAIR_NETS[unit][1]
+        if unit.startswith("N"):
+            return (drain, drain)
+        return ("S", drain) if orient == "SD" else (drain, "S")
+
+    def cost(left, right):
+        if left is None or right is None or "S" in (left, right):
+            return 1
+        return 0 if left == right else None
+
+    states = {(None, None): (0, [])}
+    for unit in units:
+        choices = ("SD", "DS") if unit and unit.startswith("M") else (None,)
+        following = {}
+        for (_, right_end), (total, picks) in states.items():
+            for orient in choices:
+                left_end, new_right = ends(unit, orient)
+                step = cost(right_end, left_end)
+                if step is None:
+                    continue
+                key = (orient, new_right)
+                if key not in following or following[key][0] > total + step:
+                    following[key] = (total + step, picks + [orient])
+        if not following:
+            raise RuntimeError(f"pa_pair: no orientation avoids facing drains in {units}")
+        states = following
+    return min(states.values())[1]
+
+
+def pair_slot_x(column):
+    """Left edge of a unit column's active area."""
+    slot = 1 + column + (PAIR_ROOM_SLOTS if column >= PAIR_COLUMNS // 2 else 0)
+    return slot * PAIR_PITCH
+
+
+def pair_room():
+    """x range kept for the replica fingers, between the middle columns."""
+    left = pair_slot_x(PAIR_COLUMNS // 2 - 1) + PAIR_PITCH
+    return left, left + PAIR_ROOM_SLOTS * PAIR_PITCH
+
+
+def pair_collectors():
+    """x ranges of the TopMetal1 gate collectors in the room, GP then GN.
+
+    They keep the TopMetal1 space from the drain pads of the units on
+    either side, which reach 0.31 um beyond their outer drain strips.
+    """
+    left, right = pair_room()
+    low = left - PAIR_PITCH + strip_x(5) + 0.31 + 1.66
+    high = right + strip_x(0) - 0.31 - 1.66
+    width = (high - low - 1.66) / 2
+    return ((low, low + width), (high - width, high))
+
+
+class Row:
+    """Local coordinates of one unit: x from the unit's left edge, y from its
+    gate-side active edge, positive into the fingers."""
+
+    def __init__(self, canvas, x0, sign, base):
+        self.canvas = canvas
+        self.x0 = x0
+        self.sign = sign
+        self.base = base
+
+    def y(self, local):
+        return self.base + self.sign * local
+
+    def box(self, layer, x1, y1, x2, y2):
+        return self.canvas.box(layer, self.x0 + x1, self.y(y1), self.x0 + x2, self.y(y2))
+
+    def cuts(self, cut, x1, y1, x2, y2, space=None):
+        size, default = VIA_SIZES[cut]
+        space = default if space is None else space
+        low, high = sorted((self.y(y1), self.y(y2)))
+        return self.canvas.cut_array(cut, size, space, self.x0 + x1, low, self.x0 + x2, high)
+
+    def local(self, y):
+        return (y - self.base) * self.sign
+
+
+VIA_SIZES = {"Via1": (0.19, 0.22), "Via2": (0.19, 0.22), "Via3": (0.19, 0.22), "Via4": (0.19, 0.22),
+             "TopVia1": (0.42, 0.42), "TopVia2": (0.9, 1.06)}
+
+
+def strip_x(index):
+    return 0.15 + PAIR_STRIP_PITCH * index
+
+
+def finger_x(index):
+    return 0.34 + PAIR_STRIP_PITCH * index
+
+
+def unit_strips(unit, orient, count=6):
+    """Sources and drains of a unit as lists of strip indices."""
+    if unit is None:
+        return list(range(count)), []
+    if unit.startswith("N"):
+        return [], list(range(count))
+    even = [index for index in range(count) if index % 2 == 0]
+    odd = [index for index in range(count) if index % 2 == 1]
+    return (even, odd) if orient == "SD" else (odd, even)
+
+
+def draw_heads(row, fingers, x1, x2, tie=None, upper=None):
+    """Contact every finger at its gate end and strap the contacts on
+    Metal2 from x1 to x2, and on Metal3 and Metal4 over upper (default the
+    same). With tie, the heads join the source strips on Metal1 instead
+    (dummies)."""
+    for index in range(fingers):
+        left = finger_x(index)
+        centre = left + 0.225
+        row.box("GatPoly", left, -0.47, left + 0.45, -0.1)
+        row.box("Cont", centre - 0.08, -0.40, centre + 0.08, -0.24)
+        row.box("Metal1", centre - 0.145, -0.50, centre + 0.145, -0.14)
+        if tie is None:
+            row.box("Via1", centre - 0.095, -0.415, centre + 0.095, -0.225)
+    if tie is not None:
+        row.box("Metal1", tie[0], -0.50, tie[1], -0.14)
+        return
+    row.box("Metal2", x1, -0.50, x2, -0.14)
+    low, high = (x1, x2) if upper is None else (max(x1, upper[0]), min(x2, upper[1]))
+    for metal in ("Metal3", "Metal4"):
+        row.box(metal, low, -0.50, high, -0.14)
+    for cut in ("Via2", "Via3"):
+        row.cuts(cut, low + 0.05, -0.415, high - 0.05, -0.225)
+
+
+def draw_sources(row, strips):
+    for index in strips:
+        x = strip_x(index)
+        row.box("Metal1", x - 0.08, -PAIR_HEAD_CLEAR - 0.1, x + 0.08, 0.1)
+
+
+def draw_drain_end(row, strips, via_low, via_high):
+    """Vias on each drain strip between via_low and via_high, Metal2 stubs
+    up to a Metal2 bar beyond the fingers."""
+    for index in strips:
+        x = strip_x(index)
+        row.box("Metal1", x - 0.145, via_low - 0.05, x + 0.145, min(via_high + 0.05, PAIR_FINGER))
+        row.cuts("Via1", x - 0.095, via_low, x + 0.095, via_high)
+        row.box("Metal2", x - 0.145, via_low - 0.05, x + 0.145, PAIR_FINGER + 0.56)
+    first, last = strip_x(strips[0]), strip_x(strips[-1])
+    row.box("Metal2", first - 0.145, PAIR_FINGER + 0.2, last + 0.145, PAIR_FINGER + 0.56)
+    return first - 0.145, last + 0.145
+
+
+def draw_drain_stack(row, strips, pad_low, pad_high, width=None):
+    """Lift a unit's drains to a TopMetal1 pad between pad_low and pad_high
+    (local), under the drain track. Returns the pad in global coordinates."""
+    first, last = strip_x(strips[0]), strip_x(strips[-1])
+    if width is not None:
+        middle = (first + last) / 2
+        first, last = middle - width / 2 + 0.31, middle + width / 2 - 0.31
+    if pad_low < PAIR_FINGER - 0.5:
+        # Stack on the strips inside the fingers
+        low, high = max(pad_low + 0.1, 0.3), min(pad_high - 0.1, PAIR_FINGER - 0.1)
+        for index in strips:
+            x = strip_x(index)
+            for metal in ("Metal3", "Metal4"):
+                row.box(metal, x - 0.145, low - 0.05, x + 0.145, high + 0.05)
+            for cut in ("Via2", "Via3", "Via4"):
+                row.cuts(cut, x - 0.095, low, x + 0.095, high)
+    elif pad_low < PAIR_FINGER + 1.0:
+        # Stack on a Metal2 plate from the bar up to the pad
+        low, high = PAIR_FINGER + 0.2, pad_high
+        for metal in ("Metal2", "Metal3", "Metal4"):
+            row.box(metal, first - 0.145, low, last + 0.145, high)
+        for cut in ("Via2", "Via3", "Via4"):
+            row.cuts(cut, first - 0.05, low + 0.06, last + 0.05, high - 0.06, space=0.29)
+    else:
+        # Stack on the bar, then a Metal5 riser to the pad
+        low, high = PAIR_FINGER + 0.2, PAIR_FINGER + 0.56
+        for metal in ("Metal3", "Metal4"):
+            row.box(metal, first - 0.145, low, last + 0.145, high)
+        for cut in ("Via2", "Via3", "Via4"):
+            row.cuts(cut, first - 0.05, low + 0.085, last + 0.05, high - 0.085)
+        row.box("Metal5", first - 0.145, low, last + 0.145, pad_high)
+    row.box("Metal5", first - 0.31, pad_low, last + 0.31, pad_high)
+    row.cuts("TopVia1", first + 0.11, pad_low + 0.42, last - 0.11, pad_high - 0.42)
+    x1, y1, x2, y2 = row.box("TopMetal1", first - 0.31, pad_low, last + 0.31, pad_high)
+    row.canvas.cut_array("TopVia2", 0.9, 1.06, x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5)
+    return (x1, y1, x2, y2)
+
+
+def draw_pair_half(layout, name, crossing):
+    """One half of the array; crossing is the part of a slot, 'left' or
+    'right', where row 1's gates cross to the other half's C0 track."""
+    canvas = Canvas(layout, name)
+    rows = pair_rows()
+    unit = layout.create_cell("nmosHV", "SG13_dev", PAIR_UNIT)
+    dummy = layout.create_cell("nmosHV", "SG13_dev", PAIR_DUMMY)
+    pads = {key: [] for key in PAIR_DRAIN_TRACKS}
+    part = (0.2, 1.6) if crossing == "left" else (PAIR_ACTIVE - 1.6, PAIR_ACTIVE - 0.2)
+    orient = {key: pair_orientations(units[:PAIR_COLUMNS // 2]) + pair_orientations(units[PAIR_COLUMNS // 2:])
+              for key, units in rows.items()}
+    units_of = {}
+
+    # Place the units and their dummies
+    for key, sign, base in PAIR_ROWS:
+        trans_mirror = sign < 0
+        for column, kind in enumerate(rows[key]):
+            x0 = pair_slot_x(column)
+            canvas.place(unit, x0, base, mirror=trans_mirror)
+            units_of[(key, column)] = (kind, orient[key][column], Row(canvas, x0, sign, base))
+        for x0 in (pair_slot_x(0) - 0.55 - 1.96, pair_slot_x(PAIR_COLUMNS - 1) + PAIR_ACTIVE + 0.55):
+            canvas.place(dummy, x0, base, mirror=trans_mirror)
+            row = Row(canvas, x0, sign, base)
+            draw_heads(row, 2, 0, 0, tie=(0.07, 1.89))
+            draw_sources(row, [0, 1, 2])
+
+    # Wire each unit's heads, sources and drain end
+    for (key, column), (kind, side, row) in units_of.items():
+        sources, drains = unit_strips(kind, side)
+        draw_sources(row, sources)
+        # Where row 1 crosses to the other half, keep Metal3 and Metal4 to
+        # this half's part of the slot, out from under the other's riser
+        crosses = key == "U1" and PAIR_NETS[kind][0] == "B"
+        draw_heads(row, 5, 0.42, PAIR_ACTIVE - 0.42, upper=part if crosses else None)
+        gate, drain = PAIR_NETS[kind]
+
+        # Lift the drains: row 1 to the D1 B track, row 2 to D1 A, row 3 to D3
+        if key == "U1":
+            track = PAIR_DRAIN_TRACKS["D1B"] if drain == "B" else None
+        elif key == "U2":
+            track = PAIR_DRAIN_TRACKS["D1A"] if drain == "A" else None
+        else:
+            track = PAIR_DRAIN_TRACKS["D3" + drain]
+        if track is None:
+            draw_drain_end(row, drains, 4.9, 5.9)
+            continue
+        low, high = sorted((row.local(track[0]), row.local(track[1])))
+        low, high = low + 0.05, high - 0.05
+        if low < PAIR_FINGER - 0.5:
+            draw_drain_end(row, drains, max(low + 0.1, 0.3), min(high - 0.1, 5.9))
+        else:
+            draw_drain_end(row, drains, 4.9, 5.9)
+        width = 2.6 if low > PAIR_FINGER + 1.0 else None
+        pads[("D1" if key != "U3" else "D3") + drain].append(draw_drain_stack(row, drains, low, high, width))
+
+    # Link rows 1 and 2 across the drain channel
+    for column in range(PAIR_COLUMNS):
+        lower = units_of[("U1", column)][2]
+        upper = units_of[("U2", column)][2]
+        canvas.box("Metal2", lower.x0 + 1.5, lower.y(PAIR_FINGER + 0.2), lower.x0 + 2.95, upper.y(PAIR_FINGER + 0.2))
+
+    # Lift the gates: row 1 to the C0 tracks, rows 2 and 3 together to G2
+    c0_low, c0_high = PAIR_GATE_TRACKS["C0"]
+    for column in range(PAIR_COLUMNS):
+        kind, _, row = units_of[("U1", column)]
+        if PAIR_NETS[kind][0] == "A":
+            x1, x2 = row.x0 + 0.2, row.x0 + PAIR_ACTIVE - 0.2
+            y1, y2, track = row.y(-0.5), c0_high, (c0_low, c0_high)
+        else:
+            # Cross to the other half's track in this half's part of the slot
+            x1, x2 = row.x0 + part[0], row.x0 + part[1]
+            y1, y2, track = -c0_high, row.y(-0.14), (-c0_high, -c0_low)
+        canvas.box("Metal5", x1, y1, x2, y2)
+        canvas.cut_array("Via4", 0.19, 0.22, max(x1, row.x0 + 0.42) + 0.05, row.y(-0.415),
+                         min(x2, row.x0 + PAIR_ACTIVE - 0.42) - 0.05, row.y(-0.225))
+        canvas.cut_array("TopVia1", 0.42, 0.42, x1 + 0.1, track[0] + 0.42, x2 - 0.1, track[1] - 0.42)
+
+        kind, _, lower = units_of[("U2", column)]
+        upper = units_of[("U3", column)][2]
+        track = PAIR_GATE_TRACKS["G2" + PAIR_NETS[kind][0]]
+        x1, x2 = lower.x0 + PAIR_LINK_INSET, lower.x0 + PAIR_ACTIVE - PAIR_LINK_INSET
+        canvas.box("Metal5", x1, min(track[0], lower.y(-0.14)), x2, max(track[1], upper.y(-0.14)))
+        for head in (lower, upper):
+            head.cuts("Via4", PAIR_LINK_INSET + 0.05, -0.415, PAIR_ACTIVE - PAIR_LINK_INSET - 0.05, -0.225)
+        canvas.cut_array("TopVia1", 0.42, 0.42, x1 + 0.1, track[0] + 0.42, x2 - 0.1, track[1] - 0.42)
+
+    # Merge neighbouring drain pads of one net on TopMetal1
+    for key, boxes in pads.items():
+        boxes.sort()
+        for left, right in zip(boxes, boxes[1:]):
+            if right[0] - left[2] < 1.64:
+                for metal in ("Metal5", "TopMetal1"):
+                    canvas.box(metal, left[2] - 0.1, max(left[1], right[1]), right[0] + 0.1,
+                               min(left[3], right[3]))
+    canvas.pads = pads
+
+    # Strap the sources of rows 2 and 3 and tie the substrate under it
+    length = pair_slot_x(PAIR_COLUMNS - 1) + PAIR_ACTIVE + 0.55 + 1.96 + 3.0
+    canvas.box("Metal1", -0.5, PAIR_G2_STRAP[0], length, PAIR_G2_STRAP[1])
+    canvas.box("Metal1", -0.5, 0.0, length, PAIR_STRAP)
+    middle = (PAIR_G2_STRAP[0] + PAIR_G2_STRAP[1]) / 2
+    canvas.device("ptap1", {"w": f"{length - 1.5:.3f}u", "l": "1.0u"}, 0.25, middle - 0.5)
+    return canvas
+
+
+PAIR_VSS_END = 2.4             # width of the VSS bars at the array ends
+PAIR_DRAIN_COLLECTOR = 3.0     # width of the TopMetal1 drain collectors
+PAIR_CAP_UM = 17.4
+
+
+def pair_extent():
+    """x of the array's outer dummy edges."""
+    left = pair_slot_x(0) - 0.55 - 1.96
+    right = pair_slot_x(PAIR_COLUMNS - 1) + PAIR_ACTIVE + 0.55 + 1.96
+    return left, right
+
+
+def mirrored(span, sign):
+    low, high = span
+    return (low, high) if sign > 0 else (-high, -low)
 
 
 def draw_pair(layout):
     canvas = Canvas(layout, "pa_pair")
-    finger = PAIR_UNIT_W / PAIR_UNIT_NG
-    variant = layout.create_cell("nmosHV", "SG13_dev", {
-        "w": f"{PAIR_UNIT_W}u", "l": f"{PAIR_UNIT_L}u", "ng": str(PAIR_UNIT_NG)})
-    metal = kdb.Region(variant.begin_shapes_rec(canvas.layer("Metal1"))).merged()
-    columns = sorted(box.to_dtype(layout.dbu).center().x for box in (p.bbox() for p in metal.each()))
-    poly = kdb.Region(variant.begin_shapes_rec(canvas.layer("GatPoly"))).merged()
-    poly_boxes = sorted(box.to_dtype(layout.dbu) for box in (p.bbox() for p in poly.each()))
-    sources = columns[0::2]
-    drains = columns[1::2]
-    poly_left = min(poly_boxes[0].left, sources[0] - 0.15)
-    poly_right = max(poly_boxes[-1].right, sources[-1] + 0.15)
-    slots = pair_slots()
-    length = len(slots) * PAIR_SLOT_PITCH
-    centre = length / 2
-    top = PAIR_ROW_Y + finger
-    bar = (top + 0.10, top + 0.70)
-    head = (bar[0] + bar[1]) / 2
+    upper = draw_pair_half(layout, "pa_pair_upper", "left")
+    lower = draw_pair_half(layout, "pa_pair_lower", "right")
+    canvas.place(upper.cell)
+    canvas.place(lower.cell, mirror=True)
+    left, right = pair_extent()
+    feed_left = left - 8.5
+    (gp1, gp2), (gn1, gn2) = pair_collectors()
+    top = max(PAIR_DRAIN_TRACKS["D3B"][1], PAIR_DRAIN_TRACKS["D3A"][1])
+    g2_top = PAIR_G2_STRAP[1]
 
-    def rect(layer, x1, y1, x2, y2, sign):
-        canvas.box(layer, x1, sign * y1, x2, sign * y2)
+    # Tie the centre strap to the substrate, bar the strap ends
+    strap_end = right + 3.0
+    canvas.device("ptap1", {"w": f"{strap_end - 1.75:.3f}u", "l": "1.0u"}, 0.25, -0.5)
+    vss_left = (-0.5, -0.5 + PAIR_VSS_END)
+    vss_right = (strap_end - PAIR_VSS_END, strap_end)
+    for x1, x2 in (vss_left, vss_right):
+        canvas.stack("Metal1", "Metal3", x1, -g2_top, x2, g2_top)
+    canvas.box("ThickGateOx", left - 0.5, -(PAIR_ROWS[2][2] + PAIR_FINGER + 0.55),
+               right + 0.5, PAIR_ROWS[2][2] + PAIR_FINGER + 0.55)
 
-    def vias(cut, x1, y1, x2, y2, sign):
-        low, high = sorted((sign * y1, sign * y2))
-        size, space = (0.42, 0.42) if cut == "TopVia1" else (0.9, 1.06) if cut == "TopVia2" else (0.19, 0.29)
-        canvas.cut_array(cut, size, space, x1, low, x2, high)
+    # Draw the gate tracks: side A above the strap is GP, below it GN
+    # A track that a collector of the other net crosses is cut there and
+    # bridged on TopMetal2; the C0 tracks are bridged by their own feeds.
+    bridge_end = gn2 + 1.64 + 2.4
+    for sign, own, other in ((1, (gp1, gp2), (gn1, gn2)), (-1, (gn1, gn2), (gp1, gp2))):
+        c0 = mirrored(PAIR_GATE_TRACKS["C0"], sign)
+        cut = (other[0] - 1.64, other[1] + 1.64)
+        canvas.box("TopMetal1", feed_left, c0[0], cut[0], c0[1])
+        canvas.box("TopMetal1", cut[1], c0[0], right, c0[1])
+        feed = mirrored(PAIR_FEED, sign)
+        canvas.box("TopMetal2", feed_left, feed[0], bridge_end, feed[1])
+        middle = (c0[0] + c0[1]) / 2
+        canvas.cut_array("TopVia2", 0.9, 1.06, feed_left + 0.5, middle - 0.45, cut[0] - 0.5, middle + 0.45)
+        canvas.cut_array("TopVia2", 0.9, 1.06, cut[1] + 0.5, middle - 0.45, bridge_end - 0.5, middle + 0.45)
 
-    # Draw both rows
-    for sign, flip in ((1, False), (-1, True)):
-        for index, side in enumerate(slots):
-            if side != "dummy" and sign < 0:
-                side = "N" if side == "P" else "P"
-            x0 = index * PAIR_SLOT_PITCH + (PAIR_SLOT_PITCH - 4.45) / 2
-            canvas.place(variant, x0, sign * PAIR_ROW_Y, mirror=flip)
-            rect("GatPoly", x0 + poly_left, bar[0], x0 + poly_right, bar[1], sign)
-            for x in sources:
-                rect("Cont", x0 + x - 0.08, head - 0.08, x0 + x + 0.08, head + 0.08, sign)
-                rect("Metal1", x0 + x - 0.15, head - 0.15, x0 + x + 0.15, head + 0.15, sign)
-                rect("Metal1", x0 + x - 0.08, PAIR_STRAP_HALF, x0 + x + 0.08, PAIR_ROW_Y + 0.1, sign)
-            if side == "dummy":
-                # Tie the dummy to the strap
-                for x in sources:
-                    rect("Metal1", x0 + x - 0.08, top - 0.1, x0 + x + 0.08, head, sign)
-                for x in drains:
-                    rect("Metal1", x0 + x - 0.08, PAIR_STRAP_HALF, x0 + x + 0.08, PAIR_ROW_Y + 0.1, sign)
-                continue
+        crossed = mirrored(PAIR_GATE_TRACKS["G2A"], sign)
+        canvas.box("TopMetal1", left, crossed[0], cut[0], crossed[1])
+        canvas.box("TopMetal1", cut[1], crossed[0], right, crossed[1])
+        canvas.box("TopMetal2", cut[0] - 2.4, crossed[0], cut[1] + 2.4, crossed[1])
+        middle = (crossed[0] + crossed[1]) / 2
+        for x in (cut[0] - 1.4, cut[1] + 1.4):
+            canvas.cut_array("TopVia2", 0.9, 1.06, x - 0.45, middle - 0.45, x + 0.45, middle + 0.45)
+        outer = mirrored(PAIR_GATE_TRACKS["G2B"], sign)
+        canvas.box("TopMetal1", left, outer[0], right, outer[1])
 
-            # Riser the drains to their track
-            inner = (side == "P") == (sign > 0)
-            drain_track = PAIR_DRAIN_TRACKS[0 if inner else 1]
-            gate_track = PAIR_GATE_TRACKS[1 if inner else 0]
-            # The drain vias sit at the far end of each strip, and the gate
-            # leaves on one riser beside the device, so that no drain metal
-            # runs along its own gate.
-            for x in drains:
-                x = x0 + x
-                rect("Metal1", x - 0.145, top - 0.4, x + 0.145, top, sign)
-                rect("Via1", x - 0.095, top - 0.295, x + 0.095, top - 0.105, sign)
-                rect("Metal2", x - 0.15, top - 0.35, x + 0.15, drain_track[1] - 0.05, sign)
-                vias("Via2", x - 0.15, drain_track[0] + 0.1, x + 0.15, drain_track[1] - 0.1, sign)
+    # Join each net's gate tracks in both halves
+    gp_span = (-PAIR_GATE_TRACKS["G2B"][1], PAIR_GATE_TRACKS["G2A"][1])
+    canvas.box("TopMetal1", gp1, gp_span[0], gp2, gp_span[1])
+    canvas.box("TopMetal1", gn1, -gp_span[1], gn2, -gp_span[0])
 
-            # Strap the gate and riser it
-            riser_x = x0 + sources[0] - PAIR_GATE_OFFSET
-            rect("Metal1", riser_x - 0.15, head - 0.15, x0 + sources[-1] + 0.15, head + 0.15, sign)
-            rect("Via1", riser_x - 0.095, head - 0.095, riser_x + 0.095, head + 0.095, sign)
-            rect("Metal2", riser_x - 0.15, head - 0.15, riser_x + 0.15, gate_track[1] - 0.2, sign)
-            rect("Via2", riser_x - 0.095, gate_track[1] - 0.5, riser_x + 0.095, gate_track[1] - 0.31, sign)
-            left = riser_x - 0.4
-            right = x0 + sources[-1] + 0.4
-            pad = (gate_track[0] + 0.2, gate_track[1] - 0.2)
-            for metal in ("Metal3", "Metal4", "Metal5"):
-                rect(metal, left, pad[0], right, pad[1], sign)
-            vias("Via3", left + 0.06, pad[0] + 0.06, right - 0.06, pad[1] - 0.06, sign)
-            vias("Via4", left + 0.06, pad[0] + 0.06, right - 0.06, pad[1] - 0.06, sign)
-            vias("TopVia1", left + 0.1, pad[0] + 0.42, right - 0.1, pad[1] - 0.42, sign)
+    # Draw the drain tracks: side A above the strap is DP, below it DN
+    collector_dp = (vss_right[1] + 2.0, vss_right[1] + 2.0 + PAIR_DRAIN_COLLECTOR)
+    collector_dn = (collector_dp[1] + 6.0, collector_dp[1] + 6.0 + PAIR_DRAIN_COLLECTOR)
+    track_end = collector_dn[1]
+    spans = {"DP": [], "DN": []}
+    for sign in (1, -1):
+        for key, span in PAIR_DRAIN_TRACKS.items():
+            span = mirrored(span, sign)
+            net = "DP" if (key.endswith("A")) == (sign > 0) else "DN"
+            canvas.box("TopMetal2", left, span[0], track_end, span[1])
+            collector = collector_dp if net == "DP" else collector_dn
+            middle = (span[0] + span[1]) / 2
+            canvas.cut_array("TopVia2", 0.9, 1.06, collector[0] + 0.5, middle - 0.45, collector[1] - 0.5,
+                             middle + 0.45)
+            spans[net].append(span)
+    for net, collector in (("DP", collector_dp), ("DN", collector_dn)):
+        low = min(span[0] for span in spans[net])
+        high = max(span[1] for span in spans[net])
+        canvas.box("TopMetal1", collector[0], low, collector[1], high)
 
-        # Draw the drain and gate tracks
-        start = PAIR_DUMMIES_PER_END * PAIR_SLOT_PITCH
-        end = length - start
-        for track in PAIR_DRAIN_TRACKS:
-            for metal in ("Metal3", "Metal4", "Metal5"):
-                rect(metal, start, track[0], end, track[1], sign)
-            vias("Via3", start + 0.1, track[0] + 0.1, end - 0.1, track[1] - 0.1, sign)
-            vias("Via4", start + 0.1, track[0] + 0.1, end - 0.1, track[1] - 0.1, sign)
-        for track in PAIR_GATE_TRACKS:
-            rect("TopMetal1", start - 1.0, track[0], end + 1.0, track[1], sign)
-
-    # Stack the shared VSS strap
-    canvas.stack("Metal1", "Metal5", 0.0, -PAIR_STRAP_HALF, length, PAIR_STRAP_HALF)
-    canvas.device("ptap1", {"w": f"{length - 1.0:.3f}u", "l": "1.0u"}, 0.5, -0.5)
-    canvas.box("ThickGateOx", -0.5, -(bar[1] + 0.5), length + 0.5, bar[1] + 0.5)
-
-    # Join each net's tracks and feed at the centre
-    def vertical(x, upper, lower, feed_sign, drain):
-        x1, x2 = x - PAIR_VERTICAL / 2, x + PAIR_VERTICAL / 2
-        canvas.box("TopMetal2", x1, -lower[1], x2, upper[1])
-        for y1, y2 in ((upper[0], upper[1]), (-lower[1], -lower[0]), (feed_sign * PAIR_FEED[0], feed_sign * PAIR_FEED[1])):
-            y1, y2 = sorted((y1, y2))
-            if drain and (y1, y2) != tuple(sorted((feed_sign * PAIR_FEED[0], feed_sign * PAIR_FEED[1]))):
-                canvas.box("TopMetal1", x1, y1 + 0.2, x2, y2 - 0.2)
-                canvas.cut_array("TopVia1", 0.42, 0.42, x1 + 0.42, y1 + 0.62, x2 - 0.42, y2 - 0.62)
-            canvas.cut_array("TopVia2", 0.9, 1.06, x1 + 0.5, y1 + 0.7, x2 - 0.5, y2 - 0.7)
-
-    outer_gate, inner_gate = PAIR_GATE_TRACKS[1], PAIR_GATE_TRACKS[0]
-    inner_drain, outer_drain = PAIR_DRAIN_TRACKS
-    gp_x, gn_x = centre - 12.0, centre - 4.0
-    dp_x, dn_x = centre + 4.0, centre + 12.0
-    vertical(gp_x, outer_gate, inner_gate, 1, False)
-    vertical(gn_x, inner_gate, outer_gate, -1, False)
-    vertical(dp_x, inner_drain, outer_drain, 1, True)
-    vertical(dn_x, outer_drain, inner_drain, -1, True)
-
-    # Feed the gates from the left, the drains to the right
-    left_edge = -8.0
-    cap_x = length + 4.0
-    right_edge = cap_x + PAIR_TUNING_CAP_UM + 6.0
-    low, high = PAIR_FEED
-    canvas.box("TopMetal1", left_edge, low, gp_x + PAIR_VERTICAL / 2, high)
-    canvas.box("TopMetal1", left_edge, -high, gn_x + PAIR_VERTICAL / 2, -low)
-    canvas.box("TopMetal1", dp_x - PAIR_VERTICAL / 2, low, right_edge, high)
-    canvas.box("TopMetal1", dn_x - PAIR_VERTICAL / 2, -high, right_edge, -low)
-
-    # Place the drain tuning cap
-    cap_y = high + 2.0
-    canvas.device("cmim", {"w": f"{PAIR_TUNING_CAP_UM}u", "l": f"{PAIR_TUNING_CAP_UM}u"}, cap_x, cap_y)
-    canvas.box("TopMetal1", cap_x + 3.0, high - 1.0, cap_x + PAIR_TUNING_CAP_UM - 3.0, cap_y + 3.0)
-    canvas.box("Metal5", cap_x + 1.0, -high + 0.5, cap_x + 5.0, cap_y)
-    canvas.cut_array("TopVia1", 0.42, 0.42, cap_x + 1.1, -high + 0.9, cap_x + 4.9, -low - 0.4)
+    # Place the drain caps at the exits, out of the collectors' coupling range
+    cap_x = track_end + 8.5
+    exit_span = PAIR_DRAIN_TRACKS["D1A"]
+    cap_y = exit_span[0] - 8.0
+    post = (cap_x + PAIR_CAP_UM + 0.6, cap_x + PAIR_CAP_UM + 3.0)
+    for sign in (1, -1):
+        span = mirrored(exit_span, sign)
+        canvas.device("cmim", {"w": f"{PAIR_CAP_UM}u", "l": f"{PAIR_CAP_UM}u"}, cap_x, sign * cap_y,
+                      mirror=sign < 0)
+        canvas.box("TopMetal2", track_end, span[0], post[1], span[1])
+        middle = (span[0] + span[1]) / 2
+        canvas.cut_array("TopVia2", 0.9, 1.06, cap_x + 1.1, middle - 0.45, cap_x + PAIR_CAP_UM - 1.1, middle + 0.45)
+    plate = cap_y + PAIR_CAP_UM + 0.6
+    canvas.stack("Metal1", "Metal5", post[0], -plate, post[1], plate)
+    canvas.stack("Metal1", "Metal3", vss_right[1], -PAIR_STRAP, post[0], PAIR_STRAP)
 
     # Label the ports
-    canvas.pin("TopMetal1", "GP", left_edge, low, left_edge + 2.0, high)
-    canvas.pin("TopMetal1", "GN", left_edge, -high, left_edge + 2.0, -low)
-    canvas.pin("TopMetal1", "DP", right_edge - 2.0, low, right_edge, high)
-    canvas.pin("TopMetal1", "DN", right_edge - 2.0, -high, right_edge, -low)
-    canvas.pin("Metal5", "VSS", 0.0, -PAIR_STRAP_HALF, 2.0, PAIR_STRAP_HALF)
+    for sign, gate, drain in ((1, "GP", "DP"), (-1, "GN", "DN")):
+        feed = mirrored(PAIR_FEED, sign)
+        canvas.pin("TopMetal2", gate, feed_left, feed[0], feed_left + 2.0, feed[1])
+        span = mirrored(exit_span, sign)
+        canvas.pin("TopMetal2", drain, post[1] - 2.0, span[0], post[1], span[1])
+    canvas.pin("Metal1", "VSS", vss_left[0], -PAIR_STRAP, vss_left[1], PAIR_STRAP)
+    canvas.feed_left = feed_left
+    canvas.vss_left = vss_left
+    canvas.post_top = plate
     return canvas
 
 
@@ -633,13 +945,28 @@ def draw_pair(layout):
 # Inputs enter on the left edge and outputs leave on the right edge, each
 # pair of ports mirrored about the pair's VSS strap (y = 0) with its centre
 # tap between them: the GCT damper faces the GCT entry and the decoupler the
-# DCT entry. A VSS frame of Metal1 to Metal5 joins the pair's strap to the
-# dampers' returns at the entries. pa_clamp sits under the left frame, and
-# the room to its right is kept for pa_bias.
+# DCT entry. The gate and drain feeds are TopMetal1 and TopMetal2 together.
+# A VSS frame of Metal1 to Metal5 joins the pair's strap ends and its cap
+# post to the dampers' returns at the entries. pa_clamp sits under the left
+# frame, and the room to its right is kept for pa_bias.
 
-CORE_FEED = 4.0          # TopMetal1 width of the port feeds
+CORE_FEED = 6.0          # width of the port feeds, TopMetal1 and TopMetal2
 CORE_VSS = 3.0           # width of the VSS frame
 BIAS_ROOM_X = 100.0     # left end of the room under the pair kept for pa_bias
+
+
+def feed_box(canvas, x1, y1, x2, y2, skip=(0.0, 0.0)):
+    """A feed on TopMetal1 and TopMetal2 with TopVia2 along it, none within
+    skip of its start and end, where it meets the next piece."""
+    canvas.box("TopMetal1", x1, y1, x2, y2)
+    canvas.box("TopMetal2", x1, y1, x2, y2)
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    if x2 - x1 > y2 - y1:
+        x1, x2 = x1 + skip[0], x2 - skip[1]
+    else:
+        y1, y2 = y1 + skip[0], y2 - skip[1]
+    canvas.cut_array("TopVia2", 0.9, 1.06, x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5)
 
 
 def draw_core(layout, pair, damper, decap, clamp):
@@ -654,39 +981,41 @@ def draw_core(layout, pair, damper, decap, clamp):
     canvas.place(damper.cell, 0.0, damper.centre, rotation=3)
     damp_depth = damp_box.top
 
-    # Place the pair
+    # Place the pair right of the gate jogs and the VSS post
     pair_box = extent(pair)
     gate_jog = damp_depth + 3.0
-    pair_x = gate_jog + CORE_FEED + 4.0 - pair_box.left
+    left_post = (gate_jog + CORE_FEED + 2.0, gate_jog + CORE_FEED + 2.0 + CORE_VSS)
+    pair_x = left_post[1] + 2.0 - pair.feed_left
     canvas.place(pair.cell, pair_x, 0.0)
-    pair_left = pair_x + pair_box.left
     pair_right = pair_x + pair_box.right
-    strap_left = pair_x
-    strap_right = pair_x + len(pair_slots()) * PAIR_SLOT_PITCH
 
     # Place the decoupler, entry facing right
     decap_box = extent(decap)
-    drain_jog = pair_right
+    right_post = (pair_right, pair_right + CORE_VSS)
+    drain_jog = right_post[1] + 2.0
     right_edge = drain_jog + CORE_FEED + 4.0 + decap_box.top
     canvas.place(decap.cell, right_edge, -decap.centre, rotation=1)
 
     # Route the mirrored feeds
-    low, high = PAIR_FEED
+    gate_low, gate_high = PAIR_FEED
+    exit_low, exit_high = PAIR_DRAIN_TRACKS["D1A"]
     gate_y = damp_half + 3.0
     drain_y = max(decap.centre - decap_box.left, decap_box.right - decap.centre) + 3.0
     for sign, gate, drain in ((1, "GP", "DP"), (-1, "GN", "DN")):
-        def rect(layer, x1, y1, x2, y2):
-            canvas.box(layer, x1, sign * y1, x2, sign * y2)
-        rect("TopMetal1", 0.0, gate_y, gate_jog + CORE_FEED, gate_y + CORE_FEED)
-        rect("TopMetal1", gate_jog, low, gate_jog + CORE_FEED, gate_y + CORE_FEED)
-        rect("TopMetal1", gate_jog, low, pair_left + 1.0, high)
-        rect("TopMetal1", pair_right - 1.0, low, drain_jog + CORE_FEED, high)
-        rect("TopMetal1", drain_jog, low, drain_jog + CORE_FEED, drain_y + CORE_FEED)
-        rect("TopMetal1", drain_jog, drain_y, right_edge, drain_y + CORE_FEED)
+        def feed(x1, y1, x2, y2, skip=(0.0, 0.0)):
+            if sign < 0 and y2 - y1 > x2 - x1:
+                skip = skip[::-1]
+            feed_box(canvas, x1, sign * y1, x2, sign * y2, skip)
+        feed(0.0, gate_y, gate_jog + CORE_FEED, gate_y + CORE_FEED, (0.0, CORE_FEED))
+        feed(gate_jog, gate_low, gate_jog + CORE_FEED, gate_y + CORE_FEED)
+        canvas.box("TopMetal2", gate_jog, sign * gate_low, pair_x + pair.feed_left + 2.0, sign * gate_high)
+        canvas.box("TopMetal2", pair_right - 1.0, sign * exit_low, drain_jog + CORE_FEED, sign * exit_high)
+        feed(drain_jog, exit_low, drain_jog + CORE_FEED, drain_y + CORE_FEED)
+        feed(drain_jog, drain_y, right_edge, drain_y + CORE_FEED, (CORE_FEED, 0.0))
         y1, y2 = sorted((sign * gate_y, sign * (gate_y + CORE_FEED)))
-        canvas.pin("TopMetal1", gate, 0.0, y1, 2.0, y2)
+        canvas.pin("TopMetal2", gate, 0.0, y1, 2.0, y2)
         y1, y2 = sorted((sign * drain_y, sign * (drain_y + CORE_FEED)))
-        canvas.pin("TopMetal1", drain, right_edge - 2.0, y1, right_edge, y2)
+        canvas.pin("TopMetal2", drain, right_edge - 2.0, y1, right_edge, y2)
 
     # Build the VSS frame
     # Pieces abut, and where a piece lies on a part's own strap it adds metal
@@ -709,16 +1038,14 @@ def draw_core(layout, pair, damper, decap, clamp):
     right_top = right_bar + CORE_VSS
     piece(0.0, bottom, CORE_VSS, left_top, damper.strap_half + 0.5)
     piece(right_edge - CORE_VSS, -right_top, right_edge, right_top, decap.strap_half + 0.5)
-    left_post = strap_left - 0.5 - 5.0
-    right_post = strap_right
     for sign in (1, -1):
         y1, y2 = sorted((sign * left_bar, sign * left_top))
-        piece(CORE_VSS, y1, left_post, y2)
+        piece(CORE_VSS, y1, left_post[0], y2)
         y1, y2 = sorted((sign * right_bar, sign * right_top))
-        piece(right_post + 2.6, y1, right_edge - CORE_VSS, y2)
-    piece(left_post, -left_top, left_post + 5.0, left_top)
-    canvas.stack("Metal1", "Metal5", left_post + 5.0, -PAIR_STRAP_HALF, strap_left, PAIR_STRAP_HALF, cuts=False)
-    piece(right_post, -right_top, right_post + 2.6, right_top)
+        piece(right_post[1], y1, right_edge - CORE_VSS, y2)
+    piece(left_post[0], -left_top, left_post[1], left_top)
+    canvas.stack("Metal1", "Metal3", left_post[1], -PAIR_STRAP, pair_x + pair.vss_left[0] + 0.1, PAIR_STRAP)
+    piece(right_post[0], -right_top, right_post[1], right_top, pair.post_top + 0.5)
     canvas.pin("Metal5", "VSS", 0.0, left_bar, CORE_VSS, left_top)
 
     # Place the clamp
