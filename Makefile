@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/divotpa.toml
-BENCHES := gain sweep wake idle cmstep clamp cmstab
+BENCHES := gain sweep wake idle cmstep clamp cmstab biasstep
 
 .PHONY: deps typical test check plots
 

@@ -9,12 +9,31 @@ XIF2 FCB FC VDD VDD sg13_lv_pmos w=0.3u l=1u ; weak, so the bypass switch turns 
 XID1 FCD FCB VSS VSS sg13_lv_nmos w=1u l=0.13u ; restores FC after the bypass gate, see below
 XID2 FCD FCB VDD VDD sg13_lv_pmos w=2u l=0.13u ; twice the nMOS
 
-* bias current switch
-XSW VB ENB IBIAS VDD sg13_lv_pmos w=10u l=0.13u ; wide, under 10 mV drop at 50 uA keeps the IBIAS headroom
-
 * replica of the pair's unit finger
-XMR VB VB VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 ; two unit fingers, 1/100 of a side
+* IBIAS flows straight into the replica drain, and a loop holds that drain below VB
+* at 1.08 V, so the SoC's source keeps its headroom. Every 0.1 V that the drain
+* sits below VB raises the pair current by about 3%, because the replica's drain
+* conductance is high, so XPH lifts the drain back to about VB wherever the supply
+* leaves headroom to spare. In power-down VB is held at VSS, so IBIAS draws only
+* leakage.
+XMR IBIAS VB VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 ; two unit fingers, 1/100 of a side
 XCV VB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ; holds VB at VSS in power-down
+XCD IBIAS VSS cap_cmim w=37u l=37u ; 2 pF, the loop's dominant pole, 56 degrees of phase margin or more
+
+* sense the replica drain
+XMS SD IBIAS SS VSS sg13_hv_nmos w=24u l=0.45u ng=4 ; four unit fingers at under a tenth of XRL's density set the drain 0.07 to 0.12 V below VB at 1.08 V
+XRM SS SE VSS rppd w=1u l=13u ; about 3.5 kohm, turns XPH's current into drain voltage
+XSE SE EN VSS VSS sg13_lv_nmos w=4u l=0.13u ; cuts the sense current in power-down
+XPA SD SD VDD VDD sg13_lv_pmos w=3.5u l=0.5u ; mirror input, about 9 uA
+XPB VB SD VDD VDD sg13_lv_pmos w=10u l=0.5u ; about 25 uA into XRL, near triode at ss_cold, which the loop absorbs
+XPE SD EN VDD VDD sg13_lv_pmos w=1u l=0.13u ; holds the mirror off in power-down
+
+* sense the spare headroom
+XRP VDD PH VSS rppd w=1u l=7.4u ; about 2 kohm, keeps XPH's current nearly linear in the headroom
+XPH SS IBIAS PH VDD sg13_lv_pmos w=10u l=0.5u ; off at 1.08 V, 10 to 45 uA at 1.2 and 1.32 V
+
+* drive VB
+XRL VB VB VSS VSS sg13_hv_nmos w=6u l=0.45u ; one unit finger, keeps VB low-impedance, so the loop phase reaches -180 degrees only above 200 MHz
 
 * bias resistor to the gate centre tap
 XRS RHA FC VB VDD sg13_lv_pmos w=4u l=0.13u ; opens the replica from GCT while FC is high, so VB settles at once
