@@ -19,7 +19,30 @@ The change of both dampers from rsil to rppd moved P1dB at ss_hot from 7.00 to 6
 4. The pair was widened to 240 fingers a side (6.5 mA a side at the same current density) and the balun secondary swept from 2.1 to 3.5 nH to tune out the larger Cgs. Gain at ss_hot was at best 9.85 dB (3.4 nH gave 6.7 dB, 2.7 nH 9.85 dB) and P1dB 6.45 dBm, because a smaller secondary steps the gate voltage up less. Scratch runs with signoff sim at ss_hot.
 5. The output load winding, its tuning at RFOUT, the drain tuning capacitor and the balun secondary were swept together (load winding 0.6 to 3.0 nH, drain capacitor 0.15 to 0.35 pF, balun secondary 3.0 to 3.6 nH, about 40 tunings, gain and sweep benches at ss_hot, the sweep also at ff_cold). A smaller load winding raises P1dB at ss_hot and costs little gain, so both rows close below about 1.2 nH. Every tuning with a load winding of 0.8 nH or less oscillated differentially near 2.3 GHz at ff_cold, with common-mode residues of 25 to 380 mV under drive, and 1.0 nH rang with up to 5 mV. The tuning chosen is a load winding of 1.2 nH with 2.25 pF at RFOUT, 0.25 pF across the drains and a 3.5 nH balun secondary. It gives 10.10 dB of gain and 8.06 dBm P1dB at ss_hot and a worst residue of 1.89 mV at ff_cold (whole sign-off run of 2026-12-22, after the retune).
 
-The function row is still missed at ss_hot with 9.79 dB, because the -10 dBm tone already compresses there by 0.3 dB. It stays pending. More gain at ss_hot from the tuning alone costs either P1dB or differential stability at ff_cold, so the next step must raise gm at ss_hot, for example with a bias that rises with temperature, which the quiescent row at tt alone allows.
+After that retune the function row was still missed at ss_hot with 9.79 dB, because the -10 dBm tone already compresses there by 0.3 dB. More gain at ss_hot from the tuning alone costs either P1dB or differential stability at ff_cold. The replica servo of "Bias headroom at ss_cold" below raised the pair current at ss_hot by 7.3%, and the row is now met with 10.007 dB (10.28 dB of small-signal gain and 8.46 dBm P1dB there), which leaves no margin. Mismatch samples of the wake bench at ss_hot reach 9.93 dB.
+
+Bias headroom at ss_cold
+------------------------
+
+The first replica was a diode at VB, fed by IBIAS through a PMOS switch, so the SoC's source was left VDD - VB less the switch drop. At ss_cold the headroom was 0.2016 V, and ten mismatch samples spread from 0.193 to 0.206 V (`signoff sim signoff/divotpa.toml idle --corner ss_cold --samples 10`). The source sat at the edge of triode there, at 0.205 V against a saturation voltage of 0.199 V, and delivered 46.0 uA instead of 50 uA (scratch runs at ss_cold with the fixture's source).
+
+A fold of IBIAS through a low-voltage nMOS diode and a PMOS mirror into the diode replica was tried first, in scratch operating points of the fold alone at the five corners. Its output PMOS has only VDD - VB (0.22 V) at ss_cold, and the low-voltage nMOS mirror has a high drain conductance, so the current into the replica ranged from -10% at ss_cold to +5% at ff with simple mirrors, and from -6% to +1% with a self-cascoded nMOS mirror. The gain at ss_hot cannot afford either.
+
+The replica drain is now held by a loop. IBIAS flows straight into the replica drain, and four unit fingers gated by that drain (XMS) drive VB through a PMOS mirror into one diode-connected unit finger (XRL). The drain settles below VB by the density difference between the two. The replica's drain conductance is high (about 27% a volt at tt), so a first version, which held the drain 0.07 to 0.12 V below VB at every corner, raised the pair current by 3.3% at ff_cold, and the cm_residue row there rose from 1.89 to 2.16 mV (`signoff run`). The same rise with IBIAS lowered to 48.4 uA read 1.90 mV, so the current caused it. A low-voltage PMOS gated by the drain (XPH) now senses spare headroom and lifts the drain through a 3.5 kohm resistor in the sense source. It is off at 1.08 V and lifts the drain to about 0.03 V above VB at 1.32 V.
+
+The figures below are from `signoff sim` of the idle and cmstab benches on the diode replica, and from `signoff run` on the servo. The pair current is cmstab's op_pair_a, both sides together.
+
+=========  ================  ================  =================  =================
+Corner     Headroom before   Headroom after    Pair mA before     Pair mA after
+=========  ================  ================  =================  =================
+tt         0.400 V           0.484 V           10.89              11.15 (+2.4%)
+ss_hot     0.242 V           0.374 V           9.85               10.57 (+7.3%)
+ss_cold    0.202 V           0.290 V           9.81               10.39 (+5.9%)
+ff_hot     0.612 V           0.610 V           11.50              11.42 (-0.7%)
+ff_cold    0.571 V           0.575 V           11.85              11.77 (-0.6%)
+=========  ================  ================  =================  =================
+
+The ten mismatch samples at ss_cold read 0.282 to 0.305 V, which the ibias_headroom_mismatch row holds. Part of the rise at ss is the 4 to 5% more current that the SoC's source delivers once it leaves triode. Over ten mismatch samples at tt (`signoff sim ... cmstab --corner tt --samples 10`), the pair current spreads with a sigma of 5.7%, against 6.0% with the diode replica. A 2 pF cap_cmim on the drain is the loop's dominant pole. The biasstep bench steps IBIAS by 5% and reads at most 2.8% overshoot of VB (ff_hot) and a rise to 98% within 20 ns (ss_hot), which the bias_loop_overshoot row holds. The worst cm_residue is now 1.84 mV at ff_cold, cm_pd_step 26 ns at tt, wake 45.7 ns at ss_hot and 27.7 ns at ss_cold, and the damping row 0.1017 at ss_hot (`signoff run`).
 
 Drain centre-tap mode at 15 GHz
 -------------------------------
