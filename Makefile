@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/divotpa.toml
-BENCHES := gain sweep wake idle cmstep clamp cmstab dmkick cmring
+BENCHES := gain sparam sweep wake idle cmstep clamp cmstab dmkick cmring overstress outloss biasstep
 
 # Runs outside CI, recorded in doc/crossings.rst
 OUTSIDE := crossings/divotpa-crossings.toml
