@@ -537,9 +537,11 @@ def ringing(t, v, t_start, t_stop, step, least):
     `step`, no coarser than the record itself, and its mean is removed. The
     poles come from a matrix pencil whose order is the number of singular
     values of the Hankel matrix above 1e-3 of the largest, and the amplitudes
-    from a linear least-squares fit to the samples. A mode whose magnitude
-    changes by less than a factor e over the record is taken as the level and
-    is not judged. Of the other modes, those whose peak within the record is
+    from a linear least-squares fit to the samples. A mode that completes
+    less than one cycle within the record and whose magnitude changes by less
+    than a factor e over it is taken as the level and is not judged, because
+    its damping cannot be read from the record (a slow bias recovery fits as
+    such a mode); a slow mode that grows or decays faster is judged. Of the other modes, those whose peak within the record is
     at least 5% of the largest are significant, and the least-damped of them
     is returned. A growing mode gives a negative zeta.
 
@@ -593,7 +595,8 @@ def ringing(t, v, t_start, t_stop, step, least):
         rates = np.log(poles.astype(complex)) / step
     found = []
     for rate, amplitude, pole in zip(rates, amplitudes, poles):
-        if pole.imag < 0 or abs(rate) * duration < 1:
+        if pole.imag < 0 or (abs(rate.imag) * duration < 2 * math.pi
+                             and abs(rate.real) * duration < 1):
             continue
         scale = 2 if pole.imag > 0 else 1
         peak = scale * abs(amplitude) * max(1.0, math.exp(rate.real * duration))

@@ -124,3 +124,8 @@ A cancelled factor counted as a second root
 -------------------------------------------
 
 In two of 30 mismatch samples of cmstab at ss_hot (make mismatch) the solver stopped with its own cross-check: the determinant gave a real root near -2.18 GHz twice, and the nodal eigenvalues once. A numerator root at -1.55 GHz, a factor that the denominator shares, had drifted under the Newton steps to within 1e-6 of the real root without converging, and its residue was already under the acceptance limit. A polished root is now kept only when its steps converged. On 300 random samples within 0.2% of that case the solver had stopped on 26 and now stops on none, and tests/test_halfcircuit.py holds the case.
+
+A slow bias recovery read as a growing mode
+-------------------------------------------
+
+With the replica drain servo in pa_bias, the cmring row read -0.195 at ff_hot (whole sign-off run of 2026-12-22 after the merge of the servo). The fit had taken the gate bias's recovery after the kick, a monotonic decay of about 2 mV with a time constant near 40 ns, as a 20 MHz mode growing by 3% over the 10 ns record. A 400 ns run of the same kick showed no growth. The fit now leaves unjudged a mode that completes less than one cycle in the record and changes by less than a factor e over it, and still judges a slow mode that grows faster (tests/test_measure.py). cmring then reads 0.126 at ff_hot. The servo's own stability is held by the bias_loop_overshoot row.

@@ -486,6 +486,21 @@ def test_ringing_grows():
     assert result.frequency == pytest.approx(2.24e9, rel=1e-3)
 
 
+@pytest.mark.parametrize("growth, judged", [(0.03, False), (1.5, True)])
+def test_ringing_leaves_a_slow_drift_unjudged(growth, judged):
+    """A 20 MHz wobble over 10 ns is the level unless it grows by more than e."""
+    t = uneven_grid(10e-9, 2e-12)
+    rate = growth / 10e-9
+    drift = 2e-3 * np.exp(rate * t) * np.cos(2 * np.pi * 20e6 * t + 0.3)
+    v = 0.7 + damped(t, [(2e-3, 10e9, 0.13, 0.0)]) + drift
+    result = measure.ringing(t, v, 0.0, 10e-9, 4e-12, 1e-5)
+    if judged:
+        assert result.zeta < 0
+    else:
+        assert result.frequency == pytest.approx(10e9, rel=1e-3)
+        assert result.zeta == pytest.approx(0.13, rel=2e-2)
+
+
 def test_ringing_rejects_bad_records():
     t = uneven_grid(20e-9, 4e-12)
     v = damped(t, [(0.03, 2.24e9, 0.03, 0.0)])
