@@ -150,7 +150,7 @@ The long benches are not run at the crossings: sweep (p1db, pae, psat, the devic
 
 .. begin crossings (written by make crossings, edits here are lost)
 
-These figures are from ``make crossings`` on commit 51b227dbc7, run on 2026-12-22. It took 1.4 minutes of wall-clock time with three simulations at a time.
+These figures are from ``make crossings`` on commit 244fc59aa9, run on 2026-12-22. It took 1.6 minutes of wall-clock time with three simulations at a time.
 
 .. list-table::
    :header-rows: 1
@@ -168,11 +168,11 @@ These figures are from ``make crossings`` on commit 51b227dbc7, run on 2026-12-2
    * - pa_pair
      - gain (gain.gain_db)
      - at least 10 dB
-     - 11.314
-     - 11.13
-     - 13.454
-     - 11.441
-     - 13.73
+     - 11.413
+     - 11.466
+     - 13.711
+     - 11.523
+     - 13.835
      - met
    * - pa_pair
      - mu_min (sparam.mu_min)
@@ -186,83 +186,83 @@ These figures are from ``make crossings`` on commit 51b227dbc7, run on 2026-12-2
    * - pa_pair
      - s11 (sparam.s11_db)
      - at most -10 dB
-     - -20.631
-     - -19.197
-     - -31.013
-     - -20.749
-     - -14.988
+     - -20.232
+     - -20.418
+     - -31.061
+     - -20.418
+     - -14.801
      - met
    * - pa_pair
      - s12 (sparam.s12_db)
      - at most -20 dB
-     - -40.837
-     - -40.339
-     - -40.345
-     - -40.714
-     - -40.774
+     - -40.818
+     - -40.261
+     - -40.305
+     - -40.699
+     - -40.764
      - met
    * - pa_pair
      - gain_band (sparam.gain_band_db)
      - at least 10 dB
-     - 11.236
-     - 10.824
-     - 13.289
-     - 11.21
-     - 13.442
+     - 11.331
+     - 11.183
+     - 13.562
+     - 11.289
+     - 13.545
      - met
    * - pa_pair
      - dmkick (dmkick.dm_zeta)
      - at least 0.1
-     - 0.13982
-     - 0.14302
-     - 0.14198
-     - 0.14665
-     - 0.14558
+     - 0.13975
+     - 0.14282
+     - 0.14203
+     - 0.14654
+     - 0.14557
      - met
    * - pa_bias
      - pd_current (idle.pd_current_ua)
      - at most 10 uA
-     - 1.0816
-     - 0.036328
-     - 8.6e-05
-     - 1.0816
-     - 0.002646
+     - 1.0481
+     - 0.03614
+     - 8.8e-05
+     - 1.0481
+     - 0.002601
      - met (for information, the row is set at ff_hot)
    * - pa_bias
      - quiescent (idle.quiescent_mw)
      - at most 20 mW
-     - 12.913
-     - 11.689
-     - 11.451
-     - 12.728
-     - 12.478
+     - 13.397
+     - 12.89
+     - 12.498
+     - 13.209
+     - 13.033
      - met (for information, the row is set at tt)
    * - pa_bias
      - ibias_headroom (idle.ibias_headroom_v)
      - at least 0.2 V
-     - 0.37911
-     - 0.24197
-     - 0.20136
-     - 0.37942
-     - 0.33793
+     - 0.46145
+     - 0.38315
+     - 0.29813
+     - 0.44954
+     - 0.41116
      - met
    * - pa_bias
      - wake (wake.wake_ns)
      - at most 150 ns
-     - 18.317
-     - 61.174
-     - 70.562
-     - 10.562
-     - 28.521
+     - 20.766
+     - 48.521
+     - 61.583
+     - 22.807
+     - 30.97
      - met
    * - pa_bias
      - function (wake.gain_tran_db)
      - at least 10 dB
-     - 11.228
-     - 11.029
-     - 13.303
-     - 11.276
-     - 13.508
+     - 11.341
+     - 11.398
+     - 13.593
+     - 11.389
+     - 13.642
      - met
    * - pa_clamp
      - fast_charge_end (clamp.fc_end_ns)
@@ -285,20 +285,20 @@ These figures are from ``make crossings`` on commit 51b227dbc7, run on 2026-12-2
    * - pa_decap
      - damping (cmstab.zeta_min)
      - at least 0.1
-     - 0.10868
-     - 0.10595
-     - 0.10784
-     - 0.11237
-     - 0.11343
+     - 0.10866
+     - 0.10592
+     - 0.1079
+     - 0.11228
+     - 0.11332
      - met
    * - pa_decap
      - damping_2cw (cmstab.zeta_min_2cw)
      - at least 0.1
-     - 0.11809
-     - 0.11572
-     - 0.12096
-     - 0.10265
-     - 0.10786
+     - 0.11832
+     - 0.11641
+     - 0.12159
+     - 0.10281
+     - 0.10809
      - stretch row, met
    * - pa_match
      - output_loss (outloss.outnet_loss_db)
@@ -312,7 +312,7 @@ These figures are from ``make crossings`` on commit 51b227dbc7, run on 2026-12-2
 
 .. end crossings
 
-In the run on commit 51b227dbc7 every row was met at all five crossings. The least margins were those of the locked corners' weak points: ibias_headroom at ss_bcs_1v08_cold (0.2014 V against 0.2 V, as at ss_cold, because the passives hardly move it), gain_band at ss_bcs_1v08_hot (10.82 dB) and the damping row at ss_bcs_1v08_hot (0.1060). The stretch row damping_2cw was least at ff_wcs_1v08_hot (0.1027). mu_min is least at the top of the sweep (30.2 GHz) at every crossing, where the passive network sets it, so it hardly moves.
+In the run on commit 244fc59aa9, with the replica drain servo in pa_bias, every row was met at all five crossings. The least margins were those of the locked corners' weak points: the damping row at ss_bcs_1v08_hot (0.1059), gain_band at ss_bcs_1v08_hot (11.18 dB) and s11 at ff_wcs_1v08_cold (-14.8 dB). Bias headroom, which had been least at ss_bcs_1v08_cold (0.2014 V) before the servo, is now 0.298 V there. The stretch row damping_2cw was least at ff_wcs_1v08_hot (0.1028). mu_min is least at the top of the sweep (30.2 GHz) at every crossing, where the passive network sets it, so it hardly moves. The screening of the supplies above was run before the servo.
 
 Load mismatch
 -------------
@@ -321,7 +321,7 @@ The differential kick of the dmkick bench (2 mA for 50 ps across the drains, PD 
 
 .. begin vswr (written by make vswr, edits here are lost)
 
-These figures are from ``make vswr`` on commit 51b227dbc7, run on 2026-12-22. It took 0.6 minutes of wall-clock time with three simulations at a time.
+These figures are from ``make vswr`` on commit 244fc59aa9, run on 2026-12-22. It took 0.7 minutes of wall-clock time with three simulations at a time.
 
 .. list-table::
    :header-rows: 1
@@ -337,74 +337,74 @@ These figures are from ``make vswr`` on commit 51b227dbc7, run on 2026-12-22. It
    * - 0
      - 100.00 + j0.00
      - none
-     - 0.12304
-     - 6.207
-     - 0.12365
+     - 0.12335
+     - 6.205
+     - 0.12366
      - 6.648
    * - 45
      - 69.48 + j36.85
      - 2.394 nH
-     - 0.10591
-     - 6.343
-     - 0.10205
+     - 0.1062
+     - 6.342
+     - 0.10206
      - 6.819
    * - 90
      - 40.00 + j30.00
      - 1.949 nH
-     - 0.10343
-     - 6.411
-     - 0.09905
+     - 0.1037
+     - 6.410
+     - 0.09906
      - 6.897
    * - 135
      - 28.08 + j14.89
      - 0.968 nH
-     - 0.12151
-     - 6.577
-     - 0.11805
-     - 7.106
+     - 0.12179
+     - 6.576
+     - 0.11808
+     - 7.107
    * - 180
      - 25.00 + j0.00
      - none
-     - 0.20491
-     - 6.048
-     - 0.22089
+     - 0.20528
+     - 6.047
+     - 0.22092
      - 6.420
    * - 225
      - 28.08 - j14.89
      - 4.362 pF
-     - 0.18652
-     - 5.975
-     - 0.19906
+     - 0.1869
+     - 5.974
+     - 0.19907
      - 6.342
    * - 270
      - 40.00 - j30.00
      - 2.165 pF
-     - 0.15867
-     - 6.048
-     - 0.14855
-     - 2.344
+     - 0.15903
+     - 6.046
+     - 0.14847
+     - 2.345
    * - 315
      - 69.48 - j36.85
      - 1.763 pF
-     - 0.13447
-     - 6.150
-     - 0.13726
+     - 0.1348
+     - 6.148
+     - 0.13727
      - 6.577
    * - matched
      - 50
      - none
-     - 0.15035
-     - 6.182
-     - 0.14016
+     - 0.15068
+     - 6.181
+     - 0.1401
      - 2.296
 
 Cases under the dmkick row (at least 0.1):
 
-- phase 90 at ff_cold: dm_zeta 0.09905 at 6.897 GHz is under the limit of the dmkick row (at least 0.1)
+- phase 90 at ff_cold: dm_zeta 0.09906 at 6.897 GHz is under the limit of the dmkick row (at least 0.1)
 
 .. end vswr
 
-In the run on commit 51b227dbc7 no case grew, but one case is under the limit of the dmkick row: the inductive load of phase 90 degrees (40 + j30 ohm) at ff_cold, with a damping ratio of 0.0990 at 6.90 GHz. The inductive phases of 45 and 90 degrees lower that mode at both corners (0.102 to 0.106), and it is the least-damped mode in 15 of the 16 cases. Into 50 ohm the same mode, near 6.2 to 6.6 GHz, is damped to 0.150 at ss_hot and 0.156 at ff_cold.
+In the run on commit 244fc59aa9 no case grew, but one case is under the limit of the dmkick row: the inductive load of phase 90 degrees (40 + j30 ohm) at ff_cold, with a damping ratio of 0.0991 at 6.90 GHz. The inductive phases of 45 and 90 degrees lower that mode at both corners (0.099 to 0.106), and it is the least-damped mode in 15 of the 16 cases. Into 50 ohm the same mode, near 6.2 to 6.6 GHz, is damped to about 0.15. It is the upper resonance of the output transformer with its tuning, and mu of 1 or more at every corner says that no passive load can make it grow. The case is listed in signoff/pending.
 
 Mismatch
 --------
@@ -413,7 +413,7 @@ Mismatch
 
 .. begin mismatch (written by make mismatch, edits here are lost)
 
-These figures are from ``make mismatch`` on commit 51b227dbc7, run on 2026-12-22. It took 0.6 minutes of wall-clock time with three simulations at a time.
+These figures are from ``make mismatch`` on commit 244fc59aa9, run on 2026-12-22. It took 0.5 minutes of wall-clock time with three simulations at a time.
 
 .. list-table::
    :header-rows: 1
@@ -440,63 +440,60 @@ These figures are from ``make mismatch`` on commit 51b227dbc7, run on 2026-12-22
    * - sparam.s11_db
      - ff_cold
      - s11, at most -10 dB
-     - -15.64
-     - -17.019
-     - -15.913
-     - -14.448
-     - -14.448 (sample 11)
+     - -15.688
+     - -17.196
+     - -16.022
+     - -14.89
+     - -14.89 (sample 6)
      - 30 of 30
    * - sparam.s12_db
      - ff_cold
      - s12, at most -20 dB
-     - -40.934
-     - -41.057
-     - -40.915
-     - -40.787
-     - -40.787 (sample 2)
+     - -40.936
+     - -41.033
+     - -40.922
+     - -40.784
+     - -40.784 (sample 2)
      - 30 of 30
    * - sparam.gain_band_db
      - ff_cold
      - gain_band, at least 10 dB
-     - 13.947
-     - 13.632
-     - 13.997
-     - 14.533
-     - 13.632 (sample 24)
+     - 13.923
+     - 13.559
+     - 13.944
+     - 14.521
+     - 13.559 (sample 24)
      - 30 of 30
    * - cmstab.zeta_min
      - ss_hot
      - damping, at least 0.1
-     - 0.10608
-     - 0.1037
-     - 0.10551
-     - 0.1073
-     - 0.1037 (sample 9)
-     - 28 of 30
+     - 0.10589
+     - 0.10405
+     - 0.10522
+     - 0.10709
+     - 0.10405 (sample 29)
+     - 30 of 30
    * - cmstab.zeta_min_2cw
      - ss_hot
      - damping_2cw, at least 0.1 (stretch)
-     - 0.1007
-     - 0.09937
-     - 0.10032
-     - 0.10119
-     - 0.09937 (sample 9)
-     - 20 of 30
+     - 0.10126
+     - 0.09974
+     - 0.10076
+     - 0.10209
+     - 0.09974 (sample 14)
+     - 27 of 30
    * - cmstab.zeta_freq_ghz
      - ss_hot
      - none
-     - 44.104
-     - 44.004
-     - 44.101
-     - 44.248
+     - 44.061
+     - 43.985
+     - 44.073
+     - 44.212
      - none
      - no row
 
-Samples that gave no figure, left out of the spread and counted as not meeting:
-
-- cmstab at ss_hot, sample 10
-- cmstab at ss_hot, sample 23
+Every sample gave its figures.
 
 .. end mismatch
 
-In the run on commit 51b227dbc7 every sparam sample met every row. Two cmstab samples at ss_hot (10 and 23) gave no figure, because the root solver stopped at its own cross-check: the determinant gave a real root near -2.18 GHz twice where the nodal eigenvalues hold it once. Every root in that set lies in the left half-plane, but the solver did not finish its bias-line sweep, so those samples are not judged. The other 28 samples all met the damping row, least 0.1037 (sample 9). The stretch row damping_2cw was under 0.1 in 8 of the 28 samples (least 0.0994) with 0.1007 nominal.
+In the run on commit 244fc59aa9 every sample gave its figures and met every row. The least damping was 0.1041 (sample 29) against 0.1059 nominal. The stretch row damping_2cw was under 0.1 in 3 of the 30 samples (least 0.0997) with 0.1013 nominal. An earlier run, on commit 51b227dbc7, stopped on two cmstab samples at the solver's own cross-check, which counted a real root twice (doc/failures.rst, "A cancelled factor counted as a second root"). The solver was mended and the samples run again here.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and the cases below were worked by hand. This table keeps each case with its severity, the fix that the design carries, and the test or run of this project that covers it. Figures are from the whole sign-off run of 2026-12-22 unless another run is named. Every figure is on the schematic, because the core is not drawn yet.
+The plan was reviewed before any circuit existed, and the cases below were worked by hand. This table keeps each case with its severity, the fix that the design carries, and the test or run of this project that covers it. Figures are from the whole sign-off run of 2026-12-22 on commit 244fc59 unless another run is named. Every figure is on the schematic, because the core is not extracted yet.
 
 Review of the plan
 ------------------
@@ -18,8 +18,8 @@ Review of the plan
    * - R1
      - With rhigh alone at the gate centre tap, the gate loop (Cgs, the balun secondary half and the inter-winding capacitance) is damped to a ratio of about 0.05.
      - high
-     - A damper at GCT (3 pF cap_cmim in series with about 113 ohm of rppd) and a damped decoupler at DCT (9.6 pF with about 16 ohm of rppd), both sized with the solver.
-     - The damping row at every corner (0.102 to 0.114). The mode is real: with the GCT damper a thousand times too large (the planted fault gct_damper_resistor, applied to a copy and run with signoff sim cmstab at each corner) the least damping is 0.0162 to 0.0186 over the five corners, always near 11.3 GHz. The faults check applies the same patch and expects the damping row to fail.
+     - A damper at GCT (3 pF cap_cmim in series with about 140 ohm of rppd) and a damped decoupler at DCT (9.6 pF with about 16 ohm of rppd), both sized with the solver.
+     - The damping row at every corner (0.106 to 0.121). The mode is real: with the GCT damper's resistor a thousand times too long (the planted fault gct_damper_resistor, applied to a copy and run with signoff sim cmstab at tt, ss_hot and ff_hot) the least damping is 0.015 to 0.016, always near 11.1 GHz. The faults check applies the same patch and expects the damping row to fail.
    * - R2
      - A one-side two-port counts the capacitors across the drains as Cds.
      - high
@@ -39,17 +39,17 @@ Review of the plan
      - Without secondary tuning the output transformer loses 1.7 dB.
      - medium
      - pa_match at RFOUT (two cap_cmim, 2.25 pF in all, tuning the 1.2 nH load winding).
-     - Still missing: no run prints the loss of the output network. It is listed in signoff/pending.
+     - The output_loss row at every corner (1.19 to 1.23 dB, benches/outloss.sp).
    * - R6
      - Gain at ss_hot does not close at 3 mA a side.
      - high
-     - About 5.4 mA a side at tt (10.9 mA supply current at tt, 9.8 mA at ss_hot).
-     - The gain, P1dB and function rows. Gain (10.10 dB) and P1dB (8.06 dBm) at ss_hot are met by under 0.1 dB after the output network was retuned. The function row is still missed at ss_hot (9.79 dB) and is pending, with five attempts in doc/failures.rst.
+     - 225 fingers a side at the replica's current density, about 5.6 mA a side at tt, with the pair neutralised and the networks retuned (doc/failures.rst, attempts 6 to 11).
+     - The gain, P1dB and function rows at every corner they name: 11.51 dB, 9.01 dBm and 11.36 dB at ss_hot. Quiescent power is 16.3 mW at tt in the worst sample, over the 14 mW budget and within the row (signoff/pending).
    * - R7
      - The replica may leave no headroom for the IBIAS source at 1.08 V and -40 C.
      - high
-     - The replica's current density was chosen against an operating point at ss_cold.
-     - The ibias_headroom row. The idle bench at ss_cold (signoff sim idle --corner ss_cold, 2026-12-22) gives VDD - V(IBIAS) of 0.2016 V and 9.93 mW quiescent power. Its ten mismatch samples spread from 0.193 to 0.206 V, so the margin is thin and is the next thing to widen.
+     - A servo holds the replica's drain below VB (R14).
+     - The ibias_headroom row at every corner (0.289 V at ss_cold) and the ibias_headroom_mismatch row (0.278 V worst of ten samples at ss_cold).
    * - R8
      - The end of the fast-charge phase kicks the common mode after 30 ns.
      - high
@@ -58,13 +58,13 @@ Review of the plan
    * - R9
      - The gate-to-drain voltage passes 3.3 V at the top of the input sweep at ff_cold.
      - medium
-     - The rated input is 4 dBm. The sweep goes on to 7 dBm for P1dB and Psat, and the peaks are judged up to the rated input.
-     - The vds_peak and vgd_peak rows (3.17 and 3.02 V at ff_cold, against 3.44 and 3.53 V at 7 dBm). Still open: the run with PD high and RF present, and the pair's length of 0.45 um against a rating stated for 0.6 um, which the datasheet must state. Both are listed in signoff/pending.
+     - The rated input is 3 dBm, where the peaks hold the 3.0 V of the kit's model cards (R23). The sweep goes on to 7 dBm for P1dB and Psat, and the peaks are judged up to the rated input.
+     - The vds_peak, vgd_peak and vgs_peak rows (2.94 V worst, vds at ff_cold), and the overstress bench with PD high and the rated input at every corner (1.78 V worst, vgd at ff_hot). The pair's length against the rating condition is for the datasheet, which is pending.
    * - R10
      - CI time overruns once the core is extracted.
      - medium
      - A 14-level sweep and a wake run to 250 ns, with the timepoint cost recorded.
-     - README, Benches: 102 s for the whole sign-off on eight cores, 0.79 ms a timepoint of the schematic. To be measured again on the extracted core.
+     - README, Benches: the whole sign-off took 137 s on eight cores on the neutralised schematic. To be measured again on the extracted core, which will hold far more devices than planned (the pair alone extracts as 684, doc/layout.rst).
 
 Second review of the plan
 -------------------------
@@ -121,8 +121,8 @@ The first circuit was measured with runs of its own (S-parameters of the whole d
    * - R14
      - Bias headroom under mismatch at ss_cold fell to 0.193 V.
      - medium
-     - HEADROOM_FIX
-     - HEADROOM_COVER
+     - IBIAS flows straight into the replica's drain, which a servo (a sense device, a PMOS mirror and a diode-connected unit finger on VB) holds below VB, so the PMOS switch and the replica's own VGS no longer stand in the headroom. Its loop crosses over at 20 to 59 MHz with 69 to 84 degrees of phase margin (AC runs while designing, not committed).
+     - The ibias_headroom_mismatch row, ten samples at ss_cold (0.278 V worst, 0.289 V nominal), and the bias_loop_overshoot row at every corner (2.04% worst, ff_hot).
    * - R15
      - The common-mode residue cannot see a differential oscillation.
      - medium

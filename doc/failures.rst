@@ -28,7 +28,7 @@ The review of that circuit found its gain at 2.45 GHz partly regenerative: the p
 8. Narrower pairs at the same current (120 and 150 fingers a side, the input retuned) gave the same gain as 200 fingers within 0.1 dB at a fixed load, and one finger a device (less gate resistance) gave 0.3 dB more but 400 devices, so the pair stayed at five-finger devices.
 9. 20% more bias current raised the gain by 0.62 dB and lowered P1dB by 0.2 dB. P1dB at ss_hot is set by the drain swing reaching the knee, not by the current.
 10. The capacitor across the drains was replaced by one from each drain to VSS with the same differential tuning. These also shunt the drains' common-mode second harmonic, which otherwise rode on the drain swing, and P1dB at ss_hot rose from 8.37 to 9.23 dBm at the same gain (10.71 dB).
-11. The pair was widened to 225 fingers a side (5.6 mA a side at the replica's current density, 112.5 times IBIAS), with 21 neutralising devices, and the input retuned (balun 0.8 and 3.1 nH, 17.4 um drain capacitors, pa_match of two 25 um units for about 113 ohm drain to drain). This is the tuning chosen. The whole sign-off run of 2026-12-22 after it gave 11.19 dB of gain, 11.10 dB over the band, 9.07 dBm P1dB and 10.96 dB in the function row at ss_hot, and PAE of 21.7% or more at every corner. The function row is met at every corner.
+11. The pair was widened to 225 fingers a side (5.6 mA a side at the replica's current density, 112.5 times IBIAS), with 21 neutralising devices, and the input retuned (balun 0.8 and 3.1 nH, 17.4 um drain capacitors, pa_match of two 25 um units for about 113 ohm drain to drain). This is the tuning chosen. The whole sign-off run of 2026-12-22 after it gave 11.19 dB of gain, 11.10 dB over the band, 9.07 dBm P1dB and 10.96 dB in the function row at ss_hot, and PAE of 21.7% or more at every corner. The function row is met at every corner. With the replica drain servo the pair carries a few percent more current at ss, and the whole sign-off run on commit 244fc59 gave 11.51 dB, 9.01 dBm and 11.36 dB there.
 Bias headroom at ss_cold" below raised the pair current at ss_hot by 7.3%, and the row is now met with 10.007 dB (10.28 dB of small-signal gain and 8.46 dBm P1dB there), which leaves no margin. Mismatch samples of the wake bench at ss_hot reach 9.93 dB.
 
 Bias headroom at ss_cold
@@ -129,3 +129,8 @@ A slow bias recovery read as a growing mode
 -------------------------------------------
 
 With the replica drain servo in pa_bias, the cmring row read -0.195 at ff_hot (whole sign-off run of 2026-12-22 after the merge of the servo). The fit had taken the gate bias's recovery after the kick, a monotonic decay of about 2 mV with a time constant near 40 ns, as a 20 MHz mode growing by 3% over the 10 ns record. A 400 ns run of the same kick showed no growth. The fit now leaves unjudged a mode that completes less than one cycle in the record and changes by less than a factor e over it, and still judges a slow mode that grows faster (tests/test_measure.py). cmring then reads 0.126 at ff_hot. The servo's own stability is held by the bias_loop_overshoot row.
+
+Load mismatch at ff_cold
+------------------------
+
+The differential kick into a VSWR 2 load at 90 degrees (40 + j30 ohm) at ff_cold rings at 6.90 GHz with a damping ratio of 0.099, under the 0.1 that the dmkick row holds into 50 ohm (make vswr on commit 244fc59, doc/crossings.rst). Inductive loads lower the damping of the 6 to 7 GHz drain-difference mode, the output transformer's upper resonance with its tuning, which is damped to about 0.15 into 50 ohm. No case grows, and mu of 1 or more from 0.1 to 30 GHz at every corner says that no passive load can make it grow. No fix has been tried yet, and the case is listed in signoff/pending.
