@@ -13,6 +13,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from divotpa.benchpost import RATED_INPUT_DBM  # noqa: E402
+
 RUN = ROOT / "build" / "signoff" / "divotpa" / "spec" / "sweep"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 LEVEL = re.compile(r"^\s*level\s+(\S+) dBm in\s+(\S+) dBm out\s+gain\s+(\S+) dB\s+pdc\s+(\S+) mW")
@@ -38,7 +42,7 @@ def main():
     # Axes
     left.set_xlabel("Available input power (dBm)")
     left.set_ylabel("Output power (dBm)")
-    left.axvline(4.0, color="grey", linestyle=":", linewidth=1)
+    left.axvline(RATED_INPUT_DBM, color="grey", linestyle=":", linewidth=1)
     right.set_xlabel("Output power (dBm)")
     right.set_ylabel("Transducer gain (dB)")
     right.axvline(8.0, color="grey", linestyle=":", linewidth=1)

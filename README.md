@@ -41,7 +41,7 @@ At tt the small-signal gain is 13.11 dB with an input return loss of 27.9 dB, P1
 
 ![Power sweep at the five corners](doc/sweep.png)
 
-The plot is made by `make plots` (doc/plots.py) from a sign-off run. It was not made again after the pair was neutralised, so it still shows the first circuit.
+The plot is made by `make plots` (doc/plots.py) from the same run. The dotted lines mark the rated input of 3 dBm and the 8 dBm output of the PAE row. With the pair neutralised the gain no longer expands before it compresses, and it falls gradually from low drive at every corner.
 
 The project adds rows of its own to the sign-off configuration.
 
