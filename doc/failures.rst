@@ -102,7 +102,13 @@ With the pair, the neutralising devices and the replica at L of 0.6 um and the i
 P1dB and the sweep's level steps
 --------------------------------
 
-The first sweep read P1dB from levels 1 to 2 dB apart. With the new tuning, a sweep with 0.5 dB steps from -2 to +4 dBm read 9.04 dBm at ss_hot against 8.79 dBm from the old levels, so the sweep now has 20 levels with 0.5 dB steps there. A check at twice that density (0.25 dB steps, 32 levels) read 9.25 dBm. The difference is not the interpolation: at the same input level the denser run reads 0.06 dB more gain and more supply current. A drive step lowers GCT by about 20 mV, because the gates' common-mode charge changes with the swing and must flow through rhigh, and GCT then recovers with a time constant of about 75 ns. Every level is therefore measured with the bias still short of its steady value, and the larger the step the more so. With 20 ns levels P1dB read 9.27 dBm (0.5 dB steps) and 9.47 dBm (0.25 dB steps), and with 40 ns levels 9.49 and 9.60 dBm (all at ss_hot, signoff sim sweep on scratch copies). The 12 ns sweep therefore reads P1dB low by about 0.5 dB at ss_hot, which errs on the safe side of the row. It does not resolve P1dB to 0.1 dB, and the item stays open in signoff/pending. A 1.5 kohm rhigh shortened the recovery only to about 50 ns.
+The first sweep read P1dB from levels 1 to 2 dB apart. With the new tuning, a sweep with 0.5 dB steps from -2 to +4 dBm read 9.04 dBm at ss_hot against 8.79 dBm from the old levels, so the sweep now has 20 levels with 0.5 dB steps there. A check at twice that density (0.25 dB steps, 32 levels) read 9.25 dBm. The difference is not the interpolation: at the same input level the denser run reads 0.06 dB more gain and more supply current. A drive step lowers GCT by about 20 mV, because the gates' common-mode charge changes with the swing and must flow through rhigh, and GCT then recovers with a time constant of about 75 ns. Every level is therefore measured with the bias still short of its steady value, and the larger the step the more so. With 20 ns levels P1dB read 9.27 dBm (0.5 dB steps) and 9.47 dBm (0.25 dB steps), and with 40 ns levels 9.49 and 9.60 dBm (all at ss_hot, signoff sim sweep on scratch copies). The 12 ns sweep therefore reads P1dB low by about 0.5 dB at ss_hot, which errs on the safe side of the row. It does not resolve P1dB to 0.1 dB, and the item stays open in signoff/pending. Three changes to the bias path were tried on a 0 dBm drive step at ss_hot (a scratch deck that holds one level for 290 ns, on commit 244fc59), to shorten the recovery:
+
+1. rhigh of about 1.5 kohm in place of 4.3 kohm, with the diode replica: the recovery shortened only to about 50 ns.
+2. rhigh of w=2u and l=1.4u or l=0.7u with the replica drain servo: GCT still recovered over about 40 ns, because XRS, the PMOS that joins VB to rhigh, has a few kilohm on at 1.08 V.
+3. XRS five times wider with the 2u by 1.4u rhigh: GCT now follows VB, and VB itself dips by 15 mV and recovers over about 25 ns with a small overshoot, at the servo's bandwidth. cmstab at the five corners with the lower rhigh gave the same least damping (0.1065 against 0.1059).
+
+None of these is in the design yet, because the wake, fast-charge and cm_pd_step rows have not been run with them and a 25 ns recovery would still leave 12 ns levels short of settling.
 
 Common-mode damping with the neutralised pair
 ---------------------------------------------
