@@ -48,7 +48,7 @@ XRG DMP VSS VSS rppd w=3.5u l=1.6u ; about 140 ohm, sized with the common-mode r
 * passed the switch threshold. Stopping the current first would let the fast
 * replica discharge GCT through the closing bypass.
 XMM NP VB NS VSS sg13_hv_nmos w=48u l=0.45u ng=8 ; eight unit fingers, 4 x IBIAS
-XMS NS FCD VSS VSS sg13_lv_nmos w=8u l=0.13u ; conducts only during FC
+XMC NS FCD VSS VSS sg13_lv_nmos w=8u l=0.13u ; conducts only during FC
 XP1 NP NP VDD VDD sg13_lv_pmos w=20u l=0.13u ng=2 ; mirror input, low VSG keeps XMM saturated
 XPU NP FCD VDD VDD sg13_lv_pmos w=2u l=0.13u ; holds the mirror off outside FC
 XP2 VF NP VDD VDD sg13_lv_pmos w=200u l=0.13u ng=20 ; 10 x XP1, 40 x IBIAS into the fast replica
