@@ -332,7 +332,8 @@ def riser(canvas, x, y_from, y_to):
 def draw_mos(canvas, device, x_gate, rows, tracks, taps):
     """Place one MOS with its gate head one column left of its first strip."""
     name, kind, width, length, fingers, drain, gate, source = device
-    pcell = "nmos" if kind == "n" else "pmos"
+    pcell = {"n": "nmos", "p": "pmos", "h": "nmosHV"}[kind]
+    kind = "p" if kind == "p" else "n"
     params = {"w": f"{width}u", "l": f"{length}u", "ng": str(fingers)}
     variant = canvas.layout.create_cell(pcell, "SG13_dev", params)
     finger = width / fingers
@@ -451,6 +452,148 @@ def draw_clamp(layout):
     canvas.pin("Metal1", "VSS", 0.0, 0.0, 2.0, rows["vss_top"])
     canvas.pin("Metal1", "VDD", 0.0, rows["vdd_bottom"], 2.0, vdd_top)
     return canvas
+
+
+# pa_bias: thin-oxide logic, replica servo, fast-charge reference and bypass
+#
+# Drawn like pa_clamp: an nMOS row over the VSS rail, a pMOS row under the
+# VDD rail, one Metal3 track per net in the channel between them and every
+# device in an x slot of its own. The thick-oxide nMOS sit together at the
+# right of the row. The resistors lie under the VSS rail past the rows and
+# the 2 pF cap_cmim beside them. The replica XMR is drawn here, beside the
+# other thick-oxide devices, and not yet in the pair's middle slots.
+
+BIAS_DEVICES = [
+    # name, type (h: thick oxide), w, l, ng, drain, gate, source
+    ("IE1", "n", 1.0, 0.13, 1, "ENB", "EN", "VSS"),
+    ("IE2", "p", 2.0, 0.13, 1, "ENB", "EN", "VDD"),
+    ("IF1", "n", 2.0, 0.13, 1, "FCB", "FC", "VSS"),
+    ("IF2", "p", 0.3, 1.0, 1, "FCB", "FC", "VDD"),
+    ("ID1", "n", 1.0, 0.13, 1, "FCD", "FCB", "VSS"),
+    ("ID2", "p", 2.0, 0.13, 1, "FCD", "FCB", "VDD"),
+    ("CV", "n", 1.0, 0.13, 1, "VB", "ENB", "VSS"),
+    ("SE", "n", 4.0, 0.13, 1, "SE", "EN", "VSS"),
+    ("PA", "p", 3.5, 0.5, 1, "SD", "SD", "VDD"),
+    ("PB", "p", 10.0, 0.5, 1, "VB", "SD", "VDD"),
+    ("PE", "p", 1.0, 0.13, 1, "SD", "EN", "VDD"),
+    ("PH", "p", 10.0, 0.5, 1, "SS", "IBIAS", "PH"),
+    ("RS", "p", 4.0, 0.13, 1, "RHA", "FC", "VB"),
+    ("FS", "n", 8.0, 0.13, 1, "NS", "FCD", "VSS"),
+    ("P1", "p", 20.0, 0.13, 2, "NP", "NP", "VDD"),
+    ("PU", "p", 2.0, 0.13, 1, "NP", "FCD", "VDD"),
+    ("P2", "p", 200.0, 0.13, 20, "VF", "NP", "VDD"),
+    ("BP", "p", 100.0, 0.13, 20, "GCT", "FCB", "VF"),
+    ("BD", "p", 50.0, 0.13, 10, "GCT", "FC", "GCT"),
+    ("MR", "h", 12.0, 0.45, 2, "IBIAS", "VB", "VSS"),
+    ("RL", "h", 6.0, 0.45, 1, "VB", "VB", "VSS"),
+    ("MS", "h", 24.0, 0.45, 4, "SD", "IBIAS", "SS"),
+    ("MM", "h", 48.0, 0.45, 8, "NP", "VB", "NS"),
+    ("MF", "h", 480.0, 0.45, 80, "VF", "VF", "VSS"),
+]
+BIAS_TRACKS = ["VSS", "GCT", "EN", "FC", "ENB", "FCB", "FCD", "RHA", "VB", "IBIAS", "SD",
+               "SS", "SE", "PH", "NS", "NP", "VF", "VDD"]
+BIAS_PORTS = ["GCT", "EN", "FC", "IBIAS"]
+BIAS_RESISTORS = [
+    # kit cell, w, l, first head, second head, row y, left end past the rows
+    ("rppd", 1.0, 13.0, "SS", "SE", -2.6, 1.0),
+    ("rppd", 1.0, 7.4, "VDD", "PH", -5.6, 2.2),
+    ("rhigh", 1.0, 3.0, "RHA", "GCT", -8.6, 3.4),
+]
+BIAS_CAP_UM = 37.0
+
+
+def bias_rows():
+    """Row heights of pa_bias, as draw_bias sets them."""
+    n_tallest = max(device[2] / device[4] for device in BIAS_DEVICES if device[1] != "p")
+    p_tallest = max(device[2] / device[4] for device in BIAS_DEVICES if device[1] == "p")
+    channel = 2.6 + n_tallest + 1.0
+    p_bottom = channel + TRACK_PITCH * len(BIAS_TRACKS) + 0.9
+    return {"vss_top": 1.6, "n_bottom": 2.6, "channel": channel, "p_bottom": p_bottom,
+            "vdd_bottom": p_bottom + p_tallest + 0.9}
+
+
+def bias_track_y(net):
+    return bias_rows()["channel"] + TRACK_PITCH * (BIAS_TRACKS.index(net) + 0.5)
+
+
+def draw_bias(layout):
+    canvas = Canvas(layout, "pa_bias")
+    rows = bias_rows()
+    tracks = {net: bias_track_y(net) for net in BIAS_TRACKS}
+    vdd_top = rows["vdd_bottom"] + 1.6
+    taps = {}
+
+    # Riser the rails at the left edge
+    riser(canvas, 0.6, 0.8, tracks["VSS"])
+    canvas.box("Via1", 0.6 - 0.095, 0.8 - 0.095, 0.6 + 0.095, 0.8 + 0.095)
+    riser(canvas, 1.2, rows["vdd_bottom"] + 0.8, tracks["VDD"])
+    canvas.box("Via1", 1.2 - 0.095, rows["vdd_bottom"] + 0.705, 1.2 + 0.095, rows["vdd_bottom"] + 0.895)
+    taps["VSS"] = [0.6]
+    taps["VDD"] = [1.2]
+
+    # Place the devices, one slot each
+    x_gate = 2.0
+    for device in BIAS_DEVICES:
+        gap = 1.2 if device[1] == "h" else 0.0
+        last = draw_mos(canvas, device, x_gate + gap, rows, tracks, taps)
+        x_gate = last + SLOT_GAP + COLUMN - 0.15 + gap
+    row_end = x_gate
+
+    # Lay the resistors under the VSS rail
+    heads_x = []
+    for pcell, width, length, first, second, y, left in BIAS_RESISTORS:
+        instance = canvas.device(pcell, {"w": f"{width}u", "l": f"{length}u", "b": "0"},
+                                 row_end + left + 0.43 + length, y, rotation=1)
+        heads = canvas.shapes_of(instance, "Metal1")
+        for net, head in zip((first, second), heads):
+            x = (head[0] + head[2]) / 2
+            y_head = (head[1] + head[3]) / 2
+            canvas.box("Via1", x - 0.095, y_head - 0.095, x + 0.095, y_head + 0.095)
+            riser(canvas, x, y_head, tracks[net])
+            taps[net].append(x)
+            heads_x.append(x)
+    heads_x.sort()
+    if any(b - a < 0.45 for a, b in zip(heads_x, heads_x[1:])):
+        raise ValueError(f"pa_bias: resistor risers too close, {heads_x}")
+
+    # Place the cap_cmim past the resistor heads
+    cap_x = max(heads_x) + 1.5
+    cap_y = 2.4
+    cap = BIAS_CAP_UM
+    canvas.device("cmim", {"w": f"{cap}u", "l": f"{cap}u"}, cap_x, cap_y)
+    canvas.stack("Metal1", "Metal5", cap_x, 0.1, cap_x + cap, 1.5)
+    canvas.box("Metal5", cap_x, 0.1, cap_x + cap, cap_y)
+    island = cap_x + cap + 1.6
+    y = tracks["IBIAS"]
+    canvas.box("Metal3", island - 0.5, y - TRACK / 2, island + 2.4, y + TRACK / 2)
+    canvas.stack("Metal3", "Metal5", island, y - 1.2, island + 2.4, y + 1.2)
+    canvas.stack("Metal5", "TopMetal1", island, y - 1.2, island + 2.4, y + 1.2)
+    canvas.box("TopMetal1", cap_x + cap - 1.0, y - 1.2, island + 2.4, y + 1.2)
+    taps["IBIAS"].append(island + 1.2)
+
+    # Draw the rails and ties
+    right = island + 3.0
+    canvas.box("Metal1", 0.0, 0.0, right, rows["vss_top"])
+    canvas.device("ptap1", {"w": f"{right - 1.0:.3f}u", "l": "1.0u"}, 0.5, 0.3)
+    canvas.box("Metal1", 0.0, rows["vdd_bottom"], row_end, vdd_top)
+    canvas.device("ntap1", {"w": f"{row_end - 1.0:.3f}u", "l": "1.0u"}, 0.5, rows["vdd_bottom"] + 0.3)
+    canvas.box("NWell", 0.0, rows["p_bottom"] - 0.9, row_end, vdd_top + 0.3)
+
+    # Draw the tracks
+    for net, xs in taps.items():
+        if net in BIAS_PORTS:
+            xs = xs + [0.0]
+        y = tracks[net]
+        canvas.box("Metal3", max(0.0, min(xs) - 0.3), y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
+
+    # Label the ports
+    for net in BIAS_PORTS:
+        y = tracks[net]
+        canvas.pin("Metal3", net, 0.0, y - TRACK / 2, 0.6, y + TRACK / 2)
+    canvas.pin("Metal1", "VSS", 0.0, 0.0, 2.0, rows["vss_top"])
+    canvas.pin("Metal1", "VDD", 0.0, rows["vdd_bottom"], 2.0, vdd_top)
+    return canvas
+
 
 
 # pa_pair: the common-source pair and its neutralisers, three rows a half
