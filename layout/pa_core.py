@@ -1112,7 +1112,7 @@ def feed_box(canvas, x1, y1, x2, y2, skip=(0.0, 0.0)):
     canvas.cut_array("TopVia2", 0.9, 1.06, x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5)
 
 
-def draw_core(layout, pair, damper, decap, clamp):
+def draw_core(layout, pair, damper, decap, clamp, bias):
     canvas = Canvas(layout, "pa_core")
 
     def extent(child):
@@ -1195,19 +1195,46 @@ def draw_core(layout, pair, damper, decap, clamp):
     canvas.place(clamp.cell, clamp_x, clamp_y)
     canvas.box("Metal1", CORE_VSS - 0.5, clamp_y, clamp_x + 0.5, clamp_y + 1.6)
 
-    # Bring GCT to the clamp on TopMetal2
-    gct_y = clamp_y + clamp_track_y("GCT")
-    canvas.box("TopMetal2", 0.0, gct_y - 1.0, CORE_VSS, 4.0)
+    # Place pa_bias under the clamp, its left edge in line with the clamp's
+    bias_box = extent(bias)
+    bias_x = clamp_x
+    bias_y = clamp_y + clamp_box.bottom - 2.0 - bias_box.top
+    canvas.place(bias.cell, bias_x, bias_y)
+    canvas.box("Metal1", CORE_VSS - 0.5, bias_y, bias_x + 0.5, bias_y + 1.6)
+    bottom = bias_y + bias_box.bottom
+    piece(0.0, bottom, CORE_VSS, clamp_y + clamp_box.bottom)
+
+    # Bring GCT down the frame on TopMetal2 to the clamp and pa_bias
+    clamp_gct = clamp_y + clamp_track_y("GCT")
+    bias_gct = bias_y + bias_track_y("GCT")
+    canvas.box("TopMetal2", 0.0, bias_gct - 1.0, CORE_VSS, 4.0)
     canvas.cut_array("TopVia2", 0.9, 1.06, 0.5, -3.5, 2.5, 3.5)
     stack_x = CORE_VSS + 0.5
-    canvas.box("Metal3", stack_x, gct_y - TRACK / 2, clamp_x + 0.3, gct_y + TRACK / 2)
-    canvas.box("Via3", stack_x + 0.2, gct_y - 0.095, stack_x + 0.39, gct_y + 0.095)
-    canvas.box("Metal4", stack_x, gct_y - 0.25, stack_x + 2.0, gct_y + 0.25)
-    canvas.box("Metal5", stack_x, gct_y - 1.0, stack_x + 2.0, gct_y + 1.0)
-    canvas.cut_array("Via4", 0.19, 0.29, stack_x + 0.06, gct_y - 0.19, stack_x + 1.94, gct_y + 0.19)
-    canvas.box("TopMetal1", 0.0, gct_y - 1.0, stack_x + 2.0, gct_y + 1.0)
-    canvas.cut_array("TopVia1", 0.42, 0.42, stack_x + 0.1, gct_y - 0.58, stack_x + 1.58, gct_y + 0.58)
-    canvas.cut_array("TopVia2", 0.9, 1.06, 0.5, gct_y - 0.5, 2.5, gct_y + 0.5)
+    for gct_y in (clamp_gct, bias_gct):
+        canvas.box("Metal3", stack_x, gct_y - TRACK / 2, clamp_x + 0.3, gct_y + TRACK / 2)
+        canvas.box("Via3", stack_x + 0.2, gct_y - 0.095, stack_x + 0.39, gct_y + 0.095)
+        canvas.box("Metal4", stack_x, gct_y - 0.25, stack_x + 2.0, gct_y + 0.25)
+        canvas.box("Metal5", stack_x, gct_y - 1.0, stack_x + 2.0, gct_y + 1.0)
+        canvas.cut_array("Via4", 0.19, 0.29, stack_x + 0.06, gct_y - 0.19, stack_x + 1.94, gct_y + 0.19)
+        canvas.box("TopMetal1", 0.0, gct_y - 1.0, stack_x + 2.0, gct_y + 1.0)
+        canvas.cut_array("TopVia1", 0.42, 0.42, stack_x + 0.1, gct_y - 0.58, stack_x + 1.58, gct_y + 0.58)
+        canvas.cut_array("TopVia2", 0.9, 1.06, 0.5, gct_y - 0.5, 2.5, gct_y + 0.5)
+
+    # Join EN, FC and VDD of the clamp and pa_bias on Metal2 in the gap
+    # left of both
+    clamp_vdd = clamp_y + clamp_rows()["vdd_bottom"] + 0.8
+    bias_vdd = bias_y + bias_rows()["vdd_bottom"] + 0.8
+    joins = (
+        ("Metal1", "Via1", CORE_VSS + 0.34, clamp_vdd, bias_vdd),
+        ("Metal3", "Via2", CORE_VSS + 0.75, clamp_y + clamp_track_y("EN"), bias_y + bias_track_y("EN")),
+        ("Metal3", "Via2", CORE_VSS + 1.16, clamp_y + clamp_track_y("FC"), bias_y + bias_track_y("FC")),
+    )
+    for layer, cut, x, y_clamp, y_bias in joins:
+        half = 0.8 if layer == "Metal1" else TRACK / 2
+        canvas.box("Metal2", x - 0.1, y_bias - 0.25, x + 0.1, y_clamp + 0.25)
+        for y in (y_clamp, y_bias):
+            canvas.box(layer, x - 0.12 if layer == "Metal1" else x - 0.15, y - half, clamp_x + 0.3, y + half)
+            canvas.box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
     # Label the ports
     canvas.pin("TopMetal1", "GCT", 0.0, -damper.feed / 2, 2.0, damper.feed / 2)
@@ -1216,11 +1243,8 @@ def draw_core(layout, pair, damper, decap, clamp):
     canvas.pin("Metal3", "PD", clamp_x, pd_y - TRACK / 2, clamp_x + 0.6, pd_y + TRACK / 2)
     vdd = clamp_rows()["vdd_bottom"]
     canvas.pin("Metal1", "VDD", clamp_x, clamp_y + vdd, clamp_x + 2.0, clamp_y + vdd + 1.6)
-
-    # Stub IBIAS at the room kept for pa_bias
-    ibias_x = BIAS_ROOM_X + 10.0
-    canvas.box("Metal3", ibias_x, bottom, ibias_x + 2.0, bottom + 4.0)
-    canvas.pin("Metal3", "IBIAS", ibias_x, bottom, ibias_x + 2.0, bottom + 2.0)
+    ibias_y = bias_y + bias_track_y("IBIAS")
+    canvas.pin("Metal3", "IBIAS", clamp_x, ibias_y - TRACK / 2, clamp_x + 0.6, ibias_y + TRACK / 2)
     return canvas
 
 
@@ -1248,9 +1272,10 @@ def main():
     decap, decap_loop = draw_decap(layout)
     damper, damper_loop = draw_gct_damper(layout)
     clamp = draw_clamp(layout)
+    bias = draw_bias(layout)
     pair = draw_pair(layout)
-    core = draw_core(layout, pair, damper, decap, clamp)
-    for canvas in (decap, damper, clamp, pair, core):
+    core = draw_core(layout, pair, damper, decap, clamp, bias)
+    for canvas in (decap, damper, clamp, bias, pair, core):
         box = canvas.cell.dbbox()
         print(f"{canvas.name:<14} {box.width():7.1f} x {box.height():6.1f} um")
 
@@ -1261,7 +1286,7 @@ def main():
     }
 
     # Write each part, the core and the estimates
-    for canvas in (decap, damper, clamp, pair, core):
+    for canvas in (decap, damper, clamp, bias, pair, core):
         write_cell(layout, canvas.cell, os.path.join(OUT, f"{canvas.name}.gds"))
     path = os.path.join(OUT, "loop_inductance.json")
     with open(path, "w") as handle:
