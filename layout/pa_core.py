@@ -268,7 +268,7 @@ def draw_decap(layout):
 
 
 def draw_gct_damper(layout):
-    return draw_damper(layout, "pa_gct_damper", "GCT", 45.0, 1, 1, 4.3, 1.6)
+    return draw_damper(layout, "pa_gct_damper", "GCT", 45.0, 1, 1, 3.5, 1.6)
 
 
 # pa_clamp: thin-oxide PD buffer, GCT clamp and fast-charge one-shot
@@ -1095,7 +1095,7 @@ def draw_pair(layout):
 
 CORE_FEED = 6.0          # width of the port feeds, TopMetal1 and TopMetal2
 CORE_VSS = 3.0           # width of the VSS frame
-BIAS_ROOM_X = 100.0     # left end of the room under the pair kept for pa_bias
+CORE_CROSSING = 6.0     # gaps above and below the GN feed, where GCT changes layer
 
 
 def feed_box(canvas, x1, y1, x2, y2, skip=(0.0, 0.0)):
@@ -1142,7 +1142,7 @@ def draw_core(layout, pair, damper, decap, clamp, bias):
     # Route the mirrored feeds
     gate_low, gate_high = PAIR_FEED
     exit_low, exit_high = PAIR_DRAIN_TRACKS["D1A"]
-    gate_y = damp_half + 3.0
+    gate_y = damp_half + CORE_CROSSING
     drain_y = max(decap.centre - decap_box.left, decap_box.right - decap.centre) + 3.0
     for sign, gate, drain in ((1, "GP", "DP"), (-1, "GN", "DN")):
         def feed(x1, y1, x2, y2, skip=(0.0, 0.0)):
@@ -1163,7 +1163,7 @@ def draw_core(layout, pair, damper, decap, clamp, bias):
     # Build the VSS frame
     # Pieces abut, and where a piece lies on a part's own strap it adds metal
     # only, so that no two cut arrays overlap.
-    left_bar = gate_y + CORE_FEED + 3.0
+    left_bar = gate_y + CORE_FEED + CORE_CROSSING
     right_bar = drain_y + CORE_FEED + 3.0
     clamp_box = extent(clamp)
     clamp_top = -left_bar - CORE_VSS - 4.0
@@ -1207,9 +1207,21 @@ def draw_core(layout, pair, damper, decap, clamp, bias):
     # Bring GCT down the frame on TopMetal2 to the clamp and pa_bias
     clamp_gct = clamp_y + clamp_track_y("GCT")
     bias_gct = bias_y + bias_track_y("GCT")
-    canvas.box("TopMetal2", 0.0, bias_gct - 1.0, CORE_VSS, 4.0)
-    canvas.cut_array("TopVia2", 0.9, 1.06, 0.5, -3.5, 2.5, 3.5)
+    # GCT passes under the GN feed on Metal5, changing layer in the gaps
+    # above and below the feed, because the frame takes Metal1 to Metal5 at
+    # the edge and the feed takes both top metals.
     stack_x = CORE_VSS + 0.5
+    upper = -(damp_half + CORE_CROSSING / 2)
+    lower = -(gate_y + CORE_FEED + CORE_CROSSING / 2)
+    canvas.box("TopMetal2", 0.0, upper - 1.0, CORE_VSS, 4.0)
+    entry = damper.feed / 2 - 0.5
+    canvas.cut_array("TopVia2", 0.9, 1.06, 0.5, -entry, 2.5, entry)
+    canvas.box("TopMetal2", 0.0, bias_gct - 1.0, CORE_VSS, lower + 1.0)
+    canvas.box("Metal5", stack_x, lower - 1.0, stack_x + 2.0, upper + 1.0)
+    for y in (upper, lower):
+        canvas.box("TopMetal1", 0.0, y - 1.0, stack_x + 2.0, y + 1.0)
+        canvas.cut_array("TopVia1", 0.42, 0.42, stack_x + 0.1, y - 0.58, stack_x + 1.58, y + 0.58)
+        canvas.cut_array("TopVia2", 0.9, 1.06, 0.5, y - 0.5, 2.5, y + 0.5)
     for gct_y in (clamp_gct, bias_gct):
         canvas.box("Metal3", stack_x, gct_y - TRACK / 2, clamp_x + 0.3, gct_y + TRACK / 2)
         canvas.box("Via3", stack_x + 0.2, gct_y - 0.095, stack_x + 0.39, gct_y + 0.095)
