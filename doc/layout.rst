@@ -1,7 +1,7 @@
 Layout
 ======
 
-pa_core is drawn by one KLayout script, layout/pa_core.py, from the kit's PCells (library SG13_dev), placed one at a time and wired by hand. Each part is a cell of its own, so that it can be checked alone, and the top cell pa_core places them in the frame of the whole core. pa_bias is being redesigned and is not drawn yet. The pair array is drawn for the present pa_pair netlist, with the active devices and the neutralising devices in one array and room kept at its middle for the replica fingers of pa_bias.
+pa_core is drawn by one KLayout script, layout/pa_core.py, from the kit's PCells (library SG13_dev), placed one at a time and wired by hand. Each part is a cell of its own, so that it can be checked alone, and the top cell pa_core places them in the frame of the whole core. The pair array is drawn for the present pa_pair netlist, with the active devices and the neutralising devices in one array and room kept at its middle for the replica fingers of pa_bias. pa_bias is drawn as the netlist stands, without the GCT damper (XCG, XRG), which is its own cell at the GCT entry. Its replica XMR is drawn in pa_bias beside the other thick-oxide devices, not yet in the pair's middle slots.
 
 .. image:: layout.png
    :alt: pa_core as drawn, the GCT damper on the left, the pair array in the middle and the decoupler on the right
@@ -11,7 +11,7 @@ The picture is made by layout/plot.py from build/layout/pa_core.gds.
 Building
 --------
 
-You build the layout with ``make layout``, which runs the script in KLayout with KLAYOUT_PATH set to the kit's klayout folder. It writes one GDS file for each cell into build/layout (pa_decap, pa_gct_damper, pa_clamp, pa_pair and pa_core), prints each cell's size and the damper loop estimates, and writes the estimates to build/layout/loop_inductance.json. ``make layout-plot`` redraws doc/layout.png from the built GDS. Nothing under build/ is committed.
+You build the layout with ``make layout``, which runs the script in KLayout with KLAYOUT_PATH set to the kit's klayout folder. It writes one GDS file for each cell into build/layout (pa_decap, pa_gct_damper, pa_clamp, pa_bias, pa_pair and pa_core), prints each cell's size and the damper loop estimates, and writes the estimates to build/layout/loop_inductance.json. ``make layout-plot`` redraws doc/layout.png from the built GDS. Nothing under build/ is committed.
 
 What is drawn
 -------------
@@ -28,20 +28,25 @@ What is drawn
      - Four cap_cmim of 40 x 40 um from DCT to MID in a 2 x 2 array, their bottom plates abutted on Metal5 and their top plates bridged on TopMetal1, and rppd w=30u l=1.6u from MID to VSS across the entry edge.
    * - pa_gct_damper
      - 46.2 x 55.1
-     - cap_cmim of 45 x 45 um from GCT to DMP and rppd w=4.3u l=1.6u from DMP to VSS, drawn in the same way. In the schematic it is still part of pa_bias (XCG, XRG).
+     - cap_cmim of 45 x 45 um from GCT to DMP and rppd w=3.5u l=1.6u from DMP to VSS, drawn in the same way. In the schematic it is still part of pa_bias (XCG, XRG).
    * - pa_clamp
      - 81.2 x 28.1
      - The netlist of pa_clamp as it is: 22 thin-oxide devices in an nMOS row and a pMOS row, one Metal3 track for each net in the channel between them, the two rppd under the VSS rail and the 20 x 20 um cap_cmim beside the rows.
+   * - pa_bias
+     - 222.1 x 48.8
+     - The netlist of pa_bias without XCG and XRG: 12 thin-oxide nMOS and pMOS and the five sg13_hv_nmos (XMR, XRL, both sense and reference devices, XMF) in an nMOS row and a pMOS row, one Metal3 track for each of 18 nets in the channel, the two rppd and the rhigh under the VSS rail and the 37 x 37 um cap_cmim beside them.
    * - pa_pair
      - 178.9 x 76.0
      - The netlist of pa_pair as it is: 45 active and 21 neutralising sg13_hv_nmos w=30u l=0.45u ng=5 a side in six rows of 22 unit slots, a two-finger dummy at each row end, two empty slots in the middle of every row for pa_bias, and the two 17.4 x 17.4 um drain cap_cmim at the drain exits.
    * - pa_core
-     - 356.3 x 126.4
-     - The frame: the parts above, the port feeds, the VSS frame and the room for pa_bias.
+     - 356.3 x 183.2
+     - The frame: the parts above, the port feeds, the VSS frame and the joins between pa_clamp and pa_bias.
 
 Both dampers have the same plan. The centre tap enters on TopMetal1 at one edge, above a VSS strap of Metal1 to Metal5 that carries the VSS port of the entry. The rppd lies across that edge, between the strap and the capacitors, with its width along the edge. The current goes up into the top plates, comes back on the Metal5 bottom plates to the resistor head, and returns through the strap under the entry. No VSS metal lies under the bottom plates, because a plate there would bypass the resistor.
 
 In pa_clamp every device has an x slot of its own, so the Metal2 risers of the two rows never share a column. Sources on a rail reach it in Metal1. The ports PD, GCT, EN and FC are Metal3 tracks that end at the left edge, and VDD and VSS are the Metal1 rails.
+
+pa_bias is drawn in the same way, with the ports GCT, EN, FC and IBIAS as Metal3 tracks at the left edge. The five thick-oxide devices sit together at the right end of the nMOS row, 1.2 um further apart than the thin-oxide slots, and XMF alone takes about 70 um of it. The resistors lie in three rows under the VSS rail past the device rows, their heads in columns of their own, and the cap_cmim has its bottom plate tied to the VSS rail on Metal1 to Metal5 and its top plate brought down to the IBIAS track on a stack past its right edge.
 
 Floorplan
 ---------
@@ -57,7 +62,7 @@ The inputs enter on the left edge and the outputs leave on the right edge. Each 
      - Place
    * - GP, GN
      - TopMetal1 and TopMetal2
-     - Left edge, 26.1 to 32.1 um above and below the strap, past the GCT damper
+     - Left edge, 29.1 to 35.1 um above and below the strap, past the GCT damper
    * - GCT
      - TopMetal1
      - Left edge, at the strap, on the damper's feed
@@ -78,18 +83,20 @@ The inputs enter on the left edge and the outputs leave on the right edge. Each 
      - Left end of the clamp's VDD rail
    * - IBIAS
      - Metal3
-     - A stub on the bottom edge at the room kept for pa_bias
+     - Left end of the IBIAS track of pa_bias
 
 The gate feeds run on TopMetal1 and TopMetal2 together, 6 um wide, round the GCT damper and into the pair 1 to 4 um above and below the strap. The drain exits leave the pair on TopMetal2 12 to 14 um from the strap and rise to the drain ports on the same stacked feed.
 
-A VSS frame of Metal1 to Metal5, 3 um wide, joins the pair's VSS bar at its left end and its cap post at its right end to the VSS straps of the two entries, passing outside the feeds. pa_clamp sits under the left part of the frame, its VSS rail tied to the frame and its GCT track fed from the GCT entry on TopMetal2. The room from x = 90 to 265 um under the pair is kept for pa_bias.
+A VSS frame of Metal1 to Metal5, 3 um wide, joins the pair's VSS bar at its left end and its cap post at its right end to the VSS straps of the two entries, passing outside the feeds. pa_clamp sits under the left part of the frame and pa_bias under pa_clamp, their left edges in line, so that EN, FC and VDD are joined by three Metal2 columns in the 1 um between the frame and the two cells. Their VSS rails are tied to the frame on Metal1. pa_bias is wider than the room under the pair, so it is placed below the pair and the clamp, and the core grows downwards to 183.2 um.
+
+GCT reaches both cells from the entry down the frame on TopMetal2 and drops to each cell's GCT track on a stack at its left edge. The GN feed crosses that path on both top metals and the frame takes Metal1 to Metal5 at the edge, so GCT passes under the feed on a Metal5 column beside the frame. It changes layer in 6 um gaps above and below the feed, which keep the 2 um TopMetal2 spacing to it, and the GP side keeps the same gaps so that the feeds stay mirrored.
 
 The pair array
 --------------
 
 The array has two halves, mirror images about the centre VSS strap at y = 0, and the lower half is the upper half with the two sides exchanged. A unit drawn for side A is a P device in the upper half and an N device in the lower half, so each x slot holds a P unit in one half and an N unit in the other, both sides have the same centroid in x and in y, and every route of the P side is the mirror image of the N side's. The exceptions are the x positions of the collectors, which sit side by side, and of the row 1 gate crossings described below.
 
-Each half has three rows of 22 unit slots, every unit an sg13_hv_nmos w=30u l=0.45u ng=5 with its fingers along y, and a two-finger dummy at each row end. The middle two slots of every row are left empty for the replica fingers of pa_bias, which will then see the array's own gradient. The units of each row follow a four-slot pattern, mirrored about the middle, where M is an active device and N a neutraliser, and the letter is the side of its gate:
+Each half has three rows of 22 unit slots, every unit an sg13_hv_nmos w=30u l=0.45u ng=5 with its fingers along y, and a two-finger dummy at each row end. The middle two slots of every row are left empty for the replica fingers of pa_bias, which would then see the array's own gradient. They are still empty, and XMR is drawn in pa_bias. The units of each row follow a four-slot pattern, mirrored about the middle, where M is an active device and N a neutraliser, and the letter is the side of its gate:
 
 .. list-table::
    :header-rows: 1
@@ -161,8 +168,8 @@ A bar's own cross-section enters through its geometric mean distance, 0.2235 (w 
      - 3.0 pH
      - TopMetal1 feed (11.4 pH partial self) against the Metal5 bottom plates (8.7 pH) 2.1 um below it
    * - GCT damper, GCT to VSS
-     - 8.2 pH
-     - TopMetal1 feed (10.1 pH) against the Metal5 bottom plate (9.1 pH), with the 4.3 um wide resistor
+     - 9.1 pH
+     - TopMetal1 feed against the Metal5 bottom plate, with the 3.5 um wide resistor
 
 Both are under the 50 pH budget. The figures are from ``make layout`` on this revision. They stop at the entry, so the feeds from the entries to the pair are not part of them. tests/test_loop_inductance.py checks the sum against Grover's square loop, the parallel-plate limit and a long bar, and checks that an open loop or a bar off the axes fails.
 
