@@ -176,7 +176,7 @@ Both are under the 50 pH budget. The figures are from ``make layout`` on this re
 Checks
 ------
 
-Every part was checked by the sign-off with a configuration of kind analog that lists it as a cell (the kit's KLayout deck on one thread, then Magic and netgen), with ``signoff run CONFIG --only drc,lvs`` on 2026-12-22 on this revision. pa_core was checked with ``--only drc``. The GCT damper is checked against a one-off schematic that holds only XCG and XRG of pa_bias, with ports GCT and VSS. A cell entry reads, for example:
+Every part was checked by the sign-off with a configuration of kind analog that lists it as a cell (the kit's KLayout deck on one thread, then Magic and netgen), with ``signoff run CONFIG --only drc,lvs`` on 2026-12-22 on revision 6f729f7. The GCT damper is checked against a one-off schematic that holds only XCG and XRG of pa_bias, with ports GCT and VSS, and pa_bias against a copy of its netlist without them. pa_core is checked flat against a one-off schematic that joins cells/pa_core.spice without its estimated wire loads (ideal elements, which LVS refuses) to the netlists of pa_pair, pa_bias, pa_clamp and pa_decap as they stand, so XCG and XRG are matched once, in pa_gct_damper. A cell entry reads, for example:
 
 .. code-block:: toml
 
@@ -205,16 +205,22 @@ Every part was checked by the sign-off with a configuration of kind analog that 
      - no violation
      - 25 devices and 6 ports match
      - density, antenna
+   * - pa_bias
+     - no violation
+     - 28 devices and 6 ports match
+     - density, antenna
    * - pa_pair
      - no violation
      - 6 devices and 5 ports match
      - density, antenna
    * - pa_core
      - no violation
-     - not run
-     - LVS waits for pa_bias; density, antenna
+     - 66 devices and 10 ports match
+     - density, antenna
 
 The sign-off runs no density rules on a cell without density = true and no antenna rules. Nothing is extracted into the benches yet, so every row is still judged on the schematic.
+
+Flat LVS of the core found two faults of the frame that the parts alone could not show, and both are mended in this revision. The TopMetal2 column that brought GCT down the left edge to pa_clamp crossed the GN feed and shorted GCT to GN, which DRC does not see. The GCT damper was still drawn with the rppd of w=4.3u, where the netlist now has w=3.5u.
 
 The neutralisers, with source and drain on one net and the gate on another, match as a device class of their own, with their size compared. With a one-off copy of the schematic that gives XN1 m=20, LVS fails with "XN1 is sg13_hv_nmos W=600 L=0.45 in the schematic and W=630 L=0.45 in the layout", and with XN1's source moved to DN it fails on the ports DP and DN.
 
@@ -287,10 +293,43 @@ The gate resistance of the wiring is not in the extracted netlist, because the s
 
 The first array had one contact for each source column, a single Via1 and Via2 and a Metal2 riser of about 15 um for each unit, and a 4 um TopMetal1 feed. The poly of the fingers is not in the table, because the model's gate resistance already covers it.
 
+Extracted core
+--------------
+
+``signoff extract CONFIG pa_core`` with the core configuration above, run on 2026-12-22 on revision 6f729f7, gives 869 transistors: 779 sg13_hv_nmos fingers (684 of the pair, 95 of pa_bias), 19 sg13_lv_nmos and 71 sg13_lv_pmos, besides 9 cap_cmim, 6 rppd and one rhigh. pa_bias alone accounts for 162 of them, 80 in XMF. The wiring capacitance on the ports, summed over every capacitor that the netlist puts on the net, is:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 70
+
+   * - Net
+     - Total (fF)
+     - Largest parts (fF)
+   * - GP
+     - 398.0
+     - VSS 237.8, GN 55.5, DP 52.1, DN 50.3
+   * - GN
+     - 399.1
+     - VSS 236.9, GP 55.5, DN 51.9, DP 50.4
+   * - DP
+     - 331.0
+     - VSS 196.5, GP 52.1, GN 50.4, DN 26.5
+   * - DN
+     - 330.4
+     - VSS 196.2, GN 51.9, GP 50.3, DP 26.5
+   * - GCT
+     - 92.1
+     - VSS 35.6, VF of pa_bias 26.9, FC 4.5, GN 4.1
+   * - DCT
+     - 41.1
+     - the decoupler's middle node 19.1, VSS 12.6, DP 4.6, DN 4.6
+
+As in the pair alone, most of the gate and drain figures are the devices' own fringe capacitance, which Magic returns as wiring because the extracted devices carry pre_layout=0. The frame adds about 18 fF to VSS on each gate and 26 fF on each drain over the pair extracted alone. On GCT, 26.9 fF lies between GCT and VF inside pa_bias, where the strips of the bypass switch XBP and its dummy alternate between the two nets.
+
 Transistor count
 ----------------
 
-Magic extracts every finger of a multi-finger device as a device of its own. The pair extracts as 684 sg13_hv_nmos of w=6u: 450 fingers of XM1 and XM2, 210 of XN1 and XN2 and 24 dummy fingers, where the schematic has 132 instances of ng=5. pa_clamp extracts as 23 (MN4 has two fingers). With pa_bias as its present netlist stands (153 fingers), the extracted core would hold about 860 transistors against the 150 that the budget allows. The kit's fixed gate resistance is divided by the number of instances, so the extracted netlist divides it by 225 a side where the schematic divides it by 45.
+Magic extracts every finger of a multi-finger device as a device of its own. The pair extracts as 684 sg13_hv_nmos of w=6u: 450 fingers of XM1 and XM2, 210 of XN1 and XN2 and 24 dummy fingers, where the schematic has 132 instances of ng=5. pa_clamp extracts as 23 (MN4 has two fingers). The extracted core holds 869 transistors against the 150 that the budget allows. The kit's fixed gate resistance is divided by the number of instances, so the extracted netlist divides it by 225 a side where the schematic divides it by 45.
 
 No setting of the sign-off changes the count: ``parasitics`` only chooses between capacitance and resistance extraction, and ``cell.extracted`` (or ``library.extracted``) replaces Magic's netlist with the project's own, which must match the schematic and hold at least half of Magic's capacitance. Even a netlist that kept the schematic's instances would hold 132 pair devices, so the budget cannot be met with the present pair netlist.
 
@@ -302,5 +341,6 @@ In the netlist that ``signoff extract`` writes, the neutraliser fingers carry mo
 Not drawn yet
 -------------
 
-- pa_bias and its replica fingers in the pair array, the connections of EN, FC, IBIAS and VDD between pa_clamp and pa_bias, and so LVS of pa_core.
-- The pa_core configuration of kind analog with its row, and the extracted core in the models configuration.
+- The replica XMR in the pair array's middle slots. It is drawn in pa_bias, beside the other thick-oxide devices, so it does not see the array's gradient. Moving it needs VB and IBIAS brought up from pa_bias into the array, past the lower half's drain tracks.
+- pa_bias in the room under the pair. At 222 um it is wider than the room, so the core is taller than planned.
+- The pa_core configuration of kind analog with its row, and the extracted core in the models configuration. The estimated wire loads in the pa_core schematic are still there.
