@@ -1091,7 +1091,7 @@ def draw_pair(layout):
 # DCT entry. The gate and drain feeds are TopMetal1 and TopMetal2 together.
 # A VSS frame of Metal1 to Metal5 joins the pair's strap ends and its cap
 # post to the dampers' returns at the entries. pa_clamp sits under the left
-# frame, and the room to its right is kept for pa_bias.
+# frame and pa_bias under pa_clamp, their left edges in line.
 
 CORE_FEED = 6.0          # width of the port feeds, TopMetal1 and TopMetal2
 CORE_VSS = 3.0           # width of the VSS frame
