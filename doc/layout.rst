@@ -46,7 +46,7 @@ Both dampers have the same plan. The centre tap enters on TopMetal1 at one edge,
 
 In pa_clamp every device has an x slot of its own, so the Metal2 risers of the two rows never share a column. Sources on a rail reach it in Metal1. The ports PD, GCT, EN and FC are Metal3 tracks that end at the left edge, and VDD and VSS are the Metal1 rails.
 
-pa_bias is drawn in the same way, with the ports GCT, EN, FC and IBIAS as Metal3 tracks at the left edge. The five thick-oxide devices sit together at the right end of the nMOS row, 1.2 um further apart than the thin-oxide slots, and XMF alone takes about 70 um of it. The resistors lie in three rows under the VSS rail past the device rows, their heads in columns of their own, and the cap_cmim has its bottom plate tied to the VSS rail on Metal1 to Metal5 and its top plate brought down to the IBIAS track on a stack past its right edge.
+pa_bias is drawn in the same way, with the ports GCT, EN, FC and IBIAS as Metal3 tracks at the left edge. The five thick-oxide devices sit together at the right end of the nMOS row, 1.2 um further apart than the thin-oxide slots, and XMF alone takes about 70 um of it. The resistors lie in three rows under the VSS rail past the device rows, their heads in columns of their own, and the cap_cmim has its bottom plate tied to the VSS rail on Metal1 to Metal5 and its top plate brought down to the IBIAS track on a stack past its right edge. Every track is 0.3 um of Metal3, GCT and VF too, although they carry the 2 mA of the fast charge while FC is high. Current density is not checked.
 
 Floorplan
 ---------
