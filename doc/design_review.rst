@@ -117,7 +117,7 @@ The first circuit was measured with runs of its own (S-parameters of the whole d
      - Extracted wiring costs more than the schematic's margin.
      - high
      - 1.19 dB of gain margin at ss_hot on the schematic, and a gate bus fed from its centre on TopMetal1 in the drawn core.
-     - Not covered yet: the core is not extracted into the benches. The first drawn pair array extracts 220 fF of gate and 150 fF of drain wiring a side, far above the schematic's estimates (doc/layout.rst). Listed in signoff/pending (drawn_core).
+     - Not covered yet: the extracted core is not simulated by the benches. The drawn core extracts 398 fF on each gate and 331 fF on each drain, of which about 170 and 120 fF are the devices' own fringe that pre_layout=0 leaves to extraction, far above the schematic's wire estimates of 25 and 40 fF (doc/layout.rst). Listed in signoff/pending (drawn_core).
    * - R14
      - Bias headroom under mismatch at ss_cold fell to 0.193 V.
      - medium
@@ -151,8 +151,8 @@ The first circuit was measured with runs of its own (S-parameters of the whole d
    * - R20
      - Capacitance-only extraction cannot see the damper loops' inductance.
      - high
-     - Each damper is drawn at its centre-tap entry with a local VSS return. The loop estimates from the drawn bars are 3.0 pH (decoupler) and 8.2 pH (GCT damper), with Ruehli's partial-inductance sum of straight bars (doc/layout.rst).
-     - Not covered yet: the estimates are not entered in cmstab's tap networks, because the core is not yet drawn whole. Listed in signoff/pending (drawn_core).
+     - Each damper is drawn at its centre-tap entry with a local VSS return. The loop estimates from the drawn bars are 3.0 pH (decoupler) and 9.1 pH (GCT damper), with Ruehli's partial-inductance sum of straight bars (doc/layout.rst).
+     - Not covered yet: the estimates are not entered in cmstab's tap networks. Listed in signoff/pending (drawn_core).
    * - R22
      - A layout fault of a few tens of fF cannot move mu.
      - medium

@@ -140,3 +140,8 @@ Load mismatch at ff_cold
 ------------------------
 
 The differential kick into a VSWR 2 load at 90 degrees (40 + j30 ohm) at ff_cold rings at 6.90 GHz with a damping ratio of 0.099, under the 0.1 that the dmkick row holds into 50 ohm (make vswr on commit 244fc59, doc/crossings.rst). Inductive loads lower the damping of the 6 to 7 GHz drain-difference mode, the output transformer's upper resonance with its tuning, which is damped to about 0.15 into 50 ohm. No case grows, and mu of 1 or more from 0.1 to 30 GHz at every corner says that no passive load can make it grow. No fix has been tried yet, and the case is listed in signoff/pending.
+
+GCT shorted to GN in the first whole core
+-----------------------------------------
+
+Flat LVS of pa_core found GCT shorted to GN. The TopMetal2 column that fed GCT down the left edge to pa_clamp crossed the GN feed, and the parts had only been checked alone, where DRC cannot see a short. GCT now passes under the feed on Metal5, changing layer in gaps of its own. The same run found the GCT damper still drawn with rppd w=4.3u after the netlist moved to 3.5u (signoff LVS through a scratch configuration, 2026-12-22).

@@ -18,7 +18,7 @@ The design target is at least 8 dBm output P1dB from 1.08 to 1.32 V over -40 to 
 
 ## Results
 
-Every figure below is from the whole sign-off run (`signoff run signoff/divotpa.toml`) of 2026-12-22 on commit 244fc59, on the schematic netlists with their estimated wire loads. The core is drawn only in part and nothing is extracted yet, so no row is signed off. A corner name is process, supply and temperature: tt is 1.2 V and 27 C, ss_hot 1.08 V and 105 C, ss_cold 1.08 V and -40 C, ff_hot 1.32 V and 105 C, ff_cold 1.32 V and -40 C.
+Every figure below is from the whole sign-off run (`signoff run signoff/divotpa.toml`) of 2026-12-22 on commit 244fc59, on the schematic netlists with their estimated wire loads. The core is drawn but its extraction is not simulated yet, so no row is signed off. A corner name is process, supply and temperature: tt is 1.2 V and 27 C, ss_hot 1.08 V and 105 C, ss_cold 1.08 V and -40 C, ff_hot 1.32 V and 105 C, ff_cold 1.32 V and -40 C.
 
 | Row | Limit | Worst figure | Corner | From | Status |
 |---|---|---|---|---|---|
@@ -81,7 +81,7 @@ P1dB is read conservatively. The gate bias recovers from each drive step with a 
 
 The outside-CI runs are recorded in doc/crossings.rst. Over 30 mismatch samples the damping at ss_hot spreads from 0.104 to 0.107 and S11 at ff_cold from -17.2 to -14.9 dB, and every sample meets every row. Every row is met at the crossings. One load case is under the 0.1 of the dmkick row: a VSWR 2 load at 90 degrees at ff_cold rings at 6.9 GHz with a damping ratio of 0.099, and it is listed as pending.
 
-Every figure that is not met, and every part not built yet, is listed in signoff/pending, which the sign-off prints. The design review table is in doc/design_review.rst, the design failures with their fixes are in doc/failures.rst, and the drawn part of the core is described in doc/layout.rst.
+Every figure that is not met, and every part not built yet, is listed in signoff/pending, which the sign-off prints. The design review table is in doc/design_review.rst, the design failures with their fixes are in doc/failures.rst, and the drawn core is described in doc/layout.rst.
 
 ## Set-up and use
 
@@ -111,7 +111,7 @@ Both commands install the Python packages of requirements.txt first. Three more 
 | balun_in | models/balun_in.spice | P1 P2 SP SN CT |
 | xfmr_out | models/xfmr_out.spice | PP PN CT S1 S2 |
 
-The transformers are lumped models with Q of 10 at 2.45 GHz, k of 0.75, 300 fF between the winding centres and 30 fF at each winding end. pa_core joins the four leaves with estimated wire capacitances. layout/pa_core.py (`make layout`) draws the pair with its neutralising devices, the decoupler, the GCT damper and pa_clamp; pa_bias is not drawn yet (doc/layout.rst).
+The transformers are lumped models with Q of 10 at 2.45 GHz, k of 0.75, 300 fF between the winding centres and 30 fF at each winding end. pa_core joins the four leaves with estimated wire capacitances. layout/pa_core.py (`make layout`) draws the whole core, which is DRC clean and matches its schematic in LVS, but the benches do not simulate its extraction yet (doc/layout.rst).
 
 ## Benches
 
