@@ -271,6 +271,31 @@ def draw_gct_damper(layout):
     return draw_damper(layout, "pa_gct_damper", "GCT", 45.0, 1, 1, 3.5, 1.6)
 
 
+def finish_logic_cell(canvas, rows, taps, tracks, ports, right, row_end, vdd_top):
+    """Rails, well ties, channel tracks and port labels of a two-row logic cell."""
+
+    # Draw the rails and ties
+    canvas.box("Metal1", 0.0, 0.0, right, rows["vss_top"])
+    canvas.device("ptap1", {"w": f"{right - 1.0:.3f}u", "l": "1.0u"}, 0.5, 0.3)
+    canvas.box("Metal1", 0.0, rows["vdd_bottom"], row_end, vdd_top)
+    canvas.device("ntap1", {"w": f"{row_end - 1.0:.3f}u", "l": "1.0u"}, 0.5, rows["vdd_bottom"] + 0.3)
+    canvas.box("NWell", 0.0, rows["p_bottom"] - 0.9, row_end, vdd_top + 0.3)
+
+    # Draw the tracks
+    for net, xs in taps.items():
+        if net in ports:
+            xs = xs + [0.0]
+        y = tracks[net]
+        canvas.box("Metal3", max(0.0, min(xs) - 0.3), y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
+
+    # Label the ports
+    for net in ports:
+        y = tracks[net]
+        canvas.pin("Metal3", net, 0.0, y - TRACK / 2, 0.6, y + TRACK / 2)
+    canvas.pin("Metal1", "VSS", 0.0, 0.0, 2.0, rows["vss_top"])
+    canvas.pin("Metal1", "VDD", 0.0, rows["vdd_bottom"], 2.0, vdd_top)
+
+
 # pa_clamp: thin-oxide PD buffer, GCT clamp and fast-charge one-shot
 #
 # One row of nMOS over the VSS rail and one of pMOS under the VDD rail, each
@@ -430,27 +455,8 @@ def draw_clamp(layout):
     canvas.box("TopMetal1", cap_x + 19.0, y - 1.2, island + 2.4, y + 1.2)
     taps["X"].append(island + 1.2)
 
-    # Draw the rails and ties
-    right = max(x_head[0], island + 2.4) + 0.6
-    canvas.box("Metal1", 0.0, 0.0, right, rows["vss_top"])
-    canvas.device("ptap1", {"w": f"{right - 1.0:.3f}u", "l": "1.0u"}, 0.5, 0.3)
-    canvas.box("Metal1", 0.0, rows["vdd_bottom"], row_end, vdd_top)
-    canvas.device("ntap1", {"w": f"{row_end - 1.0:.3f}u", "l": "1.0u"}, 0.5, rows["vdd_bottom"] + 0.3)
-    canvas.box("NWell", 0.0, rows["p_bottom"] - 0.9, row_end, vdd_top + 0.3)
-
-    # Draw the tracks
-    for net, xs in taps.items():
-        if net in CLAMP_PORTS:
-            xs = xs + [0.0]
-        y = tracks[net]
-        canvas.box("Metal3", max(0.0, min(xs) - 0.3), y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
-
-    # Label the ports
-    for net in CLAMP_PORTS:
-        y = tracks[net]
-        canvas.pin("Metal3", net, 0.0, y - TRACK / 2, 0.6, y + TRACK / 2)
-    canvas.pin("Metal1", "VSS", 0.0, 0.0, 2.0, rows["vss_top"])
-    canvas.pin("Metal1", "VDD", 0.0, rows["vdd_bottom"], 2.0, vdd_top)
+    finish_logic_cell(canvas, rows, taps, tracks, CLAMP_PORTS,
+                      max(x_head[0], island + 2.4) + 0.6, row_end, vdd_top)
     return canvas
 
 
@@ -571,27 +577,7 @@ def draw_bias(layout):
     canvas.box("TopMetal1", cap_x + cap - 1.0, y - 1.2, island + 2.4, y + 1.2)
     taps["IBIAS"].append(island + 1.2)
 
-    # Draw the rails and ties
-    right = island + 3.0
-    canvas.box("Metal1", 0.0, 0.0, right, rows["vss_top"])
-    canvas.device("ptap1", {"w": f"{right - 1.0:.3f}u", "l": "1.0u"}, 0.5, 0.3)
-    canvas.box("Metal1", 0.0, rows["vdd_bottom"], row_end, vdd_top)
-    canvas.device("ntap1", {"w": f"{row_end - 1.0:.3f}u", "l": "1.0u"}, 0.5, rows["vdd_bottom"] + 0.3)
-    canvas.box("NWell", 0.0, rows["p_bottom"] - 0.9, row_end, vdd_top + 0.3)
-
-    # Draw the tracks
-    for net, xs in taps.items():
-        if net in BIAS_PORTS:
-            xs = xs + [0.0]
-        y = tracks[net]
-        canvas.box("Metal3", max(0.0, min(xs) - 0.3), y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
-
-    # Label the ports
-    for net in BIAS_PORTS:
-        y = tracks[net]
-        canvas.pin("Metal3", net, 0.0, y - TRACK / 2, 0.6, y + TRACK / 2)
-    canvas.pin("Metal1", "VSS", 0.0, 0.0, 2.0, rows["vss_top"])
-    canvas.pin("Metal1", "VDD", 0.0, rows["vdd_bottom"], 2.0, vdd_top)
+    finish_logic_cell(canvas, rows, taps, tracks, BIAS_PORTS, island + 3.0, row_end, vdd_top)
     return canvas
 
 
