@@ -271,6 +271,17 @@ def draw_gct_damper(layout):
     return draw_damper(layout, "pa_gct_damper", "GCT", 45.0, 1, 1, 3.5, 1.6)
 
 
+def start_logic_cell(canvas, rows, tracks):
+    """Rail risers of a two-row logic cell; returns the VDD rail top and the first taps."""
+
+    # Riser the rails at the left edge
+    riser(canvas, 0.6, 0.8, tracks["VSS"])
+    canvas.box("Via1", 0.6 - 0.095, 0.8 - 0.095, 0.6 + 0.095, 0.8 + 0.095)
+    riser(canvas, 1.2, rows["vdd_bottom"] + 0.8, tracks["VDD"])
+    canvas.box("Via1", 1.2 - 0.095, rows["vdd_bottom"] + 0.705, 1.2 + 0.095, rows["vdd_bottom"] + 0.895)
+    return rows["vdd_bottom"] + 1.6, {"VSS": [0.6], "VDD": [1.2]}
+
+
 def finish_logic_cell(canvas, rows, taps, tracks, ports, right, row_end, vdd_top):
     """Rails, well ties, channel tracks and port labels of a two-row logic cell."""
 
@@ -408,16 +419,7 @@ def draw_clamp(layout):
     canvas = Canvas(layout, "pa_clamp")
     rows = clamp_rows()
     tracks = {net: clamp_track_y(net) for net in CLAMP_TRACKS}
-    vdd_top = rows["vdd_bottom"] + 1.6
-    taps = {}
-
-    # Riser the rails at the left edge
-    riser(canvas, 0.6, 0.8, tracks["VSS"])
-    canvas.box("Via1", 0.6 - 0.095, 0.8 - 0.095, 0.6 + 0.095, 0.8 + 0.095)
-    riser(canvas, 1.2, rows["vdd_bottom"] + 0.8, tracks["VDD"])
-    canvas.box("Via1", 1.2 - 0.095, rows["vdd_bottom"] + 0.705, 1.2 + 0.095, rows["vdd_bottom"] + 0.895)
-    taps["VSS"] = [0.6]
-    taps["VDD"] = [1.2]
+    vdd_top, taps = start_logic_cell(canvas, rows, tracks)
 
     # Place the devices, one slot each
     x_gate = 2.0
@@ -526,16 +528,7 @@ def draw_bias(layout):
     canvas = Canvas(layout, "pa_bias")
     rows = bias_rows()
     tracks = {net: bias_track_y(net) for net in BIAS_TRACKS}
-    vdd_top = rows["vdd_bottom"] + 1.6
-    taps = {}
-
-    # Riser the rails at the left edge
-    riser(canvas, 0.6, 0.8, tracks["VSS"])
-    canvas.box("Via1", 0.6 - 0.095, 0.8 - 0.095, 0.6 + 0.095, 0.8 + 0.095)
-    riser(canvas, 1.2, rows["vdd_bottom"] + 0.8, tracks["VDD"])
-    canvas.box("Via1", 1.2 - 0.095, rows["vdd_bottom"] + 0.705, 1.2 + 0.095, rows["vdd_bottom"] + 0.895)
-    taps["VSS"] = [0.6]
-    taps["VDD"] = [1.2]
+    vdd_top, taps = start_logic_cell(canvas, rows, tracks)
 
     # Place the devices, one slot each
     x_gate = 2.0
