@@ -101,10 +101,8 @@ def sweep(folder):
     gp, gn = data["v(xdut.gp)"], data["v(xdut.gn)"]
     peaks = {"vds": [], "vgd": [], "vgs": []}
     for level, (start, end, _) in enumerate(levels):
-        for name, (left, right) in (("vds", (dp, dn)), ("vgd", (dp - gp, dn - gn)),
-                                    ("vgs", (gp, gn))):
-            peaks[name].append(max(measure.peak_between(t, left, start, end),
-                                   measure.peak_between(t, right, start, end)))
+        for name, peak in device_peaks(t, dp, dn, gp, gn, start, end).items():
+            peaks[name].append(peak)
         print(f"  level {pin[level]:6.2f} dBm in  vds {peaks['vds'][-1]:.3f} V  "
               f"vgd {peaks['vgd'][-1]:.3f} V  vgs {peaks['vgs'][-1]:.3f} V")
     rated = pin <= RATED_INPUT_DBM + 0.01
@@ -124,6 +122,16 @@ def sweep(folder):
         print(f"  common-mode residue at {pout[index]:.2f} dBm out: "
               f"{1e3 * residues[-1]:.3f} mV")
     print(f"cm_residue_mv = {1e3 * max(residues):.4f}")
+
+
+def device_peaks(t, dp, dn, gp, gn, start, end):
+    """Largest |VDS|, |VGD| and |VGS| of either side of the pair from start to end."""
+    peaks = {}
+    for name, (left, right) in (("vds", (dp, dn)), ("vgd", (dp - gp, dn - gn)),
+                                ("vgs", (gp, gn))):
+        peaks[name] = max(measure.peak_between(t, left, start, end),
+                          measure.peak_between(t, right, start, end))
+    return peaks
 
 
 def wake(folder):
@@ -196,11 +204,7 @@ def overstress(folder):
     gp, gn = data["v(xdut.gp)"], data["v(xdut.gn)"]
 
     # Peaks over the last half, after the windings have rung up
-    start = t[-1] / 2
-    for name, (left, right) in (("vds", (dp, dn)), ("vgd", (dp - gp, dn - gn)),
-                                ("vgs", (gp, gn))):
-        peak = max(measure.peak_between(t, left, start, t[-1]),
-                   measure.peak_between(t, right, start, t[-1]))
+    for name, peak in device_peaks(t, dp, dn, gp, gn, t[-1] / 2, t[-1]).items():
         print(f"pd_{name}_peak_v = {peak:.4f}")
 
 
