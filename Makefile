@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/divotpa.toml
+CONFIGS := signoff/pa_core.toml $(CONFIG)
 BENCHES := gain sparam sweep wake idle cmstep clamp cmstab dmkick cmring overstress outloss biasstep
 
 # Runs outside CI, recorded in doc/crossings.rst
@@ -14,13 +15,13 @@ VSWR_PHASES := 0,45,90,135,180,225,270,315
 MISMATCH_CASES := sparam:ff_cold cmstab:ss_hot
 MISMATCH_SAMPLES := 30
 
-.PHONY: deps typical test check plots layout layout-plot crossings vswr mismatch
+.PHONY: deps typical test check plots layout extract layout-plot gate-resistance crossings vswr mismatch
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # Whole circuit at typical, every bench
-typical: deps
+typical: deps extract
 	@for bench in $(BENCHES); do \
 	    echo "== $$bench"; \
 	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -30,8 +31,14 @@ typical: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-check: test
-	signoff run $(CONFIG)
+# Every sign-off configuration, each run to its end
+check: test extract
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # Datasheet plots from the last sign-off run
 plots:
@@ -41,6 +48,11 @@ plots:
 # Layout of pa_core from the kit's PCells, into build/layout
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_core.py
+
+# Extracted core, and the same with its parallel fingers merged for simulation
+extract: layout
+	signoff extract signoff/pa_core.toml pa_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/pa_core.spice build/extracted/pa_core.merged.spice
 
 # Picture of the drawn core for the docs
 layout-plot: layout
@@ -82,3 +94,8 @@ mismatch: deps
 	    --cases "$(MISMATCH_CASES)" --samples $(MISMATCH_SAMPLES) \
 	    --seconds $$(( $$(date +%s) - start )) || status=1; \
 	exit $$status
+
+# Gate resistance of the pair, extracted against schematic (doc/layout.rst)
+gate-resistance: extract
+	signoff sim crossings/pa_core-gate.toml core_gate --corner tt --out build/gate/extracted
+	signoff sim crossings/pa_core-gate.toml core_gate --corner tt --schematic --out build/gate/schematic

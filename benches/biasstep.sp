@@ -9,9 +9,10 @@ VPD pdsrc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 ISTEP 0 ibias pwl(0 0 150n 0 150.1n {0.05*ibias})
 
 .control
-save v(xdut.xcore.xbias.vb) v(ibias)
+* VB by its name in the extracted core, where pa_bias's nets are flattened to xbias_NET
+save v(xdut.xcore.xbias_vb) v(ibias)
 tran 20p 250n 0 20p
-let vb = v(xdut.xcore.xbias.vb)
+let vb = v(xdut.xcore.xbias_vb)
 
 * Start every result at a sentinel, because a failed meas leaves the old value. A figure
 * whose measure failed is not printed, so the run fails.

@@ -37,11 +37,18 @@ XRL VB VB VSS VSS sg13_hv_nmos w=6u l=0.45u ; one unit finger, keeps VB low-impe
 
 * bias resistor to the gate centre tap
 XRS RHA FC VB VDD sg13_lv_pmos w=4u l=0.13u ; opens the replica from GCT while FC is high, so VB settles at once
-XRH RHA GCT VSS rhigh w=1u l=3u ; about 4.3 kohm, isolates the replica from the RF centre tap
+XRH RHA GB VSS rhigh w=1u l=3u ; about 4.3 kohm, isolates the replica from the RF centre tap
 
 * gate centre-tap damper
 XCG GCT DMP cap_cmim w=45u l=45u ; 3 pF, shorts the centre tap at the common-mode loop frequencies
-XRG DMP VSS VSS rppd w=3.5u l=1.6u ; about 140 ohm, sized with the common-mode root solver between the gate loop near 11 GHz and a gate mode near 44 GHz; rppd holds it within 9% over corners and temperature, where rsil spread from 72 to 146 ohm
+XRG DMP VSS VSS rppd w=3.5u l=2.0u ; about 170 ohm, sized with the common-mode root solver on the extracted core between the gate loop near 11 GHz and a gate mode near 44 GHz; rppd holds it within 9% over corners and temperature, where rsil spread from 72 to 146 ohm
+
+* bias-side isolation
+* The bypass switch, its dummy and their wiring hold about 130 fF, which on the
+* centre tap itself would shunt the damper at the gate loop's frequency. Behind
+* this resistor they damp that loop instead, and the fast charge only gains a
+* few ns of RC.
+XRI GCT GB VSS rppd w=2u l=7.2u ; about 1 kohm
 
 * fast-charge reference
 * The reference runs from FCD, which falls only after the slow bypass gate has
@@ -55,6 +62,6 @@ XP2 VF NP VDD VDD sg13_lv_pmos w=200u l=0.13u ng=20 ; 10 x XP1, 40 x IBIAS into 
 
 * fast replica and bypass
 XMF VF VF VSS VSS sg13_hv_nmos w=480u l=0.45u ng=80 ; 80 unit fingers at the replica's current density
-XBP GCT FCB VF VDD sg13_lv_pmos w=100u l=0.13u ng=20 ; passes 2 mA at 0.27 V overdrive with its body at VDD
-XBD GCT FC GCT VDD sg13_lv_pmos w=50u l=0.13u ng=10 ; half-size dummy, takes up the bypass switch's channel charge
+XBP GB FCB VF VDD sg13_lv_pmos w=100u l=0.13u ng=20 ; passes 2 mA at 0.27 V overdrive with its body at VDD
+XBD GB FC GB VDD sg13_lv_pmos w=50u l=0.13u ng=10 ; half-size dummy, takes up the bypass switch's channel charge
 .ends pa_bias

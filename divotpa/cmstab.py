@@ -1,5 +1,7 @@
 """Common-mode damping of the PA at one corner."""
 
+import argparse
+import json
 import os
 import re
 import subprocess
@@ -193,23 +195,30 @@ def read_admittance(path):
     return rows[:, 0], rows[:, 1] + 1j * rows[:, 2]
 
 
-def fit_centre_tap(frequency, admittance):
-    """Fit Y = 1/rpar + s cpar + 1/(rdamp + 1/(s cdamp)) to a centre tap."""
+def fit_centre_tap(frequency, admittance, branches=1):
+    """Fit a centre tap's admittance with one or two series R-C branches.
+
+    Y = 1/rpar + s cpar + 1/(rdamp + 1/(s cdamp)) [+ 1/(riso + 1/(s cfar))].
+    The second branch is the bias side behind the isolation resistor at GCT.
+    """
     s = 2j * np.pi * frequency
+    names = ["rpar", "cpar", "rdamp", "cdamp"] + (["riso", "cfar"] if branches == 2 else [])
 
     def model(p):
-        rpar, cpar, rdamp, cdamp = np.exp(p)
-        return 1 / rpar + s * cpar + 1 / (rdamp + 1 / (s * cdamp))
+        values = dict(zip(names, np.exp(p)))
+        y = 1 / values["rpar"] + s * values["cpar"] + 1 / (values["rdamp"] + 1 / (s * values["cdamp"]))
+        if branches == 2:
+            y = y + 1 / (values["riso"] + 1 / (s * values["cfar"]))
+        return y
 
     def residual(p):
         error = (model(p) - admittance) / np.abs(admittance)
         return np.concatenate([error.real, error.imag])
 
-    start = np.log([1e4, 50e-15, 50.0, 5e-12])
+    start = np.log([1e4, 50e-15, 50.0, 5e-12] + ([500.0, 100e-15] if branches == 2 else []))
     fit = least_squares(residual, start, method="lm", max_nfev=20000)
     worst = float(np.max(np.abs(residual(fit.x))))
-    rpar, cpar, rdamp, cdamp = np.exp(fit.x)
-    return {"rpar": rpar, "cpar": cpar, "rdamp": rdamp, "cdamp": cdamp}, worst
+    return dict(zip(names, np.exp(fit.x))), worst
 
 
 def winding_resistance(params, inductance):
@@ -258,7 +267,25 @@ def sweep(device, gct, dct, cw_scale=1.0):
     return worst
 
 
-def main():
+def loop_estimates(path):
+    """Damper loop inductances of the drawn core: GCT damper and decoupler, in H."""
+    with open(path) as handle:
+        loops = json.load(handle)
+    values = {}
+    for tap, cell in (("ygct", "pa_gct_damper"), ("ydct", "pa_decap")):
+        value = loops.get(cell, {}).get("loop_h")
+        if not isinstance(value, (int, float)) or not 0 < value < 1e-9:
+            raise ValueError(f"{path}: no loop inductance for {cell}")
+        values[tap] = float(value)
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cmstab")
+    parser.add_argument("--loops", required=True,
+                        help="damper loop estimates of the drawn core (make layout)")
+    args = parser.parse_args(argv)
+    loops = loop_estimates(args.loops)
     env = environment()
     text, folder = run_extraction(env)
     values = parse_values(text)
@@ -269,15 +296,17 @@ def main():
 
     # Fit the centre-tap networks as simulated at this corner
     taps = {}
-    for name in ("ygct", "ydct"):
+    for name, branches in (("ygct", 2), ("ydct", 1)):
         frequency, admittance = read_admittance(folder / f"{name}.dat")
-        fit, error = fit_centre_tap(frequency, admittance)
+        fit, error = fit_centre_tap(frequency, admittance, branches)
         if error > FIT_TOLERANCE:
             raise SystemExit(f"cmstab: {name} fit is off by {error:.1%}")
+        bias_side = (f", riso {fit['riso']:.4g} ohm, cfar {fit['cfar'] * 1e15:.1f} fF"
+                     if branches == 2 else "")
         print(f"cmstab: {name} rpar {fit['rpar']:.4g} ohm, cpar {fit['cpar'] * 1e15:.1f} fF, "
-              f"rdamp {fit['rdamp']:.4g} ohm, cdamp {fit['cdamp'] * 1e12:.3f} pF, "
-              f"worst error {error:.2%}", flush=True)
-        taps[name] = Tap(**fit)
+              f"rdamp {fit['rdamp']:.4g} ohm, cdamp {fit['cdamp'] * 1e12:.3f} pF{bias_side}, "
+              f"worst error {error:.2%}, loop {loops[name] * 1e12:.1f} pH", flush=True)
+        taps[name] = Tap(**fit, ldamp=loops[name])
 
     # Sweep the bias line with the balun as drawn and with its capacitance doubled
     results = {}

@@ -145,3 +145,30 @@ GCT shorted to GN in the first whole core
 -----------------------------------------
 
 Flat LVS of pa_core found GCT shorted to GN. The TopMetal2 column that fed GCT down the left edge to pa_clamp crossed the GN feed, and the parts had only been checked alone, where DRC cannot see a short. GCT now passes under the feed on Metal5, changing layer in gaps of its own. The same run found the GCT damper still drawn with rppd w=4.3u after the netlist moved to 3.5u (signoff LVS through a scratch configuration, 2026-12-22).
+
+The gate centre tap on the extracted core
+-----------------------------------------
+
+The first run on the extracted core read a least damping of 0.047 at tt and 0.042 at ss_hot, the gate loop near 11.3 GHz with 2 nH of bias line, and cmring missed its row at every corner (whole sign-off run of 2026-12-22 on the extracted core, before the fix). The fitted GCT network held 196 fF of shunt capacitance against 89 fF on the schematic. Of that, 92 fF was wiring, 55 fF of it in pa_bias alone where the bypass switch and its dummy (150 um of PMOS together) join the GCT track. The solver puts the limit near 110 fF for 0.10 and 90 fF for 0.12, and no damper resistance gave more than 0.049 with 196 fF on the tap.
+
+The bypass switch, its dummy and the replica's rhigh now sit behind an rppd (XRI) on a net of their own, GB. Behind it their capacitance damps the loop instead of shunting the damper, and the fast charge only gains a few ns of RC. cmstab fits the GCT network with a second series branch for the bias side. With 650 ohm and the damper's rppd at about 170 ohm (from 140), chosen with the solver against the 46 GHz gate mode, the least damping was 0.105 at ss_hot. The GB track then ran beside the GCT track in pa_bias, with 18.7 fF across the resistor. With GB moved next to VF and XRI raised to about 1 kohm, again with the solver, the least damping is 0.111 at ss_hot, the gate mode near 50 GHz, and 0.117 at ff_hot, the 11 GHz loop (signoff sim cmstab at the five corners, 2026-12-22). The isolation slows the wake-up past the 100 ns budget at ss_cold, within the 150 ns row.
+
+A fast real mode of the decoupler
+---------------------------------
+
+With the loop inductances entered in the tap networks, cmstab stopped at ff_hot and ff_cold on its own cross-check: the nodal eigenvalues held a real root near -98 GHz that the determinant did not. It is the decoupler's 98 fF of extracted wiring discharging through its 16 ohm rppd, a mode inside the tap network that nearly cancels against a pole of the network's own impedance, so det Z shows neither. Whether the polished determinant still finds it depends on rounding. The solver now takes its roots from the eigenvalues and accepts a root missing from det Z only when it is real and decaying; a complex or growing root missing from either side still stops the run (tests/test_halfcircuit.py).
+
+The layout fault's first choices
+--------------------------------
+
+The planned layout fault, the GCT damper's rppd drawn at a third of its length, can't serve: signoff extract compares each resistor's width and length with the schematic and refuses the layout, so the fault's build fails before any row is run. The next choice, the GCT route down the core's left edge drawn on TopMetal1 in place of TopMetal2, keeps every connection and adds about 8 fF ahead of the isolation resistor. It took the least damping at ss_hot from 0.109 to 0.099 with the 650 ohm resistor, but only from 0.111 to 0.104 with 1 kohm, which the row does not catch (signoff sim cmstab on the patched layout, 2026-12-22). The layout fault is now a Metal4 VSS shield under the GCT damper's capacitor, which puts the bottom plate's capacitance across the rppd. It takes the least damping to 0.039 at ss_hot.
+
+VB in the extracted core
+------------------------
+
+The biasstep bench probed v(xdut.xcore.xbias.vb), the schematic's name, and gave no value on the extracted core, with signoff's own extraction as well as the merged one. The extracted core is flat, and pa_bias's VB is the net xbias_vb in it. The bench now probes v(xdut.xcore.xbias_vb), so it runs on the extracted core only.
+
+Input match on the extracted core
+---------------------------------
+
+On the extracted core S11 at ff_cold rose to -9.19 dB with the 0.8 and 3.1 nH balun (whole sign-off run of 2026-12-22 on the extracted core). The extraction adds about 400 fF of wiring to each gate. A grid of primary and secondary inductances was run with sparam at four corners and sweep at ss_hot and ff_cold. P1dB at ss_hot falls with the secondary (9.35, 9.09, 8.95 and 8.80 dBm at 3.1, 3.0, 2.95 and 2.9 nH) while S11 at ff_cold improves (-9.2, -11.9, -13.8 and -16.3 dB). The balun is now 0.75 and 2.95 nH.

@@ -168,10 +168,10 @@ A bar's own cross-section enters through its geometric mean distance, 0.2235 (w 
      - 3.0 pH
      - TopMetal1 feed (11.4 pH partial self) against the Metal5 bottom plates (8.7 pH) 2.1 um below it
    * - GCT damper, GCT to VSS
-     - 9.1 pH
+     - 9.4 pH
      - TopMetal1 feed against the Metal5 bottom plate, with the 3.5 um wide resistor
 
-Both are under the 50 pH budget. The figures are from ``make layout`` on this revision. They stop at the entry, so the feeds from the entries to the pair are not part of them. tests/test_loop_inductance.py checks the sum against Grover's square loop, the parallel-plate limit and a long bar, and checks that an open loop or a bar off the axes fails.
+Both are under the 50 pH budget. The figures are from ``make layout`` on this revision. cmstab reads them from build/layout/loop_inductance.json and puts each in series with its damper branch, so the damping row includes them. They stop at the entry, so the feeds from the entries to the pair are not part of them. tests/test_loop_inductance.py checks the sum against Grover's square loop, the parallel-plate limit and a long bar, and checks that an open loop or a bar off the axes fails.
 
 Checks
 ------
@@ -218,7 +218,7 @@ Every part was checked by the sign-off with a configuration of kind analog that 
      - 66 devices and 10 ports match
      - density, antenna
 
-The sign-off runs no density rules on a cell without density = true and no antenna rules. Nothing is extracted into the benches yet, so every row is still judged on the schematic.
+The sign-off runs no density rules on a cell without density = true and no antenna rules. The checks of the whole core are signoff/pa_core.toml, which the CI runs beside the models configuration.
 
 Flat LVS of the core found two faults of the frame that the parts alone could not show, and both are mended in this revision. The TopMetal2 column that brought GCT down the left edge to pa_clamp crossed the GN feed and shorted GCT to GN, which DRC does not see. The GCT damper was still drawn with the rppd of w=4.3u, where the netlist now has w=3.5u.
 
@@ -296,7 +296,9 @@ The first array had one contact for each source column, a single Via1 and Via2 a
 Extracted core
 --------------
 
-``signoff extract CONFIG pa_core`` with the core configuration above, run on 2026-12-22 on revision 6f729f7, gives 869 transistors: 779 sg13_hv_nmos fingers (684 of the pair, 95 of pa_bias), 19 sg13_lv_nmos and 71 sg13_lv_pmos, besides 9 cap_cmim, 6 rppd and one rhigh. pa_bias alone accounts for 162 of them, 80 in XMF. The wiring capacitance on the ports, summed over every capacitor that the netlist puts on the net, is:
+signoff/pa_core.toml is the core's own configuration, of kind analog. It runs DRC, LVS and the extraction of the drawn core against cells/pa_core.spice with its four parts, and one row on the core alone: the current of each side of the pair over IBIAS (pair_ratio, 90 to 140), with both drains on the supply and the gates on the centre tap through the windings' resistance. Its last run ended SIGNOFF PASS with a ratio of 121.9 to 132.4 over the five corners (``signoff run signoff/pa_core.toml`` on 2026-12-22, before the commit that adds it).
+
+``signoff extract signoff/pa_core.toml pa_core`` gives 869 transistors: 779 sg13_hv_nmos fingers (684 of the pair, 95 of pa_bias), 19 sg13_lv_nmos and 71 sg13_lv_pmos, besides 9 cap_cmim, 7 rppd and one rhigh. The wiring capacitance on the ports and on GB, summed over every capacitor that the netlist puts on the net, is:
 
 .. list-table::
    :header-rows: 1
@@ -306,11 +308,11 @@ Extracted core
      - Total (fF)
      - Largest parts (fF)
    * - GP
-     - 398.0
-     - VSS 237.8, GN 55.5, DP 52.1, DN 50.3
+     - 398.1
+     - VSS 237.9, GN 55.5, DP 52.1, DN 50.3
    * - GN
-     - 399.1
-     - VSS 236.9, GP 55.5, DN 51.9, DP 50.4
+     - 399.2
+     - VSS 237.0, GP 55.5, DN 51.9, DP 50.4
    * - DP
      - 331.0
      - VSS 196.5, GP 52.1, GN 50.4, DN 26.5
@@ -318,20 +320,35 @@ Extracted core
      - 330.4
      - VSS 196.2, GN 51.9, GP 50.3, DP 26.5
    * - GCT
-     - 92.1
-     - VSS 35.6, VF of pa_bias 26.9, FC 4.5, GN 4.1
+     - 67.2
+     - VSS 31.3, GB 18.7, GN 4.1, the damper's middle node 3.9
+   * - GB (pa_bias)
+     - 66.2
+     - VF 26.2, GCT 18.7, VSS 7.4, FC 3.3
    * - DCT
      - 41.1
      - the decoupler's middle node 19.1, VSS 12.6, DP 4.6, DN 4.6
 
-As in the pair alone, most of the gate and drain figures are the devices' own fringe capacitance, which Magic returns as wiring because the extracted devices carry pre_layout=0. The frame adds about 18 fF to VSS on each gate and 26 fF on each drain over the pair extracted alone. On GCT, 26.9 fF lies between GCT and VF inside pa_bias, where the strips of the bypass switch XBP and its dummy alternate between the two nets.
+As in the pair alone, most of the gate and drain figures are the devices' own fringe capacitance, which Magic returns as wiring because the extracted devices carry pre_layout=0. The frame adds about 18 fF to VSS on each gate and 26 fF on each drain over the pair extracted alone.
 
-Transistor count
-----------------
+GB is the bias side of the gate centre tap. The bypass switch XBP, its dummy XBD and the replica's rhigh sit on it, behind the 650 ohm rppd XRI, because with them on GCT the tap held 92 fF of wiring and about 100 fF of junction, which shunted the damper and took the least damping to 0.047 (doc/failures.rst). The GB and GCT tracks are neighbours in pa_bias, which puts 18.7 fF across the resistor.
 
-Magic extracts every finger of a multi-finger device as a device of its own. The pair extracts as 684 sg13_hv_nmos of w=6u: 450 fingers of XM1 and XM2, 210 of XN1 and XN2 and 24 dummy fingers, where the schematic has 132 instances of ng=5. pa_clamp extracts as 23 (MN4 has two fingers). The extracted core holds 869 transistors against the 150 that the budget allows. The kit's fixed gate resistance is divided by the number of instances, so the extracted netlist divides it by 225 a side where the schematic divides it by 45.
+Simulating the extracted core
+-----------------------------
 
-No setting of the sign-off changes the count: ``parasitics`` only chooses between capacitance and resistance extraction, and ``cell.extracted`` (or ``library.extracted``) replaces Magic's netlist with the project's own, which must match the schematic and hold at least half of Magic's capacitance. Even a netlist that kept the schematic's instances would hold 132 pair devices, so the budget cannot be met with the present pair netlist.
+Magic extracts every finger of a multi-finger device as a device of its own, so the core reads as 869 transistors where the CI budget allows 150. ``make extract`` runs ``signoff extract`` and then layout/merge_fingers.py, which merges the fingers that are exactly in parallel (same gate, bulk, model, width and length, source and drain on the same two nets in either order) into one instance with m set to their count. The models configuration simulates that netlist through ``extracted`` in its pa_core entry, and the sign-off checks that it matches the schematic. It holds 51 transistors. Capacitors and resistors pass through unchanged.
+
+Currents, charges and the kit's per-instance gate resistance scale with m exactly as N instances in parallel do. The junctions are summed per net over each group and shared equally over its instances. tests/test_merge_fingers.py runs a small core in ngspice both ways and finds the DC current and both admittances equal to 1e-11. Two things differ from Magic's own netlist:
+
+- Mismatch: the kit draws one offset per instance, with a spread divided by sqrt(m w l), so a merged group draws its mean offset in one sample. The spread of the group's current is the same, and the offsets between its fingers are not simulated.
+- The lumped junction: where both terminals of a device sit on one net, Magic puts the net's whole diffusion on one finger (a neutraliser finger on DP and on DN, and one finger of XBD). Behind that finger's own source and drain resistance it shows as loss. The 105 neutraliser fingers of one drain read 1.40 mS at 2.45 GHz as Magic writes them and 0.165 mS with the junction shared over the fingers (ngspice at tt, drain at 1.2 V, gate at 0.6 V), and the whole amplifier's gain at tt reads 13.32 dB on Magic's netlist and 13.84 dB on the merged one (signoff sim gain at tt on 2026-12-22, the 0.8 and 3.1 nH balun). The drawn junction is spread over every finger, so the merged netlist is the one simulated.
+
+The time a timepoint costs on the merged core was taken from the sweep at tt: 62.7 s for 64,232 timepoints, about 0.98 ms each, or 19 us per transistor timepoint over its 51 instances (signoff sim sweep at tt, 2026-12-22). On Magic's own 869-transistor netlist the dmkick bench at tt takes 108 s against 13.8 s merged. The whole models sign-off on the merged core takes about 4.5 minutes of wall time on 8 cores.
+
+Gate resistance
+---------------
+
+The kit adds a fixed gate resistance to each MOS instance, divided by m but not by ng, so the extracted core's 225 one-finger instances a side divide it by 225 where the schematic's 45 instances of five fingers divide it by 45. ``make gate-resistance`` reads the real part of each side's gate impedance at 1 GHz, the gates driven in antiphase from the centre tap and the drains on the supply (benches/core_gate.sp at tt): 0.189 ohm on the extracted core and 0.926 ohm on the schematic (2026-12-22). The wiring's own resistance is not extracted, and its estimate is in the section on the extracted pair.
 
 Extracted drain junctions
 -------------------------
@@ -343,4 +360,3 @@ Not drawn yet
 
 - The replica XMR in the pair array's middle slots. It is drawn in pa_bias, beside the other thick-oxide devices, so it does not see the array's gradient. Moving it needs VB and IBIAS brought up from pa_bias into the array, past the lower half's drain tracks.
 - pa_bias in the room under the pair. At 222 um it is wider than the room, so the core is taller than planned.
-- The pa_core configuration of kind analog with its row, and the extracted core in the models configuration. The estimated wire loads in the pa_core schematic are still there.

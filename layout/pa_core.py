@@ -268,7 +268,7 @@ def draw_decap(layout):
 
 
 def draw_gct_damper(layout):
-    return draw_damper(layout, "pa_gct_damper", "GCT", 45.0, 1, 1, 3.5, 1.6)
+    return draw_damper(layout, "pa_gct_damper", "GCT", 45.0, 1, 1, 3.5, 2.0)
 
 
 def start_logic_cell(canvas, rows, tracks):
@@ -490,8 +490,8 @@ BIAS_DEVICES = [
     ("P1", "p", 20.0, 0.13, 2, "NP", "NP", "VDD"),
     ("PU", "p", 2.0, 0.13, 1, "NP", "FCD", "VDD"),
     ("P2", "p", 200.0, 0.13, 20, "VF", "NP", "VDD"),
-    ("BP", "p", 100.0, 0.13, 20, "GCT", "FCB", "VF"),
-    ("BD", "p", 50.0, 0.13, 10, "GCT", "FC", "GCT"),
+    ("BP", "p", 100.0, 0.13, 20, "GB", "FCB", "VF"),
+    ("BD", "p", 50.0, 0.13, 10, "GB", "FC", "GB"),
     ("MR", "h", 12.0, 0.45, 2, "IBIAS", "VB", "VSS"),
     ("RL", "h", 6.0, 0.45, 1, "VB", "VB", "VSS"),
     ("MS", "h", 24.0, 0.45, 4, "SD", "IBIAS", "SS"),
@@ -499,13 +499,14 @@ BIAS_DEVICES = [
     ("MF", "h", 480.0, 0.45, 80, "VF", "VF", "VSS"),
 ]
 BIAS_TRACKS = ["VSS", "GCT", "EN", "FC", "ENB", "FCB", "FCD", "RHA", "VB", "IBIAS", "SD",
-               "SS", "SE", "PH", "NS", "NP", "VF", "VDD"]
+               "SS", "SE", "PH", "NS", "NP", "GB", "VF", "VDD"]
 BIAS_PORTS = ["GCT", "EN", "FC", "IBIAS"]
 BIAS_RESISTORS = [
     # kit cell, w, l, first head, second head, row y, left end past the rows
     ("rppd", 1.0, 13.0, "SS", "SE", -2.6, 1.0),
     ("rppd", 1.0, 7.4, "VDD", "PH", -5.6, 2.2),
-    ("rhigh", 1.0, 3.0, "RHA", "GCT", -8.6, 3.4),
+    ("rhigh", 1.0, 3.0, "RHA", "GB", -8.6, 3.4),
+    ("rppd", 2.0, 7.2, "GCT", "GB", -12.1, 5.8),
 ]
 BIAS_CAP_UM = 37.0
 
@@ -549,7 +550,7 @@ def draw_bias(layout):
             y_head = (head[1] + head[3]) / 2
             canvas.box("Via1", x - 0.095, y_head - 0.095, x + 0.095, y_head + 0.095)
             riser(canvas, x, y_head, tracks[net])
-            taps[net].append(x)
+            taps.setdefault(net, []).append(x)
             heads_x.append(x)
     heads_x.sort()
     if any(b - a < 0.45 for a, b in zip(heads_x, heads_x[1:])):

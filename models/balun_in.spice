@@ -4,7 +4,7 @@
 * winding are left uncoupled, which makes a half-winding's common-mode
 * inductance exactly half the winding's.
 .subckt balun_in P1 P2 SP SN CT
-.param lpri=0.8n lsec=3.1n k=0.75 q=10 f0=2.45g cw=300f cend=30f
+.param lpri=0.75n lsec=2.95n k=0.75 q=10 f0=2.45g cw=300f cend=30f
 
 * primary, P1 to P2, centre PM
 LPA P1 PA1 {lpri/2}

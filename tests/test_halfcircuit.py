@@ -204,6 +204,20 @@ def test_tap_shared_doubles_impedance():
         assert impedance_at(shared, s) == exactly(2 * whole)
 
 
+def test_tap_loop_inductance_in_the_damper_branch():
+    """ldamp sits in series with rdamp and cdamp, at twice its impedance."""
+    tap = Tap(rpar=1.2e3, cpar=70e-15, rdamp=33.0, cdamp=4.7e-12, ldamp=50e-12)
+    shared = tap.shared()
+    assert shared == parallel(R(2.4e3), C(35e-15), series(R(66.0), C(2.35e-12), L(100e-12)))
+
+    # The branch's series resonance moves down with the loop
+    for frequency in (2.45e9, 30e9):
+        s = 2j * np.pi * frequency
+        branch = tap.rdamp + 1 / (s * tap.cdamp) + s * tap.ldamp
+        whole = 1 / (1 / tap.rpar + s * tap.cpar + 1 / branch)
+        assert impedance_at(shared, s) == exactly(2 * whole)
+
+
 def test_cancelled_factor_near_a_root_is_not_counted_twice():
     """A cancelled factor that drifts towards a real root is dropped, not kept as a second root.
 
@@ -222,6 +236,56 @@ def test_cancelled_factor_near_a_root_is_not_counted_twice():
     near = [root for root in roots if abs(root / (2e9 * np.pi) + 2.1935) < 0.01]
     assert len(near) == 1
     assert len(roots) == len(roots_by_eigenvalues(half))
+
+
+def extracted_ff_hot(decoupler_loop):
+    """The extracted core at ff_hot, where the decoupler's 97.5 fF discharges near 98 GHz."""
+    device = Device(cgs=2228.1e-15, cgd=646.8e-15, cds=1179.6e-15, gm=55.4e-3, ro=771.0)
+    gct = Tap(rpar=5352.0, cpar=191.2e-15, rdamp=126.4, cdamp=2.702e-12, ldamp=9.1e-12)
+    dct = Tap(rpar=8.899e6, cpar=97.5e-15, rdamp=15.11, cdamp=8.612e-12, ldamp=decoupler_loop)
+    return cmstab.design_half_circuit(device, gct, dct, 0.4e-9)
+
+
+def test_decaying_real_mode_hidden_from_the_determinant_is_kept(monkeypatch):
+    """A tap's own RC mode that det Z cancels is taken from the eigenvalues, and changes nothing else.
+
+    Whether the polished determinant still finds the mode at this bias line
+    turns on rounding, so the test drops it from det Z's roots itself.
+    """
+    half = extracted_ff_hot(3.0e-12)
+    eigen = np.sort_complex(roots_by_eigenvalues(half))
+    fast = [root for root in eigen if abs(root.imag) < 1e-3 * abs(root) and root.real < -2 * np.pi * 90e9]
+    print("fast real eigenvalues (GHz):", [root.real / GHZ for root in fast])
+    assert len(fast) == 1
+
+    others = np.array([root for root in eigen if root != fast[0]])
+    monkeypatch.setattr("divotpa.halfcircuit.roots_by_determinant", lambda _: others)
+    roots = natural_frequencies(half)
+    assert len(roots) == len(eigen)
+    assert any(root == fast[0] for root in roots)
+
+    root, ratio = least_damped(roots)
+    monkeypatch.undo()
+    _, plain_ratio = least_damped(natural_frequencies(extracted_ff_hot(0.0)))
+    print(f"least damping {ratio:.4f} at {abs(root.imag) / GHZ:.3f} GHz, {plain_ratio:.4f} with no loop")
+    assert ratio == pytest.approx(plain_ratio, abs=0.002)
+
+
+@pytest.mark.parametrize("dropped", ["complex pair", "growing real root"])
+def test_other_missing_roots_still_raise(monkeypatch, dropped):
+    """Only a decaying real mode may be missing from det Z."""
+    half = extracted_ff_hot(0.0)
+    eigen = np.sort_complex(roots_by_eigenvalues(half))
+    if dropped == "complex pair":
+        target = max(eigen, key=lambda root: abs(root.imag))
+        kept = [root for root in eigen if abs(root - target) > 1e-9 * abs(target)]
+    else:
+        kept = list(eigen)
+        eigen = np.append(eigen, 2 * np.pi * 5e9 + 0j)
+    monkeypatch.setattr("divotpa.halfcircuit.roots_by_eigenvalues", lambda _: eigen)
+    monkeypatch.setattr("divotpa.halfcircuit.roots_by_determinant", lambda _: np.array(kept))
+    with pytest.raises(ValueError, match="differ"):
+        natural_frequencies(half)
 
 
 # missing values
