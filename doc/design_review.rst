@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and the cases below were worked by hand. This table keeps each case with its severity, the fix that the design carries, and the test or run of this project that covers it. Figures are from the whole sign-off run of 2026-12-22 on commit 244fc59 unless another run is named. Every figure is on the schematic, because the core is not extracted yet.
+The plan was reviewed before any circuit existed, and the cases below were worked by hand. This table keeps each case with its severity, the fix that the design carries, and the test or run of this project that covers it. Figures are from the whole sign-off run of 2026-12-22 on commit e01f413, with pa_core simulated from its extracted layout, unless another run is named.
 
 Review of the plan
 ------------------
@@ -18,8 +18,8 @@ Review of the plan
    * - R1
      - With rhigh alone at the gate centre tap, the gate loop (Cgs, the balun secondary half and the inter-winding capacitance) is damped to a ratio of about 0.05.
      - high
-     - A damper at GCT (3 pF cap_cmim in series with about 140 ohm of rppd) and a damped decoupler at DCT (9.6 pF with about 16 ohm of rppd), both sized with the solver.
-     - The damping row at every corner (0.106 to 0.121). The mode is real: with the GCT damper's resistor a thousand times too long (the planted fault gct_damper_resistor, applied to a copy and run with signoff sim cmstab at tt, ss_hot and ff_hot) the least damping is 0.015 to 0.016, always near 11.1 GHz. The faults check applies the same patch and expects the damping row to fail.
+     - A damper at GCT (3 pF cap_cmim in series with about 170 ohm of rppd) and a damped decoupler at DCT (9.6 pF with about 16 ohm of rppd), both sized with the solver. On the extracted core the bias side of GCT sits behind a 1 kohm rppd, so that its capacitance does not shunt the damper.
+     - The damping row at every corner (0.111 to 0.121). The mode is real: with a VSS shield drawn under the GCT damper's capacitor (the planted layout fault gct_damper_shield, signoff sim cmstab on the patched layout) the least damping is 0.039 at ss_hot, near 11.6 GHz, and the faults check expects the damping row to fail.
    * - R2
      - A one-side two-port counts the capacitors across the drains as Cds.
      - high
@@ -59,12 +59,12 @@ Review of the plan
      - The gate-to-drain voltage passes 3.3 V at the top of the input sweep at ff_cold.
      - medium
      - The rated input is 3 dBm, where the peaks hold the 3.0 V of the kit's model cards (R23). The sweep goes on to 7 dBm for P1dB and Psat, and the peaks are judged up to the rated input.
-     - The vds_peak, vgd_peak and vgs_peak rows (2.94 V worst, vds at ff_cold), and the overstress bench with PD high and the rated input at every corner (1.78 V worst, vgd at ff_hot). The pair's length against the rating condition is for the datasheet, which is pending.
+     - The vds_peak, vgd_peak and vgs_peak rows (2.80 V worst, vds at ff_cold), and the overstress bench with PD high and the rated input at every corner (1.95 V worst, vgd at ff_hot). The pair's length against the rating condition is for the datasheet, which is pending.
    * - R10
      - CI time overruns once the core is extracted.
      - medium
-     - A 14-level sweep and a wake run to 250 ns, with the timepoint cost recorded.
-     - README, Benches: the whole sign-off took 137 s on eight cores on the neutralised schematic. To be measured again on the extracted core, which will hold far more devices than planned (the pair alone extracts as 684, doc/layout.rst).
+     - A 20-level sweep of 240 ns and a wake run to 250 ns. The extracted core's 869 fingers are merged where they are exactly in parallel, to 51 instances, before they are simulated.
+     - doc/layout.rst, Simulating the extracted core: about 0.98 ms a timepoint in the sweep at tt, and about 4.5 minutes for the whole models sign-off on eight cores.
 
 Second review of the plan
 -------------------------
@@ -78,7 +78,7 @@ Second review of the plan
      - Outcome
    * - 1
      - Only the leaf cells are checked, so a fault in the assembled core (EN and FC swapped, a long drain route) would pass every leaf check.
-     - Not built yet. The drawn core must be drawn, checked and extracted as one block, in a configuration of kind analog that carries the gain, P1dB, PAE and damping rows, with kind models kept for the schematic parts. The replica fingers belong to pa_bias. Listed in signoff/pending (drawn_core, fault_layout).
+     - pa_core is drawn, checked and extracted as one block: signoff/pa_core.toml (DRC, LVS, extraction and the pair_ratio row), and every row of the models configuration simulates the extracted core. The replica is still drawn in pa_bias, not in the pair array (signoff/pending, replica_in_array).
    * - 2
      - Elements shared at a centre tap must enter the half-circuit at twice their impedance.
      - Held for the plan, and fixed. Tap.shared() doubles the tap's resistances and halves its capacitances, and design_half_circuit enters the bias line at twice its inductance and the package at twice its inductance and resistance. tests/test_halfcircuit.py checks the doubling, and compares the half-circuit with the full two-sided netlist (both transformer models, both tap networks at netlist value, the package) in an ngspice AC sweep from 0.3 to 60 GHz: gate and drain voltages agree within 1e-9 at 2 nH and 0.7 nH of bias line, so every mode seen at the gates and drains has the same natural frequency. With the gate tap left undoubled the responses differ by 31% and the least damping moves from 0.107 to 0.051 at 2 nH. On this design the error lowers the damping instead of raising it, but either direction misjudges the row. The ringing of the two-sided netlist is not compared, because its many overlapping modes make a transient fit less exact than the AC comparison.
@@ -92,7 +92,7 @@ Second review of the plan
 Review of the first transistor circuit
 --------------------------------------
 
-The first circuit was measured with runs of its own (S-parameters of the whole divotpa, a differential kick into the drains, a common-mode kick into GCT, AC runs with wiring added), and the plan's second revision was reviewed against them. Figures below are from the whole sign-off run of 2026-12-22 after the pair was neutralised, on the schematic, unless another run is named.
+The first circuit was measured with runs of its own (S-parameters of the whole divotpa, a differential kick into the drains, a common-mode kick into GCT, AC runs with wiring added), and the plan's second revision was reviewed against them. Figures below are from the whole sign-off run of 2026-12-22 on commit e01f413, on the extracted core, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -107,22 +107,22 @@ The first circuit was measured with runs of its own (S-parameters of the whole d
      - The differential mode rang at 2.24 GHz with a damping ratio of 0.016 at ff_cold and oscillated into a 100 ohm load; |S22| exceeded 1 at the carrier.
      - critical
      - The pair is neutralised by 21 off sg13_hv_nmos devices of its own finger a side, gate on one side and source and drain on the other side's drain.
-     - The sparam rows mu_min (1.0019 or more from 0.1 to 30 GHz) and s12 (-40.3 dB or less), and the dmkick row (0.140 or more), at every corner. The VSWR-2 kicks at eight phases are a make target (doc/crossings.rst).
+     - The sparam rows mu_min (1.0019 or more from 0.1 to 30 GHz) and s12 (-42.3 dB or less), and the dmkick row (0.119 or more), at every corner. The VSWR-2 kicks at eight phases are a make target (doc/crossings.rst, on the schematic).
    * - R12
      - Gain at ss_hot was read on the skirt of a regenerative mode, and S11 at ff_cold was -1.4 dB.
      - high
      - Neutralisation and a retune of the balun, the drain tuning and pa_match (doc/failures.rst, attempts 6 to 11).
-     - The gain_band row (11.10 dB worst, ss_hot) and the s11 row (-15.6 dB worst, ff_cold) at every corner.
+     - The gain_band row (12.14 dB worst, ss_hot) and the s11 row (-13.6 dB worst, ff_cold) at every corner. The balun was retuned to 0.75 and 2.95 nH for the extracted core's gate capacitance (doc/failures.rst).
    * - R13
      - Extracted wiring costs more than the schematic's margin.
      - high
      - 1.19 dB of gain margin at ss_hot on the schematic, and a gate bus fed from its centre on TopMetal1 in the drawn core.
-     - Not covered yet: the extracted core is not simulated by the benches. The drawn core extracts 398 fF on each gate and 331 fF on each drain, of which about 170 and 120 fF are the devices' own fringe that pre_layout=0 leaves to extraction, far above the schematic's wire estimates of 25 and 40 fF (doc/layout.rst). Listed in signoff/pending (drawn_core).
+     - Every row on the extracted core, which holds 398 fF on each gate and 331 fF on each drain (doc/layout.rst). Gain at ss_hot is 12.40 dB and P1dB 8.94 dBm. The extraction's wiring on GCT first took the least damping to 0.047, which the isolation of the bias side mended (doc/failures.rst).
    * - R14
      - Bias headroom under mismatch at ss_cold fell to 0.193 V.
      - medium
      - IBIAS flows straight into the replica's drain, which a servo (a sense device, a PMOS mirror and a diode-connected unit finger on VB) holds below VB, so the PMOS switch and the replica's own VGS no longer stand in the headroom. Its loop crosses over at 20 to 59 MHz with 69 to 84 degrees of phase margin (AC runs while designing, not committed).
-     - The ibias_headroom_mismatch row, ten samples at ss_cold (0.278 V worst, 0.289 V nominal), and the bias_loop_overshoot row at every corner (2.04% worst, ff_hot).
+     - The ibias_headroom_mismatch row, ten samples at ss_cold (0.271 V worst, 0.285 V nominal), and the bias_loop_overshoot row at every corner (4.22% worst, ff_cold).
    * - R15
      - The common-mode residue cannot see a differential oscillation.
      - medium
@@ -142,24 +142,24 @@ The first circuit was measured with runs of its own (S-parameters of the whole d
      - Neutralisation sized against the schematic's Cgd would be wrong on the extracted core.
      - high
      - The neutralising devices are the pair's own finger, so their overlap moves with the pair's over corners and with pre_layout=0. Their overlap capacitance per device is 2.15 times the pair's Cgd on the schematic and 2.19 times with pre_layout=0 (an AC run of one device of each kind at tt).
-     - The s12 row at every corner (-40.3 to -41.1 dB on the schematic). To be judged again on the extracted core.
+     - The s12 row at every corner on the extracted core (-42.3 dB worst, ff_cold).
    * - R19
      - Over- and under-neutralisation fail at opposite corners, and mu alone cannot see an unstable terminated circuit.
      - high
      - A time-domain kick beside mu.
-     - The dmkick row at every corner (0.140 at ff_hot to 0.151 at ss_cold).
+     - The dmkick row at every corner on the extracted core (0.119 worst, ss_cold).
    * - R20
      - Capacitance-only extraction cannot see the damper loops' inductance.
      - high
-     - Each damper is drawn at its centre-tap entry with a local VSS return. The loop estimates from the drawn bars are 3.0 pH (decoupler) and 9.1 pH (GCT damper), with Ruehli's partial-inductance sum of straight bars (doc/layout.rst).
-     - Not covered yet: the estimates are not entered in cmstab's tap networks. Listed in signoff/pending (drawn_core).
+     - Each damper is drawn at its centre-tap entry with a local VSS return. The loop estimates from the drawn bars are 3.0 pH (decoupler) and 9.4 pH (GCT damper), with Ruehli's partial-inductance sum of straight bars (doc/layout.rst).
+     - cmstab puts each estimate in series with its damper branch, so the damping row includes them (0.111 worst, ss_hot).
    * - R22
      - A layout fault of a few tens of fF cannot move mu.
      - medium
-     - The layout fault will be a damper's rppd drawn at a third of its length, aimed at the damping row.
-     - Not built yet (signoff/pending, fault_layout).
+     - The layout fault is a Metal4 VSS shield under the GCT damper's capacitor, which LVS does not see and which bypasses the damper's rppd. A damper's rppd drawn at a third of its length could not serve, because the sign-off's extraction compares resistor sizes and refuses the layout.
+     - The [[fault]] entry gct_damper_shield, caught by the damping row (0.039 at ss_hot on the patched layout).
    * - R23
      - The device peaks were held to 3.3 V while the kit's model cards declare 3.0 V.
      - medium
      - The peak rows are at 3.0 V, judged up to a rated input of 3 dBm, and with PD high at the rated input.
-     - The vds_peak, vgd_peak, vgs_peak and pd_*_peak rows at every corner (2.94 V worst, vds at ff_cold). The datasheet must state that every drain passes the cards' 1.6 V VDB limit on every cycle, which disagrees with the process specification's 12 V junction breakdown.
+     - The vds_peak, vgd_peak, vgs_peak and pd_*_peak rows at every corner (2.80 V worst, vds at ff_cold). The datasheet must state that every drain passes the cards' 1.6 V VDB limit on every cycle, which disagrees with the process specification's 12 V junction breakdown.

@@ -296,9 +296,9 @@ The first array had one contact for each source column, a single Via1 and Via2 a
 Extracted core
 --------------
 
-signoff/pa_core.toml is the core's own configuration, of kind analog. It runs DRC, LVS and the extraction of the drawn core against cells/pa_core.spice with its four parts, and one row on the core alone: the current of each side of the pair over IBIAS (pair_ratio, 90 to 140), with both drains on the supply and the gates on the centre tap through the windings' resistance. Its last run ended SIGNOFF PASS with a ratio of 121.9 to 132.4 over the five corners (``signoff run signoff/pa_core.toml`` on 2026-12-22, before the commit that adds it).
+signoff/pa_core.toml is the core's own configuration, of kind analog. It runs DRC, LVS and the extraction of the drawn core against cells/pa_core.spice with its four parts, and one row on the core alone: the current of each side of the pair over IBIAS (pair_ratio, 90 to 140), with both drains on the supply and the gates on the centre tap through the windings' resistance. Its run on commit e01f413 ended SIGNOFF PASS with a ratio of 121.9 to 132.4 over the five corners (``signoff run signoff/pa_core.toml``, 2026-12-22).
 
-``signoff extract signoff/pa_core.toml pa_core`` gives 869 transistors: 779 sg13_hv_nmos fingers (684 of the pair, 95 of pa_bias), 19 sg13_lv_nmos and 71 sg13_lv_pmos, besides 9 cap_cmim, 7 rppd and one rhigh. The wiring capacitance on the ports and on GB, summed over every capacitor that the netlist puts on the net, is:
+``signoff extract signoff/pa_core.toml pa_core`` on commit e01f413 gives 869 transistors: 779 sg13_hv_nmos fingers (684 of the pair, 95 of pa_bias), 19 sg13_lv_nmos and 71 sg13_lv_pmos, besides 9 cap_cmim, 7 rppd and one rhigh. The wiring capacitance on the ports and on GB, summed over every capacitor that the netlist puts on the net, is:
 
 .. list-table::
    :header-rows: 1
@@ -320,18 +320,18 @@ signoff/pa_core.toml is the core's own configuration, of kind analog. It runs DR
      - 330.4
      - VSS 196.2, GN 51.9, GP 50.3, DP 26.5
    * - GCT
-     - 67.2
-     - VSS 31.3, GB 18.7, GN 4.1, the damper's middle node 3.9
+     - 55.6
+     - VSS 32.4, GN 4.1, the damper's middle node 3.9, EN 3.8
    * - GB (pa_bias)
-     - 66.2
-     - VF 26.2, GCT 18.7, VSS 7.4, FC 3.3
+     - 63.8
+     - VF 42.6, NP 6.2, VSS 5.2, PH 2.8
    * - DCT
      - 41.1
      - the decoupler's middle node 19.1, VSS 12.6, DP 4.6, DN 4.6
 
 As in the pair alone, most of the gate and drain figures are the devices' own fringe capacitance, which Magic returns as wiring because the extracted devices carry pre_layout=0. The frame adds about 18 fF to VSS on each gate and 26 fF on each drain over the pair extracted alone.
 
-GB is the bias side of the gate centre tap. The bypass switch XBP, its dummy XBD and the replica's rhigh sit on it, behind the 650 ohm rppd XRI, because with them on GCT the tap held 92 fF of wiring and about 100 fF of junction, which shunted the damper and took the least damping to 0.047 (doc/failures.rst). The GB and GCT tracks are neighbours in pa_bias, which puts 18.7 fF across the resistor.
+GB is the bias side of the gate centre tap. The bypass switch XBP, its dummy XBD and the replica's rhigh sit on it, behind the 1 kohm rppd XRI, because with them on GCT the tap held 92 fF of wiring and about 100 fF of junction, which shunted the damper and took the least damping to 0.047 (doc/failures.rst). The GB track runs beside VF, away from GCT.
 
 Simulating the extracted core
 -----------------------------
@@ -343,7 +343,7 @@ Currents, charges and the kit's per-instance gate resistance scale with m exactl
 - Mismatch: the kit draws one offset per instance, with a spread divided by sqrt(m w l), so a merged group draws its mean offset in one sample. The spread of the group's current is the same, and the offsets between its fingers are not simulated.
 - The lumped junction: where both terminals of a device sit on one net, Magic puts the net's whole diffusion on one finger (a neutraliser finger on DP and on DN, and one finger of XBD). Behind that finger's own source and drain resistance it shows as loss. The 105 neutraliser fingers of one drain read 1.40 mS at 2.45 GHz as Magic writes them and 0.165 mS with the junction shared over the fingers (ngspice at tt, drain at 1.2 V, gate at 0.6 V), and the whole amplifier's gain at tt reads 13.32 dB on Magic's netlist and 13.84 dB on the merged one (signoff sim gain at tt on 2026-12-22, the 0.8 and 3.1 nH balun). The drawn junction is spread over every finger, so the merged netlist is the one simulated.
 
-The time a timepoint costs on the merged core was taken from the sweep at tt: 62.7 s for 64,232 timepoints, about 0.98 ms each, or 19 us per transistor timepoint over its 51 instances (signoff sim sweep at tt, 2026-12-22). On Magic's own 869-transistor netlist the dmkick bench at tt takes 108 s against 13.8 s merged. The whole models sign-off on the merged core takes about 4.5 minutes of wall time on 8 cores.
+The time a timepoint costs on the merged core was taken from the sweep at tt: 62.7 s for 64,232 timepoints, about 0.98 ms each, or 19 us per transistor timepoint over its 51 instances (signoff sim sweep at tt, 2026-12-22). On Magic's own 869-transistor netlist the dmkick bench at tt takes 108 s against 13.8 s merged. The whole models sign-off of commit e01f413 on the merged core took about 4.5 minutes of wall time on 8 cores.
 
 Gate resistance
 ---------------
