@@ -56,9 +56,9 @@ XRI GCT GB VSS rppd w=2u l=7.2u ; about 1 kohm
 * replica discharge GCT through the closing bypass.
 XMM NP VB NS VSS sg13_hv_nmos w=48u l=0.45u ng=8 ; eight unit fingers, 4 x IBIAS
 XMC NS FCD VSS VSS sg13_lv_nmos w=8u l=0.13u ; conducts only during FC
-XP1 NP NP VDD VDD sg13_lv_pmos w=20u l=0.13u ng=2 ; mirror input, low VSG keeps XMM saturated
+XP1 NP NP VDD VDD sg13_lv_pmos w=20u l=0.2u ng=2 ; mirror input, low VSG keeps XMM saturated; 0.2 um like XP2
 XPU NP FCD VDD VDD sg13_lv_pmos w=2u l=0.13u ; holds the mirror off outside FC
-XP2 VF NP VDD VDD sg13_lv_pmos w=200u l=0.13u ng=20 ; 10 x XP1, 40 x IBIAS into the fast replica
+XP2 VF NP VDD VDD sg13_lv_pmos w=200u l=0.2u ng=20 ; 10 x XP1, 40 x IBIAS into the fast replica; 0.2 um cuts its off-state leakage at ff_hot from about 1 uA to 0.25 uA
 
 * fast replica and bypass
 XMF VF VF VSS VSS sg13_hv_nmos w=480u l=0.45u ng=80 ; 80 unit fingers at the replica's current density
