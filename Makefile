@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/divotpa.toml
-BENCHES := gain sparam sweep wake idle cmstep clamp cmstab dmkick cmring overstress outloss biasstep
+BENCHES := gain sparam sweep wake idle cmstep clamp cmstab dmkick cmring overstress outloss biasstep model
 
 # Runs outside CI, recorded in doc/crossings.rst
 OUTSIDE := crossings/divotpa-crossings.toml
@@ -14,13 +14,24 @@ VSWR_PHASES := 0,45,90,135,180,225,270,315
 MISMATCH_CASES := sparam:ff_cold cmstab:ss_hot
 MISMATCH_SAMPLES := 30
 
-.PHONY: deps typical test check plots layout layout-plot crossings vswr mismatch
+# Behavioural model, loaded by every run of the configuration
+MODEL := build/models/divotpa.osdi
+RECORD_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
+
+.PHONY: deps model typical test check plots layout layout-plot crossings vswr mismatch model-records
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
+# Compiled for a generic CPU: OpenVAF's default is the host's own
+model: $(MODEL)
+
+$(MODEL): models/divotpa.va
+	mkdir -p $(@D)
+	openvaf --target_cpu generic -o $@ $<
+
 # Whole circuit at typical, every bench
-typical: deps
+typical: deps model
 	@for bench in $(BENCHES); do \
 	    echo "== $$bench"; \
 	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -30,7 +41,7 @@ typical: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test model
 	signoff run $(CONFIG)
 
 # Datasheet plots from the last sign-off run
@@ -48,7 +59,7 @@ layout-plot: layout
 
 # Shortest bench of each block at the crossings beyond the locked corners
 # Each target writes its table even when a run or a row fails, then fails.
-crossings: deps
+crossings: deps model
 	@start=$$(date +%s); status=0; \
 	signoff sim $(OUTSIDE) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 	    -j $(JOBS) --out build/crossings || status=1; \
@@ -58,7 +69,7 @@ crossings: deps
 	exit $$status
 
 # Differential kick into VSWR 2 loads at eight phases, and into 50 ohm
-vswr: deps
+vswr: deps model
 	@start=$$(date +%s); status=0; \
 	signoff sim $(OUTSIDE) dmkick_vswr --corner $(VSWR_CORNERS) --at phase=$(VSWR_PHASES) \
 	    -j $(JOBS) --out build/vswr/loads || status=1; \
@@ -70,7 +81,7 @@ vswr: deps
 	exit $$status
 
 # Fixed-seed mismatch samples
-mismatch: deps
+mismatch: deps model
 	@start=$$(date +%s); status=0; \
 	for case in $(MISMATCH_CASES); do \
 	    bench=$${case%%:*}; corner=$${case#*:}; \
@@ -81,4 +92,12 @@ mismatch: deps
 	$(PYTHON) -m divotpa.crossings mismatch --config $(OUTSIDE) --build build/mismatch \
 	    --cases "$(MISMATCH_CASES)" --samples $(MISMATCH_SAMPLES) \
 	    --seconds $$(( $$(date +%s) - start )) || status=1; \
+	exit $$status
+
+# Model AM-AM, AM-PM and wake-up at every corner, from a run of the model bench
+model-records: deps model
+	@status=0; \
+	signoff sim $(CONFIG) model --corner $(RECORD_CORNERS) --samples 0 -j $(JOBS) \
+	    --out build/model || status=1; \
+	$(PYTHON) -m divotpa.model records build/model || status=1; \
 	exit $$status

@@ -1,9 +1,11 @@
 """Bench figures from the transient records."""
 
+import cmath
 import math
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -62,29 +64,67 @@ def plateaus(t, amp, least):
     return found
 
 
+class Level(NamedTuple):
+    """One drive level of a record, measured over its last whole cycles."""
+
+    start: float
+    end: float
+    emf: float
+    output: complex
+
+    @property
+    def pin_dbm(self):
+        return emf_to_dbm(self.emf)
+
+    @property
+    def pout_dbm(self):
+        return output_dbm(self.output)
+
+    @property
+    def phase_deg(self):
+        """Phase of the output on the source EMF, whose drive is amp * sin."""
+        return math.degrees(cmath.phase(self.output / (-1j * self.emf)))
+
+
+def output_dbm(amplitude):
+    """Power in dBm of a peak output amplitude into the 50 ohm load."""
+    return measure.dbm(measure.load_power(abs(amplitude), LOAD_OHM))
+
+
+def levels(t, amp, rfout):
+    """Return a Level for each stretch of constant drive in a record.
+
+    The window is the last MEASURE_CYCLES carrier periods of each stretch,
+    whose drive is v(amp) * sin(2 pi f0 t).
+    """
+    window = MEASURE_CYCLES / CARRIER_HZ
+    found = []
+    for start, end, emf in plateaus(t, amp, 1.5 * window):
+        if emf <= 0:
+            raise ValueError("a sweep level has no drive")
+        first = end - window
+        output = measure.fundamental(t, rfout, CARRIER_HZ, first, MEASURE_CYCLES)
+        found.append(Level(first, end, emf, output))
+    return found
+
+
 def sweep(folder):
     names = ["v(amp)", "v(rfout)", "v(vsup)", "i(vidd)", "i(vib)",
              "v(xdut.dp)", "v(xdut.dn)", "v(xdut.gp)", "v(xdut.gn)"]
     data = measure.read_wrdata(Path(folder) / "sweep.dat", names)
     t = data["time"]
-    period = 1 / CARRIER_HZ
-    window = MEASURE_CYCLES * period
 
     # Measure each level over its last whole cycles
     pin, pout, pdc, starts = [], [], [], []
-    levels = plateaus(t, data["v(amp)"], 1.5 * window)
-    for start, end, emf in levels:
-        if emf <= 0:
-            raise ValueError("a sweep level has no drive")
-        first = end - window
-        out = abs(measure.fundamental(t, data["v(rfout)"], CARRIER_HZ, first,
-                                      MEASURE_CYCLES))
-        supply = measure.average(t, data["v(vsup)"], first, end)
-        current = measure.average(t, data["i(vidd)"] + data["i(vib)"], first, end)
-        pin.append(emf_to_dbm(emf))
-        pout.append(measure.dbm(measure.load_power(out, LOAD_OHM)))
+    measured = levels(t, data["v(amp)"], data["v(rfout)"])
+    for level in measured:
+        supply = measure.average(t, data["v(vsup)"], level.start, level.end)
+        current = measure.average(t, data["i(vidd)"] + data["i(vib)"], level.start,
+                                  level.end)
+        pin.append(level.pin_dbm)
+        pout.append(level.pout_dbm)
         pdc.append(supply * current)
-        starts.append(first)
+        starts.append(level.start)
     pin, pout, pdc = map(np.asarray, (pin, pout, pdc))
     print(f"sweep: {pin.size} levels from {pin.min():.1f} to {pin.max():.1f} dBm")
     for level_in, level_out, power in zip(pin, pout, pdc):
@@ -100,7 +140,8 @@ def sweep(folder):
     dp, dn = data["v(xdut.dp)"], data["v(xdut.dn)"]
     gp, gn = data["v(xdut.gp)"], data["v(xdut.gn)"]
     peaks = {"vds": [], "vgd": [], "vgs": []}
-    for level, (start, end, _) in enumerate(levels):
+    stretches = plateaus(t, data["v(amp)"], 1.5 * MEASURE_CYCLES / CARRIER_HZ)
+    for level, (start, end, _) in enumerate(stretches):
         for name, peak in device_peaks(t, dp, dn, gp, gn, start, end).items():
             peaks[name].append(peak)
         print(f"  level {pin[level]:6.2f} dBm in  vds {peaks['vds'][-1]:.3f} V  "
@@ -134,9 +175,18 @@ def device_peaks(t, dp, dn, gp, gn, start, end):
     return peaks
 
 
-def wake(folder):
-    names = ["v(rfout)", "v(pd)", "v(rfsrc)"]
-    data = measure.read_wrdata(Path(folder) / "wake.dat", names)
+class Wake(NamedTuple):
+    """PD release time, wake Settling, final output peak and source EMF peak."""
+
+    release: float
+    settling: measure.Settling
+    final: float
+    emf: float
+
+
+def wake_record(path):
+    """Read a wake record of v(rfout), v(pd) and v(rfsrc) into a Wake."""
+    data = measure.read_wrdata(path, ["v(rfout)", "v(pd)", "v(rfsrc)"])
     t = data["time"]
     release = _falling_edge(t, data["v(pd)"])
     times, amplitudes = measure.envelope(t, data["v(rfout)"], CARRIER_HZ,
@@ -146,6 +196,11 @@ def wake(folder):
     emf = abs(measure.fundamental(t, data["v(rfsrc)"], CARRIER_HZ,
                                   t[-1] - final_cycles / CARRIER_HZ, final_cycles))
     final = float(np.mean(amplitudes[-final_cycles:]))
+    return Wake(release, result, final, emf)
+
+
+def wake(folder):
+    release, result, final, emf = wake_record(Path(folder) / "wake.dat")
     print(f"wake: PD released at {1e9 * release:.3f} ns, "
           f"final output {1e3 * final:.3f} mV peak, settled {result.settled}")
     print(f"wake_ns = {1e9 * result.time:.4f}")
@@ -156,25 +211,34 @@ def idle(folder):
     names = ["v(pd)", "v(vsup)", "v(vdd)", "v(ibias)", "i(vidd)", "i(vib)"]
     data = measure.read_wrdata(Path(folder) / "idle.dat", names)
     t = data["time"]
-    release = _falling_edge(t, data["v(pd)"])
     current = data["i(vidd)"] + data["i(vib)"]
+    off_window, on_window = idle_windows(t, data["v(pd)"])
 
     # Power-down over the quiet stretch before release
-    if release < 40e-9:
-        raise ValueError("the record gives under 40 ns of power-down")
-    off = measure.average(t, current, release - 20e-9, release - 2e-9)
+    off = measure.average(t, current, *off_window)
     print(f"pd_current_ua = {1e6 * off:.6f}")
 
     # Quiescent over the last 30 ns
-    end = t[-1]
-    if end - release < 150e-9:
-        raise ValueError("the record ends under 150 ns after release")
-    supply = measure.average(t, data["v(vsup)"], end - 30e-9, end)
-    on = measure.average(t, current, end - 30e-9, end)
-    headroom = measure.average(t, data["v(vdd)"] - data["v(ibias)"],
-                               end - 30e-9, end)
+    supply = measure.average(t, data["v(vsup)"], *on_window)
+    on = measure.average(t, current, *on_window)
+    headroom = measure.average(t, data["v(vdd)"] - data["v(ibias)"], *on_window)
     print(f"quiescent_mw = {1e3 * supply * on:.5f}")
     print(f"ibias_headroom_v = {headroom:.5f}")
+
+
+def idle_windows(t, pd):
+    """Return the power-down and quiescent windows of an idle record.
+
+    Power-down is judged from 20 to 2 ns before PD release, and the
+    quiescent state over the last 30 ns.
+    """
+    release = _falling_edge(t, pd)
+    if release < 40e-9:
+        raise ValueError("the record gives under 40 ns of power-down")
+    end = float(t[-1])
+    if end - release < 150e-9:
+        raise ValueError("the record ends under 150 ns after release")
+    return (release - 20e-9, release - 2e-9), (end - 30e-9, end)
 
 
 def cmstep(folder):

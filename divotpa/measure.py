@@ -442,18 +442,35 @@ def pae_at(pout_dbm, pin_dbm, pdc_w, target_dbm):
                              "DC powers", pdc_w)
     if np.any(pdc <= 0):
         raise ValueError("DC power must be positive")
-    pin, pout, pdc = _by_input(pin, pout, pdc)
     efficiency = 100 * (watts(pout) - watts(pin)) / pdc
+    return at_output(pout, pin, efficiency, target_dbm)
+
+
+def gain_at(pout_dbm, pin_dbm, target_dbm):
+    """Return the gain in dB at target_dbm output, as at_output finds it."""
+    pout, pin = _levels("output levels", pout_dbm, "input levels", pin_dbm)
+    return at_output(pout, pin, pout - pin, target_dbm)
+
+
+def at_output(pout_dbm, pin_dbm, values, target_dbm):
+    """Return values at target_dbm output.
+
+    Levels may come in any order. The result is interpolated linearly in
+    output dBm at the first level pair, with rising input, that brackets the
+    target. A target outside the swept output raises ValueError.
+    """
+    pout, pin, values = _levels("output levels", pout_dbm, "input levels", pin_dbm,
+                                "values", values)
+    pin, pout, values = _by_input(pin, pout, values)
 
     # Find the first level pair that brackets the target
     for index in range(pin.size - 1):
         low, high = pout[index], pout[index + 1]
         if low == target_dbm:
-            return float(efficiency[index])
+            return float(values[index])
         if min(low, high) <= target_dbm <= max(low, high):
             fraction = (target_dbm - low) / (high - low)
-            return float(efficiency[index] + fraction
-                         * (efficiency[index + 1] - efficiency[index]))
+            return float(values[index] + fraction * (values[index + 1] - values[index]))
     raise ValueError(f"{target_dbm} dBm lies outside the swept output "
                      f"{np.min(pout):.2f} to {np.max(pout):.2f} dBm")
 

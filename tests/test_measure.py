@@ -350,6 +350,25 @@ def test_pae_at_rejects_target_outside_sweep():
         measure.pae_at(pout, pout - 10, np.zeros(pout.size), 3.0)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_gain_at_level_and_between(order):
+    pin = np.array([-10.0, -4.0, 0.0, 2.0, 6.0])
+    pout = np.array([2.0, 7.0, 10.0, 11.0, 12.0])
+    assert measure.gain_at(pout[::order], pin[::order], 7.0) == pytest.approx(11.0)
+    assert measure.gain_at(pout[::order], pin[::order], 8.5) == pytest.approx(10.5)
+    assert measure.gain_at(pout[::order], pin[::order], 12.0) == pytest.approx(6.0)
+
+
+def test_gain_at_takes_first_crossing_with_rising_input():
+    # The output falls back past 8 dBm at the top, which must not be taken
+    pin = np.array([-10.0, -4.0, 0.0, 6.0])
+    pout = np.array([2.0, 10.0, 11.0, 7.0])
+    assert measure.gain_at(pout, pin, 8.0) == pytest.approx(13.5)
+    assert measure.gain_at(pout[::-1], pin[::-1], 8.0) == pytest.approx(13.5)
+    with pytest.raises(ValueError, match="outside the swept output"):
+        measure.gain_at(pout, pin, 12.0)
+
+
 def test_psat_and_units():
     assert measure.psat([3.0, 11.2, 9.0]) == 11.2
     assert measure.psat([11.2, 9.0, 3.0]) == 11.2

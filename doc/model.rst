@@ -1,0 +1,238 @@
+Behavioural model
+=================
+
+models/divotpa.va is a Verilog-A model of divotpa for system simulations in which the transistor circuit would be too slow. It has the ports of the macro, a 50 ohm input, a Rapp compression of the output, a 50 ohm output, the supply current, and a bias state that follows PD. Each corner is a model card, whose values the model bench takes from short runs of the transistor circuit at that corner. The model has no law in supply or temperature of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Port
+     - Function in the model
+   * - RFIN
+     - 50 ohm to VSS. Its voltage drives the output.
+   * - RFOUT
+     - The output behind 50 ohm, rated into a 50 ohm load.
+   * - PD
+     - High powers the model down. The threshold is half of V(VDD), with a width of 20 mV. PD draws no current.
+   * - IBIAS
+     - A resistor to VSS, whose conductance is scaled by the bias state, so that the bias current stops when PD is high.
+   * - VDD
+     - Draws the quiescent current with PD low and the power-down current with PD high.
+   * - VSS
+     - Reference of every port.
+
+How it works
+------------
+
+The compression acts on the envelope of the input. The model forms the quadrature of the input, v_q = (dv_in/dt) / omega at the carrier of 2.45 GHz, so that v_in^2 + v_q^2 is the squared amplitude of a tone at every instant, with no ripple. A first-order filter of 1 ns (tau_env) gives the envelope state s. With x^2 = g^2 s / A_sat^2, where g is the small-signal voltage gain and A_sat the peak output at saturation into 50 ohm, the output into a matched load is
+
+.. math::
+
+   v_{out} = b \, \frac{g}{\left(1 + x^{2p}\right)^{1/(2p)}}
+             \left(\cos\varphi \; v_{in} + \sin\varphi \; v_q\right)
+
+for a tone, which is the Rapp curve with smoothness p, turned by the small-signal phase phi. The output is a Norton source behind r_out, so it is twice this value open-circuit. The bias state b follows PD through a first-order time constant tau_bias, from 0 with PD high to 1 with PD low, and it scales the output, the supply current between its two values and the IBIAS conductance. Nothing in the model switches on events, because OpenVAF compiles cross, timer, transition, idtmod and absdelay but simulates them wrongly.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 40 36
+
+   * - Parameter
+     - Unit
+     - Meaning
+     - Source in the model bench
+   * - gain_db
+     - dB
+     - Small-signal V(RFOUT)/V(RFIN) into 50 ohm, which is the transducer gain with the 50 ohm input
+     - AC run at 2.45 GHz
+   * - phase_deg
+     - degree
+     - Phase of V(RFOUT) on V(RFIN) at the carrier
+     - AC run at 2.45 GHz
+   * - psat_dbm
+     - dBm
+     - Saturated output into 50 ohm
+     - 12 ns transient at +7 dBm available input, the top level of the power sweep
+   * - smooth
+     - none
+     - Rapp smoothness p
+     - Least-squares fit to two 12 ns levels whose linear output would lie 6 dB and 0 dB below psat_dbm
+   * - tau_bias
+     - s
+     - Bias time constant after a PD edge
+     - Wake transient of the wake bench, as its 1 dB wake time over 2.22
+   * - idd_on, idd_off
+     - A
+     - VDD current with PD low and with PD high
+     - Idle transient of the idle bench
+   * - r_ibias
+     - ohm
+     - V(IBIAS) / I(IBIAS) with PD low
+     - Idle transient of the idle bench
+   * - tau_env
+     - s
+     - Envelope filter, 1 ns
+     - Fixed, far shorter than a sweep level and longer than a carrier period
+   * - r_in, r_out
+     - ohm
+     - Input and output resistance, 50 ohm
+     - Fixed
+   * - freq
+     - Hz
+     - Carrier of the quadrature, 2.45 GHz
+     - Fixed
+
+None of the parameters is taken at the P1dB knee, and none is fitted to the P1dB that the model is compared with. The 6 dB level is run first, from the idle bias. The 0 dB level follows a repeat of the +7 dBm level, because a rising drive step pulls GCT down and it recovers over about 75 ns. At tt the 0 dB level read 0.23 dB below the power sweep at the same input when it was entered by the 6 dB rising step, and 0.01 dB below when it was entered from the overdrive.
+
+The values below are from the model bench at the five corners on the schematic netlists (``signoff sim signoff/divotpa.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2``, 2026-12-22).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_db
+     - phase_deg
+     - psat_dbm
+     - smooth
+     - tau_bias (ns)
+     - idd_on (mA)
+     - idd_off (uA)
+     - r_ibias (kohm)
+   * - tt
+     - 13.114
+     - 156.89
+     - 13.598
+     - 1.761
+     - 11.57
+     - 12.40
+     - 0.0069
+     - 14.45
+   * - ss_hot
+     - 11.513
+     - 153.48
+     - 12.285
+     - 1.563
+     - 28.49
+     - 11.60
+     - 0.0361
+     - 14.47
+   * - ss_cold
+     - 13.768
+     - 148.99
+     - 13.043
+     - 1.594
+     - 36.95
+     - 10.88
+     - 0.0001
+     - 16.54
+   * - ff_hot
+     - 11.645
+     - 164.18
+     - 13.893
+     - 2.092
+     - 3.47
+     - 12.89
+     - 1.2487
+     - 14.12
+   * - ff_cold
+     - 14.043
+     - 159.13
+     - 14.700
+     - 2.167
+     - 2.92
+     - 13.25
+     - 0.0045
+     - 14.86
+
+Compiling and using the model
+-----------------------------
+
+``make model`` compiles the model with OpenVAF into build/models/divotpa.osdi, for a generic CPU because OpenVAF builds for the host's own by default. The sign-off configuration loads it in every run (``osdi`` under ``[spice]``), so ``make check`` and the other targets that simulate build it first. In your own ngspice run, load it with ``osdi build/models/divotpa.osdi`` in .spiceinit or ``pre_osdi`` in the control section, and give it a card from the table above. For tt:
+
+::
+
+   NPA rfin rfout pd ibias vdd 0 divotpa_tt
+   .model divotpa_tt divotpa gain_db=13.114 phase_deg=156.89 psat_dbm=13.598
+   + smooth=1.761 tau_bias=11.57n idd_on=12.40m idd_off=6.9p r_ibias=14.45k
+
+Each run of the model bench writes the card of its corner to divotpa_model.spice in its run folder.
+
+The model bench
+---------------
+
+The model bench (``python3 -m divotpa.model``, a command bench) runs the block simulations above through the sign-off's header and netlist, writes the card, and then runs the power sweep on the model and on the transistors with the sweep bench's own levels, read from benches/sweep.sp. Both sweeps are read by the same level measurement and P1dB code as the sweep bench. It prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Figure
+     - Meaning
+   * - p1db_error_db
+     - Magnitude of the difference between the two P1dB figures, held by the model_p1db row
+   * - p1db_model_dbm, p1db_transistor_dbm
+     - Output P1dB of each sweep
+   * - gain_error_8dbm_db
+     - Gain of the model less that of the transistors at 8 dBm output
+   * - gain_expansion_db
+     - Largest gain of the transistor sweep above its lowest level, which a model without an expansion term cannot follow
+
+The decks are benches/model_ac.sp, model_levels.sp, model_wake.sp and model_idle.sp, with the model's subcircuit in benches/model_dut.spice. The bench fails when any run fails or any figure cannot be read. It takes 100 to 110 s a corner with two corners at once, of which the transistor sweep takes about 50 s and the wake transient about 33 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - P1dB transistors (dBm)
+     - P1dB model (dBm)
+     - p1db_error_db
+     - gain_error_8dbm_db
+   * - tt
+     - 11.053
+     - 10.892
+     - 0.161
+     - 0.081
+   * - ss_hot
+     - 9.008
+     - 8.971
+     - 0.037
+     - 0.037
+   * - ss_cold
+     - 9.855
+     - 9.834
+     - 0.021
+     - 0.003
+   * - ff_hot
+     - 12.171
+     - 11.899
+     - 0.272
+     - 0.102
+   * - ff_cold
+     - 13.076
+     - 12.830
+     - 0.246
+     - 0.092
+
+No corner's gain rises above its lowest level before it compresses, so gain_expansion_db reads 0 at every corner and the model carries no expansion term.
+
+Records
+-------
+
+``make model-records`` runs the model bench at the five corners into build/model and then writes build/model/records.md. It holds each corner's card, the model's output and phase over 40 input levels from -25 to +14 dBm, the model's and the transistors' wake-up envelopes after PD release, and, at tt, the phase of both sweeps from the bench's records. It runs outside CI.
+
+In the records of the five-corner run above, the model's wake time equals the transistors' to within 0.9 ns at every corner, because tau_bias is taken from it. The envelopes differ on the way. At the fast corners and at tt the transistors' output overshoots by 1.7 to 4.0 dB at 5 ns after release. At the slow corners it stays below -25 dB for 5 ns, rises faster than the model, and then sags by about 2 dB before it settles. At tt the transistors' phase rises by 12.2 degrees from the lowest level to -2 dBm input and falls to -4.0 degrees at +7 dBm, while the model's phase stays at its small-signal value.
+
+What the model leaves out
+-------------------------
+
+- AM-PM. The transistors' phase first rises and then falls with drive, which a single term with the Rapp curve's knee cannot follow, so the model has none.
+- Supply and temperature. The card holds one corner, and the model does not move between corners.
+- Drive-dependent supply current. The VDD current is the idle one at every drive, so the model gives no PAE.
+- Memory of the gate bias under drive. In the transistors a drive step moves GCT, which recovers over about 75 ns. The model's compression follows the envelope within 1 ns.
+- Frequency response. The model's gain is that of the carrier at every frequency. Its quadrature is scaled for 2.45 GHz, and at the band edges (2.40 and 2.4835 GHz) this moves the small-signal gain by under 0.1 dB and the envelope that sets the compression by up to 0.2 dB. Far from the band the model is not the circuit.
+- Load. The output is 50 ohm behind a Norton source, with no load pull, reverse transmission, harmonics or noise.
+- Wake-up shape. The bias state is first order, so only the 1 dB wake time matches the transistors.
