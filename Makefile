@@ -40,10 +40,11 @@ check: test extract
 	done; \
 	exit $$status
 
-# Datasheet plots from the last sign-off run
+# Datasheet plots from a sign-off run, the last one unless PLOT_RUN names another
+PLOT_RUN ?= build/signoff/divotpa
 plots:
 	$(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py --run $(PLOT_RUN)
 
 # Layout of pa_core from the kit's PCells, into build/layout
 layout:

@@ -4,6 +4,7 @@ import math
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -134,22 +135,37 @@ def device_peaks(t, dp, dn, gp, gn, start, end):
     return peaks
 
 
-def wake(folder):
+class Wake(NamedTuple):
+    release: float
+    times: np.ndarray
+    amplitudes: np.ndarray
+    final: float
+    emf: float
+    settling: measure.Settling
+
+
+def wake_record(folder, final_cycles=20):
+    """Output envelope after PD release and the wake time read from it."""
     names = ["v(rfout)", "v(pd)", "v(rfsrc)"]
     data = measure.read_wrdata(Path(folder) / "wake.dat", names)
     t = data["time"]
     release = _falling_edge(t, data["v(pd)"])
     times, amplitudes = measure.envelope(t, data["v(rfout)"], CARRIER_HZ,
                                          t[0], t[-1])
-    final_cycles = 20
-    result = measure.wake_time(times, amplitudes, release, final_cycles)
+    settling = measure.wake_time(times, amplitudes, release, final_cycles)
     emf = abs(measure.fundamental(t, data["v(rfsrc)"], CARRIER_HZ,
                                   t[-1] - final_cycles / CARRIER_HZ, final_cycles))
     final = float(np.mean(amplitudes[-final_cycles:]))
-    print(f"wake: PD released at {1e9 * release:.3f} ns, "
-          f"final output {1e3 * final:.3f} mV peak, settled {result.settled}")
-    print(f"wake_ns = {1e9 * result.time:.4f}")
-    print(f"gain_tran_db = {transducer_gain_db(final, emf):.4f}")
+    return Wake(release, times, amplitudes, final, emf, settling)
+
+
+def wake(folder):
+    record = wake_record(folder)
+    print(f"wake: PD released at {1e9 * record.release:.3f} ns, "
+          f"final output {1e3 * record.final:.3f} mV peak, "
+          f"settled {record.settling.settled}")
+    print(f"wake_ns = {1e9 * record.settling.time:.4f}")
+    print(f"gain_tran_db = {transducer_gain_db(record.final, record.emf):.4f}")
 
 
 def idle(folder):
