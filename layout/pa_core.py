@@ -468,8 +468,8 @@ def draw_clamp(layout):
 # VDD rail, one Metal3 track per net in the channel between them and every
 # device in an x slot of its own. The thick-oxide nMOS sit together at the
 # right of the row. The resistors lie under the VSS rail past the rows and
-# the 2 pF cap_cmim beside them. The replica XMR is drawn here, beside the
-# other thick-oxide devices, and not yet in the pair's middle slots.
+# the 2 pF cap_cmim beside them. The replica XMR is drawn in the pair array,
+# and VB and IBIAS come down to their tracks on Metal4 from the cell's top.
 
 BIAS_DEVICES = [
     # name, type (h: thick oxide), w, l, ng, drain, gate, source
@@ -492,7 +492,6 @@ BIAS_DEVICES = [
     ("P2", "p", 200.0, 0.13, 20, "VF", "NP", "VDD"),
     ("BP", "p", 100.0, 0.13, 20, "GB", "FCB", "VF"),
     ("BD", "p", 50.0, 0.13, 10, "GB", "FC", "GB"),
-    ("MR", "h", 12.0, 0.45, 2, "IBIAS", "VB", "VSS"),
     ("RL", "h", 6.0, 0.45, 1, "VB", "VB", "VSS"),
     ("MS", "h", 24.0, 0.45, 4, "SD", "IBIAS", "SS"),
     ("MM", "h", 48.0, 0.45, 8, "NP", "VB", "NS"),
@@ -525,7 +524,8 @@ def bias_track_y(net):
     return bias_rows()["channel"] + TRACK_PITCH * (BIAS_TRACKS.index(net) + 0.5)
 
 
-def draw_bias(layout):
+def draw_bias(layout, drops):
+    """drops: x range of each Metal4 drop from the pair's replica, by net."""
     canvas = Canvas(layout, "pa_bias")
     rows = bias_rows()
     tracks = {net: bias_track_y(net) for net in BIAS_TRACKS}
@@ -571,6 +571,16 @@ def draw_bias(layout):
     canvas.box("TopMetal1", cap_x + cap - 1.0, y - 1.2, island + 2.4, y + 1.2)
     taps["IBIAS"].append(island + 1.2)
 
+    # Bring VB and IBIAS down from the replica in the pair
+    canvas.drops = drops
+    canvas.drop_top = vdd_top + 1.0
+    for net, (x1, x2) in drops.items():
+        x = (x1 + x2) / 2
+        y = tracks[net]
+        canvas.box("Metal4", x1, y - 0.2, x2, canvas.drop_top)
+        canvas.box("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        taps[net].append(x)
+
     finish_logic_cell(canvas, rows, taps, tracks, BIAS_PORTS, island + 3.0, row_end, vdd_top)
     return canvas
 
@@ -594,6 +604,11 @@ def draw_bias(layout):
 # the row ends that it serves; the gate tracks meet TopMetal1 collectors in
 # the room at the middle of the array, where the TopMetal2 gate feeds end,
 # and the drain tracks meet TopMetal1 collectors beyond the right end.
+#
+# The replica XMR of pa_bias is one finger at the centre of each half's row
+# 1, between two-finger dummies in the room, so its centroid is the pair's.
+# Its gate VB (Metal2) and drain IBIAS (Metal3) join across the centre strap
+# and leave the lower half down the gap between the two gate collectors.
 
 PAIR_UNIT = {"w": "30u", "l": "0.45u", "ng": "5"}
 PAIR_DUMMY = {"w": "12u", "l": "0.45u", "ng": "2"}
@@ -602,7 +617,11 @@ PAIR_STRIP_PITCH = 0.83
 PAIR_ACTIVE = 4.45
 PAIR_PITCH = 5.0
 PAIR_COLUMNS = 22
-PAIR_ROOM_SLOTS = 2            # middle of the array, kept for the replica fingers of pa_bias
+PAIR_ROOM_SLOTS = 2            # middle of the array: the gate collectors and the replica
+PAIR_REPLICA = {"w": "6u", "l": "0.45u", "ng": "1"}
+PAIR_REPLICA_ACTIVE = 1.13
+PAIR_DUMMY_ACTIVE = 1.96
+PAIR_UNIT_GAP = 0.55           # active to active between neighbouring devices of a row
 PAIR_STRAP = 0.8               # half width of the centre VSS strap
 PAIR_HEAD_CLEAR = 0.68         # active edge to the VSS strap on the gate side
 PAIR_LINK_INSET = 0.8          # Metal5 gate links of rows 2 and 3, from the slot edges
@@ -695,6 +714,59 @@ def pair_room():
     """x range kept for the replica fingers, between the middle columns."""
     left = pair_slot_x(PAIR_COLUMNS // 2 - 1) + PAIR_PITCH
     return left, left + PAIR_ROOM_SLOTS * PAIR_PITCH
+
+
+def pair_replica_x():
+    """Left edge of the replica finger's active area, centred in the room."""
+    left, right = pair_room()
+    centre = (left - PAIR_PITCH + PAIR_ACTIVE + right) / 2
+    return snap(centre - PAIR_REPLICA_ACTIVE / 2)
+
+
+def pair_replica_exits():
+    """x ranges of the VB (Metal2) and IBIAS (Metal3) lines that leave the replica."""
+    x0 = pair_replica_x()
+    drain = x0 + strip_x(1)
+    return {"VB": (x0, x0 + 0.3), "IBIAS": (drain - 0.145, drain + 0.145)}
+
+
+def draw_replica(canvas, layout, dummy):
+    """One replica finger in row 1 of a half, a dummy on each side.
+
+    The source strip goes to the centre strap in Metal1. The gate is lifted
+    to a Metal2 line and the drain to a Metal3 line, both running from the
+    drain end to y = 0, where they meet the other half's. VB runs the whole
+    finger in both halves, so that the two halves' DP and DN pads see the
+    same VB, and only the lower half continues it out of the array.
+    """
+    _, sign, base = PAIR_ROWS[0]
+    x0 = pair_replica_x()
+    for x in (x0 - PAIR_UNIT_GAP - PAIR_DUMMY_ACTIVE, x0 + PAIR_REPLICA_ACTIVE + PAIR_UNIT_GAP):
+        canvas.place(dummy, x, base)
+        row = Row(canvas, x, sign, base)
+        draw_heads(row, 2, 0, 0, tie=(0.07, 1.89))
+        draw_sources(row, [0, 1, 2])
+    canvas.place(layout.create_cell("nmosHV", "SG13_dev", PAIR_REPLICA), x0, base)
+    row = Row(canvas, x0, sign, base)
+    draw_sources(row, [0])
+
+    # Contact the gate and run VB along the finger
+    left = finger_x(0)
+    centre = left + 0.225
+    row.box("GatPoly", left, -0.47, left + 0.45, -0.1)
+    row.box("Cont", centre - 0.08, -0.40, centre + 0.08, -0.24)
+    row.box("Metal1", centre - 0.145, -0.50, centre + 0.145, -0.14)
+    row.box("Via1", centre - 0.095, -0.415, centre + 0.095, -0.225)
+    row.box("Metal2", 0.0, -0.50, centre + 0.145, -0.14)
+    row.box("Metal2", 0.0, -base, 0.3, 5.95)
+
+    # Lift the drain to Metal3 and run IBIAS along the finger
+    x = strip_x(1)
+    for metal in ("Metal1", "Metal2"):
+        row.box(metal, x - 0.145, 4.85, x + 0.145, 5.95)
+    for cut in ("Via1", "Via2"):
+        row.cuts(cut, x - 0.095, 4.9, x + 0.095, 5.9)
+    row.box("Metal3", x - 0.145, -base, x + 0.145, 5.95)
 
 
 def pair_collectors():
@@ -866,6 +938,9 @@ def draw_pair_half(layout, name, crossing):
             draw_heads(row, 2, 0, 0, tie=(0.07, 1.89))
             draw_sources(row, [0, 1, 2])
 
+    # Place the replica finger
+    draw_replica(canvas, layout, dummy)
+
     # Wire each unit's heads, sources and drain end
     for (key, column), (kind, side, row) in units_of.items():
         sources, drains = unit_strips(kind, side)
@@ -957,6 +1032,11 @@ def pair_extent():
     return left, right
 
 
+def pair_feed_left():
+    """x where the gate feeds enter the pair."""
+    return pair_extent()[0] - 8.5
+
+
 def mirrored(span, sign):
     low, high = span
     return (low, high) if sign > 0 else (-high, -low)
@@ -969,7 +1049,7 @@ def draw_pair(layout):
     canvas.place(upper.cell)
     canvas.place(lower.cell, mirror=True)
     left, right = pair_extent()
-    feed_left = left - 8.5
+    feed_left = pair_feed_left()
     (gp1, gp2), (gn1, gn2) = pair_collectors()
     top = max(PAIR_DRAIN_TRACKS["D3B"][1], PAIR_DRAIN_TRACKS["D3A"][1])
     g2_top = PAIR_G2_STRAP[1]
@@ -1050,6 +1130,16 @@ def draw_pair(layout):
     canvas.stack("Metal1", "Metal5", post[0], -plate, post[1], plate)
     canvas.stack("Metal1", "Metal3", vss_right[1], -PAIR_STRAP, post[0], PAIR_STRAP)
 
+    # Bring VB and IBIAS out of the lower half between the gate collectors
+    exits = pair_replica_exits()
+    vb, ibias = exits["VB"], exits["IBIAS"]
+    base = PAIR_ROWS[0][2]
+    bottom = -PAIR_DRAIN_TRACKS["D3B"][1]
+    canvas.box("Metal2", vb[0], bottom, vb[1], -(base + 5.95))
+    canvas.box("Metal3", ibias[0], bottom, ibias[1], -(base + 5.95))
+    canvas.exits = exits
+    canvas.exit_y = bottom
+
     # Label the ports
     for sign, gate, drain in ((1, "GP", "DP"), (-1, "GN", "DN")):
         feed = mirrored(PAIR_FEED, sign)
@@ -1076,6 +1166,28 @@ def draw_pair(layout):
 CORE_FEED = 6.0          # width of the port feeds, TopMetal1 and TopMetal2
 CORE_VSS = 3.0           # width of the VSS frame
 CORE_CROSSING = 6.0     # gaps above and below the GN feed, where GCT changes layer
+CORE_PARTS_X = CORE_VSS + 1.0   # left edge of pa_clamp and pa_bias
+CORE_REPLICA_JOG = 12.0         # VB's jog to its drop, below the pair's bottom edge
+
+
+def core_columns(damper):
+    """x of the gate jog, the left VSS post and the pair in pa_core."""
+    gate_jog = damper.cell.dbbox().top + 3.0
+    left_post = (gate_jog + CORE_FEED + 2.0, gate_jog + CORE_FEED + 2.0 + CORE_VSS)
+    return gate_jog, left_post, left_post[1] + 2.0 - pair_feed_left()
+
+
+def bias_drops(damper, clamp):
+    """x ranges in pa_bias of the Metal4 drops that bring VB and IBIAS from the pair.
+
+    IBIAS drops straight under its exit from the pair. VB drops just past
+    the clamp, near the end of its own track, so that its track is not
+    stretched along IBIAS and RHA to the pair's middle.
+    """
+    pair_x = core_columns(damper)[2]
+    x1, x2 = pair_replica_exits()["IBIAS"]
+    vb = snap(clamp.cell.dbbox().right + 2.0)
+    return {"VB": (vb, vb + 0.3), "IBIAS": (pair_x + x1 - CORE_PARTS_X, pair_x + x2 - CORE_PARTS_X)}
 
 
 def feed_box(canvas, x1, y1, x2, y2, skip=(0.0, 0.0)):
@@ -1102,13 +1214,10 @@ def draw_core(layout, pair, damper, decap, clamp, bias):
     damp_box = extent(damper)
     damp_half = max(damper.centre - damp_box.left, damp_box.right - damper.centre)
     canvas.place(damper.cell, 0.0, damper.centre, rotation=3)
-    damp_depth = damp_box.top
 
     # Place the pair right of the gate jogs and the VSS post
     pair_box = extent(pair)
-    gate_jog = damp_depth + 3.0
-    left_post = (gate_jog + CORE_FEED + 2.0, gate_jog + CORE_FEED + 2.0 + CORE_VSS)
-    pair_x = left_post[1] + 2.0 - pair.feed_left
+    gate_jog, left_post, pair_x = core_columns(damper)
     canvas.place(pair.cell, pair_x, 0.0)
     pair_right = pair_x + pair_box.right
 
@@ -1148,7 +1257,7 @@ def draw_core(layout, pair, damper, decap, clamp, bias):
     clamp_box = extent(clamp)
     clamp_top = -left_bar - CORE_VSS - 4.0
     clamp_y = clamp_top - clamp_box.top
-    clamp_x = CORE_VSS + 1.0
+    clamp_x = CORE_PARTS_X
     bottom = clamp_y + clamp_box.bottom
 
     def piece(x1, y1, x2, y2, keep_out=None):
@@ -1183,6 +1292,22 @@ def draw_core(layout, pair, damper, decap, clamp, bias):
     canvas.box("Metal1", CORE_VSS - 0.5, bias_y, bias_x + 0.5, bias_y + 1.6)
     bottom = bias_y + bias_box.bottom
     piece(0.0, bottom, CORE_VSS, clamp_y + clamp_box.bottom)
+
+    # Run VB and IBIAS from the pair's exits to the drops into pa_bias on Metal4
+    # Change layer and jog 12 um below the pair, because a jog just under its
+    # bottom edge runs 50 um along the DP track there.
+    switch = pair.exit_y - CORE_REPLICA_JOG
+    for net, (x1, x2) in pair.exits.items():
+        x1, x2 = pair_x + x1, pair_x + x2
+        x = (x1 + x2) / 2
+        canvas.box("Metal2" if net == "VB" else "Metal3", x1, switch - 0.3, x2, pair.exit_y)
+        canvas.box("Metal3", x1, switch - 0.3, x2, switch + 0.3)
+        cuts = ("Via2", "Via3") if net == "VB" else ("Via3",)
+        for cut in cuts:
+            canvas.box(cut, x - 0.095, switch - 0.095, x + 0.095, switch + 0.095)
+        drop1, drop2 = (bias_x + x for x in bias.drops[net])
+        canvas.box("Metal4", min(x1, drop1), switch - 0.3, max(x2, drop2), switch + 0.3)
+        canvas.box("Metal4", drop1, bias_y + bias.drop_top - 0.5, drop2, switch + 0.3)
 
     # Bring GCT down the frame on TopMetal2 to the clamp and pa_bias
     clamp_gct = clamp_y + clamp_track_y("GCT")
@@ -1264,7 +1389,7 @@ def main():
     decap, decap_loop = draw_decap(layout)
     damper, damper_loop = draw_gct_damper(layout)
     clamp = draw_clamp(layout)
-    bias = draw_bias(layout)
+    bias = draw_bias(layout, bias_drops(damper, clamp))
     pair = draw_pair(layout)
     core = draw_core(layout, pair, damper, decap, clamp, bias)
     for canvas in (decap, damper, clamp, bias, pair, core):
