@@ -78,7 +78,7 @@ Second review of the plan
      - Outcome
    * - 1
      - Only the leaf cells are checked, so a fault in the assembled core (EN and FC swapped, a long drain route) would pass every leaf check.
-     - pa_core is drawn, checked and extracted as one block: signoff/pa_core.toml (DRC, LVS, extraction and the pair_ratio row), and every row of the models configuration simulates the extracted core. The replica is still drawn in pa_bias, not in the pair array (signoff/pending, replica_in_array).
+     - pa_core is drawn, checked and extracted as one block: signoff/pa_core.toml (DRC, LVS, extraction and the pair_ratio row), and every row of the models configuration simulates the extracted core. The replica XMR is drawn in the pair array's middle slots (Layout, section The replica).
    * - 2
      - Elements shared at a centre tap must enter the half-circuit at twice their impedance.
      - Held for the plan, and fixed. Tap.shared() doubles the tap's resistances and halves its capacitances, and design_half_circuit enters the bias line at twice its inductance and the package at twice its inductance and resistance. tests/test_halfcircuit.py checks the doubling, and compares the half-circuit with the full two-sided netlist (both transformer models, both tap networks at netlist value, the package) in an ngspice AC sweep from 0.3 to 60 GHz: gate and drain voltages agree within 1e-9 at 2 nH and 0.7 nH of bias line, so every mode seen at the gates and drains has the same natural frequency. With the gate tap left undoubled the responses differ by 31% and the least damping moves from 0.107 to 0.051 at 2 nH. On this design the error lowers the damping instead of raising it, but either direction misjudges the row. The ringing of the two-sided netlist is not compared, because its many overlapping modes make a transient fit less exact than the AC comparison.

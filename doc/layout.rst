@@ -1,7 +1,7 @@
 Layout
 ======
 
-pa_core is drawn by one KLayout script, layout/pa_core.py, from the kit's PCells (library SG13_dev), placed one at a time and wired by hand. Each part is a cell of its own, so that it can be checked alone, and the top cell pa_core places them in the frame of the whole core. The pair array is drawn for the present pa_pair netlist, with the active devices and the neutralising devices in one array and room kept at its middle for the replica fingers of pa_bias. pa_bias is drawn as the netlist stands, without the GCT damper (XCG, XRG), which is its own cell at the GCT entry. Its replica XMR is drawn in pa_bias beside the other thick-oxide devices, not yet in the pair's middle slots.
+pa_core is drawn by one KLayout script, layout/pa_core.py, from the kit's PCells (library SG13_dev), placed one at a time and wired by hand. Each part is a cell of its own, so that it can be checked alone, and the top cell pa_core places them in the frame of the whole core. The pair array is drawn for the present pa_pair netlist, with the active devices and the neutralising devices in one array, and the two fingers of the replica XMR of pa_bias at its middle, so that the bias mirror sees the pair's own gradient. pa_bias is drawn as the rest of its netlist stands, without the GCT damper (XCG, XRG), which is its own cell at the GCT entry.
 
 .. image:: layout.png
    :alt: pa_core as drawn, the GCT damper on the left, the pair array in the middle and the decoupler on the right
@@ -27,26 +27,26 @@ What is drawn
      - 82.4 x 91.3
      - Four cap_cmim of 40 x 40 um from DCT to MID in a 2 x 2 array, their bottom plates abutted on Metal5 and their top plates bridged on TopMetal1, and rppd w=30u l=1.6u from MID to VSS across the entry edge.
    * - pa_gct_damper
-     - 46.2 x 55.1
+     - 46.2 x 55.5
      - cap_cmim of 45 x 45 um from GCT to DMP and rppd w=3.5u l=1.6u from DMP to VSS, drawn in the same way. In the schematic it is still part of pa_bias (XCG, XRG).
    * - pa_clamp
      - 81.2 x 28.1
      - The netlist of pa_clamp as it is: 22 thin-oxide devices in an nMOS row and a pMOS row, one Metal3 track for each net in the channel between them, the two rppd under the VSS rail and the 20 x 20 um cap_cmim beside the rows.
    * - pa_bias
-     - 222.1 x 48.8
-     - The netlist of pa_bias without XCG and XRG: 12 thin-oxide nMOS and pMOS and the five sg13_hv_nmos (XMR, XRL, both sense and reference devices, XMF) in an nMOS row and a pMOS row, one Metal3 track for each of 18 nets in the channel, the two rppd and the rhigh under the VSS rail and the 37 x 37 um cap_cmim beside them.
+     - 216.6 x 52.3
+     - The netlist of pa_bias without XCG, XRG and the replica XMR: 12 thin-oxide nMOS and pMOS and four sg13_hv_nmos (XRL, both sense and reference devices, XMF) in an nMOS row and a pMOS row, one Metal3 track for each of 18 nets in the channel, the two rppd and the rhigh under the VSS rail and the 37 x 37 um cap_cmim beside them.
    * - pa_pair
      - 178.9 x 76.0
-     - The netlist of pa_pair as it is: 45 active and 21 neutralising sg13_hv_nmos w=30u l=0.45u ng=5 a side in six rows of 22 unit slots, a two-finger dummy at each row end, two empty slots in the middle of every row for pa_bias, and the two 17.4 x 17.4 um drain cap_cmim at the drain exits.
+     - The netlist of pa_pair as it is: 45 active and 21 neutralising sg13_hv_nmos w=30u l=0.45u ng=5 a side in six rows of 22 unit slots, a two-finger dummy at each row end, and the two 17.4 x 17.4 um drain cap_cmim at the drain exits. The two middle slots of row 1 in each half hold one finger of the replica XMR of pa_bias between two-finger dummies.
    * - pa_core
-     - 356.3 x 183.2
-     - The frame: the parts above, the port feeds, the VSS frame and the joins between pa_clamp and pa_bias.
+     - 356.7 x 186.7
+     - The frame: the parts above, the port feeds, the VSS frame, the joins between pa_clamp and pa_bias, and the VB and IBIAS lines from the replica to pa_bias.
 
 Both dampers have the same plan. The centre tap enters on TopMetal1 at one edge, above a VSS strap of Metal1 to Metal5 that carries the VSS port of the entry. The rppd lies across that edge, between the strap and the capacitors, with its width along the edge. The current goes up into the top plates, comes back on the Metal5 bottom plates to the resistor head, and returns through the strap under the entry. No VSS metal lies under the bottom plates, because a plate there would bypass the resistor.
 
 In pa_clamp every device has an x slot of its own, so the Metal2 risers of the two rows never share a column. Sources on a rail reach it in Metal1. The ports PD, GCT, EN and FC are Metal3 tracks that end at the left edge, and VDD and VSS are the Metal1 rails.
 
-pa_bias is drawn in the same way, with the ports GCT, EN, FC and IBIAS as Metal3 tracks at the left edge. The five thick-oxide devices sit together at the right end of the nMOS row, 1.2 um further apart than the thin-oxide slots, and XMF alone takes about 70 um of it. The resistors lie in three rows under the VSS rail past the device rows, their heads in columns of their own, and the cap_cmim has its bottom plate tied to the VSS rail on Metal1 to Metal5 and its top plate brought down to the IBIAS track on a stack past its right edge. Every track is 0.3 um of Metal3, GCT and VF too, although they carry the 2 mA of the fast charge while FC is high. Current density is not checked.
+pa_bias is drawn in the same way, with the ports GCT, EN, FC and IBIAS as Metal3 tracks at the left edge. The four thick-oxide devices sit together at the right end of the nMOS row, 1.2 um further apart than the thin-oxide slots, and XMF alone takes about 70 um of it. VB and IBIAS come in from the replica on two Metal4 drops from the cell's top edge, each ending on a Via3 on its own track. IBIAS drops over XMF, under the pair's middle. VB drops 2 um past the clamp's right edge, so its track is extended by only about 4 um past XMM's gate. The resistors lie in three rows under the VSS rail past the device rows, their heads in columns of their own, and the cap_cmim has its bottom plate tied to the VSS rail on Metal1 to Metal5 and its top plate brought down to the IBIAS track on a stack past its right edge. Every track is 0.3 um of Metal3, GCT and VF too, although they carry the 2 mA of the fast charge while FC is high. Current density is not checked.
 
 Floorplan
 ---------
@@ -87,7 +87,9 @@ The inputs enter on the left edge and the outputs leave on the right edge. Each 
 
 The gate feeds run on TopMetal1 and TopMetal2 together, 6 um wide, round the GCT damper and into the pair 1 to 4 um above and below the strap. The drain exits leave the pair on TopMetal2 12 to 14 um from the strap and rise to the drain ports on the same stacked feed.
 
-A VSS frame of Metal1 to Metal5, 3 um wide, joins the pair's VSS bar at its left end and its cap post at its right end to the VSS straps of the two entries, passing outside the feeds. pa_clamp sits under the left part of the frame and pa_bias under pa_clamp, their left edges in line, so that EN, FC and VDD are joined by three Metal2 columns in the 1 um between the frame and the two cells. Their VSS rails are tied to the frame on Metal1. pa_bias is wider than the room under the pair, so it is placed below the pair and the clamp, and the core grows downwards to 183.2 um.
+A VSS frame of Metal1 to Metal5, 3 um wide, joins the pair's VSS bar at its left end and its cap post at its right end to the VSS straps of the two entries, passing outside the feeds. pa_clamp sits under the left part of the frame and pa_bias under pa_clamp, their left edges in line, so that EN, FC and VDD are joined by three Metal2 columns in the 1 um between the frame and the two cells. Their VSS rails are tied to the frame on Metal1. pa_bias is wider than the room under the pair, so it is placed below the pair and the clamp, and the core grows downwards to 186.7 um.
+
+VB and IBIAS leave the pair at its bottom edge, in the middle of the array, and cross the empty space under the pair to pa_bias. 12 um below the pair both change to Metal4. IBIAS then drops straight to its track, and VB jogs left to its drop past the clamp. The jog is kept 12 um below the pair because, just under its edge, it would run 50 um along the pair's bottom DP track.
 
 GCT reaches both cells from the entry down the frame on TopMetal2 and drops to each cell's GCT track on a stack at its left edge. The GN feed crosses that path on both top metals and the frame takes Metal1 to Metal5 at the edge, so GCT passes under the feed on a Metal5 column beside the frame. It changes layer in 6 um gaps above and below the feed, which keep the 2 um TopMetal2 spacing to it, and the GP side keeps the same gaps so that the feeds stay mirrored.
 
@@ -96,7 +98,7 @@ The pair array
 
 The array has two halves, mirror images about the centre VSS strap at y = 0, and the lower half is the upper half with the two sides exchanged. A unit drawn for side A is a P device in the upper half and an N device in the lower half, so each x slot holds a P unit in one half and an N unit in the other, both sides have the same centroid in x and in y, and every route of the P side is the mirror image of the N side's. The exceptions are the x positions of the collectors, which sit side by side, and of the row 1 gate crossings described below.
 
-Each half has three rows of 22 unit slots, every unit an sg13_hv_nmos w=30u l=0.45u ng=5 with its fingers along y, and a two-finger dummy at each row end. The middle two slots of every row are left empty for the replica fingers of pa_bias, which would then see the array's own gradient. They are still empty, and XMR is drawn in pa_bias. The units of each row follow a four-slot pattern, mirrored about the middle, where M is an active device and N a neutraliser, and the letter is the side of its gate:
+Each half has three rows of 22 unit slots, every unit an sg13_hv_nmos w=30u l=0.45u ng=5 with its fingers along y, and a two-finger dummy at each row end. The middle two slots of every row carry the gate collectors, and those of row 1 also hold the replica, which is described below. The units of each row follow a four-slot pattern, mirrored about the middle, where M is an active device and N a neutraliser, and the letter is the side of its gate:
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +148,129 @@ Every finger is contacted at its gate end, and the contacts are strapped on Meta
 
 Row 1's gates all go to the two tracks next to the centre strap, one in each half, so a row 1 unit with its gate on side B crosses the strap to the other half's track. The two halves cross in different parts of the slot, 1.25 um apart. Gate and drain tracks are on different top metals and lie apart in y, so no gate track lies over a drain track. Two tracks of one kind in one channel are 4 um apart, and the outer drain tracks of row 3 are 8 um apart, beyond the reach of the extraction's sideways coupling.
 
-Two TopMetal1 gate collectors, 2.6 um wide, run the height of the array in the empty middle slots, GP to the left of GN, and join every gate track of their net, so each gate track is fed from its centre. Where a collector passes a gate track of the other net, that track is cut and bridged on TopMetal2. The GP and GN feeds come in on TopMetal2 over the two row 1 tracks and end just past the collectors. The drain tracks run to two TopMetal1 drain collectors, 3 um wide and 6 um apart, beyond the right end of the array, and the DP and DN exits continue two of the tracks over the drain cap_cmim, which sit 8.5 um further right with a VSS post beside them. VSS bars of Metal1 to Metal3 join the strap ends at both ends of the array.
+Two TopMetal1 gate collectors, 2.6 um wide, run the height of the array in the middle slots, GP to the left of GN, and join every gate track of their net, so each gate track is fed from its centre. Where a collector passes a gate track of the other net, that track is cut and bridged on TopMetal2. The GP and GN feeds come in on TopMetal2 over the two row 1 tracks and end just past the collectors. The drain tracks run to two TopMetal1 drain collectors, 3 um wide and 6 um apart, beyond the right end of the array, and the DP and DN exits continue two of the tracks over the drain cap_cmim, which sit 8.5 um further right with a VSS post beside them. VSS bars of Metal1 to Metal3 join the strap ends at both ends of the array.
+
+The replica
+-----------
+
+The replica XMR of pa_bias (w=12u ng=2 in its netlist) is drawn as two one-finger sg13_hv_nmos w=6u l=0.45u, one in row 1 of each half, centred in the two middle slots. The two fingers are mirror images about the centre strap, so the replica has the pair's centroid in x and in y and sees the same gradient. Each finger has a two-finger dummy on each side, 0.55 um away as between the units, with their gates and strips on the strap. The dummies sit under the gate collectors and the replica in the 1.66 um between them. LVS merges the two fingers into XMR and drops the shorted dummies, so the schematic is unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 64
+
+   * - Net
+     - Layer
+     - Route
+   * - VSS
+     - Metal1
+     - The source strip runs to the centre strap past the gate contact, as in the units.
+   * - VB
+     - Metal2
+     - A line over the source strip from the finger's drain end, past the gate contact, to the strap, where the two halves join. In the lower half it continues down the array.
+   * - IBIAS
+     - Metal3
+     - A line over the drain strip from Via1 and Via2 at the drain end to the strap, where the two halves join. In the lower half it continues down the array.
+
+VB and IBIAS leave the lower half at its bottom edge between the two gate collectors, about 0.27 um clear of each. They never pass under a collector, so they stay out of every place where a TopMetal2 drain track crosses a gate collector, which is where a gate couples to its own side's drain in the room. On the way out they cross the lower half's four drain tracks (DP, DN, DN and DP from the strap outwards) and its two outer gate tracks (GN on its TopMetal2 bridge, then GP). The Metal2 and Metal3 lines are the lowest that can be used, to keep them far from the TopMetal2 drain tracks. Both halves' row 1 wiring is the same, so each net meets the P side in one half where it meets the N side in the other. Only the exit through rows 2 and 3 and below the pair has no mirror image.
+
+The wiring capacitance between the replica's nets and the pair, from ``signoff extract signoff/pa_core.toml pa_core`` on commit c2f69ba, is:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Net
+     - GP (fF)
+     - GN (fF)
+     - DP (fF)
+     - DN (fF)
+   * - VB
+     - 0.34
+     - 0.20
+     - 0.19
+     - 0.07
+   * - IBIAS
+     - 0.43
+     - 0.31
+     - 0.14
+     - 0.09
+
+The sides differ by 0.26 fF on the gates and 0.17 fF on the drains, less than the core's own difference of about 1 fF between GN and GP, and every same-side and opposite-side coupling between gate and drain is within 0.02 fF of its value before the move. The extraction does not model gradients, so no figure here shows what the move gains in matching.
+
+The table compares the whole amplifier on the extracted core before the move (commit 7343c48) and after it (commit c2f69ba). pair_ratio is from ``signoff run signoff/pa_core.toml`` and the rest from ``signoff sim signoff/divotpa.toml BENCH --corner CORNER``, all at nominal. The mismatch samples of idle and wake are not compared, because the two extractions name and order the instances differently, so each fixed-seed sample draws differently.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 16 16 16
+
+   * - Figure
+     - Bench
+     - Corner
+     - 7343c48
+     - c2f69ba
+   * - pair_ratio
+     - core
+     - tt, ss_hot
+     - 126.82, 121.90
+     - 126.82, 121.90
+   * - Gain at 2.45 GHz (dB)
+     - gain
+     - tt, ss_hot
+     - 14.298, 12.403
+     - 14.296, 12.402
+   * - s11 at 2.45 GHz (dB)
+     - gain
+     - tt, ss_hot
+     - -19.846, -19.772
+     - -19.808, -19.808
+   * - Gain over the band (dB)
+     - sparam
+     - tt, ss_hot
+     - 14.019, 12.139
+     - 14.016, 12.138
+   * - s12 (dB)
+     - sparam
+     - tt, ss_hot
+     - -43.847, -45.603
+     - -43.852, -45.607
+   * - mu_min
+     - sparam
+     - tt, ss_hot
+     - 1.0020, 1.0019
+     - 1.0020, 1.0019
+   * - Least damping
+     - cmstab
+     - tt, ss_hot
+     - 0.1214, 0.1109
+     - 0.1218, 0.1112
+   * - Least damping, twice the inter-winding capacitance
+     - cmstab
+     - tt, ss_hot
+     - 0.0986, 0.0893
+     - 0.0986, 0.0893
+   * - Quiescent power (mW)
+     - idle
+     - tt, ss_hot
+     - 14.035, 11.911
+     - 14.032, 11.909
+   * - IBIAS headroom (V)
+     - idle
+     - tt, ss_hot
+     - 0.4819, 0.3702
+     - 0.4819, 0.3702
+   * - VB overshoot after a 5% IBIAS step (%)
+     - biasstep
+     - tt, ss_hot
+     - 2.19, 2.55
+     - 2.22, 2.58
+   * - Wake-up (ns)
+     - wake
+     - tt, ss_cold
+     - 99.54, 133.42
+     - 99.54, 133.83
+
+Apart from the servo's overshoot, every figure moves by less than 0.5%. s11 moves by 0.04 dB at both corners. A scratch run of gain at tt, with only the capacitances on GP and GN of c2f69ba put into the netlist of 7343c48, gives the same s11 to three decimals, so the shift comes from the 0.5 to 0.8 fF that VB and IBIAS add on each gate. VB's extra wiring raises the overshoot from 2.19 to 2.22% at tt and from 2.55 to 2.58% at ss_hot, against the row's 10%, and the wake-up at ss_cold by 0.4 ns. The twice-capacitance damping, a stretch row, is under its 0.1 both before and after.
 
 Damper loop inductance
 ----------------------
@@ -219,6 +343,8 @@ Every part was checked by the sign-off with a configuration of kind analog that 
      - density, antenna
 
 The sign-off runs no density rules on a cell without density = true and no antenna rules. The checks of the whole core are signoff/pa_core.toml, which the CI runs beside the models configuration.
+
+With the replica in the pair array, ``signoff run signoff/pa_core.toml`` on commit c2f69ba found no DRC violation, and LVS matched 74 devices and 37 nets on both sides. The parts alone were not checked again. pa_pair now holds the replica, whose VB and IBIAS carry no label in it, and pa_bias lacks XMR, so each would need a one-off schematic of its own.
 
 Flat LVS of the core found two faults of the frame that the parts alone could not show, and both are mended in this revision. The TopMetal2 column that brought GCT down the left edge to pa_clamp crossed the GN feed and shorted GCT to GN, which DRC does not see. The GCT damper was still drawn with the rppd of w=4.3u, where the netlist now has w=3.5u.
 
@@ -296,38 +422,56 @@ The first array had one contact for each source column, a single Via1 and Via2 a
 Extracted core
 --------------
 
-signoff/pa_core.toml is the core's own configuration, of kind analog. It runs DRC, LVS and the extraction of the drawn core against cells/pa_core.spice with its four parts, and one row on the core alone: the current of each side of the pair over IBIAS (pair_ratio, 90 to 140), with both drains on the supply and the gates on the centre tap through the windings' resistance. Its run on commit e01f413 ended SIGNOFF PASS with a ratio of 121.9 to 132.4 over the five corners (``signoff run signoff/pa_core.toml``, 2026-12-22).
+signoff/pa_core.toml is the core's own configuration, of kind analog. It runs DRC, LVS and the extraction of the drawn core against cells/pa_core.spice with its four parts, and one row on the core alone: the current of each side of the pair over IBIAS (pair_ratio, 90 to 140), with both drains on the supply and the gates on the centre tap through the windings' resistance. Its run on commit e01f413 ended SIGNOFF PASS with a ratio of 121.9 to 132.4 over the five corners (``signoff run signoff/pa_core.toml``, 2026-12-22). The run on commit c2f69ba, with the replica in the pair array, also ended SIGNOFF PASS with the same ratios to five digits as a run on 7343c48 (126.82 at tt, 121.90 at ss_hot). Only capacitances and the replica's junction areas changed, so the DC ratio was not expected to move.
 
-``signoff extract signoff/pa_core.toml pa_core`` on commit e01f413 gives 869 transistors: 779 sg13_hv_nmos fingers (684 of the pair, 95 of pa_bias), 19 sg13_lv_nmos and 71 sg13_lv_pmos, besides 9 cap_cmim, 7 rppd and one rhigh. The wiring capacitance on the ports and on GB, summed over every capacitor that the netlist puts on the net, is:
+``signoff extract signoff/pa_core.toml pa_core`` on commit c2f69ba gives 877 transistors: 787 sg13_hv_nmos fingers (692 of the pair array with its 32 dummy fingers, the 2 of the replica and 93 of pa_bias), 19 sg13_lv_nmos and 71 sg13_lv_pmos, besides 9 cap_cmim, 7 rppd and one rhigh. The wiring capacitance on the ports, on VB and on GB, summed over every capacitor that the netlist puts on the net, is given below. The first column is commit 7343c48, which has the same design as e01f413, with the replica in pa_bias.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 16 70
+   :widths: 14 14 14 58
 
    * - Net
-     - Total (fF)
-     - Largest parts (fF)
+     - 7343c48 (fF)
+     - c2f69ba (fF)
+     - Largest parts on c2f69ba (fF)
    * - GP
      - 398.1
-     - VSS 237.9, GN 55.5, DP 52.1, DN 50.3
+     - 398.7
+     - VSS 237.8, GN 55.5, DP 52.0, DN 50.3, IBIAS 0.4, VB 0.3
    * - GN
      - 399.2
-     - VSS 237.0, GP 55.5, DN 51.9, DP 50.4
+     - 399.6
+     - VSS 236.9, GP 55.5, DN 51.9, DP 50.4, IBIAS 0.3, VB 0.2
    * - DP
      - 331.0
-     - VSS 196.5, GP 52.1, GN 50.4, DN 26.5
+     - 331.1
+     - VSS 196.2, GP 52.0, GN 50.4, DN 26.5, VB 0.2, IBIAS 0.1
    * - DN
      - 330.4
-     - VSS 196.2, GN 51.9, GP 50.3, DP 26.5
+     - 330.4
+     - VSS 196.1, GN 51.9, GP 50.3, DP 26.5, IBIAS 0.1, VB 0.1
+   * - IBIAS
+     - 55.0
+     - 62.5
+     - VSS 26.0, VB 11.4, SD 9.2, SS 5.9, RHA 3.5
+   * - VB (pa_bias)
+     - 38.4
+     - 50.8
+     - VSS 18.0, IBIAS 11.4, RHA 10.0, NS 2.4
    * - GCT
      - 55.6
-     - VSS 32.4, GN 4.1, the damper's middle node 3.9, EN 3.8
+     - 55.2
+     - VSS 32.2, GN 4.1, the damper's middle node 3.9, EN 3.8
    * - GB (pa_bias)
      - 63.8
-     - VF 42.6, NP 6.2, VSS 5.2, PH 2.8
+     - 62.2
+     - VF 41.8, NP 5.4, VSS 5.2, PH 2.8
    * - DCT
      - 41.1
+     - 41.1
      - the decoupler's middle node 19.1, VSS 12.6, DP 4.6, DN 4.6
+
+VB and IBIAS gain about 12 and 7 fF of wiring, most of it to VSS along the 100 to 160 um from the array's middle to their tracks in pa_bias. VB drives about 30 um2 of thick-oxide gate (XMR, XRL and XMM), and IBIAS carries the 2 pF of XCD.
 
 As in the pair alone, most of the gate and drain figures are the devices' own fringe capacitance, which Magic returns as wiring because the extracted devices carry pre_layout=0. The frame adds about 18 fF to VSS on each gate and 26 fF on each drain over the pair extracted alone.
 
@@ -336,7 +480,7 @@ GB is the bias side of the gate centre tap. The bypass switch XBP, its dummy XBD
 Simulating the extracted core
 -----------------------------
 
-Magic extracts every finger of a multi-finger device as a device of its own, so the core reads as 869 transistors where the CI budget allows 150. ``make extract`` runs ``signoff extract`` and then layout/merge_fingers.py, which merges the fingers that are exactly in parallel (same gate, bulk, model, width and length, source and drain on the same two nets in either order) into one instance with m set to their count. The models configuration simulates that netlist through ``extracted`` in its pa_core entry, and the sign-off checks that it matches the schematic. It holds 51 transistors. Capacitors and resistors pass through unchanged.
+Magic extracts every finger of a multi-finger device as a device of its own, so the core reads as 877 transistors where the CI budget allows 150. ``make extract`` runs ``signoff extract`` and then layout/merge_fingers.py, which merges the fingers that are exactly in parallel (same gate, bulk, model, width and length, source and drain on the same two nets in either order) into one instance with m set to their count. The models configuration simulates that netlist through ``extracted`` in its pa_core entry, and the sign-off checks that it matches the schematic. It holds 51 transistors. Capacitors and resistors pass through unchanged.
 
 Currents, charges and the kit's per-instance gate resistance scale with m exactly as N instances in parallel do. The junctions are summed per net over each group and shared equally over its instances. tests/test_merge_fingers.py runs a small core in ngspice both ways and finds the DC current and both admittances equal to 1e-11. Two things differ from Magic's own netlist:
 
@@ -358,5 +502,4 @@ In the netlist that ``signoff extract`` writes, the neutraliser fingers carry mo
 Not drawn yet
 -------------
 
-- The replica XMR in the pair array's middle slots. It is drawn in pa_bias, beside the other thick-oxide devices, so it does not see the array's gradient. Moving it needs VB and IBIAS brought up from pa_bias into the array, past the lower half's drain tracks.
-- pa_bias in the room under the pair. At 222 um it is wider than the room, so the core is taller than planned.
+- pa_bias in the room under the pair. At 216.6 um it is wider than the room, so the core is taller than planned.
