@@ -16,7 +16,7 @@ XID2 FCD FCB VDD VDD sg13_lv_pmos w=2u l=0.13u ; twice the nMOS
 * conductance is high, so XPH lifts the drain back to about VB wherever the supply
 * leaves headroom to spare. In power-down VB is held at VSS, so IBIAS draws only
 * leakage.
-XMR IBIAS VB VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 ; two unit fingers, 1/100 of a side
+XMR IBIAS VB VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 ; two unit fingers against the 225 of a side
 XCV VB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ; holds VB at VSS in power-down
 XCD IBIAS VSS cap_cmim w=37u l=37u ; 2 pF, the loop's dominant pole, 56 degrees of phase margin or more
 
