@@ -172,3 +172,68 @@ Input match on the extracted core
 ---------------------------------
 
 On the extracted core S11 at ff_cold rose to -9.19 dB with the 0.8 and 3.1 nH balun (whole sign-off run of 2026-12-22 on the extracted core). The extraction adds about 400 fF of wiring to each gate. A grid of primary and secondary inductances was run with sparam at four corners and sweep at ss_hot and ff_cold. P1dB at ss_hot falls with the secondary (9.35, 9.09, 8.95 and 8.80 dBm at 3.1, 3.0, 2.95 and 2.9 nH) while S11 at ff_cold improves (-9.2, -11.9, -13.8 and -16.3 dB). The balun is now 0.75 and 2.95 nH.
+
+Load mismatch at ff_cold on the extracted core
+----------------------------------------------
+
+On the extracted core the differential kick into VSWR 2 loads at ff_cold read 0.0987 at 45 degrees and 0.0956 at 90 degrees, near 6.6 GHz (make vswr on commit 7343c48). The mode is the output transformer's leakage with the drain tuning. A series rppd and cap_cmim from RFOUT to VSS in pa_match damps it. Five sizes were run at ff_cold with dmkick_vswr at 45 and 90 degrees, and outloss and gain at ff_cold and ss_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Snubber
+     - Least damping, 45 and 90 degrees
+     - Output loss, ff_cold and ss_hot (dB)
+     - Gain at ss_hot (dB)
+   * - 100 ohm, 0.2 pF
+     - 0.112
+     - 1.348, 1.418
+     - 11.76
+   * - 50 ohm, 0.4 pF
+     - 0.123
+     - 1.502, 1.648
+     - 11.11
+   * - 150 ohm, 0.12 pF
+     - 0.105
+     - 1.289, 1.317
+     - 12.03
+   * - 70 ohm, 0.1 pF
+     - 0.100
+     - 1.243, 1.237
+     - 12.15
+   * - 100 ohm, 0.1 pF
+     - 0.101
+     - 1.253, 1.255
+     - 12.13
+
+The last is the one used. All 16 loads at ss_hot and ff_cold then read 0.101 or more, and mu_min rises from 1.0019 to 1.0040. It costs 0.27 dB of gain at ss_hot.
+
+Power-down leakage of the fast-charge mirror
+--------------------------------------------
+
+The power-down current at ff_hot was 1.25 uA against the 1 uA budget, about 1.05 uA of it the off leakage of XP2, 200 um of thin-oxide PMOS at 0.13 um. At 0.2 um, with XP1 at the same length to keep the mirror ratio, it is 0.49 uA on the schematic, and at 0.3 um 0.37 uA, with the fast-charge phase and the wake time unchanged (signoff sim idle, clamp and wake at ff_hot and ss_cold on the schematic, 2026-12-22). Both devices are now 0.2 um.
+
+The replica's route out of the pair array
+-----------------------------------------
+
+The first route of VB from the replica in the pair array extended VB's track in pa_bias by about 50 um along IBIAS and RHA, which raised VB's wiring from 38 to 67 fF and VB to IBIAS from 11 to 25 fF. VB now jogs below the pair to a drop just past the clamp, so its track grows by 4 um, and VB reads 50.8 fF (11.4 fF to IBIAS). A jog just under the pair's bottom edge ran along the DP track and gave 0.57 fF from VB to DP, so the jog is 12 um below the pair (0.19 fF).
+
+The model bench's fixture written over a model file
+---------------------------------------------------
+
+The model bench writes its own fixture. Its writer's loop variable reused the name of its output path, so the first four-corner run wrote the fixture over models/xfmr_out.spice, which then included itself, and ngspice crashed at every corner. The output path now has a name of its own, and tests/test_model.py holds the case.
+
+Block levels entered by a rising step
+-------------------------------------
+
+The model's smoothness comes from two levels at 6 dB and 0 dB below saturation. Entered by a 6 dB rising step, the 0 dB level read 0.23 dB below the sweep at the same input at tt, because the gate bias recovers over about 75 ns, and the model's P1dB error was 0.73 dB at tt and 0.83 dB at ff_hot. The 0 dB level is now entered from the +7 dBm overdrive, where it reads within 0.01 dB of the sweep at tt, and the errors are 0.16 and 0.27 dB on the schematic. The order was chosen once, at tt, for every corner.
+
+AM-PM in the model
+------------------
+
+A phase term of the Rapp form, sized from the +7 dBm run, gave +0.8 degrees at tt against the transistors' rise of 12.2 degrees by -2 dBm input and their fall to -4.0 degrees at +7 dBm. A term of that form moves one way only, so it can't follow the rise and fall, and the model carries no AM-PM. OpenVAF also builds for the host's CPU by default, so the Makefile and the test compile with --target_cpu generic.
+
+The circuit fault of the model
+------------------------------
+
+The planned circuit fault, one replica finger in place of two, needs one of the two fingers of the drawn replica taken out of the circuit. Left on the VSS strap with its gate on VB, that finger is not a shorted dummy, so LVS refuses the layout. The fault is now the replica drawn and entered at 0.5 um instead of the pair's 0.45 um. LVS matches, and pair_ratio rises from 126.8 to 166.0 at tt and from 132.4 to 195.0 at ff_cold. On the extracted core at tt the model bench then reads 15.31 mA of supply current against 11.66 mA and 15.22 dB of gain against 14.30 dB (signoff sim model at tt on the patched layout, 2026-12-22).
