@@ -95,9 +95,9 @@ Run the tests and the whole sign-off (this is the test command that CI runs):
 
     make check
 
-`make check` draws the core (`make layout`), extracts it (`make extract`, which runs `signoff extract` and merges the parallel fingers of the extracted netlist), and then runs `signoff run` on each configuration in signoff/: pa_core.toml, the drawn core's own checks and row, and divotpa.toml, every row of the specification on the whole amplifier with the extracted core.
+`make check` compiles the behavioural model with OpenVAF (`make model`, into build/models/divotpa.osdi, which every run of the configuration loads), draws the core (`make layout`), extracts it (`make extract`, which runs `signoff extract` and merges the parallel fingers of the extracted netlist), and then runs `signoff run` on each configuration in signoff/: pa_core.toml, the drawn core's own checks and row, and divotpa.toml, every row of the specification on the whole amplifier with the extracted core.
 
-Both commands install the Python packages of requirements.txt first. Three more targets run outside CI and record their tables in doc/crossings.rst: `make crossings` (each block's shortest bench at the crossings of the specification's ranges beyond the five corners), `make vswr` (the differential kick into VSWR 2 loads at eight phases) and `make mismatch` (30 mismatch samples of sparam and cmstab). `make gate-resistance` reads the pair's gate resistance on the extracted core and on the schematic (doc/layout.rst). While you work on one bench, run it at one corner, for example `signoff sim signoff/divotpa.toml sweep --corner tt`. Each run leaves its deck, log and waveforms in build/signoff/.
+Both commands install the Python packages of requirements.txt first. Three more targets run outside CI and record their tables in doc/crossings.rst: `make crossings` (each block's shortest bench at the crossings of the specification's ranges beyond the five corners), `make vswr` (the differential kick into VSWR 2 loads at eight phases) and `make mismatch` (30 mismatch samples of sparam and cmstab). `make model-records` runs the model's AM-AM and AM-PM over 40 input levels and its wake-up at the five corners (doc/model.rst). `make plots` draws the datasheet's plots from the last sign-off run. `make gate-resistance` reads the pair's gate resistance on the extracted core and on the schematic (doc/layout.rst). While you work on one bench, run it at one corner, for example `signoff sim signoff/divotpa.toml sweep --corner tt`. Each run leaves its deck, log and waveforms in build/signoff/.
 
 ## Blocks
 
@@ -134,8 +134,9 @@ The benches in benches/ share one fixture (benches/fixture.spice): 1 nH and 0.1 
 | overstress | device peaks with PD high and the rated 3 dBm input | 4.8 s |
 | outloss | loss of the output transformer with pa_match, and its drain-to-drain resistance | 0.8 s |
 | biasstep | overshoot of VB after a 5% step in IBIAS (the replica servo's stability) | 8.3 s |
+| model | the behavioural model's parameters from short block runs, then the model's and the transistors' power sweeps and the P1dB difference | about 105 s |
 
-The times are wall-clock times of `signoff sim` at tt on commit 244fc59, on the schematic, one bench after the other, on an 8-core machine. On the extracted core the sweep at tt takes 62.7 s (about 0.98 ms a timepoint), and the whole models sign-off of commit e01f413 took about 4.5 minutes, its spec check 154 s. pa_core's own configuration adds the core bench, DRC, LVS and extraction.
+The times are wall-clock times of `signoff sim` at tt on commit 244fc59, on the schematic, one bench after the other, on an 8-core machine, and the model bench's on the schematic from its first five-corner run. On the extracted core the sweep at tt takes 62.7 s (about 0.98 ms a timepoint), and the whole models sign-off of commit e01f413 took about 4.5 minutes, its spec check 154 s. pa_core's own configuration adds the core bench, DRC, LVS and extraction.
 
 ## Common-mode stability
 
@@ -145,4 +146,4 @@ The GCT network holds the damper at the tap and the bias side behind its isolati
 
 ## Tests
 
-`python3 -m pytest -q tests` runs the measurement tests and the solver tests. The solver tests reproduce the published Section III roots (40.94 GHz damped, 23.45 GHz unstable) and the Section IV-B root (30.72 GHz), compare a bare half-circuit's ringing in ngspice with the solver, show that the half-circuit with its doubled shared elements responds exactly as the full two-sided netlist does, check that a capacitor across the drains leaves the common-mode two-port unchanged, and hold a mismatch case in which a cancelled factor once counted as a second root. The S-parameter tests check the stability factor against hand-worked two-ports, and the ringing tests check the damped-sinusoid fit of the kick benches. tests/test_crossings.py checks the tables of the outside-CI targets, tests/test_loop_inductance.py the damper loop estimate of the layout, tests/test_merge_fingers.py the merge of the extracted fingers (also in ngspice), and tests/test_tap_fit.py the centre-tap fits. tests/faults holds the planted faults that the sign-off applies to a copy of the project: a VSS shield under the GCT damper's capacitor in the layout (gct_damper_shield, caught by the damping row) and a match capacitor entered 2.5 um wide in pa_match (match_cap_width, caught by the output_loss row).
+`python3 -m pytest -q tests` runs the measurement tests and the solver tests. The solver tests reproduce the published Section III roots (40.94 GHz damped, 23.45 GHz unstable) and the Section IV-B root (30.72 GHz), compare a bare half-circuit's ringing in ngspice with the solver, show that the half-circuit with its doubled shared elements responds exactly as the full two-sided netlist does, check that a capacitor across the drains leaves the common-mode two-port unchanged, and hold a mismatch case in which a cancelled factor once counted as a second root. The S-parameter tests check the stability factor against hand-worked two-ports, and the ringing tests check the damped-sinusoid fit of the kick benches. tests/test_crossings.py checks the tables of the outside-CI targets, tests/test_loop_inductance.py the damper loop estimate of the layout, tests/test_merge_fingers.py the merge of the extracted fingers (also in ngspice), tests/test_tap_fit.py the centre-tap fits, tests/test_model.py and tests/test_model_osdi.py the model's parameter extraction and the compiled model in ngspice, and tests/test_plots.py the plot generator's reading of the records. tests/faults holds the planted faults that the sign-off applies to a copy of the project: a VSS shield under the GCT damper's capacitor in the layout (gct_damper_shield, caught by the damping row) a match capacitor entered 2.5 um wide in pa_match (match_cap_width, caught by the output_loss row), and, in signoff/pa_core.toml, the replica drawn and entered at 0.5 um (replica_length, caught by the pair_ratio row), which moves the model's supply current and gain.
