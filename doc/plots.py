@@ -1,6 +1,6 @@
 """Datasheet plots from a sign-off run.
 
-Generates doc/sweep.png, pae.png, sparam.png, wake.png and cmroots.png from
+Generates doc/sweep.png, pae.png, sparam.png, wake.png, cmroots.png and model.png from
 the records of one sign-off run (build/signoff/divotpa unless --run names
 another). The PNGs must be generated again, with `make plots`, after a
 sign-off run.
@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from divotpa import benchpost, cmstab, measure, sparam  # noqa: E402
+from divotpa import benchpost, cmstab, measure, model, sparam  # noqa: E402
 from divotpa.benchpost import RATED_INPUT_DBM  # noqa: E402
 from divotpa.halfcircuit import (Device, Tap, least_damped,  # noqa: E402
                                  natural_frequencies)
@@ -286,6 +286,22 @@ def read_roots(path):
     return ratios, frequencies, least, figures
 
 
+def read_model(folder):
+    """The model's and the transistors' sweeps of the model bench at one corner."""
+    sweeps = []
+    for name in ("sweep_model.dat", "sweep_transistors.dat"):
+        path = Path(folder) / name
+        if not path.is_file():
+            _fail(path, "no such record")
+        try:
+            sweeps.append(model.read_sweep(path))
+        except (ValueError, IndexError) as error:
+            raise _named(path, error) from None
+    if sweeps[0].pin.size != sweeps[1].pin.size or np.any(np.abs(sweeps[0].pin - sweeps[1].pin) > 1e-6):
+        _fail(folder, "the model's and the transistors' sweeps differ in level")
+    return tuple(sweeps)
+
+
 # Records of the whole run
 
 def load(run):
@@ -311,6 +327,7 @@ def load(run):
                 spec / "cmstab" / corner / "command.log")
         attempt(("cmring", corner), read_figures, spec / "cmring" / corner,
                 spec / "cmring" / corner / "post.log", ["ring_zeta", "ring_ghz"])
+        attempt(("model", corner), read_model, spec / "model" / corner, spec / "model" / corner)
     for corner in WAKE_CORNERS:
         attempt(("wake", corner), read_wake, spec / "wake" / corner,
                 spec / "wake" / corner)
@@ -477,7 +494,33 @@ def draw_cmroots(records, title):
             "cmroots.png")
 
 
-DRAWINGS = (draw_sweep, draw_pae, draw_sparam, draw_wake, draw_cmroots)
+def draw_model(records, title):
+    figure, (left, right) = _pyplot().subplots(1, 2, figsize=FIGURE_SIZE)
+    for corner in CORNERS:
+        behavioural, transistors = records[("model", corner)]
+        line, = left.plot(transistors.pin, transistors.pout, marker=".", label=corner)
+        left.plot(behavioural.pin, behavioural.pout, linestyle="--", color=line.get_color())
+    behavioural, transistors = records[("model", "tt")]
+    for sweep, style, label in ((transistors, "-", "transistors"), (behavioural, "--", "model")):
+        shift = [wrap_degrees(phase - sweep.phase[0]) for phase in sweep.phase]
+        right.plot(sweep.pin, shift, linestyle=style, marker=".", label=label)
+
+    # Axes
+    left.set_xlabel("Available input power (dBm)")
+    left.set_ylabel("Output power (dBm)")
+    left.legend(fontsize=7, title="solid transistors, dashed model", title_fontsize=7)
+    right.set_xlabel("Available input power (dBm)")
+    right.set_ylabel("Output phase from the lowest level (deg), tt")
+    right.legend(fontsize=8)
+    _finish(figure, (left, right), f"Behavioural model against the transistors, {title}", "model.png")
+
+
+def wrap_degrees(degrees):
+    """A phase difference folded into -180 to 180 degrees."""
+    return (degrees + 180.0) % 360.0 - 180.0
+
+
+DRAWINGS = (draw_sweep, draw_pae, draw_sparam, draw_wake, draw_cmroots, draw_model)
 
 
 def main(argv=None):

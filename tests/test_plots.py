@@ -240,3 +240,22 @@ def test_main_fails_without_a_run(tmp_path, capsys):
     (tmp_path / "spec").mkdir()
     assert plots.main(["--run", str(tmp_path)]) == 1
     assert "no plot drawn" in capsys.readouterr().err
+
+
+# Model bench sweeps
+
+def test_model_sweeps_missing_fail(tmp_path):
+    with pytest.raises(plots.RecordError, match="sweep_model.dat"):
+        plots.read_model(tmp_path)
+
+
+def test_model_sweeps_garbled_fail(tmp_path):
+    (tmp_path / "sweep_model.dat").write_text("time v(rfout)\n0 0.1\n")
+    (tmp_path / "sweep_transistors.dat").write_text("time v(rfout)\n0 0.1\n")
+    with pytest.raises(plots.RecordError, match="sweep_model.dat"):
+        plots.read_model(tmp_path)
+
+
+@pytest.mark.parametrize("degrees, folded", [(190.0, -170.0), (-190.0, 170.0), (12.5, 12.5)])
+def test_phase_folds_into_half_turns(degrees, folded):
+    assert plots.wrap_degrees(degrees) == pytest.approx(folded)
