@@ -150,7 +150,7 @@ The long benches are not run at the crossings: sweep (p1db, pae, psat, the devic
 
 .. begin crossings (written by make crossings, edits here are lost)
 
-These figures are from ``make crossings`` on commit 244fc59aa9, run on 2026-12-22. It took 1.6 minutes of wall-clock time with three simulations at a time.
+These figures are from ``make crossings`` on commit c89b3d93d9, run on 2026-12-22. It took 2.0 minutes of wall-clock time with three simulations at a time.
 
 .. list-table::
    :header-rows: 1
@@ -168,101 +168,101 @@ These figures are from ``make crossings`` on commit 244fc59aa9, run on 2026-12-2
    * - pa_pair
      - gain (gain.gain_db)
      - at least 10 dB
-     - 11.413
-     - 11.466
-     - 13.711
-     - 11.523
-     - 13.835
+     - 12.725
+     - 12.75
+     - 14.996
+     - 12.211
+     - 14.557
      - met
    * - pa_pair
      - mu_min (sparam.mu_min)
      - at least 1
-     - 1.0022
-     - 1.0022
-     - 1.0022
-     - 1.0019
-     - 1.0019
+     - 1.0052
+     - 1.0052
+     - 1.0052
+     - 1.004
+     - 1.0039
      - met
    * - pa_pair
      - s11 (sparam.s11_db)
      - at most -10 dB
-     - -20.232
-     - -20.418
-     - -31.061
-     - -20.418
-     - -14.801
+     - -16.224
+     - -20.142
+     - -21.474
+     - -16.141
+     - -12.602
      - met
    * - pa_pair
      - s12 (sparam.s12_db)
      - at most -20 dB
-     - -40.818
-     - -40.261
-     - -40.305
-     - -40.699
-     - -40.764
+     - -45.31
+     - -45.28
+     - -43.657
+     - -45.8
+     - -44.157
      - met
    * - pa_pair
      - gain_band (sparam.gain_band_db)
      - at least 10 dB
-     - 11.331
-     - 11.183
-     - 13.562
-     - 11.289
-     - 13.545
+     - 12.441
+     - 12.608
+     - 14.778
+     - 11.77
+     - 14.059
      - met
    * - pa_pair
      - dmkick (dmkick.dm_zeta)
      - at least 0.1
-     - 0.13975
-     - 0.14282
-     - 0.14203
-     - 0.14654
-     - 0.14557
+     - 0.1208
+     - 0.12235
+     - 0.12196
+     - 0.12046
+     - 0.11929
      - met
    * - pa_bias
      - pd_current (idle.pd_current_ua)
      - at most 10 uA
-     - 1.0481
-     - 0.03614
-     - 8.8e-05
-     - 1.0481
-     - 0.002601
+     - 0.44455
+     - 0.033107
+     - 7.3e-05
+     - 0.44455
+     - 0.001281
      - met (for information, the row is set at ff_hot)
    * - pa_bias
      - quiescent (idle.quiescent_mw)
      - at most 20 mW
-     - 13.397
-     - 12.89
-     - 12.498
-     - 13.209
-     - 13.033
+     - 13.149
+     - 12.688
+     - 12.005
+     - 12.431
+     - 11.358
      - met (for information, the row is set at tt)
    * - pa_bias
      - ibias_headroom (idle.ibias_headroom_v)
      - at least 0.2 V
-     - 0.46145
-     - 0.38315
-     - 0.29813
-     - 0.44954
-     - 0.41116
+     - 0.46041
+     - 0.38191
+     - 0.29644
+     - 0.4471
+     - 0.40842
      - met
    * - pa_bias
      - wake (wake.wake_ns)
      - at most 150 ns
-     - 20.766
-     - 48.521
-     - 61.583
-     - 22.807
-     - 30.97
+     - 70.154
+     - 76.684
+     - 98.317
+     - 92.195
+     - 116.68
      - met
    * - pa_bias
      - function (wake.gain_tran_db)
      - at least 10 dB
-     - 11.341
-     - 11.398
-     - 13.593
-     - 11.389
-     - 13.642
+     - 12.594
+     - 12.621
+     - 14.8
+     - 11.929
+     - 14.084
      - met
    * - pa_clamp
      - fast_charge_end (clamp.fc_end_ns)
@@ -285,34 +285,34 @@ These figures are from ``make crossings`` on commit 244fc59aa9, run on 2026-12-2
    * - pa_decap
      - damping (cmstab.zeta_min)
      - at least 0.1
-     - 0.10866
-     - 0.10592
-     - 0.1079
-     - 0.11228
-     - 0.11332
+     - 0.11666
+     - 0.11607
+     - 0.11592
+     - 0.11115
+     - 0.11224
      - met
    * - pa_decap
      - damping_2cw (cmstab.zeta_min_2cw)
      - at least 0.1
-     - 0.11832
-     - 0.11641
-     - 0.12159
-     - 0.10281
-     - 0.10809
-     - stretch row, met
+     - 0.10375
+     - 0.10223
+     - 0.10658
+     - 0.09056
+     - 0.09509
+     - stretch row, missed at ff_wcs_1v08_hot, ff_wcs_1v08_cold
    * - pa_match
      - output_loss (outloss.outnet_loss_db)
      - at most 1.3 dB
-     - 1.2283
-     - 1.2283
-     - 1.2284
-     - 1.193
-     - 1.193
+     - 1.2512
+     - 1.2512
+     - 1.2526
+     - 1.2549
+     - 1.2564
      - met
 
 .. end crossings
 
-In the run on commit 244fc59aa9, with the replica drain servo in pa_bias, every row was met at all five crossings. The least margins were those of the locked corners' weak points: the damping row at ss_bcs_1v08_hot (0.1059), gain_band at ss_bcs_1v08_hot (11.18 dB) and s11 at ff_wcs_1v08_cold (-14.8 dB). Bias headroom, which had been least at ss_bcs_1v08_cold (0.2014 V) before the servo, is now 0.298 V there. The stretch row damping_2cw was least at ff_wcs_1v08_hot (0.1028). mu_min is least at the top of the sweep (30.2 GHz) at every crossing, where the passive network sets it, so it hardly moves. The screening of the supplies above was run before the servo.
+In the run on commit c89b3d93d9, on the extracted core, every row was met at all five crossings. The least margins were the damping row at ff_wcs_1v08_hot (0.111), gain_band at ff_wcs_1v08_hot (11.77 dB), s11 at ff_wcs_1v08_cold (-12.6 dB) and the wake-up at ff_wcs_1v08_cold (116.7 ns). Bias headroom is least at ss_bcs_1v08_cold (0.296 V). The stretch row damping_2cw was under 0.1 at ff_wcs_1v08_hot (0.0906) and ff_wcs_1v08_cold (0.0951), as at the locked ss corners. mu_min is least at the top of the sweep (30.2 GHz) at every crossing. The screening of the supplies above was run on the schematic before the servo.
 
 Load mismatch
 -------------
@@ -321,7 +321,7 @@ The differential kick of the dmkick bench (2 mA for 50 ps across the drains, PD 
 
 .. begin vswr (written by make vswr, edits here are lost)
 
-These figures are from ``make vswr`` on commit 244fc59aa9, run on 2026-12-22. It took 0.7 minutes of wall-clock time with three simulations at a time.
+These figures are from ``make vswr`` on commit c89b3d93d9, run on 2026-12-22. It took 0.9 minutes of wall-clock time with three simulations at a time.
 
 .. list-table::
    :header-rows: 1
@@ -337,74 +337,72 @@ These figures are from ``make vswr`` on commit 244fc59aa9, run on 2026-12-22. It
    * - 0
      - 100.00 + j0.00
      - none
-     - 0.12335
-     - 6.205
-     - 0.12366
-     - 6.648
+     - 0.11648
+     - 2.412
+     - 0.1115
+     - 2.434
    * - 45
      - 69.48 + j36.85
      - 2.394 nH
-     - 0.1062
-     - 6.342
-     - 0.10206
-     - 6.819
+     - 0.109
+     - 6.048
+     - 0.10412
+     - 6.521
    * - 90
      - 40.00 + j30.00
      - 1.949 nH
-     - 0.1037
-     - 6.410
-     - 0.09906
-     - 6.897
+     - 0.10689
+     - 6.123
+     - 0.1014
+     - 6.606
    * - 135
      - 28.08 + j14.89
      - 0.968 nH
-     - 0.12179
-     - 6.576
-     - 0.11808
-     - 7.107
+     - 0.12903
+     - 6.289
+     - 0.12427
+     - 6.817
    * - 180
      - 25.00 + j0.00
      - none
-     - 0.20528
-     - 6.047
-     - 0.22092
-     - 6.420
+     - 0.21484
+     - 5.719
+     - 0.22983
+     - 6.090
    * - 225
      - 28.08 - j14.89
      - 4.362 pF
-     - 0.1869
-     - 5.974
-     - 0.19907
-     - 6.342
+     - 0.19391
+     - 5.640
+     - 0.20555
+     - 6.005
    * - 270
      - 40.00 - j30.00
      - 2.165 pF
-     - 0.15903
-     - 6.046
-     - 0.14847
-     - 2.345
+     - 0.16014
+     - 2.013
+     - 0.11468
+     - 2.338
    * - 315
      - 69.48 - j36.85
      - 1.763 pF
-     - 0.1348
-     - 6.148
-     - 0.13727
-     - 6.577
+     - 0.13169
+     - 2.130
+     - 0.11131
+     - 2.363
    * - matched
      - 50
      - none
-     - 0.15068
-     - 6.181
-     - 0.1401
-     - 2.296
+     - 0.15556
+     - 5.868
+     - 0.12282
+     - 2.328
 
-Cases under the dmkick row (at least 0.1):
-
-- phase 90 at ff_cold: dm_zeta 0.09906 at 6.897 GHz is under the limit of the dmkick row (at least 0.1)
+Every case meets the dmkick row (at least 0.1).
 
 .. end vswr
 
-In the run on commit 244fc59aa9 no case grew, but one case is under the limit of the dmkick row: the inductive load of phase 90 degrees (40 + j30 ohm) at ff_cold, with a damping ratio of 0.0991 at 6.90 GHz. The inductive phases of 45 and 90 degrees lower that mode at both corners (0.099 to 0.106), and it is the least-damped mode in 15 of the 16 cases. Into 50 ohm the same mode, near 6.2 to 6.6 GHz, is damped to about 0.15. It is the upper resonance of the output transformer with its tuning, and mu of 1 or more at every corner says that no passive load can make it grow. The case is listed in signoff/pending.
+In the run on commit c89b3d93d9, on the extracted core with the snubber in pa_match, no case grew and every case met the dmkick row. The inductive loads of 45 and 90 degrees lower the 6 to 7 GHz mode, the upper resonance of the output transformer with its tuning, to 0.101 at 90 degrees at ff_cold, the least of the 16 cases. Before the snubber the same cases on the extracted core read 0.0987 and 0.0956 (make vswr on commit 7343c48, doc/failures.rst).
 
 Mismatch
 --------
@@ -413,7 +411,7 @@ Mismatch
 
 .. begin mismatch (written by make mismatch, edits here are lost)
 
-These figures are from ``make mismatch`` on commit 244fc59aa9, run on 2026-12-22. It took 0.5 minutes of wall-clock time with three simulations at a time.
+These figures are from ``make mismatch`` on commit c89b3d93d9, run on 2026-12-22. It took 0.8 minutes of wall-clock time with three simulations at a time.
 
 .. list-table::
    :header-rows: 1
@@ -431,64 +429,64 @@ These figures are from ``make mismatch`` on commit 244fc59aa9, run on 2026-12-22
    * - sparam.mu_min
      - ff_cold
      - mu_min, at least 1
-     - 1.0022
-     - 1.0022
-     - 1.0022
-     - 1.0022
-     - 1.0022 (sample 1)
+     - 1.0052
+     - 1.0051
+     - 1.0052
+     - 1.0052
+     - 1.0051 (sample 11)
      - 30 of 30
    * - sparam.s11_db
      - ff_cold
      - s11, at most -10 dB
-     - -15.688
-     - -17.196
-     - -16.022
-     - -14.89
-     - -14.89 (sample 6)
+     - -13.553
+     - -14.248
+     - -13.45
+     - -12.495
+     - -12.495 (sample 21)
      - 30 of 30
    * - sparam.s12_db
      - ff_cold
      - s12, at most -20 dB
-     - -40.936
-     - -41.033
-     - -40.922
-     - -40.784
-     - -40.784 (sample 2)
+     - -42.365
+     - -42.734
+     - -42.411
+     - -42.019
+     - -42.019 (sample 8)
      - 30 of 30
    * - sparam.gain_band_db
      - ff_cold
      - gain_band, at least 10 dB
-     - 13.923
-     - 13.559
-     - 13.944
-     - 14.521
-     - 13.559 (sample 24)
+     - 15.094
+     - 14.545
+     - 15.06
+     - 15.491
+     - 14.545 (sample 2)
      - 30 of 30
    * - cmstab.zeta_min
      - ss_hot
      - damping, at least 0.1
-     - 0.10589
-     - 0.10405
-     - 0.10522
-     - 0.10709
-     - 0.10405 (sample 29)
+     - 0.11111
+     - 0.10965
+     - 0.11045
+     - 0.11121
+     - 0.10965 (sample 19)
      - 30 of 30
    * - cmstab.zeta_min_2cw
      - ss_hot
      - damping_2cw, at least 0.1 (stretch)
-     - 0.10126
-     - 0.09974
-     - 0.10076
-     - 0.10209
-     - 0.09974 (sample 14)
-     - 27 of 30
+     - 0.08928
+     - 0.08846
+     - 0.088953
+     - 0.08987
+     - 0.08846 (sample 2)
+     - 0 of 30
    * - cmstab.zeta_freq_ghz
      - ss_hot
      - none
-     - 44.061
-     - 43.985
-     - 44.073
-     - 44.212
+     - 50.112
+     - 50.112
+     - 50.117
+     - 50.125
      - none
      - no row
 
@@ -496,4 +494,4 @@ Every sample gave its figures.
 
 .. end mismatch
 
-In the run on commit 244fc59aa9 every sample gave its figures and met every row. The least damping was 0.1041 (sample 29) against 0.1059 nominal. The stretch row damping_2cw was under 0.1 in 3 of the 30 samples (least 0.0997) with 0.1013 nominal. An earlier run, on commit 51b227dbc7, stopped on two cmstab samples at the solver's own cross-check, which counted a real root twice (doc/failures.rst, "A cancelled factor counted as a second root"). The solver was mended and the samples run again here.
+In the run on commit c89b3d93d9, on the extracted core, every sample gave its figures and met every row. The least damping was 0.1097 (sample 19) against 0.1111 nominal, and S11 at ff_cold spread from -14.25 to -12.50 dB. The stretch row damping_2cw was under 0.1 in every sample (0.0885 to 0.0899), as it is nominally. The extracted core's merged fingers draw one mismatch offset for each group of parallel fingers (doc/layout.rst). An earlier run, on commit 51b227dbc7, stopped on two cmstab samples at the solver's own cross-check, which counted a real root twice (doc/failures.rst, "A cancelled factor counted as a second root").
