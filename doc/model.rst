@@ -88,7 +88,7 @@ Parameters
 
 None of the parameters is taken at the P1dB knee, and none is fitted to the P1dB that the model is compared with. The 6 dB level is run first, from the idle bias. The 0 dB level follows a repeat of the +7 dBm level, because a rising drive step pulls GCT down and it recovers over about 75 ns. At tt the 0 dB level read 0.23 dB below the power sweep at the same input when it was entered by the 6 dB rising step, and 0.01 dB below when it was entered from the overdrive.
 
-The values below are from the model bench at the five corners on the schematic netlists (``signoff sim signoff/divotpa.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2``, 2026-12-22).
+The values below are from the model bench at the five corners in the whole sign-off run of 2026-12-22 on commit fbbb89c, with pa_core extracted (``signoff run signoff/divotpa.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -103,50 +103,50 @@ The values below are from the model bench at the five corners on the schematic n
      - idd_off (uA)
      - r_ibias (kohm)
    * - tt
-     - 13.114
-     - 156.89
-     - 13.598
-     - 1.761
-     - 11.57
-     - 12.40
-     - 0.0069
-     - 14.45
+     - 14.125
+     - 139.03
+     - 13.641
+     - 1.643
+     - 44.68
+     - 11.65
+     - 0.0032
+     - 14.49
    * - ss_hot
-     - 11.513
-     - 153.48
-     - 12.285
-     - 1.563
-     - 28.49
-     - 11.60
-     - 0.0361
-     - 14.47
+     - 12.132
+     - 135.22
+     - 12.360
+     - 1.507
+     - 45.78
+     - 11.04
+     - 0.0331
+     - 14.53
    * - ss_cold
-     - 13.768
-     - 148.99
-     - 13.043
-     - 1.594
-     - 36.95
-     - 10.88
+     - 14.433
+     - 131.64
+     - 13.079
+     - 1.541
+     - 57.19
+     - 9.78
      - 0.0001
-     - 16.54
+     - 16.62
    * - ff_hot
-     - 11.645
-     - 164.18
-     - 13.893
-     - 2.092
-     - 3.47
-     - 12.89
-     - 1.2487
-     - 14.12
+     - 13.018
+     - 146.18
+     - 13.987
+     - 1.868
+     - 33.46
+     - 12.57
+     - 0.4901
+     - 14.14
    * - ff_cold
-     - 14.043
-     - 159.13
-     - 14.700
-     - 2.167
-     - 2.92
-     - 13.25
-     - 0.0045
-     - 14.86
+     - 15.400
+     - 142.51
+     - 14.703
+     - 1.905
+     - 44.31
+     - 12.34
+     - 0.0027
+     - 14.90
 
 Compiling and using the model
 -----------------------------
@@ -156,8 +156,8 @@ Compiling and using the model
 ::
 
    NPA rfin rfout pd ibias vdd 0 divotpa_tt
-   .model divotpa_tt divotpa gain_db=13.114 phase_deg=156.89 psat_dbm=13.598
-   + smooth=1.761 tau_bias=11.57n idd_on=12.40m idd_off=6.9p r_ibias=14.45k
+   .model divotpa_tt divotpa gain_db=14.125 phase_deg=139.03 psat_dbm=13.641
+   + smooth=1.643 tau_bias=44.68n idd_on=11.65m idd_off=3.2n r_ibias=14.49k
 
 Each run of the model bench writes the card of its corner to divotpa_model.spice in its run folder.
 
@@ -183,6 +183,8 @@ The model bench (``python3 -m divotpa.model``, a command bench) runs the block s
 
 The decks are benches/model_ac.sp, model_levels.sp, model_wake.sp and model_idle.sp, with the model's subcircuit in benches/model_dut.spice. The bench fails when any run fails or any figure cannot be read. It takes 100 to 110 s a corner with two corners at once, of which the transistor sweep takes about 50 s and the wake transient about 33 s.
 
+In the same run:
+
 .. list-table::
    :header-rows: 1
 
@@ -192,30 +194,30 @@ The decks are benches/model_ac.sp, model_levels.sp, model_wake.sp and model_idle
      - p1db_error_db
      - gain_error_8dbm_db
    * - tt
-     - 11.053
-     - 10.892
-     - 0.161
-     - 0.081
+     - 10.751
+     - 10.572
+     - 0.179
+     - -0.077
    * - ss_hot
-     - 9.008
-     - 8.971
-     - 0.037
-     - 0.037
+     - 9.017
+     - 8.816
+     - 0.201
+     - -0.057
    * - ss_cold
-     - 9.855
-     - 9.834
-     - 0.021
-     - 0.003
+     - 9.820
+     - 9.571
+     - 0.249
+     - -0.117
    * - ff_hot
-     - 12.171
-     - 11.899
-     - 0.272
-     - 0.102
+     - 11.801
+     - 11.555
+     - 0.245
+     - -0.040
    * - ff_cold
-     - 13.076
-     - 12.830
-     - 0.246
-     - 0.092
+     - 12.492
+     - 12.351
+     - 0.140
+     - -0.026
 
 No corner's gain rises above its lowest level before it compresses, so gain_expansion_db reads 0 at every corner and the model carries no expansion term.
 
@@ -224,7 +226,9 @@ Records
 
 ``make model-records`` runs the model bench at the five corners into build/model and then writes build/model/records.md. It holds each corner's card, the model's output and phase over 40 input levels from -25 to +14 dBm, the model's and the transistors' wake-up envelopes after PD release, and, at tt, the phase of both sweeps from the bench's records. It runs outside CI.
 
-In the records of the five-corner run above, the model's wake time equals the transistors' to within 0.9 ns at every corner, because tau_bias is taken from it. The envelopes differ on the way. At the fast corners and at tt the transistors' output overshoots by 1.7 to 4.0 dB at 5 ns after release. At the slow corners it stays below -25 dB for 5 ns, rises faster than the model, and then sags by about 2 dB before it settles. At tt the transistors' phase rises by 12.2 degrees from the lowest level to -2 dBm input and falls to -4.0 degrees at +7 dBm, while the model's phase stays at its small-signal value.
+``python3 -m divotpa.model records build/signoff/divotpa`` writes the same records from a sign-off run's model bench. In the records of the sign-off run above (on the extracted core), the model's wake time is within 8.6 ns of the transistors' at every corner (96.7 against 99.1 ns at tt, 118.3 against 126.9 ns at ss_cold), because tau_bias is taken from the wake transient's 1 dB time. The envelopes differ on the way: the transistors' output overshoots at the fast corners and sags before it settles at the slow ones, where the model's first-order bias state rises smoothly. At tt the transistors' phase rises by 12.8 degrees from the lowest level to -3 dBm input and falls to -1.0 degrees at +7 dBm, while the model's phase stays at its small-signal value, so the model's AM-PM error is 12.79 degrees at its largest. On the schematic, in the first five-corner run, the same comparison gave 12.2 degrees.
+
+The order of the smoothness levels (the 0 dB level entered from the +7 dBm overdrive) was chosen once, at tt on the schematic, after the rising order had read the model's P1dB 0.73 dB off there (doc/failures.rst). No parameter is fitted to P1dB.
 
 What the model leaves out
 -------------------------

@@ -510,7 +510,7 @@ def draw_model(records, title):
     left.set_ylabel("Output power (dBm)")
     left.legend(fontsize=7, title="solid transistors, dashed model", title_fontsize=7)
     right.set_xlabel("Available input power (dBm)")
-    right.set_ylabel("Output phase from the lowest level (deg), tt")
+    right.set_ylabel("Phase at tt from lowest level (deg)")
     right.legend(fontsize=8)
     _finish(figure, (left, right), f"Behavioural model against the transistors, {title}", "model.png")
 
