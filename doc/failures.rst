@@ -237,3 +237,19 @@ The circuit fault of the model
 ------------------------------
 
 The planned circuit fault, one replica finger in place of two, needs one of the two fingers of the drawn replica taken out of the circuit. Left on the VSS strap with its gate on VB, that finger is not a shorted dummy, so LVS refuses the layout. The fault is now the replica drawn and entered at 0.5 um instead of the pair's 0.45 um. LVS matches, and pair_ratio rises from 126.8 to 166.0 at tt and from 132.4 to 195.0 at ff_cold. On the extracted core at tt the model bench then reads 15.31 mA of supply current against 11.66 mA and 15.22 dB of gain against 14.30 dB (signoff sim model at tt on the patched layout, 2026-12-22).
+
+Quiescent power over its budget
+-------------------------------
+
+The quiescent power at tt is 14.04 mW nominal and 14.37 mW in the worst of ten mismatch samples, over the 14 mW budget and within the 20 mW row, and the pair carries 5.9 to 6.6 mA a side against the 5 to 5.5 mA budget (whole sign-off run on commit fbbb89c). The pair has 225 fingers a side for gain at ss_hot, and its drains sit at VDD while the servo holds the replica's drain near VB, so the pair runs 8 to 18% above the drawn ratio of 112.5. Three changes were run on the extracted core with idle at tt, ss_cold and ff_cold and the core bench at tt, ss_hot and ff_cold (2026-12-22):
+
+1. The replica's two fingers at 6.5 um in place of the pair's 6 um: 13.22 mW at tt, pair 5.57 to 6.31 mA a side, gain at ss_hot 11.83 dB and P1dB 9.18 dBm. It meets the power budget, but the replica is then not the pair's unit finger, against the budget of the replica ratio, so it is not used.
+2. XRP, which sets XPH's lift of the replica drain at 1.2 and 1.32 V, at 5.0 and 3.6 um in place of 7.4 um: 14.03 and 14.02 mW at tt. The lift is already near its end.
+3. XRM, which turns XPH's current into drain voltage, at 20 and 26 um in place of 13 um: 13.90 and 13.80 mW at tt, with the bias headroom at ss_cold down from 0.286 to 0.261 and 0.241 V. The worst mismatch sample would still be near the budget, and the headroom row's margin would go.
+
+The budget is listed in signoff/pending with its best figure.
+
+Wake-up over its budget
+-----------------------
+
+The wake-up at ss_cold is 126.9 ns, over the 100 ns budget and within the 150 ns row (whole sign-off run on commit fbbb89c). The isolation resistor XRI between GCT and the bias side (doc/failures.rst, "The gate centre tap on the extracted core") lengthens the charge of the centre tap after the fast-charge phase. Three values were run in whole sign-off runs on the extracted core: none (the bias side on GCT), 78.7 ns at ss_cold with a least damping of 0.042 at ss_hot; 650 ohm, 104.9 ns with 0.105; 1 kohm, 126.9 ns with 0.111 (the last with the snubber, the leakage fix and the replica in the array). The fast-charge phase can't be lengthened, because its end is held to 25 ns by a row, and a switch across XRI for the fast charge would bring the switch's capacitance back onto GCT. The damping is kept, and the budget is listed in signoff/pending.
