@@ -18,70 +18,71 @@ The design target is at least 8 dBm output P1dB from 1.08 to 1.32 V over -40 to 
 
 ## Results
 
-Every figure below is from the whole sign-off run (`signoff run signoff/divotpa.toml`) of 2026-12-22 on commit e01f413, with pa_core simulated from its extracted layout (Magic's capacitance extraction, parallel fingers merged, doc/layout.rst) and pa_match and the transformers as schematics. The sign-off marks such a row "met on the schematic" because pa_match has no layout. A corner name is process, supply and temperature: tt is 1.2 V and 27 C, ss_hot 1.08 V and 105 C, ss_cold 1.08 V and -40 C, ff_hot 1.32 V and 105 C, ff_cold 1.32 V and -40 C.
+Every figure below is from the whole sign-off runs (`signoff run signoff/divotpa.toml` and `signoff run signoff/pa_core.toml`) of 2026-12-22 on commit fbbb89c, with pa_core simulated from its extracted layout (Magic's capacitance extraction, parallel fingers merged, doc/layout.rst) and pa_match and the transformers as schematics. Both ended SIGNOFF PASS. The sign-off marks a row "met on the schematic" because pa_match has no layout. A corner name is process, supply and temperature: tt is 1.2 V and 27 C, ss_hot 1.08 V and 105 C, ss_cold 1.08 V and -40 C, ff_hot 1.32 V and 105 C, ff_cold 1.32 V and -40 C. The datasheet (doc/datasheet.rst) gives the same figures with their conditions.
 
 | Row | Limit | Worst figure | Corner | From | Status |
 |---|---|---|---|---|---|
-| gain | at least 10 dB | 12.40 dB | ss_hot | extracted core | met |
-| p1db | at least 8 dBm | 8.94 dBm | ss_hot | extracted core | met, read low by the sweep (see below) |
-| pae | at least 18% | 23.50% | ff_hot | extracted core | met |
+| gain | at least 10 dB | 12.13 dB | ss_hot | extracted core | met |
+| p1db | at least 8 dBm | 9.02 dBm | ss_hot | extracted core | met, read low by the sweep (see below) |
+| pae | at least 18% | 23.33% | ff_hot | extracted core | met |
 | damping | at least 0.1 | 0.111 | ss_hot | extracted core | met |
-| wake | at most 150 ns | 133.4 ns | ss_cold | extracted core | met |
-| pd_current | at most 10 uA | 1.25 uA | ff_hot | extracted core | met |
-| quiescent | at most 20 mW | 14.79 mW | tt, worst of 10 mismatch samples | extracted core | met |
+| wake | at most 150 ns | 126.9 ns | ss_cold | extracted core | met |
+| pd_current | at most 10 uA | 0.49 uA | ff_hot | extracted core | met |
+| quiescent | at most 20 mW | 14.37 mW | tt, worst of 10 mismatch samples | extracted core | met |
 | cm_supply_step | at most 30 ns | 2 ns | every corner | extracted core | met |
 | cm_pd_step | at most 30 ns | 28 ns | tt | extracted core | met |
-| function_tt | at least 10 dB | 13.70 dB | tt, worst of 6 mismatch samples | extracted core | met |
-| function | at least 10 dB | 12.10 dB | ss_hot | extracted core | met |
-| model_p1db | at most 1 dB | none | none | model | pending, the model is not built |
+| function_tt | at least 10 dB | 13.44 dB | tt, worst of 6 mismatch samples | extracted core | met |
+| function | at least 10 dB | 11.84 dB | ss_hot | extracted core | met |
+| model_p1db | at most 1 dB | 0.25 dB | ss_cold | model against the extracted core | met |
 | psat (stretch) | at least 12 dBm | 12.50 dBm | ss_hot | extracted core | met |
 | damping_2cw (stretch) | at least 0.1 | 0.089 | ss_hot | extracted core | missed |
 
-The project adds rows of its own to the sign-off configuration.
+The project adds rows of its own to the sign-off configurations.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| mu_min, 0.1 to 30 GHz | at least 1 | 1.0019 | ss_hot | met |
-| s11 at 2.45 GHz | at most -10 dB | -13.61 dB | ff_cold | met |
-| s12 at 2.45 GHz | at most -20 dB | -42.30 dB | ff_cold | met |
-| gain_band, 2.40 to 2.4835 GHz | at least 10 dB | 12.14 dB | ss_hot | met |
-| dmkick | at least 0.1 | 0.119 | ss_cold | met |
+| mu_min, 0.1 to 30 GHz | at least 1 | 1.0039 | ss_cold | met |
+| s11 at 2.45 GHz | at most -10 dB | -13.55 dB | ff_cold | met |
+| s12 at 2.45 GHz | at most -20 dB | -42.37 dB | ff_cold | met |
+| gain_band, 2.40 to 2.4835 GHz | at least 10 dB | 11.84 dB | ss_hot | met |
+| dmkick | at least 0.1 | 0.118 | ss_cold | met |
 | cmring | at least 0.1 | 0.136 | ff_cold | met |
-| vds_peak, up to the rated 3 dBm input | at most 3.0 V | 2.80 V | ff_cold | met |
-| vgd_peak, up to the rated 3 dBm input | at most 3.0 V | 2.74 V | ff_cold | met |
+| vds_peak, up to the rated 3 dBm input | at most 3.0 V | 2.77 V | ff_cold | met |
+| vgd_peak, up to the rated 3 dBm input | at most 3.0 V | 2.71 V | ff_cold | met |
 | vgs_peak, up to the rated 3 dBm input | at most 3.0 V | 1.40 V | ss_cold | met |
 | pd_vds_peak, pd_vgd_peak, pd_vgs_peak, PD high at 3 dBm | at most 3.0 V | 1.95 V (vgd) | ff_hot | met |
-| output_loss | at most 1.3 dB | 1.23 dB | ff_cold | met |
-| cm_residue, every sweep level after the first | at most 2 mV | 1.07 mV | ff_cold | met |
-| ibias_headroom | at least 0.2 V | 0.285 V | ss_cold | met |
-| ibias_headroom_mismatch, 10 samples at ss_cold | at least 0.2 V | 0.271 V | ss_cold, sample 8 | met |
-| bias_loop_overshoot | at most 10% | 4.22% | ff_cold | met |
+| output_loss | at most 1.3 dB | 1.26 dB | ss_cold | met |
+| cm_residue, every sweep level after the first | at most 2 mV | 1.09 mV | ff_cold | met |
+| ibias_headroom | at least 0.2 V | 0.286 V | ss_cold | met |
+| ibias_headroom_mismatch, 10 samples at ss_cold | at least 0.2 V | 0.284 V | ss_cold, sample 6 | met |
+| bias_loop_overshoot | at most 10% | 4.45% | ff_cold | met |
 | fast_charge_end | at most 25 ns | 20.7 ns | ss_cold | met |
 | fast_charge_end_short_pd | at most 25 ns | 20.7 ns | ss_cold | met |
+| pair_ratio (pa_core alone) | 90 to 140 | 132.4 | ff_cold (121.9 at ss_hot) | met |
 
-The core's own configuration (`signoff run signoff/pa_core.toml`, same commit) ends SIGNOFF PASS: DRC and LVS clean, and the pair's current over IBIAS (pair_ratio, 90 to 140) from 121.9 at ss_hot to 132.4 at ff_cold.
-
-At tt the small-signal gain is 14.30 dB, and the quiescent power is 14.0 mW nominal.
+At tt the small-signal gain is 14.13 dB, S11 -19.7 dB, P1dB 10.75 dBm, PAE at 8 dBm 26.0%, and the quiescent power 14.04 mW nominal. Over ten mismatch samples at tt the quiescent power spreads by 3.3% one sigma.
 
 ![Power sweep at the five corners](doc/sweep.png)
 
-The plot is made by `make plots` (doc/plots.py) from the same run. The dotted lines mark the rated input of 3 dBm and the 8 dBm output of the PAE row.
+`make plots` (doc/plots.py) draws this and the datasheet's other plots (doc/pae.png, sparam.png, wake.png, cmroots.png and model.png) from the same run. The dotted lines mark the rated input of 3 dBm and the 8 dBm output of the PAE row.
 
 The common mode is judged twice at every corner: by the solver (damping) and by a kick into GCT on the transistors (cmring). The solver's least-damped root is the gate loop near 11 GHz at 2 nH of bias line at the fast corners, and a gate mode near 50 GHz with no bias line at the others. cmring, which runs with 2 nH, sees the gate loop a little lower in frequency and better damped.
 
-| Corner | cmstab zeta_min | at | cmring |
-|---|---|---|---|
-| tt | 0.121 | 49.96 GHz, 0 nH | 0.148 at 10.29 GHz |
-| ss_hot | 0.111 | 50.04 GHz, 0 nH | 0.164 at 10.19 GHz |
-| ss_cold | 0.112 | 50.04 GHz, 0 nH | 0.162 at 10.20 GHz |
-| ff_hot | 0.117 | 10.97 GHz, 2 nH | 0.137 at 10.33 GHz |
-| ff_cold | 0.117 | 10.97 GHz, 2 nH | 0.136 at 10.34 GHz |
+| Corner | cmstab zeta_min | at | solver at 2 nH | cmring |
+|---|---|---|---|---|
+| tt | 0.122 | 49.9 GHz, 0 nH | 0.132 at 10.95 GHz | 0.148 at 10.29 GHz |
+| ss_hot | 0.111 | 50.0 GHz, 0 nH | 0.152 at 10.93 GHz | 0.164 at 10.19 GHz |
+| ss_cold | 0.112 | 50.0 GHz, 0 nH | 0.151 at 10.93 GHz | 0.162 at 10.19 GHz |
+| ff_hot | 0.117 | 10.96 GHz, 2 nH | 0.117 at 10.96 GHz | 0.137 at 10.30 GHz |
+| ff_cold | 0.117 | 10.96 GHz, 2 nH | 0.117 at 10.96 GHz | 0.136 at 10.34 GHz |
+
+The solver column at 2 nH is worked by doc/plots.py from the element values that each corner's cmstab run prints.
 
 P1dB is read conservatively. The gate bias recovers from each drive step with a time constant of about 75 ns, and the sweep's 12 ns levels are measured before it has settled, so on the schematic P1dB at ss_hot read 9.0 dBm against 9.6 dBm with 40 ns levels at twice the density (doc/failures.rst). The sweep does not yet resolve P1dB to 0.1 dB, and that item is pending.
 
-The outside-CI runs in doc/crossings.rst were made on the schematic before the core was extracted, and are not yet repeated on the extracted core. Over 30 mismatch samples there the damping at ss_hot spread from 0.104 to 0.107 and S11 at ff_cold from -17.2 to -14.9 dB, every row was met at the crossings, and one VSWR 2 load case at ff_cold (0.099 at 6.9 GHz) is listed as pending.
+The outside-CI runs in doc/crossings.rst were repeated on the extracted core (commit c89b3d9, the same design). Every row is met at the five crossings, and the stretch row damping_2cw is missed at the fast-transistor, slow-passive crossings as at the slow corners. Into loads of VSWR 2 at eight phases the least differential damping is 0.101 (90 degrees at ff_cold), with the snubber in pa_match. Over 30 mismatch samples the damping at ss_hot spreads from 0.1097 to 0.1112 and S11 at ff_cold from -14.25 to -12.50 dB, and every sample meets every row.
 
-Every figure that is not met, and every part not built yet, is listed in signoff/pending, which the sign-off prints. The design review table is in doc/design_review.rst, the design failures with their fixes are in doc/failures.rst, and the drawn core is described in doc/layout.rst.
+Every figure that is not met is listed in signoff/pending, which the sign-off prints: the tool's excess junction on the extracted drains, the sweep's P1dB resolution, the 0.12 damping target, and the budgets of quiescent power and wake-up, each with its attempts in doc/failures.rst. The design review table is in doc/design_review.rst, the design failures with their fixes are in doc/failures.rst, the drawn core is described in doc/layout.rst and the behavioural model in doc/model.rst.
 
 ## Set-up and use
 
@@ -113,7 +114,7 @@ Both commands install the Python packages of requirements.txt first. Three more 
 | balun_in | models/balun_in.spice | P1 P2 SP SN CT |
 | xfmr_out | models/xfmr_out.spice | PP PN CT S1 S2 |
 
-The transformers are lumped models with Q of 10 at 2.45 GHz, k of 0.75, 300 fF between the winding centres and 30 fF at each winding end. The balun is 0.75 nH primary and 2.95 nH secondary, and the output transformer 2.8 nH and 1.2 nH. pa_core joins the four leaves, and layout/pa_core.py (`make layout`) draws it as one block. The benches simulate its extraction, not its schematic (doc/layout.rst). In pa_bias the bypass switch, its dummy and the replica's rhigh sit on GB, behind a 1 kohm rppd from GCT, so that their capacitance does not shunt the GCT damper.
+The transformers are lumped models with Q of 10 at 2.45 GHz, k of 0.75, 300 fF between the winding centres and 30 fF at each winding end. The balun is 0.75 nH primary and 2.95 nH secondary, and the output transformer 2.8 nH and 1.2 nH. pa_core joins the four leaves, and layout/pa_core.py (`make layout`) draws it as one block. The benches simulate its extraction, not its schematic (doc/layout.rst). In pa_bias the bypass switch, its dummy and the replica's rhigh sit on GB, behind a 1 kohm rppd from GCT, so that their capacitance does not shunt the GCT damper. The replica's two fingers are drawn in the middle of the pair's array. pa_match holds the output tuning and a snubber (about 100 ohm in series with 0.1 pF) that damps the output transformer's upper resonance into VSWR 2 loads.
 
 ## Benches
 
