@@ -64,7 +64,7 @@ Review of the plan
      - CI time overruns once the core is extracted.
      - medium
      - A 20-level sweep of 240 ns and a wake run to 250 ns. The extracted core's 877 fingers are merged where they are exactly in parallel, to 51 instances, before they are simulated.
-     - doc/layout.rst, Simulating the extracted core: about 0.98 ms a timepoint in the sweep at tt, and about 4.5 minutes for the whole models sign-off on eight cores.
+     - doc/layout.rst, Simulating the extracted core: about 0.98 ms a timepoint in the sweep at tt, and 5 min 21 s for the whole CI run of commit d0b0ef0 on eight cores.
 
 Second review of the plan
 -------------------------

@@ -28,13 +28,13 @@ What is drawn
      - Four cap_cmim of 40 x 40 um from DCT to MID in a 2 x 2 array, their bottom plates abutted on Metal5 and their top plates bridged on TopMetal1, and rppd w=30u l=1.6u from MID to VSS across the entry edge.
    * - pa_gct_damper
      - 46.2 x 55.5
-     - cap_cmim of 45 x 45 um from GCT to DMP and rppd w=3.5u l=1.6u from DMP to VSS, drawn in the same way. In the schematic it is still part of pa_bias (XCG, XRG).
+     - cap_cmim of 45 x 45 um from GCT to DMP and rppd w=3.5u l=2u from DMP to VSS, drawn in the same way. In the schematic it is still part of pa_bias (XCG, XRG).
    * - pa_clamp
      - 81.2 x 28.1
      - The netlist of pa_clamp as it is: 22 thin-oxide devices in an nMOS row and a pMOS row, one Metal3 track for each net in the channel between them, the two rppd under the VSS rail and the 20 x 20 um cap_cmim beside the rows.
    * - pa_bias
-     - 216.6 x 52.3
-     - The netlist of pa_bias without XCG, XRG and the replica XMR: 12 thin-oxide nMOS and pMOS and four sg13_hv_nmos (XRL, both sense and reference devices, XMF) in an nMOS row and a pMOS row, one Metal3 track for each of 18 nets in the channel, the two rppd and the rhigh under the VSS rail and the 37 x 37 um cap_cmim beside them.
+     - 218.1 x 52.3
+     - The netlist of pa_bias without XCG, XRG and the replica XMR: 12 thin-oxide nMOS and pMOS and four sg13_hv_nmos (XRL, both sense and reference devices, XMF) in an nMOS row and a pMOS row, one Metal3 track for each of 19 nets in the channel (GB among them, the bias side of GCT), the three rppd (XRI among them) and the rhigh under the VSS rail and the 37 x 37 um cap_cmim beside them.
    * - pa_pair
      - 178.9 x 76.0
      - The netlist of pa_pair as it is: 45 active and 21 neutralising sg13_hv_nmos w=30u l=0.45u ng=5 a side in six rows of 22 unit slots, a two-finger dummy at each row end, and the two 17.4 x 17.4 um drain cap_cmim at the drain exits. The two middle slots of row 1 in each half hold one finger of the replica XMR of pa_bias between two-finger dummies.
@@ -487,7 +487,7 @@ Currents, charges and the kit's per-instance gate resistance scale with m exactl
 - Mismatch: the kit draws one offset per instance, with a spread divided by sqrt(m w l), so a merged group draws its mean offset in one sample. The spread of the group's current is the same, and the offsets between its fingers are not simulated.
 - The lumped junction: where both terminals of a device sit on one net, Magic puts the net's whole diffusion on one finger (a neutraliser finger on DP and on DN, and one finger of XBD). Behind that finger's own source and drain resistance it shows as loss. The 105 neutraliser fingers of one drain read 1.40 mS at 2.45 GHz as Magic writes them and 0.165 mS with the junction shared over the fingers (ngspice at tt, drain at 1.2 V, gate at 0.6 V), and the whole amplifier's gain at tt reads 13.32 dB on Magic's netlist and 13.84 dB on the merged one (signoff sim gain at tt on 2026-12-22, the 0.8 and 3.1 nH balun). The drawn junction is spread over every finger, so the merged netlist is the one simulated.
 
-The time a timepoint costs on the merged core was taken from the sweep at tt: 62.7 s for 64,232 timepoints, about 0.98 ms each, or 19 us per transistor timepoint over its 51 instances (signoff sim sweep at tt, 2026-12-22). On Magic's own 869-transistor netlist the dmkick bench at tt takes 108 s against 13.8 s merged. The whole models sign-off of commit e01f413 on the merged core took about 4.5 minutes of wall time on 8 cores.
+The time a timepoint costs on the merged core was taken from the sweep at tt: 62.7 s for 64,232 timepoints, about 0.98 ms each, or 19 us per transistor timepoint over its 51 instances (signoff sim sweep at tt, 2026-12-22). On Magic's own 869-transistor netlist the dmkick bench at tt takes 108 s against 13.8 s merged. The whole CI run of commit d0b0ef0 (``.ci/run`` on a clean clone, both configurations with their faults, and the tests) took 5 min 21 s of wall time on 8 cores, within the 30 minutes of the budget.
 
 Gate resistance
 ---------------

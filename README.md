@@ -137,7 +137,7 @@ The benches in benches/ share one fixture (benches/fixture.spice): 1 nH and 0.1 
 | biasstep | overshoot of VB after a 5% step in IBIAS (the replica servo's stability) | 8.3 s |
 | model | the behavioural model's parameters from short block runs, then the model's and the transistors' power sweeps and the P1dB difference | about 105 s |
 
-The times are wall-clock times of `signoff sim` at tt on commit 244fc59, on the schematic, one bench after the other, on an 8-core machine, and the model bench's on the schematic from its first five-corner run. On the extracted core the sweep at tt takes 62.7 s (about 0.98 ms a timepoint), and the whole models sign-off of commit e01f413 took about 4.5 minutes, its spec check 154 s. pa_core's own configuration adds the core bench, DRC, LVS and extraction.
+The times are wall-clock times of `signoff sim` at tt on commit 244fc59, on the schematic, one bench after the other, on an 8-core machine, and the model bench's on the schematic from its first five-corner run. On the extracted core the sweep at tt takes 62.7 s (about 0.98 ms a timepoint), and the whole CI run of commit d0b0ef0 (`.ci/run` on a clean clone with an empty HOME, both configurations and their faults) took 5 min 21 s on 8 cores, of which the models configuration's spec check took 240 s.
 
 ## Common-mode stability
 
