@@ -502,7 +502,7 @@ def draw_model(records, title):
         left.plot(behavioural.pin, behavioural.pout, linestyle="--", color=line.get_color())
     behavioural, transistors = records[("model", "tt")]
     for sweep, style, label in ((transistors, "-", "transistors"), (behavioural, "--", "model")):
-        shift = [wrap_degrees(phase - sweep.phase[0]) for phase in sweep.phase]
+        shift = [model.wrap_deg(phase - sweep.phase[0]) for phase in sweep.phase]
         right.plot(sweep.pin, shift, linestyle=style, marker=".", label=label)
 
     # Axes
@@ -513,11 +513,6 @@ def draw_model(records, title):
     right.set_ylabel("Phase at tt from lowest level (deg)")
     right.legend(fontsize=8)
     _finish(figure, (left, right), f"Behavioural model against the transistors, {title}", "model.png")
-
-
-def wrap_degrees(degrees):
-    """A phase difference folded into -180 to 180 degrees."""
-    return (degrees + 180.0) % 360.0 - 180.0
 
 
 DRAWINGS = (draw_sweep, draw_pae, draw_sparam, draw_wake, draw_cmroots, draw_model)

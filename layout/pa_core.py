@@ -415,6 +415,19 @@ def draw_mos(canvas, device, x_gate, rows, tracks, taps):
     return origin_x + strips[-1].center().x
 
 
+def draw_device_row(canvas, devices, rows, tracks, taps):
+    """Place a logic cell's devices left to right, one slot each; returns the row end.
+
+    A thick-oxide device keeps 1.2 um more on each side than the thin-oxide slots.
+    """
+    x_gate = 2.0
+    for device in devices:
+        gap = 1.2 if device[1] == "h" else 0.0
+        last = draw_mos(canvas, device, x_gate + gap, rows, tracks, taps)
+        x_gate = last + SLOT_GAP + COLUMN - 0.15 + gap
+    return x_gate
+
+
 def draw_clamp(layout):
     canvas = Canvas(layout, "pa_clamp")
     rows = clamp_rows()
@@ -422,11 +435,7 @@ def draw_clamp(layout):
     vdd_top, taps = start_logic_cell(canvas, rows, tracks)
 
     # Place the devices, one slot each
-    x_gate = 2.0
-    for device in CLAMP_DEVICES:
-        last = draw_mos(canvas, device, x_gate, rows, tracks, taps)
-        x_gate = last + SLOT_GAP + COLUMN - 0.15
-    row_end = x_gate
+    row_end = draw_device_row(canvas, CLAMP_DEVICES, rows, tracks, taps)
 
     # Lay the rppd under the VSS rail
     def resistor(length, y, left):
@@ -532,12 +541,7 @@ def draw_bias(layout, drops):
     vdd_top, taps = start_logic_cell(canvas, rows, tracks)
 
     # Place the devices, one slot each
-    x_gate = 2.0
-    for device in BIAS_DEVICES:
-        gap = 1.2 if device[1] == "h" else 0.0
-        last = draw_mos(canvas, device, x_gate + gap, rows, tracks, taps)
-        x_gate = last + SLOT_GAP + COLUMN - 0.15 + gap
-    row_end = x_gate
+    row_end = draw_device_row(canvas, BIAS_DEVICES, rows, tracks, taps)
 
     # Lay the resistors under the VSS rail
     heads_x = []

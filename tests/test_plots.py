@@ -258,4 +258,4 @@ def test_model_sweeps_garbled_fail(tmp_path):
 
 @pytest.mark.parametrize("degrees, folded", [(190.0, -170.0), (-190.0, 170.0), (12.5, 12.5)])
 def test_phase_folds_into_half_turns(degrees, folded):
-    assert plots.wrap_degrees(degrees) == pytest.approx(folded)
+    assert plots.model.wrap_deg(degrees) == pytest.approx(folded)
