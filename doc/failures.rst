@@ -253,3 +253,8 @@ Wake-up over its budget
 -----------------------
 
 The wake-up at ss_cold is 126.9 ns, over the 100 ns budget and within the 150 ns row (whole sign-off run on commit fbbb89c). The isolation resistor XRI between GCT and the bias side (doc/failures.rst, "The gate centre tap on the extracted core") lengthens the charge of the centre tap after the fast-charge phase. Three values were run in whole sign-off runs on the extracted core: none (the bias side on GCT), 78.7 ns at ss_cold with a least damping of 0.042 at ss_hot; 650 ohm, 104.9 ns with 0.105; 1 kohm, 126.9 ns with 0.111 (the last with the snubber, the leakage fix and the replica in the array). The fast-charge phase can't be lengthened, because its end is held to 25 ns by a row, and a switch across XRI for the fast charge would bring the switch's capacitance back onto GCT. The damping is kept, and the budget is listed in signoff/pending.
+
+The extracted core's transistor count
+-------------------------------------
+
+Magic extracts every finger as a device, so the first extraction of the core held 869 transistors against the CI budget of 150, and the dmkick bench at tt took 108 s on it against 6.3 s on the schematic (signoff sim on 2026-12-22). Fingers that are exactly in parallel are now merged into one instance with m before the benches simulate the core (layout/merge_fingers.py), 51 instances in all, and dmkick takes 13.8 s. The merge also spreads the junction that Magic lumps onto one finger of a device whose source and drain share a net over all of that device's fingers. Lumped, the neutralisers' junction read 1.40 mS of loss on each drain at 2.45 GHz against 0.165 mS spread, and gain at tt read 0.5 dB lower (doc/layout.rst). Magic's count itself stays over the budget and is listed in signoff/pending.

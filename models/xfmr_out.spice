@@ -2,6 +2,8 @@
 * Same construction as balun_in, with the centre-tapped winding on the drains
 * (PP to PN, tap CT) and the plain winding on the load (S1 to S2, centre SM).
 .subckt xfmr_out PP PN CT S1 S2
+* 2.8 and 1.2 nH: with the drain tuning and pa_match, 104 to 115 ohm drain to
+* drain, set for P1dB at ss_hot.
 .param lpri=2.8n lsec=1.2n k=0.75 q=10 f0=2.45g cw=300f cend=30f
 
 * drain winding, PP to PN, centre tap CT

@@ -37,28 +37,28 @@ Every figure below is from the whole sign-off runs (`signoff run signoff/divotpa
 | psat (stretch) | at least 12 dBm | 12.50 dBm | ss_hot | extracted core | met |
 | damping_2cw (stretch) | at least 0.1 | 0.089 | ss_hot | extracted core | missed |
 
-The project adds rows of its own to the sign-off configurations.
+The project adds rows of its own to the sign-off configurations, from the same runs.
 
-| Row | Limit | Worst figure | Corner | Status |
-|---|---|---|---|---|
-| mu_min, 0.1 to 30 GHz | at least 1 | 1.0039 | ss_cold | met |
-| s11 at 2.45 GHz | at most -10 dB | -13.55 dB | ff_cold | met |
-| s12 at 2.45 GHz | at most -20 dB | -42.37 dB | ff_cold | met |
-| gain_band, 2.40 to 2.4835 GHz | at least 10 dB | 11.84 dB | ss_hot | met |
-| dmkick | at least 0.1 | 0.118 | ss_cold | met |
-| cmring | at least 0.1 | 0.136 | ff_cold | met |
-| vds_peak, up to the rated 3 dBm input | at most 3.0 V | 2.77 V | ff_cold | met |
-| vgd_peak, up to the rated 3 dBm input | at most 3.0 V | 2.71 V | ff_cold | met |
-| vgs_peak, up to the rated 3 dBm input | at most 3.0 V | 1.40 V | ss_cold | met |
-| pd_vds_peak, pd_vgd_peak, pd_vgs_peak, PD high at 3 dBm | at most 3.0 V | 1.95 V (vgd) | ff_hot | met |
-| output_loss | at most 1.3 dB | 1.26 dB | ss_cold | met |
-| cm_residue, every sweep level after the first | at most 2 mV | 1.09 mV | ff_cold | met |
-| ibias_headroom | at least 0.2 V | 0.286 V | ss_cold | met |
-| ibias_headroom_mismatch, 10 samples at ss_cold | at least 0.2 V | 0.284 V | ss_cold, sample 6 | met |
-| bias_loop_overshoot | at most 10% | 4.45% | ff_cold | met |
-| fast_charge_end | at most 25 ns | 20.7 ns | ss_cold | met |
-| fast_charge_end_short_pd | at most 25 ns | 20.7 ns | ss_cold | met |
-| pair_ratio (pa_core alone) | 90 to 140 | 132.4 | ff_cold (121.9 at ss_hot) | met |
+| Row | Limit | Worst figure | Corner | From | Status |
+|---|---|---|---|---|---|
+| mu_min, 0.1 to 30 GHz | at least 1 | 1.0039 | ss_cold | extracted core | met |
+| s11 at 2.45 GHz | at most -10 dB | -13.55 dB | ff_cold | extracted core | met |
+| s12 at 2.45 GHz | at most -20 dB | -42.37 dB | ff_cold | extracted core | met |
+| gain_band, 2.40 to 2.4835 GHz | at least 10 dB | 11.84 dB | ss_hot | extracted core | met |
+| dmkick | at least 0.1 | 0.118 | ss_cold | extracted core | met |
+| cmring | at least 0.1 | 0.136 | ff_cold | extracted core | met |
+| vds_peak, up to the rated 3 dBm input | at most 3.0 V | 2.77 V | ff_cold | extracted core | met |
+| vgd_peak, up to the rated 3 dBm input | at most 3.0 V | 2.71 V | ff_cold | extracted core | met |
+| vgs_peak, up to the rated 3 dBm input | at most 3.0 V | 1.40 V | ss_cold | extracted core | met |
+| pd_vds_peak, pd_vgd_peak, pd_vgs_peak, PD high at 3 dBm | at most 3.0 V | 1.95 V (vgd) | ff_hot | extracted core | met |
+| output_loss | at most 1.3 dB | 1.26 dB | ss_cold | schematic (passive: xfmr_out and pa_match) | met |
+| cm_residue, every sweep level after the first | at most 2 mV | 1.09 mV | ff_cold | extracted core | met |
+| ibias_headroom | at least 0.2 V | 0.286 V | ss_cold | extracted core | met |
+| ibias_headroom_mismatch, 10 samples at ss_cold | at least 0.2 V | 0.284 V | ss_cold, sample 6 | extracted core | met |
+| bias_loop_overshoot | at most 10% | 4.45% | ff_cold | extracted core | met |
+| fast_charge_end | at most 25 ns | 20.7 ns | ss_cold | extracted core | met |
+| fast_charge_end_short_pd | at most 25 ns | 20.7 ns | ss_cold | extracted core | met |
+| pair_ratio (pa_core alone) | 90 to 140 | 132.4 | ff_cold (121.9 at ss_hot) | extracted core, pa_core alone | met |
 
 At tt the small-signal gain is 14.13 dB, S11 -19.7 dB, P1dB 10.75 dBm, PAE at 8 dBm 26.0%, and the quiescent power 14.04 mW nominal. Over ten mismatch samples at tt the quiescent power spreads by 3.3% one sigma.
 
@@ -82,7 +82,7 @@ P1dB is read conservatively. The gate bias recovers from each drive step with a 
 
 The outside-CI runs in doc/crossings.rst were repeated on the extracted core (commit c89b3d9, the same design). Every row is met at the five crossings, and the stretch row damping_2cw is missed at the fast-transistor, slow-passive crossings as at the slow corners. Into loads of VSWR 2 at eight phases the least differential damping is 0.101 (90 degrees at ff_cold), with the snubber in pa_match. Over 30 mismatch samples the damping at ss_hot spreads from 0.1097 to 0.1112 and S11 at ff_cold from -14.25 to -12.50 dB, and every sample meets every row.
 
-Every figure that is not met is listed in signoff/pending, which the sign-off prints: the tool's excess junction on the extracted drains, the sweep's P1dB resolution, the 0.12 damping target, and the budgets of quiescent power and wake-up, each with its attempts in doc/failures.rst. The design review table is in doc/design_review.rst, the design failures with their fixes are in doc/failures.rst, the drawn core is described in doc/layout.rst and the behavioural model in doc/model.rst.
+Every figure that is not met is listed in signoff/pending, which the sign-off prints: the tool's excess junction on the extracted drains, the sweep's P1dB resolution, the 0.12 damping target, the missed stretch row damping_2cw, and the design budgets of quiescent power, wake-up, drain load, output loss and extracted transistor count, each with its best figure and what was tried. The design review table is in doc/design_review.rst, the design failures with their fixes are in doc/failures.rst, the drawn core is described in doc/layout.rst and the behavioural model in doc/model.rst.
 
 ## Set-up and use
 
@@ -147,4 +147,4 @@ The GCT network holds the damper at the tap and the bias side behind its isolati
 
 ## Tests
 
-`python3 -m pytest -q tests` runs the measurement tests and the solver tests. The solver tests reproduce the published Section III roots (40.94 GHz damped, 23.45 GHz unstable) and the Section IV-B root (30.72 GHz), compare a bare half-circuit's ringing in ngspice with the solver, show that the half-circuit with its doubled shared elements responds exactly as the full two-sided netlist does, check that a capacitor across the drains leaves the common-mode two-port unchanged, and hold a mismatch case in which a cancelled factor once counted as a second root. The S-parameter tests check the stability factor against hand-worked two-ports, and the ringing tests check the damped-sinusoid fit of the kick benches. tests/test_crossings.py checks the tables of the outside-CI targets, tests/test_loop_inductance.py the damper loop estimate of the layout, tests/test_merge_fingers.py the merge of the extracted fingers (also in ngspice), tests/test_tap_fit.py the centre-tap fits, tests/test_model.py and tests/test_model_osdi.py the model's parameter extraction and the compiled model in ngspice, and tests/test_plots.py the plot generator's reading of the records. tests/faults holds the planted faults that the sign-off applies to a copy of the project: a VSS shield under the GCT damper's capacitor in the layout (gct_damper_shield, caught by the damping row) a match capacitor entered 2.5 um wide in pa_match (match_cap_width, caught by the output_loss row), and, in signoff/pa_core.toml, the replica drawn and entered at 0.5 um (replica_length, caught by the pair_ratio row), which moves the model's supply current and gain.
+`python3 -m pytest -q tests` runs the measurement tests and the solver tests. The solver tests reproduce the published Section III roots (40.94 GHz damped, 23.45 GHz unstable) and the Section IV-B root (30.72 GHz), compare a bare half-circuit's ringing in ngspice with the solver, show that the half-circuit with its doubled shared elements responds exactly as the full two-sided netlist does, check that a capacitor across the drains leaves the common-mode two-port unchanged, and hold a mismatch case in which a cancelled factor once counted as a second root. The S-parameter tests check the stability factor against hand-worked two-ports, and the ringing tests check the damped-sinusoid fit of the kick benches. tests/test_crossings.py checks the tables of the outside-CI targets, tests/test_loop_inductance.py the damper loop estimate of the layout, tests/test_merge_fingers.py the merge of the extracted fingers (also in ngspice), tests/test_tap_fit.py the centre-tap fits, tests/test_model.py and tests/test_model_osdi.py the model's parameter extraction and the compiled model in ngspice, and tests/test_plots.py the plot generator's reading of the records. tests/faults holds the planted faults that the sign-off applies to a copy of the project: a VSS shield under the GCT damper's capacitor in the layout (gct_damper_shield, caught by the damping row), a match capacitor entered 2.5 um wide in pa_match (match_cap_width, caught by the output_loss row), and, in signoff/pa_core.toml, the replica drawn and entered at 0.5 um (replica_length, caught by the pair_ratio row), which moves the model's supply current and gain.
