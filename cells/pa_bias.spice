@@ -6,8 +6,8 @@ XIE1 ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ; small, drives two switch gates
 XIE2 ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ; twice the nMOS for a symmetric edge
 XIF1 FCB FC VSS VSS sg13_lv_nmos w=2u l=0.13u ; strong, turns the bypass switch on at once
 XIF2 FCB FC VDD VDD sg13_lv_pmos w=0.3u l=1u ; weak, so the bypass switch turns off over a few ns
-XID1 FCD FCB VSS VSS sg13_lv_nmos w=1u l=0.13u ; restores FC after the bypass gate, see below
-XID2 FCD FCB VDD VDD sg13_lv_pmos w=2u l=0.13u ; twice the nMOS
+XID1 FCD FCB VSS VSS sg13_lv_nmos w=2u l=0.13u ; restores FC after the bypass gate and drives XRS, see below
+XID2 FCD FCB VDD VDD sg13_lv_pmos w=4u l=0.13u ; twice the nMOS, about 40 fF of XRS gate
 
 * replica of the pair's unit finger
 * IBIAS flows straight into the replica drain, and a loop holds that drain below VB
@@ -18,14 +18,14 @@ XID2 FCD FCB VDD VDD sg13_lv_pmos w=2u l=0.13u ; twice the nMOS
 * leakage.
 XMR IBIAS VB VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 ; two unit fingers against the 225 of a side
 XCV VB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ; holds VB at VSS in power-down
-XCD IBIAS VSS cap_cmim w=37u l=37u ; 2 pF, the loop's dominant pole, 56 degrees of phase margin or more
+XCD IBIAS VSS cap_cmim w=37u l=37u ; 2 pF, the loop's dominant pole
 
 * sense the replica drain
-XMS SD IBIAS SS VSS sg13_hv_nmos w=24u l=0.45u ng=4 ; four unit fingers at under a tenth of XRL's density set the drain 0.07 to 0.12 V below VB at 1.08 V
+XMS SD IBIAS SS VSS sg13_hv_nmos w=24u l=0.45u ng=4 ; four unit fingers at about an eighth of XRL's density hold the drain below VB at 1.08 V
 XRM SS SE VSS rppd w=1u l=13u ; about 3.5 kohm, turns XPH's current into drain voltage
 XSE SE EN VSS VSS sg13_lv_nmos w=4u l=0.13u ; cuts the sense current in power-down
-XPA SD SD VDD VDD sg13_lv_pmos w=3.5u l=0.5u ; mirror input, about 9 uA
-XPB VB SD VDD VDD sg13_lv_pmos w=10u l=0.5u ; about 25 uA into XRL, near triode at ss_cold, which the loop absorbs
+XPA SD SD VDD VDD sg13_lv_pmos w=5u l=0.5u ; mirror input, about 13 uA; 4 to 1 into XPB keeps the loop gain of the two-finger XRL near the old one
+XPB VB SD VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 ; about 50 uA into XRL, near triode at ss_cold, which the loop absorbs
 XPE SD EN VDD VDD sg13_lv_pmos w=1u l=0.13u ; holds the mirror off in power-down
 
 * sense the spare headroom
@@ -33,11 +33,11 @@ XRP VDD PH VSS rppd w=1u l=7.4u ; about 2 kohm, keeps XPH's current nearly linea
 XPH SS IBIAS PH VDD sg13_lv_pmos w=10u l=0.5u ; off at 1.08 V, 10 to 45 uA at 1.2 and 1.32 V
 
 * drive VB
-XRL VB VB VSS VSS sg13_hv_nmos w=6u l=0.45u ; one unit finger, keeps VB low-impedance, so the loop phase reaches -180 degrees only above 200 MHz
+XRL VB VB VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 ; two unit fingers, stiffen VB against the centre tap's 8 to 10 pF behind the path below, which would otherwise hold VB past 10% overshoot at ff_hot
 
 * bias resistor to the gate centre tap
-XRS RHA FC VB VDD sg13_lv_pmos w=4u l=0.13u ; opens the replica from GCT while FC is high, so VB settles at once
-XRH RHA GB VSS rhigh w=1u l=3u ; about 4.3 kohm, isolates the replica from the RF centre tap
+XRS RHA FCD VB VDD sg13_lv_pmos w=20u l=0.13u ng=4 ; 240 to 310 ohm on over the corners; opens the replica from GCT while FCD is high, so VB settles at once
+XRH RHA GB VSS rhigh w=2u l=1.4u ; 0.69 to 1.54 kohm over the corners; with XRS, XRI and VB the gate bias recovers in 15 to 26 ns
 
 * gate centre-tap damper
 XCG GCT DMP cap_cmim w=45u l=45u ; 3 pF, shorts the centre tap at the common-mode loop frequencies
@@ -48,7 +48,7 @@ XRG DMP VSS VSS rppd w=3.5u l=2.0u ; about 170 ohm, sized with the common-mode r
 * centre tap itself would shunt the damper at the gate loop's frequency. Behind
 * this resistor they damp that loop instead, and the fast charge only gains a
 * few ns of RC.
-XRI GCT GB VSS rppd w=2u l=7.2u ; about 1 kohm
+XRI GCT GB VSS rppd w=2u l=7.2u ; 0.87 to 1.07 kohm over the corners
 
 * fast-charge reference
 * The reference runs from FCD, which falls only after the slow bypass gate has
