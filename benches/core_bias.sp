@@ -32,9 +32,12 @@ meas tran vgct avg v(gct) from=300n to=400n
 let pair = 1e3*(ia + ib)/2
 let ratio = (ia + ib)/2/iref
 let imbalance = 100*abs(ia - ib)/((ia + ib)/2)
+* distance from the ratio stated in the datasheet
+let error = 100*abs(ratio/126.5 - 1)
 let bias = 1e6*iref
 echo "pair_ma = $&pair"
 echo "pair_ratio = $&ratio"
+echo "pair_ratio_error_pct = $&error"
 echo "imbalance_pct = $&imbalance"
 echo "ibias_ua = $&bias"
 echo "gct_v = $&vgct"
