@@ -10,7 +10,14 @@ Rpd pdsrc pd 100
 * load the block
 X1 pd gct en fc vdd 0 pa_clamp
 Cen en 0 50f
-Cfc fc 0 50f
+
+* load FC as pa_bias does: the bypass dummy's gate, the FCB inverter and 35 fF of
+* extracted wiring
+XLBD gb fc gb vdd sg13_lv_pmos w=50u l=0.13u ng=10
+VGB gb 0 0.75
+XLF1 fcb fc 0 0 sg13_lv_nmos w=2u l=0.13u
+XLF2 fcb fc vdd vdd sg13_lv_pmos w=0.3u l=1u
+Cfc fc 0 35f
 Cgct gct 0 6p
 
 * Hold GCT at 0.9 V through 1 kohm while PD is low, as the bias does, and let go of it when PD

@@ -35,8 +35,8 @@ XMN9 Z Y VSS VSS sg13_lv_nmos w=0.5u l=0.13u      ; half of XMP9
 
 * drive FC
 * The pull-down is weak on purpose so that the pa_bias bypass switch turns off slowly. XR10
-* degenerates the long-L device, which keeps the fall time at 2.7 to 4.1 ns over the corners.
-* The nMOS alone spread it from 1.8 to 5 ns.
+* degenerates the long-L device, which keeps the fall time at 4.6 to 6.8 ns over the corners
+* into pa_bias's FC load. The nMOS alone spread it over twice that range.
 XMP10 S Z VDD VDD sg13_lv_pmos w=4u l=0.13u       ; series pair, FC rises in 0.35 ns into 50 fF at ss
 XMP11 FC PDI S VDD sg13_lv_pmos w=4u l=0.13u      ; series pair
 XMN10 FC Z FS VSS sg13_lv_nmos w=1u l=1u          ; long L, weak pull-down that ends the pulse

@@ -241,18 +241,43 @@ The planned circuit fault, one replica finger in place of two, needs one of the 
 Quiescent power over its budget
 -------------------------------
 
-The quiescent power at tt is 14.04 mW nominal and 14.37 mW in the worst of ten mismatch samples, over the 14 mW budget and within the 20 mW row, and the pair carries 5.9 to 6.6 mA a side against the 5 to 5.5 mA budget (whole sign-off run on commit fbbb89c). The pair has 225 fingers a side for gain at ss_hot, and its drains sit at VDD while the servo holds the replica's drain near VB, so the pair runs 8 to 18% above the drawn ratio of 112.5. Three changes were run on the extracted core with idle at tt, ss_cold and ff_cold and the core bench at tt, ss_hot and ff_cold (2026-12-22):
+The quiescent power at tt was 14.04 mW nominal on the 250 ns idle record, over the 14 mW budget and within the 20 mW row (whole sign-off run on commit fbbb89c). That record ended while the gate bias still rose, and settled it read about 15.1 mW. The pair has 225 fingers a side for gain at ss_hot, and its drains sit at VDD while the servo holds the replica's drain near VB, so the pair runs 121 to 132 times IBIAS against the drawn 112.5. Three changes were run on the extracted core of that commit (idle at tt, ss_cold and ff_cold and the core bench at tt, ss_hot and ff_cold):
 
-1. The replica's two fingers at 6.5 um in place of the pair's 6 um: 13.22 mW at tt, pair 5.57 to 6.31 mA a side, gain at ss_hot 11.83 dB and P1dB 9.18 dBm. It meets the power budget, but the replica is then not the pair's unit finger, against the budget of the replica ratio, so it is not used.
-2. XRP, which sets XPH's lift of the replica drain at 1.2 and 1.32 V, at 5.0 and 3.6 um in place of 7.4 um: 14.03 and 14.02 mW at tt. The lift is already near its end.
-3. XRM, which turns XPH's current into drain voltage, at 20 and 26 um in place of 13 um: 13.90 and 13.80 mW at tt, with the bias headroom at ss_cold down from 0.286 to 0.261 and 0.241 V. The worst mismatch sample would still be near the budget, and the headroom row's margin would go.
+1. The replica's two fingers at 6.5 um in place of the pair's 6 um: 13.22 mW at tt, gain at ss_hot 11.83 dB and P1dB 9.18 dBm. The replica is then not the pair's unit finger, so it is not used.
+2. XRP, which sets XPH's lift of the replica drain at 1.2 and 1.32 V, at 5.0 and 3.6 um in place of 7.4 um: 14.03 and 14.02 mW at tt.
+3. XRM, which turns XPH's current into drain voltage, at 20 and 26 um in place of 13 um: 13.90 and 13.80 mW at tt, with the bias headroom at ss_cold down from 0.286 to 0.261 and 0.241 V.
 
-The budget is listed in signoff/pending with its best figure.
+With the fast gate-bias path (below) the idle record is settled and reads 15.03 mW at tt on the extracted core. Three more attempts were run on schematic copies of commit 5a34eef with idle at tt and ss_cold and gain at ss_hot (signoff sim, 2026-12-23), against 15.04 mW, 0.260 V and 11.09 dB for the unchanged schematic:
 
-Wake-up over its budget
------------------------
+4. XRP halved to l = 3.7 um: 15.02 mW. XPH's lift is already at its end at 1.2 V.
+5. XRM at l = 20 um: 14.88 mW, with the headroom at ss_cold down to 0.230 V.
+6. The pair at 42 units a side in place of 45, untuned: 14.05 mW, with gain at ss_hot down to 10.15 dB and S11 at -6.0 dB. A retune of the balun would recover the match but not the gain, and 14.05 mW is still over the budget.
 
-The wake-up at ss_cold is 126.9 ns, over the 100 ns budget and within the 150 ns row (whole sign-off run on commit fbbb89c). The isolation resistor XRI between GCT and the bias side (doc/failures.rst, "The gate centre tap on the extracted core") lengthens the charge of the centre tap after the fast-charge phase. Three values were run in whole sign-off runs on the extracted core: none (the bias side on GCT), 78.7 ns at ss_cold with a least damping of 0.042 at ss_hot; 650 ohm, 104.9 ns with 0.105; 1 kohm, 126.9 ns with 0.111 (the last with the snubber, the leakage fix and the replica in the array). The fast-charge phase can't be lengthened, because its end is held to 25 ns by a row, and a switch across XRI for the fast charge would bring the switch's capacitance back onto GCT. The damping is kept, and the budget is listed in signoff/pending.
+The design keeps 45 units and the unchanged bias. The budget is a goal of the sign-off configuration, and its miss is listed in signoff/pending with the best figure.
+
+Gate-bias recovery and wake-up
+------------------------------
+
+The gate bias reached GCT through XRS (a 4 um thin-oxide pMOS with its body at VDD, 1.2 to 1.6 kohm on), rhigh (2.9 to 6.6 kohm) and XRI (0.87 to 1.07 kohm) into 8 to 10 pF, and recovered with a time constant of 63 ns at tt on the schematic (a 0.1 pC kick into GCT with the bias settled, fitted, scratch deck). The wake-up at ss_cold read 126.9 ns on the 250 ns record and 153.4 ns settled, over the 150 ns row and the 100 ns budget. Earlier values of XRI alone had given 78.7 ns with no isolation and a damping of 0.042, 104.9 ns at 650 ohm with 0.105, and 126.9 ns at 1 kohm with 0.111 (whole sign-off runs on commit fbbb89c), so XRI stays at 1 kohm for the damping.
+
+The fix is in the rest of the path. Each step below is the kick's fitted recovery on the schematic, from signoff sim on scratch copies (2026-12-23):
+
+1. XRS at 20 um (ng = 4) alone: 53 ns at tt. rhigh dominates.
+2. With rhigh at w = 2 um and l = 1.4 um (0.69 to 1.54 kohm): 19 ns at tt and 14 to 26 ns over the corners. VB now sees the centre tap's capacitance through about 2 kohm, and the biasstep overshoot of VB read 10.6% at ff_hot against the 10% row, because VB rises with the loop and then waits for GCT to charge.
+3. XCD at 3 pF in place of 2 pF left the overshoot at 9.1%, so the loop's dominant pole is not the cause. XRL at four fingers with XPB at 40 um raised it to 19%, because the mirror's gain rose with it.
+4. XRL at two fingers with XPB at 20 um and XPA at 5 um (the mirror gain 4 to 1), so that VB is stiffer without a higher loop gain: 7.5% at ff_hot, and the recovery is 15 to 27 ns over the corners on the extracted core. XPA at 7 um gave 7.3%, but XMS's doubled current lowered the headroom at ss_cold to 0.224 V, and XMS at eight fingers with XRM halved restored it at 15.26 mW of quiescent power.
+
+XRS is driven from FCD rather than FC, so that FC's load and the fast-charge timing are unchanged. On the extracted core the wake-up is 42.8 to 75.9 ns on a 600 ns record (ss_cold the longest), the damping row 0.110 at ss_hot as before, cm_pd_step 28 ns at tt, cmring 0.137 or more and the bias overshoot 7.9% at ff_hot (signoff sim at the five corners, 2026-12-23).
+
+The stretch row with twice the balun's inter-winding capacitance
+-----------------------------------------------------------------
+
+damping_2cw reads 0.089 at ss_hot on the extracted core. One attempt was run with the solver once the bias path was settled, on extracted scratch copies with the GCT damper's rppd changed in the netlist and the drawing (cmstab at ss_hot, ff_hot and tt, 2026-12-23). At w = 4.5 um (about 132 ohm) the stretch row reads 0.104 at ss_hot, but the damping row falls to 0.090 at ff_hot, where the 11 GHz gate loop wants more resistance. At w = 2.8 um (about 212 ohm) the damping row falls to 0.092 at ss_hot, the 50 GHz gate mode. The two modes leave no damper value that meets both rows, and the design keeps about 170 ohm.
+
+The fast-charge bench's FC load
+-------------------------------
+
+The clamp bench loaded FC with 50 fF, where the extracted core gives FC the bypass dummy's 50 um gate, the FCB inverter and 35 fF of wiring. With that load in the bench, FC falls in 4.6 to 6.8 ns in place of 2.7 to 4.1 ns and the phase ends at 11.3 to 21.5 ns in place of 10.7 to 20.7 ns (signoff sim clamp at the five corners, 2026-12-23), within the 25 ns row. The rows now say that they come from pa_clamp's schematic alone.
 
 The extracted core's transistor count
 -------------------------------------
