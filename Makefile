@@ -19,7 +19,7 @@ MISMATCH_SAMPLES := 30
 MODEL := build/models/divotpa.osdi
 RECORD_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
 
-.PHONY: deps model typical test check plots layout extract layout-plot gate-resistance crossings vswr mismatch model-records
+.PHONY: deps model typical test check plots layout extract layout-plot gate-resistance crossings vswr mismatch junctions model-records
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -105,6 +105,21 @@ mismatch: deps model extract
 	$(PYTHON) -m divotpa.crossings mismatch --config $(OUTSIDE) --build build/mismatch \
 	    --cases "$(MISMATCH_CASES)" --samples $(MISMATCH_SAMPLES) \
 	    --seconds $$(( $$(date +%s) - start )) || status=1; \
+	exit $$status
+
+# Gain and match with the neutralisers' junctions at their drawn values, beside the
+# extracted ones that the sign-off simulates
+JUNCTION_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
+junctions: deps model extract
+	@start=$$(date +%s); status=0; \
+	$(PYTHON) layout/drawn_junctions.py build/extracted/pa_core.merged.spice \
+	    build/extracted/pa_core.drawn.spice || status=1; \
+	signoff sim $(CONFIG) gain sparam --corner $(JUNCTION_CORNERS) -j $(JOBS) \
+	    --out build/junctions/extracted || status=1; \
+	signoff sim $(CONFIG) gain sparam --corner $(JUNCTION_CORNERS) -D core=drawn -j $(JOBS) \
+	    --out build/junctions/drawn || status=1; \
+	$(PYTHON) -m divotpa.crossings junctions --config $(CONFIG) --build build/junctions \
+	    --corners $(JUNCTION_CORNERS) --seconds $$(( $$(date +%s) - start )) || status=1; \
 	exit $$status
 
 # Gate resistance of the pair, extracted against schematic (doc/layout.rst)

@@ -393,9 +393,48 @@ def mismatch(arguments):
     return lines, failures
 
 
+# Rows that the neutralisers' junctions move, and the netlists compared
+JUNCTION_ROWS = ("gain", "gain_band", "s11")
+JUNCTION_NETLISTS = (("extracted", "as signoff extract gives them"),
+                     ("drawn", "at their drawn values"))
+
+
+def junctions(arguments):
+    rows = {row.name: row for row in load_rows(arguments.config)}
+    failures = []
+    table = []
+    for name in JUNCTION_ROWS:
+        if name not in rows:
+            raise ValueError(f"no row {name} in {arguments.config}")
+        row = rows[name]
+        for netlist, label in JUNCTION_NETLISTS:
+            values = {}
+            for corner in arguments.corners:
+                folder = Path(arguments.build) / netlist / "spec" / row.bench / corner
+                try:
+                    values[corner] = read_figures(folder, [row.figure])[row.figure]
+                except (OSError, ValueError) as error:
+                    print(f"junctions: {error}")
+                    failures.append(f"{netlist} {row.bench} at {corner}: {error}")
+                    values[corner] = None
+            status = _judge(f"neutraliser junctions {label}", row, values, failures)
+            print(f"junctions: {row.name} ({row.limit()}), junctions {label}: "
+                  + ", ".join(f"{corner} {'none' if value is None else number(value)}"
+                              for corner, value in values.items()) + f": {status}")
+            table.append([f"{row.name} ({row.bench}.{row.figure})", row.limit(), label]
+                         + ["none" if value is None else number(value)
+                            for value in values.values()] + [status])
+
+    lines = [run_note("junctions", arguments.seconds), ""]
+    lines += list_table(["Row (figure)", "Limit", "Neutraliser junctions"]
+                        + list(arguments.corners) + ["Status"], table,
+                        [14, 9, 12] + [9] * len(arguments.corners) + [12])
+    return lines, failures
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m divotpa.crossings")
-    parser.add_argument("target", choices=["crossings", "vswr", "mismatch"])
+    parser.add_argument("target", choices=["crossings", "vswr", "mismatch", "junctions"])
     parser.add_argument("--config", required=True)
     parser.add_argument("--build", required=True)
     parser.add_argument("--seconds", type=float, required=True)
@@ -407,13 +446,14 @@ def main(argv):
     parser.add_argument("--page", default=str(PAGE))
     arguments = parser.parse_args(argv)
     needs = {"crossings": ("corners", "benches"), "vswr": ("corners", "phases"),
-             "mismatch": ("cases", "samples")}[arguments.target]
+             "mismatch": ("cases", "samples"), "junctions": ("corners",)}[arguments.target]
     for name in needs:
         if not getattr(arguments, name):
             parser.error(f"{arguments.target} needs --{name}")
 
     # Tabulate, record on the page, then report what failed
-    table = {"crossings": crossings, "vswr": vswr, "mismatch": mismatch}[arguments.target]
+    table = {"crossings": crossings, "vswr": vswr, "mismatch": mismatch,
+             "junctions": junctions}[arguments.target]
     lines, failures = table(arguments)
     write_section(arguments.page, arguments.target, lines)
     print(f"{arguments.target}: table written to {arguments.page}")

@@ -495,3 +495,82 @@ Every sample gave its figures.
 .. end mismatch
 
 In the run on commit c89b3d93d9, on the extracted core, every sample gave its figures and met every row. The least damping was 0.1097 (sample 19) against 0.1111 nominal, and S11 at ff_cold spread from -14.25 to -12.50 dB. The stretch row damping_2cw was under 0.1 in every sample (0.0885 to 0.0899), as it is nominally. The extracted core's merged fingers draw one mismatch offset for each group of parallel fingers (doc/layout.rst). An earlier run, on commit 51b227dbc7, stopped on two cmstab samples at the solver's own cross-check, which counted a real root twice (doc/failures.rst, "A cancelled factor counted as a second root").
+
+Neutraliser junctions as drawn
+------------------------------
+
+The netlist that ``signoff extract`` writes gives each neutralising device, whose source and drain share one drain net, 728 um2 and 5805 um of junction on each drain where 574 um2 and 3323 um are drawn (the tool row in signoff/pending). The sign-off simulates the tool's netlist. ``make junctions`` runs gain and sparam at the five corners on it and on a copy whose neutralisers carry the junction of the pair's active fingers of the same size (layout/drawn_junctions.py), because they are drawn as the pair's own units. Both netlists must meet the rows.
+
+.. begin junctions (written by make junctions, edits here are lost)
+
+These figures are from ``make junctions`` on commit c6fec682ec with uncommitted changes to the sources, run on 2026-12-23. It took 0.3 minutes of wall-clock time with three simulations at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 12 9 9 9 9 9 12
+
+   * - Row (figure)
+     - Limit
+     - Neutraliser junctions
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+     - Status
+   * - gain (gain.gain_db)
+     - at least 10 dB
+     - as signoff extract gives them
+     - 14.093
+     - 12.072
+     - 14.358
+     - 12.996
+     - 15.378
+     - met
+   * - gain (gain.gain_db)
+     - at least 10 dB
+     - at their drawn values
+     - 14.208
+     - 12.37
+     - 14.632
+     - 12.935
+     - 15.316
+     - met
+   * - gain_band (sparam.gain_band_db)
+     - at least 10 dB
+     - as signoff extract gives them
+     - 13.784
+     - 11.787
+     - 13.995
+     - 12.751
+     - 15.073
+     - met
+   * - gain_band (sparam.gain_band_db)
+     - at least 10 dB
+     - at their drawn values
+     - 13.958
+     - 12.139
+     - 14.321
+     - 12.748
+     - 15.065
+     - met
+   * - s11 (sparam.s11_db)
+     - at most -10 dB
+     - as signoff extract gives them
+     - -19.782
+     - -19.621
+     - -20.949
+     - -17.409
+     - -13.583
+     - met
+   * - s11 (sparam.s11_db)
+     - at most -10 dB
+     - at their drawn values
+     - -19.349
+     - -19.42
+     - -20.451
+     - -17.14
+     - -13.424
+     - met
+
+.. end junctions

@@ -172,3 +172,44 @@ def test_mismatch_lists_a_sample_without_figures(tmp_path, monkeypatch):
     assert "- dmkick at ff_cold, sample 3" in text
     assert any("sample 3" in failure for failure in failures)
     assert any("1 of 3 samples meet row kick" in failure for failure in failures)
+
+
+# Neutraliser junctions
+
+def junction_logs(tmp_path, drawn_gain, monkeypatch):
+    monkeypatch.setattr(crossings, "run_note", lambda target, seconds: "run note")
+    figures = {"extracted": {"gain_db": 11.9, "gain_band_db": 11.7, "s11_db": -13.5},
+               "drawn": {"gain_db": drawn_gain, "gain_band_db": 12.0, "s11_db": -12.9}}
+    for netlist, values in figures.items():
+        for corner in ("tt", "ss_hot"):
+            log(tmp_path / netlist / "spec" / "gain" / corner, "run.log",
+                f"gain_db = {values['gain_db']}\n")
+            log(tmp_path / netlist / "spec" / "sparam" / corner, "post.log",
+                f"gain_band_db = {values['gain_band_db']}\ns11_db = {values['s11_db']}\n")
+    return crossings.argparse.Namespace(config="signoff/divotpa.toml", build=str(tmp_path),
+                                        corners=["tt", "ss_hot"], seconds=60.0)
+
+
+def test_junctions_tabulate_both_netlists(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    lines, failures = crossings.junctions(junction_logs(tmp_path, 12.2, monkeypatch))
+    assert failures == []
+    text = "\n".join(lines)
+    assert text.count("as signoff extract gives them") == 3
+    assert text.count("at their drawn values") == 3
+    assert "     - 12.2" in text and "     - -12.9" in text
+
+
+def test_junctions_fail_a_missed_row_on_the_drawn_netlist(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    _, failures = crossings.junctions(junction_logs(tmp_path, 9.5, monkeypatch))
+    assert len(failures) == 1 and "drawn values: row gain missed" in failures[0]
+
+
+def test_junctions_fail_a_missing_run(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    arguments = junction_logs(tmp_path, 12.2, monkeypatch)
+    (tmp_path / "drawn" / "spec" / "sparam" / "ss_hot" / "post.log").unlink()
+    _, failures = crossings.junctions(arguments)
+    assert len(failures) == 2
+    assert all("drawn sparam at ss_hot" in failure for failure in failures)
