@@ -4,7 +4,9 @@ Clamp testbench
 
 * feed the supply and drive PD
 Vdd vdd 0 {vdd}
-Vpd pdsrc 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 200n 0 200.1n {vdd} 300n {vdd} 300.1n 0 380n 0 380.1n {vdd} 400n {vdd} 400.1n 0)
+* Three wakes, then a slow ramp up and down for the PD input's thresholds
+Vpd pdsrc 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 200n 0 200.1n {vdd} 300n {vdd} 300.1n 0 380n 0 380.1n {vdd} 400n {vdd} 400.1n 0
++ 480n 0 580n {vdd} 620n {vdd} 720n 0)
 Rpd pdsrc pd 100
 
 * load the block
@@ -26,9 +28,9 @@ Bbias 0 gct i = (0.9 - v(gct)) / 1k * (1 - v(pdsrc) / v(vdd))
 
 .control
 
-* run three wakes, the last after a 20 ns power-down
+* run three wakes, the last after a 20 ns power-down, then the ramps
 save v(pd) v(pdsrc) v(en) v(fc) v(gct) v(vdd) i(vdd)
-tran 10p 480n
+tran 10p 760n
 
 * set thresholds from the supply
 let vsup = v(vdd)[0]
@@ -52,6 +54,8 @@ let en_on = -1e30
 let en_pd = -1e30
 let idd_on = -1e30
 let idd_pd = -1e30
+let pd_up = -1e30
+let pd_down = -1e30
 
 * time the wake edges
 meas tran en_delay trig v(pd) val=$&vmid fall=1 targ v(en) val=$&vmid rise=1
@@ -64,6 +68,10 @@ meas tran fc_end3 trig v(pd) val=$&vmid fall=3 targ v(fc) val=$&vmid fall=3
 * time the clamp
 meas tran gct_start find v(gct) at=199n
 meas tran clamp trig v(pd) val=$&vmid rise=1 targ v(gct) val=0.05 fall=1
+
+* find the PD levels at which EN switches on the ramps
+meas tran pd_up find v(pd) when v(en)=$&vmid fall=1 from=480n
+meas tran pd_down find v(pd) when v(en)=$&vmid rise=1 from=620n
 
 * check levels and currents when quiet
 meas tran fc_idle_on max v(fc) from=60n to=199n
@@ -157,6 +165,18 @@ if idd_pd > -1e29
   echo "idd_pd_ua = $&idd_pd_ua"
 else
   echo "idd_pd_ua not measured"
+end
+if pd_up > -1e29
+  let pd_high_frac = pd_up / vsup
+  echo "pd_high_frac = $&pd_high_frac"
+else
+  echo "pd_high_frac not measured"
+end
+if pd_down > -1e29
+  let pd_low_frac = pd_down / vsup
+  echo "pd_low_frac = $&pd_low_frac"
+else
+  echo "pd_low_frac not measured"
 end
 .endc
 .end
