@@ -5,6 +5,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 MIN_SAMPLES_PER_CYCLE = 8
 RIPPLE_SAMPLES_PER_WINDOW = 40
@@ -15,6 +16,11 @@ RING_MAX_ORDER = 40
 RING_FIT_TOLERANCE = 0.02
 RING_SIGNIFICANCE = 0.05
 RING_SAMPLES_PER_CYCLE = 4
+APPROACH_MIN_SAMPLES = 20
+APPROACH_GRID = 200
+APPROACH_LONGEST_SPANS = 4
+APPROACH_FIT_TOLERANCE = 0.02
+SETTLED_TIME_CONSTANTS = 5
 
 
 class Mode(NamedTuple):
@@ -39,6 +45,48 @@ class Ringing(NamedTuple):
     zeta: float
     modes: tuple
     residual: float
+
+
+class Approach(NamedTuple):
+    """An exponential approach, final + change * exp(-(t - start) / tau).
+
+    The fit runs from start to stop, and residual is its rms misfit in the
+    unit of the values.
+    """
+
+    final: float
+    change: float
+    tau: float
+    start: float
+    stop: float
+    residual: float
+
+    def at(self, t):
+        return self.final + self.change * np.exp(-(np.asarray(t) - self.start) / self.tau)
+
+    @property
+    def spans(self):
+        """Time constants from the start of the fit to its end."""
+        return (self.stop - self.start) / self.tau
+
+    @property
+    def moved(self):
+        """Size of the fitted change from the start of the fit to its end."""
+        return abs(self.change) * -math.expm1(-self.spans)
+
+
+class Settled(NamedTuple):
+    """The final level of a record whose last windows have settled.
+
+    level is the mean of the last windows and drift is level less the fitted
+    final value of the approach. flat is True when the fitted exponential
+    moves by no more than the tolerance, so its time constant was not judged.
+    """
+
+    level: float
+    drift: float
+    fit: Approach
+    flat: bool
 
 
 class Settling(NamedTuple):
@@ -246,6 +294,141 @@ def envelope(t, v, f0, t_start, t_stop):
     amplitudes = np.array([abs(_fundamental(t, v, f0, start, 1))
                            for start in starts])
     return starts + period / 2, amplitudes
+
+
+def window_means(t, v, t_start, t_stop, width):
+    """Return centre times and the time average of v over each whole window.
+
+    Windows of `width` are taken from t_start, a part window before t_stop is
+    dropped, and every window must hold MIN_SAMPLES_PER_CYCLE steps or more.
+    Over whole carrier periods this removes the carrier from a bias record.
+    """
+    t, v = _trace(t, v)
+    if not (math.isfinite(width) and width > 0):
+        raise ValueError(f"window width must be positive, not {width!r}")
+    count = int(math.floor((t_stop - t_start) / width + 1e-9))
+    if count < 1:
+        raise ValueError(f"no whole window of {width:.4g} s between "
+                         f"{t_start:.6g} s and {t_stop:.6g} s")
+    edges = t_start + width * np.arange(count + 1)
+    times, _ = _window(t, v, edges[0], edges[-1])
+    _check_steps(times, width / MIN_SAMPLES_PER_CYCLE,
+                 f"{MIN_SAMPLES_PER_CYCLE} samples a window")
+
+    # Integrate the linear interpolant up to each edge
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    index = np.clip(np.searchsorted(t, edges, side="right") - 1, 0, t.size - 2)
+    inside = edges - t[index]
+    level = np.interp(edges, t, v)
+    total = area[index] + inside * (v[index] + level) / 2
+    return edges[:-1] + width / 2, np.diff(total) / width
+
+
+def _fit_exponential(times, values):
+    """Least-squares final + change * exp(-(t - t0) / tau) over every sample.
+
+    For a given tau the level and change are linear, so the search runs over
+    tau alone, on a log grid from the sample spacing to APPROACH_LONGEST_SPANS
+    times the record and then refined between the grid's neighbours.
+    """
+    offset = times - times[0]
+    span = float(offset[-1])
+    shortest = float(np.min(np.diff(offset)))
+    longest = APPROACH_LONGEST_SPANS * span
+
+    def solve(log_tau):
+        basis = np.column_stack((np.ones_like(offset), np.exp(-offset / math.exp(log_tau))))
+        coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+        return coefficients, values - basis @ coefficients
+
+    def cost(log_tau):
+        return float(np.sum(solve(log_tau)[1] ** 2))
+
+    grid = np.linspace(math.log(shortest), math.log(longest), APPROACH_GRID)
+    best = int(np.argmin([cost(point) for point in grid]))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    log_tau = minimize_scalar(cost, bounds=(low, high), method="bounded",
+                              options={"xatol": 1e-6}).x
+    if cost(grid[best]) < cost(log_tau):
+        log_tau = grid[best]
+    (final, change), residual = solve(log_tau)
+    return (float(final), float(change), math.exp(log_tau), shortest, longest,
+            float(np.sqrt(np.mean(residual ** 2))))
+
+
+def _fit_samples(times, values, t_start, t_stop):
+    times, values = _levels("times", times, "values", values)
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("times do not increase")
+    inside = (times >= t_start) & (times <= t_stop)
+    if np.count_nonzero(inside) < APPROACH_MIN_SAMPLES:
+        raise ValueError(f"{np.count_nonzero(inside)} samples from {t_start:.6g} s "
+                         f"to {t_stop:.6g} s, fewer than {APPROACH_MIN_SAMPLES}")
+    return times[inside], values[inside]
+
+
+def approach(times, values, t_start, t_stop, least):
+    """Fit one exponential approach to the samples from t_start to t_stop.
+
+    The samples must already be free of the carrier (window_means). A record
+    that moves by `least` or less peak to peak, whose fitted time constant
+    is one sample spacing or less (a jump) or as long as the search allows (a
+    ramp that does not level off), or that misses the fit by more than 2% rms
+    of its peak to peak, raises ValueError.
+    """
+    times, values = _fit_samples(times, values, t_start, t_stop)
+    moved = float(np.ptp(values))
+    if not moved > least:
+        raise ValueError(f"no approach: the record moves by {moved:.4g} peak to "
+                         f"peak, not more than {least:.4g}")
+    final, change, tau, shortest, longest, residual = _fit_exponential(times, values)
+    if tau <= shortest * (1 + 1e-6):
+        raise ValueError(f"the record jumps within one sample of {shortest:.4g} s "
+                         "and holds no exponential approach")
+    if tau >= longest * (1 - 1e-6):
+        raise ValueError(f"the record does not level off between {t_start:.6g} s "
+                         f"and {t_stop:.6g} s")
+    if residual > APPROACH_FIT_TOLERANCE * moved:
+        raise ValueError(f"the record does not fit one exponential: {residual:.4g} "
+                         f"rms left over on {moved:.4g} peak to peak")
+    return Approach(final, change, tau, float(times[0]), float(times[-1]), residual)
+
+
+def settled_level(times, values, t_start, last, tolerance):
+    """Return the mean of the last windows once the record is shown settled.
+
+    One exponential approach is fitted from t_start to the record end. The
+    record has settled when the fit follows it within `tolerance` rms, the
+    mean of the `last` windows lies within tolerance of the fitted final
+    value, and the fit spans SETTLED_TIME_CONSTANTS time constants or more.
+    A fit whose exponential moves by no more than tolerance over its whole
+    span is flat there, and its time constant is not judged. Otherwise
+    ValueError is raised.
+    """
+    times, values = _fit_samples(times, values, t_start, np.inf)
+    last = _check_count(last, "last")
+    if last > times.size // 2:
+        raise ValueError(f"{last} last windows take over half of the "
+                         f"{times.size} fitted")
+    if not (math.isfinite(tolerance) and tolerance > 0):
+        raise ValueError(f"tolerance must be positive, not {tolerance!r}")
+
+    final, change, tau, *_, residual = _fit_exponential(times, values)
+    fit = Approach(final, change, tau, float(times[0]), float(times[-1]), residual)
+    level = float(np.mean(values[-last:]))
+    if residual > tolerance:
+        raise ValueError(f"the record does not follow one exponential approach: "
+                         f"{residual:.4g} rms left over, more than {tolerance:.4g}")
+    if abs(level - final) > tolerance:
+        raise ValueError(f"the record has not settled: its last {last} windows "
+                         f"read {level:.6g} against a fitted final {final:.6g}, "
+                         f"more than {tolerance:.4g} apart")
+    flat = fit.moved <= tolerance
+    if not flat and fit.spans < SETTLED_TIME_CONSTANTS:
+        raise ValueError(f"the record has not settled: the fit from {t_start:.6g} s "
+                         f"spans {fit.spans:.2f} time constants of {tau:.4g} s, "
+                         f"fewer than {SETTLED_TIME_CONSTANTS}")
+    return Settled(level, level - final, fit, flat)
 
 
 def wake_time(times, amplitudes, t_release, final_cycles, tol_db=1.0):

@@ -205,6 +205,137 @@ def test_wake_time_rejects_dead_output():
         measure.wake_time(centres, np.ones(100), 0.0, 100)
 
 
+# window_means
+
+def test_window_means_remove_the_carrier():
+    t = uneven_grid(40e-9, PERIOD / 50)
+    v = (0.8 + 2e6 * t + 0.2 * np.sin(2 * np.pi * F0 * t + 0.3)
+         + 0.05 * np.cos(4 * np.pi * F0 * t))
+    centres, means = measure.window_means(t, v, 5e-9, 35e-9, PERIOD)
+    assert means.size == math.floor(30e-9 * F0)
+    assert centres[0] == pytest.approx(5e-9 + PERIOD / 2)
+    assert np.max(np.abs(means - (0.8 + 2e6 * centres))) < 2e-4
+
+
+def test_window_means_reject_bad_input():
+    t = uneven_grid(20e-9, PERIOD / 20)
+    v = np.cos(2 * np.pi * F0 * t)
+    coarse = np.arange(0, 20e-9, PERIOD / 6)
+    with pytest.raises(ValueError, match="too coarse"):
+        measure.window_means(coarse, np.cos(2 * np.pi * F0 * coarse), 1e-9, 19e-9, PERIOD)
+    with pytest.raises(ValueError, match="no whole window"):
+        measure.window_means(t, v, 5e-9, 5.2e-9, PERIOD)
+    with pytest.raises(ValueError, match="outside the data"):
+        measure.window_means(t, v, 5e-9, 25e-9, PERIOD)
+    with pytest.raises(ValueError, match="must be positive"):
+        measure.window_means(t, v, 5e-9, 15e-9, 0.0)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.window_means(t, np.where(t > 8e-9, np.nan, v), 5e-9, 15e-9, PERIOD)
+
+
+# approach and settled_level
+
+def exponential(times, start, final, change, tau):
+    return final + change * np.exp(-(times - start) / tau)
+
+
+@pytest.mark.parametrize("tau", [30e-9, 75e-9])
+@pytest.mark.parametrize("change", [-0.06, 0.04])
+def test_approach_finds_time_constant(tau, change):
+    times = np.arange(0, 300e-9, PERIOD)
+    values = exponential(times, 20e-9, 0.86, change, tau)
+    fit = measure.approach(times, values, 20e-9, 300e-9, 1e-3)
+    assert fit.tau == pytest.approx(tau, rel=1e-4)
+    assert fit.final == pytest.approx(0.86, abs=1e-6)
+    assert fit.change == pytest.approx(change, rel=1e-3)
+    assert fit.start == pytest.approx(times[times >= 20e-9][0])
+
+
+def test_approach_window_leaves_out_the_fast_part():
+    times = np.arange(0, 400e-9, PERIOD)
+    values = (exponential(times, 0.0, 0.86, -0.3, 3e-9)
+              + exponential(times, 0.0, 0.0, -0.08, 60e-9))
+    fit = measure.approach(times, values, 40e-9, 400e-9, 1e-3)
+    assert fit.tau == pytest.approx(60e-9, rel=1e-3)
+    with pytest.raises(ValueError, match="one exponential"):
+        measure.approach(times, values, 0.0, 400e-9, 1e-3)
+
+
+@pytest.mark.parametrize("record, message", [
+    ("flat", "no approach"), ("ramp", "does not level off"), ("jump", "jumps"),
+    ("ringing", "one exponential")])
+def test_approach_needs_an_approach(record, message):
+    times = np.arange(0, 300e-9, PERIOD)
+    values = {"flat": np.full(times.size, 0.86) + 1e-5 * np.sin(times / 7e-9),
+              "ramp": 0.8 + 2e5 * times,
+              "jump": np.where(times > 0, 0.86, 0.8),
+              "ringing": 0.86 + 0.02 * np.sin(2 * np.pi * 20e6 * times)}[record]
+    with pytest.raises(ValueError, match=message):
+        measure.approach(times, values, 0.0, 300e-9, 1e-3)
+
+
+def test_approach_rejects_bad_input():
+    times = np.arange(0, 300e-9, PERIOD)
+    values = exponential(times, 0.0, 0.86, -0.05, 50e-9)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.approach(times, np.where(times > 1e-7, np.nan, values), 0.0, 3e-7, 1e-3)
+    with pytest.raises(ValueError, match="differ in length"):
+        measure.approach(times[:-1], values, 0.0, 3e-7, 1e-3)
+    with pytest.raises(ValueError, match="fewer than 20"):
+        measure.approach(times, values, 100e-9, 105e-9, 1e-3)
+    with pytest.raises(ValueError, match="do not increase"):
+        measure.approach(times[::-1], values, 0.0, 3e-7, 1e-3)
+
+
+def test_settled_level_of_a_settled_approach():
+    times = np.arange(0, 600e-9, PERIOD)
+    values = exponential(times, 0.0, 0.5, -0.45, 75e-9)
+    result = measure.settled_level(times, values, 60e-9, 20, 3e-3)
+    assert result.level == pytest.approx(np.mean(values[-20:]))
+    assert result.fit.tau == pytest.approx(75e-9, rel=1e-4)
+    assert result.fit.final == pytest.approx(0.5, rel=1e-6)
+    assert not result.flat
+    assert result.drift < 0
+
+
+@pytest.mark.parametrize("tau, message", [
+    (200e-9, "last 20 windows"), (115e-9, "fewer than 5")])
+def test_settled_level_fails_while_rising(tau, message):
+    times = np.arange(0, 600e-9, PERIOD)
+    values = exponential(times, 0.0, 0.5, -0.45, tau)
+    with pytest.raises(ValueError, match=message):
+        measure.settled_level(times, values, 60e-9, 20, 3e-3)
+
+
+def test_settled_level_of_a_flat_record():
+    times = np.arange(0, 60e-9, 1e-9)
+    values = 3.243e-9 * (1 + 1e-6 * np.sin(times / 3e-9))
+    result = measure.settled_level(times, values, 0.0, 18, 6e-12)
+    assert result.flat
+    assert result.level == pytest.approx(3.243e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("record, message", [
+    ("ramp", "not settled"), ("ringing", "does not follow")])
+def test_settled_level_fails_on_drift(record, message):
+    times = np.arange(0, 600e-9, 1e-9)
+    values = {"ramp": 12e-3 * (1 + 1e-5 * times / 1e-9),
+              "ringing": 12e-3 * (1 + 0.01 * np.sin(2 * np.pi * 50e6 * times))}[record]
+    with pytest.raises(ValueError, match=message):
+        measure.settled_level(times, values, 100e-9, 30, 24e-6)
+
+
+def test_settled_level_rejects_bad_arguments():
+    times = np.arange(0, 600e-9, 1e-9)
+    values = np.full(times.size, 12e-3)
+    with pytest.raises(ValueError, match="over half"):
+        measure.settled_level(times, values, 500e-9, 60, 24e-6)
+    with pytest.raises(ValueError, match="tolerance must be positive"):
+        measure.settled_level(times, values, 100e-9, 30, 0.0)
+    with pytest.raises(ValueError, match="whole number"):
+        measure.settled_level(times, values, 100e-9, 0, 24e-6)
+
+
 # ripple and settle_time
 
 def test_ripple_of_steady_tone():
