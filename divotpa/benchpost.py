@@ -27,6 +27,20 @@ GROWTH_LIMIT = 4
 DM_STEP = 10e-12
 CM_STEP = 4e-12
 
+# Settled readings after PD release
+# A bias figure is read at least five time constants of the gate bias after
+# release, which is about 85 ns at ss_cold. The idle fits start later than
+# the wake fit, because the supply current holds a faster second settling for
+# some 100 ns after release.
+LEAST_AFTER_RELEASE = 425e-9
+WAKE_FIT_START = 60e-9
+WAKE_DRIFT_DB = 0.05
+IDLE_FIT_START = 100e-9
+IDLE_WINDOW = 1e-9
+CURRENT_DRIFT = 2e-3
+CURRENT_FLOOR = 1e-12
+HEADROOM_DRIFT = 1e-3
+
 # Highest input at which the device peaks stay within the 3.0 V limit of the
 # kit's model cards at ff_cold; the sweep runs past it to find P1dB and Psat
 RATED_INPUT_DBM = 3.0
@@ -201,6 +215,7 @@ def wake_record(path, final_cycles=20):
 
 def wake(folder):
     record = wake_record(Path(folder) / "wake.dat")
+    settled_wake(record)
     print(f"wake: PD released at {1e9 * record.release:.3f} ns, "
           f"final output {1e3 * record.final:.3f} mV peak, "
           f"settled {record.settling.settled}")
@@ -208,23 +223,79 @@ def wake(folder):
     print(f"gain_tran_db = {transducer_gain_db(record.final, record.emf):.4f}")
 
 
+def settled_wake(record, final_cycles=20):
+    """Check that the output envelope of a wake record has settled.
+
+    The final output, the mean of the last final_cycles cycles, must lie
+    within WAKE_DRIFT_DB of the final level of an exponential fitted from
+    WAKE_FIT_START after release. Returns measure.Settled, or raises
+    ValueError.
+    """
+    _check_length(record.release, record.times[-1] + 0.5 / CARRIER_HZ)
+
+    # Shift the 1 dB crossing by no more than 5% of a time constant
+    level = float(np.mean(record.amplitudes[-final_cycles:]))
+    tolerance = level * (10 ** (WAKE_DRIFT_DB / 20) - 1)
+    result = measure.settled_level(record.times, record.amplitudes,
+                                   record.release + WAKE_FIT_START, final_cycles,
+                                   tolerance)
+    _report_fit("output envelope", result,
+                f"{20 * math.log10(result.level / result.fit.final):+.4f} dB")
+    return result
+
+
 def idle(folder):
     names = ["v(pd)", "v(vsup)", "v(vdd)", "v(ibias)", "i(vidd)", "i(vib)"]
     data = measure.read_wrdata(Path(folder) / "idle.dat", names)
     t = data["time"]
     current = data["i(vidd)"] + data["i(vib)"]
+    headroom = data["v(vdd)"] - data["v(ibias)"]
     off_window, on_window = idle_windows(t, data["v(pd)"])
+    release = _falling_edge(t, data["v(pd)"])
+    _check_length(release, t[-1])
 
-    # Power-down over the quiet stretch before release
+    # Power-down, steady from the start of the record
     off = measure.average(t, current, *off_window)
+    _settled_window("power-down current", t, current, t[0], off_window,
+                    max(CURRENT_DRIFT * abs(off), CURRENT_FLOOR), "A")
     print(f"pd_current_ua = {1e6 * off:.6f}")
 
     # Quiescent over the last 30 ns
-    supply = measure.average(t, data["v(vsup)"], *on_window)
     on = measure.average(t, current, *on_window)
-    headroom = measure.average(t, data["v(vdd)"] - data["v(ibias)"], *on_window)
+    _settled_window("supply current", t, current, release + IDLE_FIT_START, on_window,
+                    max(CURRENT_DRIFT * abs(on), CURRENT_FLOOR), "A")
+    _settled_window("IBIAS headroom", t, headroom, release + IDLE_FIT_START, on_window,
+                    HEADROOM_DRIFT, "V")
+    supply = measure.average(t, data["v(vsup)"], *on_window)
     print(f"quiescent_mw = {1e3 * supply * on:.5f}")
-    print(f"ibias_headroom_v = {headroom:.5f}")
+    print(f"ibias_headroom_v = {measure.average(t, headroom, *on_window):.5f}")
+
+
+def _check_length(release, end):
+    if end - release < LEAST_AFTER_RELEASE:
+        raise ValueError(f"the record ends {1e9 * (end - release):.1f} ns after PD "
+                         f"release, under the {1e9 * LEAST_AFTER_RELEASE:.0f} ns "
+                         "that the gate bias takes to settle")
+
+
+def _settled_window(label, t, v, fit_start, window, tolerance, unit):
+    """Check that v has settled over window, fitted in 1 ns means from fit_start."""
+    start, stop = window
+    last = int(round((stop - start) / IDLE_WINDOW))
+    count = int(math.floor((stop - fit_start) / IDLE_WINDOW + 1e-9))
+    times, means = measure.window_means(t, v, stop - count * IDLE_WINDOW, stop,
+                                        IDLE_WINDOW)
+    result = measure.settled_level(times, means, fit_start, last, tolerance)
+    _report_fit(label, result, f"{result.drift:+.4g} {unit}")
+    return result
+
+
+def _report_fit(label, result, drift):
+    fit = result.fit
+    shape = ("flat within the tolerance" if result.flat else
+             f"tau {1e9 * fit.tau:.2f} ns, {fit.spans:.2f} time constants")
+    print(f"  {label}: fitted from {1e9 * fit.start:.1f} to {1e9 * fit.stop:.1f} ns, "
+          f"{shape}, last windows {drift} from the fitted final")
 
 
 def idle_windows(t, pd):
