@@ -41,6 +41,13 @@ CURRENT_DRIFT = 2e-3
 CURRENT_FLOOR = 1e-12
 HEADROOM_DRIFT = 1e-3
 
+# Gate-bias time constants
+FAST_CHARGE_CLEAR = 40e-9
+DRIVE_STEP_CLEAR = 5e-9
+DRIVE_LEAST = 5e-9
+GCT_LEAST = 1e-3
+WAKE_REMAINDER_SHARE = 0.05
+
 # Highest input at which the device peaks stay within the 3.0 V limit of the
 # kit's model cards at ff_cold; the sweep runs past it to find P1dB and Psat
 RATED_INPUT_DBM = 3.0
@@ -313,6 +320,67 @@ def idle_windows(t, pd):
     return (release - 20e-9, release - 2e-9), (end - 30e-9, end)
 
 
+def biastau(folder):
+    names = ["v(amp)", "v(pd)", "v(xdut.gct)"]
+    data = measure.read_wrdata(Path(folder) / "biastau.dat", names)
+    t = data["time"]
+    release = _falling_edge(t, data["v(pd)"])
+    quiet_end, step = drive_step(t, data["v(amp)"], release)
+
+    # Average GCT over whole carrier periods
+    times, gct = measure.window_means(t, data["v(xdut.gct)"], t[0], t[-1],
+                                      1 / CARRIER_HZ)
+
+    # Final approach after the fast-charge phase, no RF
+    wake_fit = measure.approach(times, gct, release + FAST_CHARGE_CLEAR, quiet_end,
+                                GCT_LEAST)
+    _report_approach("wake-up", wake_fit)
+
+    # Recovery from the drive step
+    recovery = measure.approach(times, gct, step + DRIVE_STEP_CLEAR, t[-1], GCT_LEAST)
+    _report_approach("drive step", recovery)
+
+    # Require the wake-up's remainder to be small against the recovery
+    # What is left of the wake-up at the step adds a second exponential to the
+    # recovery. Held under 5% of it, it moves the fitted time constant by about
+    # 1% when the two are within 25% of each other, and by 4% at a factor of 2.
+    remainder = abs(wake_fit.at(step) - wake_fit.final)
+    print(f"  wake-up remainder at the step {1e3 * remainder:.3f} mV against a "
+          f"recovery of {1e3 * abs(recovery.change):.3f} mV")
+    if remainder > WAKE_REMAINDER_SHARE * abs(recovery.change):
+        raise ValueError(f"GCT is still {1e3 * remainder:.3f} mV from its wake-up "
+                         f"level at the drive step, over {100 * WAKE_REMAINDER_SHARE:.0f}% "
+                         "of the recovery, so the bias had not settled")
+
+    print(f"gate_tau_ns = {1e9 * recovery.tau:.4f}")
+    print(f"gate_tau_wake_ns = {1e9 * wake_fit.tau:.4f}")
+
+
+def drive_step(t, amp, release):
+    """Return the end of the undriven stretch and the start of the top level.
+
+    The drive must be off through PD release, and then rise in levels to its
+    top one.
+    """
+    stretches = plateaus(t, amp, DRIVE_LEAST)
+    if len(stretches) < 3:
+        raise ValueError(f"the drive holds {len(stretches)} levels, where an "
+                         "undriven stretch, a small level and a step up are needed")
+    quiet_start, quiet_end, quiet = stretches[0]
+    if quiet != 0 or not quiet_start <= release < quiet_end:
+        raise ValueError("the drive is not off through PD release")
+    values = [value for *_, value in stretches]
+    if np.any(np.diff(values) <= 0):
+        raise ValueError("the drive levels do not rise, so there is no step up")
+    return quiet_end, stretches[-1][0]
+
+
+def _report_approach(label, fit):
+    print(f"  {label}: GCT fitted from {1e9 * fit.start:.1f} to {1e9 * fit.stop:.1f} ns, "
+          f"final {1e3 * fit.final:.3f} mV, change {1e3 * fit.change:+.3f} mV, "
+          f"tau {1e9 * fit.tau:.3f} ns, {1e6 * fit.residual:.1f} uV rms left over")
+
+
 def cmstep(folder):
     names = ["v(pd)", "v(vsup)", "v(xdut.dp)", "v(xdut.dn)"]
     data = measure.read_wrdata(Path(folder) / "cmstep.dat", names)
@@ -466,8 +534,8 @@ def _rising_edge(t, v):
     return _edge(t, v, rising=True)
 
 
-BENCHES = {"sweep": sweep, "wake": wake, "idle": idle, "cmstep": cmstep,
-           "dmkick": dmkick, "cmring": cmring, "sparam": sparam,
+BENCHES = {"sweep": sweep, "wake": wake, "idle": idle, "biastau": biastau,
+           "cmstep": cmstep, "dmkick": dmkick, "cmring": cmring, "sparam": sparam,
            "overstress": overstress}
 
 

@@ -141,3 +141,60 @@ def test_idle_fails_on_a_garbled_record(tmp_path):
     shutil.copy(CASES / "settled_idle_no_vib.dat", tmp_path / "idle.dat")
     with pytest.raises(ValueError, match="no vector 'i\\(vib\\)'"):
         benchpost.idle(tmp_path)
+
+
+# Gate-bias time constants
+
+TAU_RELEASE = 10.05e-9
+QUIET_END = 390e-9
+STEP = 400.5e-9
+SMALL_EMF = 0.03557
+LARGE_EMF = 0.89337
+
+
+def write_biastau(folder, tau_step, tau_wake, step=True, response=0.056):
+    """GCT approaching 0.86 V after release and recovering from a drive step."""
+    t = np.arange(0, 560e-9, PERIOD / 16)
+    top = LARGE_EMF if step else SMALL_EMF
+    amp = np.interp(t, [0, QUIET_END, QUIET_END + 0.5e-9, STEP - 0.5e-9, STEP, t[-1]],
+                    [0, 0, SMALL_EMF, SMALL_EMF, top, top])
+    wake = 0.86 - 0.08 * np.exp(-(t - TAU_RELEASE - 40e-9) / tau_wake)
+    recovery = -response * np.exp(-since(t, STEP) / tau_step) * (t >= STEP)
+    carrier = amp / LARGE_EMF * (0.03 * np.cos(4 * np.pi * F0 * t)
+                                 + 0.01 * np.sin(2 * np.pi * F0 * t))
+    gct = np.where(t >= TAU_RELEASE, wake + recovery + carrier, 0.0)
+    write(folder / "biastau.dat", t, {"v(amp)": amp, "v(pd)": pd_drive(t, TAU_RELEASE),
+                                      "v(xdut.gct)": gct})
+
+
+@pytest.mark.parametrize("tau_step, tau_wake", [(30e-9, 75e-9), (75e-9, 30e-9)])
+def test_biastau_finds_both_time_constants(tmp_path, capsys, tau_step, tau_wake):
+    write_biastau(tmp_path, tau_step, tau_wake)
+    benchpost.biastau(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["gate_tau_ns"] == pytest.approx(1e9 * tau_step, rel=0.02)
+    assert found["gate_tau_wake_ns"] == pytest.approx(1e9 * tau_wake, rel=0.01)
+
+
+def test_biastau_needs_a_drive_step(tmp_path):
+    write_biastau(tmp_path, 30e-9, 75e-9, step=False)
+    with pytest.raises(ValueError, match="2 levels"):
+        benchpost.biastau(tmp_path)
+
+
+def test_biastau_needs_a_recovery(tmp_path):
+    write_biastau(tmp_path, 30e-9, 75e-9, response=0.0)
+    with pytest.raises(ValueError, match="no approach"):
+        benchpost.biastau(tmp_path)
+
+
+def test_biastau_needs_a_settled_bias_before_the_step(tmp_path):
+    write_biastau(tmp_path, 30e-9, 250e-9)
+    with pytest.raises(ValueError, match="had not settled"):
+        benchpost.biastau(tmp_path)
+
+
+def test_biastau_fails_on_a_garbled_record(tmp_path):
+    shutil.copy(CASES / "settled_biastau_nan.dat", tmp_path / "biastau.dat")
+    with pytest.raises(ValueError, match="NaN"):
+        benchpost.biastau(tmp_path)
