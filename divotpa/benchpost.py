@@ -31,11 +31,11 @@ CM_STEP = 4e-12
 # A bias figure is read at least five time constants of the gate bias after
 # release, which is about 85 ns at ss_cold. The idle fits start later than
 # the wake fit, because the supply current holds a faster second settling for
-# some 100 ns after release.
+# some 150 ns after release.
 LEAST_AFTER_RELEASE = 425e-9
 WAKE_FIT_START = 60e-9
 WAKE_DRIFT_DB = 0.05
-IDLE_FIT_START = 100e-9
+IDLE_FIT_START = 150e-9
 IDLE_WINDOW = 1e-9
 CURRENT_DRIFT = 2e-3
 CURRENT_FLOOR = 1e-12
