@@ -27,6 +27,27 @@ GROWTH_LIMIT = 4
 DM_STEP = 10e-12
 CM_STEP = 4e-12
 
+# Settled readings after PD release
+# A bias figure is read at least five time constants of the gate bias after
+# release, which is about 85 ns at ss_cold. The idle fits start later than
+# the wake fit, because the supply current holds a faster second settling for
+# some 150 ns after release.
+LEAST_AFTER_RELEASE = 425e-9
+WAKE_FIT_START = 60e-9
+WAKE_DRIFT_DB = 0.05
+IDLE_FIT_START = 150e-9
+IDLE_WINDOW = 1e-9
+CURRENT_DRIFT = 2e-3
+CURRENT_FLOOR = 1e-12
+HEADROOM_DRIFT = 1e-3
+
+# Gate-bias time constants
+FAST_CHARGE_CLEAR = 40e-9
+DRIVE_STEP_CLEAR = 5e-9
+DRIVE_LEAST = 5e-9
+GCT_LEAST = 1e-3
+WAKE_REMAINDER_SHARE = 0.05
+
 # Highest input at which the device peaks stay within the 3.0 V limit of the
 # kit's model cards at ff_cold; the sweep runs past it to find P1dB and Psat
 RATED_INPUT_DBM = 3.0
@@ -201,6 +222,7 @@ def wake_record(path, final_cycles=20):
 
 def wake(folder):
     record = wake_record(Path(folder) / "wake.dat")
+    settled_wake(record)
     print(f"wake: PD released at {1e9 * record.release:.3f} ns, "
           f"final output {1e3 * record.final:.3f} mV peak, "
           f"settled {record.settling.settled}")
@@ -208,23 +230,79 @@ def wake(folder):
     print(f"gain_tran_db = {transducer_gain_db(record.final, record.emf):.4f}")
 
 
+def settled_wake(record, final_cycles=20):
+    """Check that the output envelope of a wake record has settled.
+
+    The final output, the mean of the last final_cycles cycles, must lie
+    within WAKE_DRIFT_DB of the final level of an exponential fitted from
+    WAKE_FIT_START after release. Returns measure.Settled, or raises
+    ValueError.
+    """
+    _check_length(record.release, record.times[-1] + 0.5 / CARRIER_HZ)
+
+    # Shift the 1 dB crossing by no more than 5% of a time constant
+    level = float(np.mean(record.amplitudes[-final_cycles:]))
+    tolerance = level * (10 ** (WAKE_DRIFT_DB / 20) - 1)
+    result = measure.settled_level(record.times, record.amplitudes,
+                                   record.release + WAKE_FIT_START, final_cycles,
+                                   tolerance)
+    _report_fit("output envelope", result,
+                f"{20 * math.log10(result.level / result.fit.final):+.4f} dB")
+    return result
+
+
 def idle(folder):
     names = ["v(pd)", "v(vsup)", "v(vdd)", "v(ibias)", "i(vidd)", "i(vib)"]
     data = measure.read_wrdata(Path(folder) / "idle.dat", names)
     t = data["time"]
     current = data["i(vidd)"] + data["i(vib)"]
+    headroom = data["v(vdd)"] - data["v(ibias)"]
     off_window, on_window = idle_windows(t, data["v(pd)"])
+    release = _falling_edge(t, data["v(pd)"])
+    _check_length(release, t[-1])
 
-    # Power-down over the quiet stretch before release
+    # Power-down, steady from the start of the record
     off = measure.average(t, current, *off_window)
+    _settled_window("power-down current", t, current, t[0], off_window,
+                    max(CURRENT_DRIFT * abs(off), CURRENT_FLOOR), "A")
     print(f"pd_current_ua = {1e6 * off:.6f}")
 
     # Quiescent over the last 30 ns
-    supply = measure.average(t, data["v(vsup)"], *on_window)
     on = measure.average(t, current, *on_window)
-    headroom = measure.average(t, data["v(vdd)"] - data["v(ibias)"], *on_window)
+    _settled_window("supply current", t, current, release + IDLE_FIT_START, on_window,
+                    max(CURRENT_DRIFT * abs(on), CURRENT_FLOOR), "A")
+    _settled_window("IBIAS headroom", t, headroom, release + IDLE_FIT_START, on_window,
+                    HEADROOM_DRIFT, "V")
+    supply = measure.average(t, data["v(vsup)"], *on_window)
     print(f"quiescent_mw = {1e3 * supply * on:.5f}")
-    print(f"ibias_headroom_v = {headroom:.5f}")
+    print(f"ibias_headroom_v = {measure.average(t, headroom, *on_window):.5f}")
+
+
+def _check_length(release, end):
+    if end - release < LEAST_AFTER_RELEASE:
+        raise ValueError(f"the record ends {1e9 * (end - release):.1f} ns after PD "
+                         f"release, under the {1e9 * LEAST_AFTER_RELEASE:.0f} ns "
+                         "that the gate bias takes to settle")
+
+
+def _settled_window(label, t, v, fit_start, window, tolerance, unit):
+    """Check that v has settled over window, fitted in 1 ns means from fit_start."""
+    start, stop = window
+    last = int(round((stop - start) / IDLE_WINDOW))
+    count = int(math.floor((stop - fit_start) / IDLE_WINDOW + 1e-9))
+    times, means = measure.window_means(t, v, stop - count * IDLE_WINDOW, stop,
+                                        IDLE_WINDOW)
+    result = measure.settled_level(times, means, fit_start, last, tolerance)
+    _report_fit(label, result, f"{result.drift:+.4g} {unit}")
+    return result
+
+
+def _report_fit(label, result, drift):
+    fit = result.fit
+    shape = ("flat within the tolerance" if result.flat else
+             f"tau {1e9 * fit.tau:.2f} ns, {fit.spans:.2f} time constants")
+    print(f"  {label}: fitted from {1e9 * fit.start:.1f} to {1e9 * fit.stop:.1f} ns, "
+          f"{shape}, last windows {drift} from the fitted final")
 
 
 def idle_windows(t, pd):
@@ -240,6 +318,67 @@ def idle_windows(t, pd):
     if end - release < 150e-9:
         raise ValueError("the record ends under 150 ns after release")
     return (release - 20e-9, release - 2e-9), (end - 30e-9, end)
+
+
+def biastau(folder):
+    names = ["v(amp)", "v(pd)", "v(xdut.gct)"]
+    data = measure.read_wrdata(Path(folder) / "biastau.dat", names)
+    t = data["time"]
+    release = _falling_edge(t, data["v(pd)"])
+    quiet_end, step = drive_step(t, data["v(amp)"], release)
+
+    # Average GCT over whole carrier periods
+    times, gct = measure.window_means(t, data["v(xdut.gct)"], t[0], t[-1],
+                                      1 / CARRIER_HZ)
+
+    # Final approach after the fast-charge phase, no RF
+    wake_fit = measure.approach(times, gct, release + FAST_CHARGE_CLEAR, quiet_end,
+                                GCT_LEAST)
+    _report_approach("wake-up", wake_fit)
+
+    # Recovery from the drive step
+    recovery = measure.approach(times, gct, step + DRIVE_STEP_CLEAR, t[-1], GCT_LEAST)
+    _report_approach("drive step", recovery)
+
+    # Require the wake-up's remainder to be small against the recovery
+    # What is left of the wake-up at the step adds a second exponential to the
+    # recovery. Held under 5% of it, it moves the fitted time constant by about
+    # 1% when the two are within 25% of each other, and by 4% at a factor of 2.
+    remainder = abs(wake_fit.at(step) - wake_fit.final)
+    print(f"  wake-up remainder at the step {1e3 * remainder:.3f} mV against a "
+          f"recovery of {1e3 * abs(recovery.change):.3f} mV")
+    if remainder > WAKE_REMAINDER_SHARE * abs(recovery.change):
+        raise ValueError(f"GCT is still {1e3 * remainder:.3f} mV from its wake-up "
+                         f"level at the drive step, over {100 * WAKE_REMAINDER_SHARE:.0f}% "
+                         "of the recovery, so the bias had not settled")
+
+    print(f"gate_tau_ns = {1e9 * recovery.tau:.4f}")
+    print(f"gate_tau_wake_ns = {1e9 * wake_fit.tau:.4f}")
+
+
+def drive_step(t, amp, release):
+    """Return the end of the undriven stretch and the start of the top level.
+
+    The drive must be off through PD release, and then rise in levels to its
+    top one.
+    """
+    stretches = plateaus(t, amp, DRIVE_LEAST)
+    if len(stretches) < 3:
+        raise ValueError(f"the drive holds {len(stretches)} levels, where an "
+                         "undriven stretch, a small level and a step up are needed")
+    quiet_start, quiet_end, quiet = stretches[0]
+    if quiet != 0 or not quiet_start <= release < quiet_end:
+        raise ValueError("the drive is not off through PD release")
+    values = [value for *_, value in stretches]
+    if np.any(np.diff(values) <= 0):
+        raise ValueError("the drive levels do not rise, so there is no step up")
+    return quiet_end, stretches[-1][0]
+
+
+def _report_approach(label, fit):
+    print(f"  {label}: GCT fitted from {1e9 * fit.start:.1f} to {1e9 * fit.stop:.1f} ns, "
+          f"final {1e3 * fit.final:.3f} mV, change {1e3 * fit.change:+.3f} mV, "
+          f"tau {1e9 * fit.tau:.3f} ns, {1e6 * fit.residual:.1f} uV rms left over")
 
 
 def cmstep(folder):
@@ -395,8 +534,8 @@ def _rising_edge(t, v):
     return _edge(t, v, rising=True)
 
 
-BENCHES = {"sweep": sweep, "wake": wake, "idle": idle, "cmstep": cmstep,
-           "dmkick": dmkick, "cmring": cmring, "sparam": sparam,
+BENCHES = {"sweep": sweep, "wake": wake, "idle": idle, "biastau": biastau,
+           "cmstep": cmstep, "dmkick": dmkick, "cmring": cmring, "sparam": sparam,
            "overstress": overstress}
 
 
