@@ -365,7 +365,7 @@ Not run
 -------
 
 - The sweep's 12 ns levels read P1dB low, by about 0.5 dB at ss_hot on the schematic against 40 ns levels. P1dB is not yet resolved to 0.1 dB (signoff/pending).
-- Wiring resistance: the extraction is capacitance only. The pair's gate resistance is the kit's per-instance figure, 0.19 ohm a side on the extracted core against 0.93 ohm on the schematic (make gate-resistance), and the wiring's own estimate is in doc/layout.rst. The dampers' loop inductances are estimated from the drawn geometry (3.0 and 9.4 pH) and entered in the solver, not extracted.
+- Wiring resistance: the extraction is capacitance only. The pair's gate resistance is the kit's per-instance figure, 0.19 ohm a side on the extracted core against 0.93 ohm on the schematic (make gate-resistance), and the wiring's own estimate is in doc/layout.rst. The dampers' loop inductances, closed through the VSS frame at the pair's strap, are estimated from the drawn geometry (65.4 pH for the decoupler and 40.1 pH for the GCT damper) and entered in the solver, not extracted.
 - The balun, the output transformer and the bias line are lumped models, and pa_match is simulated as a schematic.
 - No noise, no harmonics into the load and no temperature or supply law of the behavioural model between the corners (doc/model.rst).
 - The power-down current is judged at ff_hot alone and the quiescent power at tt alone, as the specification sets them; the crossings of doc/crossings.rst show both at five more combinations.

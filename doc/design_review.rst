@@ -151,7 +151,7 @@ The first circuit was measured with runs of its own (S-parameters of the whole d
    * - R20
      - Capacitance-only extraction cannot see the damper loops' inductance.
      - high
-     - Each damper is drawn at its centre-tap entry with a local VSS return. The loop estimates from the drawn bars are 3.0 pH (decoupler) and 9.4 pH (GCT damper), with Ruehli's partial-inductance sum of straight bars (doc/layout.rst).
+     - Each damper is drawn at its centre-tap entry with a local VSS return. The loop estimates from the drawn bars are 3.0 pH (decoupler) and 9.4 pH (GCT damper) closed at the entry, and 65.4 and 40.1 pH with the return through the VSS frame to the pair's strap, with Ruehli's partial-inductance sum of straight bars (doc/layout.rst).
      - cmstab puts each estimate in series with its damper branch, so the damping row includes them (0.111 worst, ss_hot).
    * - R21
      - A Rapp curve cannot follow a gain that expands before it compresses, and a smoothness fitted near the knee uses the figure that it is compared with.

@@ -275,27 +275,32 @@ Apart from the servo's overshoot, every figure moves by less than 0.5%. s11 move
 Damper loop inductance
 ----------------------
 
-Each damper's loop runs from its centre-tap entry through the capacitors and the rppd and back through the VSS strap to the VSS port beside the entry, where it is closed. layout/loop_inductance.py sums the partial inductances of the loop's straight bars (Ruehli's partial-inductance loop sum): L = sum over i, j of s_i s_j M_ij, where s is the direction of each bar along its axis and bars at right angles couple nothing. Two parallel filaments over the extents (a1, a2) and (b1, b2) of a common axis, d apart, have Grover's partial mutual inductance
+Each damper's loop runs from its centre-tap entry through the capacitors and the rppd to the VSS strap under the entry, and from there through the VSS frame to the pair's VSS bar at the near end of the centre strap, where the pair's source current returns. The frame splits the return over its two halves, each round its side's feed, which meet again on the post beside the pair and join the strap on its Metal1 to Metal3 stub. The loop is closed through that half's feed (GP or GN for the GCT damper, the DP or DN exit for the decoupler) back to the port and across the port edge to the entry.
+
+layout/loop_inductance.py sums the partial inductances of the straight bars (Ruehli's partial-inductance loop sum): L = sum over i, j of k_i k_j s_i s_j M_ij, where s is the direction of each bar along its axis, k its share of the current and bars at right angles couple nothing. The two halves of the frame are two closed meshes that carry half the current each, and the damper and strap bars are in both. Two parallel filaments over the extents (a1, a2) and (b1, b2) of a common axis, d apart, have Grover's partial mutual inductance
 
    M = mu0 / (4 pi) [G(b2 - a1) - G(b2 - a2) - G(b1 - a1) + G(b1 - a2)],  G(v) = v asinh(v / d) - sqrt(v^2 + d^2).
 
-A bar's own cross-section enters through its geometric mean distance, 0.2235 (w + t), and bars are split into strips of 0.5 um or less that carry equal shares of the current. That is the low-frequency current distribution, and crowding towards the return at high frequency only lowers the figure. The capacitor plates are entered as a top-plate bar and a bottom-plate bar over one third of the array's depth, which stores the same energy as a current that falls linearly to zero across the plate, and the heights come from the kit's typical ITF stack. The bars are built from the same coordinates that the script draws.
+The feeds and the windings beyond the ports are modelled elsewhere, so their bars close the loop without their own partial inductances. Only their mutual inductance with the damper and frame bars is counted, once, and the figure is the damper branch's part of the whole loop. A bar's own cross-section enters through its geometric mean distance, 0.2235 (w + t), and bars are split into strips of 0.5 um or less that carry equal shares of the current. That is the low-frequency current distribution, and crowding towards the return at high frequency only lowers the figure. The capacitor plates are entered as a top-plate bar and a bottom-plate bar over one third of the array's depth, which stores the same energy as a current that falls linearly to zero across the plate. Each frame piece of Metal1 to Metal5 is one bar 4.5 um thick, and the heights come from the kit's typical ITF stack. The bars are built from the same coordinates that the script draws.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 56
+   :widths: 30 14 14 42
 
    * - Loop
-     - Estimate
+     - Closed at the entry
+     - Closed at the pair
      - Largest terms
    * - pa_decap, DCT to VSS
      - 3.0 pH
-     - TopMetal1 feed (11.4 pH partial self) against the Metal5 bottom plates (8.7 pH) 2.1 um below it
+     - 65.4 pH
+     - the frame's 103 um bars and 55 um edges (80 and 35 pH partial self), 10 um outside the DP and DN exits, and the 46 um strap stub to the pair's far end
    * - GCT damper, GCT to VSS
      - 9.4 pH
-     - TopMetal1 feed against the Metal5 bottom plate, with the 3.5 um wide resistor
+     - 40.1 pH
+     - the frame's 67 um bars and 43 um edges (46 and 26 pH partial self), 10 um outside the GP and GN feeds
 
-Both are under the 50 pH budget. The figures are from ``make layout`` on this revision. cmstab reads them from build/layout/loop_inductance.json and puts each in series with its damper branch, so the damping row includes them. They stop at the entry, so the feeds from the entries to the pair are not part of them. tests/test_loop_inductance.py checks the sum against Grover's square loop, the parallel-plate limit and a long bar, and checks that an open loop or a bar off the axes fails.
+The figures are from ``make layout`` on this revision, which prints both closures and writes the second to build/layout/loop_inductance.json. cmstab puts each in series with its damper branch, so the damping row includes them. The decoupler's loop to the pair is over the 50 pH budget of a damper loop, because its return runs round the drain exits to the pair's cap post, about 100 um from the entry, and the item is in the pending list. tests/test_loop_inductance.py checks the sum against Grover's square loop, the parallel-plate limit, a long bar and a return split over two halves beside a closing feed (hand sum mu0 l / 4 pi ln(d / 2g)), and checks that an open loop or mesh or a bar off the axes fails.
 
 Checks
 ------

@@ -11,6 +11,14 @@ into strips that carry equal shares of the current, which keeps every strip
 long against its width and gives the uniform (low-frequency) current
 distribution. Skin and proximity effects crowd the current towards the
 return at high frequency and only lower the figure.
+
+A path that splits, such as a return through the two halves of a frame,
+is given as closed meshes, each carrying a share of the current, and the
+sum runs over the superposed bars. Bars marked closing close a mesh
+through parts that are modelled elsewhere (feeds, windings): their own
+partial inductances are left out, and only their mutual inductance with
+the rest is counted, split evenly between the two, so that the figure is
+the rest's part of the whole loop.
 """
 
 import math
@@ -37,6 +45,7 @@ class Bar:
     start: tuple
     end: tuple
     size: tuple
+    closing: bool = False
 
     @property
     def axis(self):
@@ -128,18 +137,43 @@ def loop_inductance(bars):
     return total
 
 
+def mesh_inductance(meshes):
+    """Inductance in H of closed meshes of bars, each (share, bars), with their
+    currents superposed, without the closing bars' own part."""
+    terms = []
+    for share, bars in meshes:
+        check_closed(bars)
+        terms += [(share, bar) for bar in bars]
+    total = 0.0
+    for share, first in terms:
+        for other, second in terms:
+            if first.axis != second.axis or (first.closing and second.closing):
+                continue
+            weight = 0.5 if first.closing or second.closing else 1.0
+            total += weight * share * other * first.sign * second.sign * partial_mutual(first, second)
+    return total
+
+
 def self_inductance(bar):
     """Partial self inductance in H of one bar."""
     return partial_mutual(bar, bar)
 
 
-def report(name, bars):
-    """Print each bar's partial self inductance and the loop's, and return the loop's in H."""
-    print(f"{name}: loop of {len(bars)} bars")
-    for bar in bars:
-        size = " x ".join(f"{bar.size[index]:g}" for index in range(3) if index != bar.axis)
-        print(f"  {bar.name:<28} {AXES[bar.axis]} {bar.length:7.2f} um  {size:>14} um"
-              f"  {self_inductance(bar) * 1e12:6.2f} pH")
-    total = loop_inductance(bars)
+def report(name, meshes):
+    """Print each bar's partial self inductance and the meshes', and return the latter in H."""
+    if meshes and isinstance(meshes[0], Bar):
+        meshes = [(1.0, meshes)]
+    seen = set()
+    print(f"{name}: {len(meshes)} mesh(es)")
+    for share, bars in meshes:
+        for bar in bars:
+            if bar in seen:
+                continue
+            seen.add(bar)
+            size = " x ".join(f"{bar.size[index]:g}" for index in range(3) if index != bar.axis)
+            role = "closing" if bar.closing else f"share {share:g}"
+            print(f"  {bar.name:<32} {AXES[bar.axis]} {bar.length:7.2f} um  {size:>14} um"
+                  f"  {self_inductance(bar) * 1e12:6.2f} pH  {role}")
+    total = mesh_inductance(meshes)
     print(f"{name}: loop inductance {total * 1e12:.1f} pH")
     return total

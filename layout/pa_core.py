@@ -257,9 +257,10 @@ def draw_damper(layout, name, tap, unit_um, columns, rows, res_width, res_length
                  (2 * strap_half, strap_top - strap_bottom, 0)),
         loop.Bar("VSS strap, Metal5", (centre, strap_y, bottom_z), (centre, entry_y, bottom_z),
                  (2 * strap_half, 0, z_thick("Metal5"))),
-        loop.Bar("entry, VSS to tap", (centre, entry_y, bottom_z), (centre, entry_y, top_z),
-                 (feed, 2.0, 0)),
     ]
+    canvas.bars = bars
+    canvas.entry = loop.Bar("entry, VSS to tap", (centre, entry_y, bottom_z), (centre, entry_y, top_z),
+                            (feed, 2.0, 0))
     return canvas, bars
 
 
@@ -1357,6 +1358,22 @@ def draw_core(layout, pair, damper, decap, clamp, bias):
             canvas.box(layer, x - 0.12 if layer == "Metal1" else x - 0.15, y - half, clamp_x + 0.3, y + half)
             canvas.box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
+    # Trace each damper's return through the frame to the pair's strap
+    pair_left = pair_x + (pair.vss_left[0] + pair.vss_left[1]) / 2
+    pair_right_bar = pair_x + pair_extent()[1] + 3.0 - PAIR_VSS_END / 2
+    canvas.meshes = {
+        "pa_gct_damper": frame_meshes(
+            [turned(bar, lambda x, y: (y, damper.centre - x)) for bar in damper.bars],
+            1.0, (left_bar + left_top) / 2, (left_post[0] + left_post[1]) / 2, pair_left,
+            (gate_low + gate_high) / 2, gate_jog + CORE_FEED / 2, gate_y + CORE_FEED / 2,
+            damper.strap_half, "gate"),
+        "pa_decap": frame_meshes(
+            [turned(bar, lambda x, y: (right_edge - y, x - decap.centre)) for bar in decap.bars],
+            right_edge - 1.0, (right_bar + right_top) / 2, (right_post[0] + right_post[1]) / 2,
+            pair_right_bar, (exit_low + exit_high) / 2, drain_jog + CORE_FEED / 2,
+            drain_y + CORE_FEED / 2, decap.strap_half, "drain"),
+    }
+
     # Label the ports
     canvas.pin("TopMetal1", "GCT", 0.0, -damper.feed / 2, 2.0, damper.feed / 2)
     canvas.pin("TopMetal1", "DCT", right_edge - 2.0, -decap.feed / 2, right_edge, decap.feed / 2)
@@ -1367,6 +1384,65 @@ def draw_core(layout, pair, damper, decap, clamp, bias):
     ibias_y = bias_y + bias_track_y("IBIAS")
     canvas.pin("Metal3", "IBIAS", clamp_x, ibias_y - TRACK / 2, clamp_x + 0.6, ibias_y + TRACK / 2)
     return canvas
+
+
+def turned(bar, move):
+    """A damper bar in the core, its cell turned a quarter by move(x, y)."""
+    start = move(*bar.start[:2]) + (bar.start[2],)
+    end = move(*bar.end[:2]) + (bar.end[2],)
+    size = (bar.size[1], bar.size[0], bar.size[2])
+    return loop.Bar(bar.name, start, end, size, bar.closing)
+
+
+def frame_meshes(damper, entry_x, bar_y, post_x, strap_x, exit_y, jog_x, port_y, strap_half, feed):
+    """The damper's loop closed at the pair's strap, one mesh for each half of the frame.
+
+    The VSS current leaves the damper's strap, splits between the frame's
+    two halves and meets again on the post beside the pair, which it joins
+    on the strap stub. The loop is closed through the pair's feed on that
+    half back to the port and across the port edge. The feeds and the
+    windings are modelled elsewhere, so their bars close the loop only.
+    """
+    frame_z, frame_t = (STACK_Z["Metal1"][0] + STACK_Z["Metal5"][1]) / 2, 4.5
+    stub_z, stub_t = (STACK_Z["Metal1"][0] + STACK_Z["Metal3"][1]) / 2, 2.44
+    feed_z, feed_t = z_mid("TopMetal2"), z_thick("TopMetal2")
+    side = 1.0 if strap_x > entry_x else -1.0
+    frame_x = entry_x + side * 0.5
+    meshes = []
+    for sign in (1.0, -1.0):
+        y_bar, y_exit, y_port = sign * bar_y, sign * exit_y, sign * port_y
+        half = "upper" if sign > 0 else "lower"
+        frame = [
+            loop.Bar("strap into frame", (entry_x, 0, z_mid("Metal5")), (entry_x, 0, frame_z),
+                     (CORE_VSS, 2 * strap_half, 0)),
+            loop.Bar("strap to frame edge", (entry_x, 0, frame_z), (frame_x, 0, frame_z),
+                     (0, 2 * strap_half, frame_t)),
+            loop.Bar(f"frame edge, {half}", (frame_x, 0, frame_z), (frame_x, y_bar, frame_z),
+                     (CORE_VSS, 0, frame_t)),
+            loop.Bar(f"frame bar, {half}", (frame_x, y_bar, frame_z), (post_x, y_bar, frame_z),
+                     (0, CORE_VSS, frame_t)),
+            loop.Bar(f"frame post, {half}", (post_x, y_bar, frame_z), (post_x, 0, frame_z),
+                     (CORE_VSS, 0, frame_t)),
+            loop.Bar("post into stub", (post_x, 0, frame_z), (post_x, 0, stub_z),
+                     (CORE_VSS, 2 * PAIR_STRAP, 0)),
+            loop.Bar("stub to pair strap", (post_x, 0, stub_z), (strap_x, 0, stub_z),
+                     (0, 2 * PAIR_STRAP, stub_t)),
+        ]
+        closing = [
+            ((strap_x, 0, stub_z), (strap_x, 0, feed_z), (PAIR_VSS_END, 2 * PAIR_STRAP, 0)),
+            ((strap_x, 0, feed_z), (strap_x, y_exit, feed_z), (PAIR_VSS_END, 0, feed_t)),
+            ((strap_x, y_exit, feed_z), (jog_x, y_exit, feed_z), (0, 3.0, feed_t)),
+            ((jog_x, y_exit, feed_z), (jog_x, y_port, feed_z), (CORE_FEED, 0, feed_t)),
+            ((jog_x, y_port, feed_z), (entry_x, y_port, feed_z), (0, CORE_FEED, feed_t)),
+            ((entry_x, y_port, feed_z), (entry_x, 0, feed_z), (2.0, 0, feed_t)),
+            ((entry_x, 0, feed_z), (entry_x, 0, z_mid("TopMetal1")), (2.0, 2.0, 0)),
+        ]
+        names = ("strap up to the feed", "into the feed", "feed to the jog", "feed jog",
+                 "feed to the port", "across the port edge", "port to the tap")
+        closing = [loop.Bar(f"{feed} {name}, {half}", *bar, closing=True)
+                   for name, bar in zip(names, closing)]
+        meshes.append((0.5, damper + frame + closing))
+    return meshes
 
 
 def clamp_rows():
@@ -1390,8 +1466,8 @@ def main():
     layout.technology_name = "sg13g2"
 
     # Draw the parts and the frame
-    decap, decap_loop = draw_decap(layout)
-    damper, damper_loop = draw_gct_damper(layout)
+    decap, _ = draw_decap(layout)
+    damper, _ = draw_gct_damper(layout)
     clamp = draw_clamp(layout)
     bias = draw_bias(layout, bias_drops(damper, clamp))
     pair = draw_pair(layout)
@@ -1400,10 +1476,13 @@ def main():
         box = canvas.cell.dbbox()
         print(f"{canvas.name:<14} {box.width():7.1f} x {box.height():6.1f} um")
 
-    # Estimate the damper loops, each closed at its entry
+    # Estimate the damper loops, closed at the pair's strap
+    for name, canvas in (("pa_decap", decap), ("GCT damper", damper)):
+        value = loop.loop_inductance(canvas.bars + [canvas.entry])
+        print(f"{name}: closed at its entry, {value * 1e12:.1f} pH")
     estimates = {
-        "pa_decap": loop.report("pa_decap, DCT to VSS", decap_loop),
-        "pa_gct_damper": loop.report("GCT damper, GCT to VSS", damper_loop),
+        "pa_decap": loop.report("pa_decap, DCT to the pair's VSS", core.meshes["pa_decap"]),
+        "pa_gct_damper": loop.report("GCT damper, GCT to the pair's VSS", core.meshes["pa_gct_damper"]),
     }
 
     # Write each part, the core and the estimates
@@ -1411,8 +1490,8 @@ def main():
         write_cell(layout, canvas.cell, os.path.join(OUT, f"{canvas.name}.gds"))
     path = os.path.join(OUT, "loop_inductance.json")
     with open(path, "w") as handle:
-        json.dump({name: {"loop_h": value, "bars": len(bars)} for (name, value), bars
-                   in zip(estimates.items(), (decap_loop, damper_loop))}, handle, indent=1)
+        json.dump({name: {"loop_h": value, "bars": sum(len(bars) for _, bars in core.meshes[name])}
+                   for name, value in estimates.items()}, handle, indent=1)
     print(f"wrote {os.path.relpath(path, ROOT)}")
 
 

@@ -75,6 +75,63 @@ def test_return_beside_the_feed_lowers_the_loop():
     assert loose > 3 * tight
 
 
+def split_return(length, spacing, width=1.0):
+    """A closing feed along y = 0 with its return split over two halves at
+    y = +spacing and -spacing, as the frame returns a damper's current."""
+    meshes = []
+    for sign in (1, -1):
+        far = sign * spacing
+        meshes.append((0.5, [
+            loop.Bar("feed", (0, 0, 0), (length, 0, 0), (0, width, width), closing=True),
+            loop.Bar("far end", (length, 0, 0), (length, far, 0), (width, 0, width), closing=True),
+            loop.Bar("return", (length, far, 0), (0, far, 0), (0, width, width)),
+            loop.Bar("near end", (0, far, 0), (0, 0, 0), (width, 0, width), closing=True),
+        ]))
+    return meshes
+
+
+def test_split_return_matches_the_hand_sum():
+    # Each return carries I/2, so its share is L/2 + M(2d)/2 - M(d) with the
+    # long-wire forms L = mu0 l / 2 pi (ln(2l/g) - 1) and M = mu0 l / 2 pi
+    # (ln(2l/d) - 1), which reduces to mu0 l / 4 pi ln(d / 2g).
+    length, spacing, width = 2000.0, 10.0, 1.0
+    gmd = 0.2235 * 2 * width
+    expected = MU0 * length * 1e-6 / (4 * math.pi) * math.log(spacing / (2 * gmd))
+    assert loop.mesh_inductance(split_return(length, spacing, width)) == pytest.approx(expected, rel=0.01)
+
+
+def test_split_return_grows_with_the_spacing():
+    near = loop.mesh_inductance(split_return(2000.0, 5.0))
+    far = loop.mesh_inductance(split_return(2000.0, 20.0))
+    assert far > 1.5 * near
+
+
+def test_one_mesh_without_closing_bars_is_the_loop():
+    bars = square(80.0, 2.0)
+    assert loop.mesh_inductance([(1.0, bars)]) == pytest.approx(loop.loop_inductance(bars), rel=1e-9)
+
+
+def test_two_half_meshes_on_one_path_are_one_loop():
+    bars = square(80.0, 2.0)
+    halves = loop.mesh_inductance([(0.5, bars), (0.5, bars)])
+    assert halves == pytest.approx(loop.loop_inductance(bars), rel=1e-9)
+
+
+def test_closing_bars_count_only_through_their_mutual():
+    # The rest of a rectangle is its two long sides' partial L minus their mutual
+    # inductance once; with the far side closing, the near side keeps L - M.
+    length, spacing = 1000.0, 20.0
+    bars = [
+        loop.Bar("near", (0, 0, 0), (length, 0, 0), (0, 1, 1)),
+        loop.Bar("right", (length, 0, 0), (length, spacing, 0), (1, 0, 1), closing=True),
+        loop.Bar("far", (length, spacing, 0), (0, spacing, 0), (0, 1, 1), closing=True),
+        loop.Bar("left", (0, spacing, 0), (0, 0, 0), (1, 0, 1), closing=True),
+    ]
+    near = loop.self_inductance(bars[0])
+    mutual = loop.partial_mutual(bars[0], bars[2])
+    assert loop.mesh_inductance([(1.0, bars)]) == pytest.approx(near - mutual, rel=1e-9)
+
+
 # bad input
 
 def test_open_loop_fails():
@@ -86,6 +143,13 @@ def test_open_loop_fails():
 def test_empty_loop_fails():
     with pytest.raises(ValueError, match="empty"):
         loop.loop_inductance([])
+
+
+def test_open_mesh_fails():
+    meshes = split_return(100.0, 10.0)
+    meshes[1] = (0.5, meshes[1][1][:3])
+    with pytest.raises(ValueError, match="open"):
+        loop.mesh_inductance(meshes)
 
 
 def test_diagonal_bar_fails():
