@@ -25,7 +25,7 @@ XMS SD IBIAS SS VSS sg13_hv_nmos w=24u l=0.45u ng=4 ; four unit fingers at about
 XRM SS SE VSS rppd w=1u l=13u ; about 3.5 kohm, turns XPH's current into drain voltage
 XSE SE EN VSS VSS sg13_lv_nmos w=4u l=0.13u ; cuts the sense current in power-down
 XPA SD SD VDD VDD sg13_lv_pmos w=5u l=0.5u ; mirror input, about 13 uA; 4 to 1 into XPB keeps the loop gain of the two-finger XRL near the old one
-XPB VB SD VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 ; about 50 uA into XRL, near triode at ss_cold, which the loop absorbs
+XPB VB SD VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 ; about 50 uA into XRL, near triode at ss_cold, which the loop absorbs
 XPE SD EN VDD VDD sg13_lv_pmos w=1u l=0.13u ; holds the mirror off in power-down
 
 * sense the spare headroom

@@ -367,7 +367,12 @@ def riser(canvas, x, y_from, y_to):
 
 
 def draw_mos(canvas, device, x_gate, rows, tracks, taps):
-    """Place one MOS with its gate head one column left of its first strip."""
+    """Place one MOS with its gate head one column left of its first strip.
+
+    The source field may be a tuple of one net a strip, for a series stack
+    drawn as one device. A gate on the row's rail is tied to the first strip
+    in Metal1, which is how the dummies are drawn.
+    """
     name, kind, width, length, fingers, drain, gate, source = device
     pcell = {"n": "nmos", "p": "pmos", "h": "nmosHV"}[kind]
     kind = "p" if kind == "p" else "n"
@@ -388,22 +393,33 @@ def draw_mos(canvas, device, x_gate, rows, tracks, taps):
         origin_y = rows["p_bottom"]
         bottom, top = origin_y, origin_y + finger
         head_y = bottom - 0.25
-    canvas.place(variant, origin_x, origin_y)
+    canvas.instance = canvas.place(variant, origin_x, origin_y)
+    rail = "VSS" if kind == "n" else "VDD"
+    if isinstance(source, tuple):
+        nets = list(source)
+    else:
+        nets = [source if index % 2 == 0 else drain for index in range(len(strips))]
+    if len(nets) != len(strips):
+        raise ValueError(f"{canvas.name}: {name} has {len(strips)} strips, {len(nets)} nets")
 
     # Contact the gate bar
     canvas.box("GatPoly", x_gate - 0.15, head_y - 0.15, origin_x + poly_right, head_y + 0.15)
     canvas.box("Cont", x_gate - 0.08, head_y - 0.08, x_gate + 0.08, head_y + 0.08)
     canvas.box("Metal1", x_gate - 0.15, head_y - 0.17, x_gate + 0.15, head_y + 0.17)
-    canvas.box("Via1", x_gate - 0.095, head_y - 0.095, x_gate + 0.095, head_y + 0.095)
-    riser(canvas, x_gate, head_y, tracks[gate])
-    taps.setdefault(gate, []).append(x_gate)
+    if gate == rail:
+        # Tie a dummy's gate to its first strip, which is on the rail
+        x = origin_x + first
+        canvas.box("Metal1", x_gate - 0.15, head_y - 0.17, x + 0.08, head_y + 0.17)
+        canvas.box("Metal1", x - 0.08, min(head_y - 0.17, bottom), x + 0.08, max(head_y + 0.17, top))
+    else:
+        canvas.box("Via1", x_gate - 0.095, head_y - 0.095, x_gate + 0.095, head_y + 0.095)
+        riser(canvas, x_gate, head_y, tracks[gate])
+        taps.setdefault(gate, []).append(x_gate)
 
-    # Tie rail sources in Metal1, riser the rest
-    rail = "VSS" if kind == "n" else "VDD"
+    # Tie rail strips in Metal1, riser the rest
     middle = (bottom + top) / 2
-    for index, strip in enumerate(strips):
+    for strip, net in zip(strips, nets):
         x = origin_x + strip.center().x
-        net = source if index % 2 == 0 else drain
         if net == rail:
             if kind == "n":
                 canvas.box("Metal1", x - 0.08, rows["vss_top"] - 0.2, x + 0.08, bottom + 0.1)
@@ -416,16 +432,48 @@ def draw_mos(canvas, device, x_gate, rows, tracks, taps):
     return origin_x + strips[-1].center().x
 
 
-def draw_device_row(canvas, devices, rows, tracks, taps):
-    """Place a logic cell's devices left to right, one slot each; returns the row end.
+def matched(name, kind, finger, length, pattern, members):
+    """Devices of a matched group along a row, one unit finger a pattern letter.
 
-    A thick-oxide device keeps 1.2 um more on each side than the thin-oxide slots.
+    Each run of one letter is a device of shared diffusion, and '-' is a
+    dummy finger with every terminal on the row's rail.
     """
-    x_gate = 2.0
-    for device in devices:
-        gap = 1.2 if device[1] == "h" else 0.0
-        last = draw_mos(canvas, device, x_gate + gap, rows, tracks, taps)
-        x_gate = last + SLOT_GAP + COLUMN - 0.15 + gap
+    rail = "VDD" if kind == "p" else "VSS"
+    members = dict(members, **{"-": (f"{name}_dummy", rail, rail, rail)})
+    devices = []
+    run = 1
+    for index, letter in enumerate(pattern):
+        if index + 1 < len(pattern) and pattern[index + 1] == letter:
+            run += 1
+            continue
+        label, drain, gate, source = members[letter]
+        devices.append((label, kind, finger * run, length, run, drain, gate, source))
+        run = 1
+    return devices
+
+
+def draw_device_row(canvas, floor, rows, tracks, taps, x_gate=2.0):
+    """Place a logic cell's devices left to right, one x slot each; returns the row end.
+
+    A run of thick-oxide devices keeps 1.2 um more at each end than the
+    thin-oxide slots and is covered by one ThickGateOx box, so that the
+    devices' own boxes merge.
+    """
+    thick = []
+    kinds = [device[1] for device in floor] + [None]
+    for index, device in enumerate(floor):
+        is_thick = device[1] == "h"
+        if is_thick and (index == 0 or kinds[index - 1] != "h"):
+            x_gate += 1.2
+        last = draw_mos(canvas, device, x_gate, rows, tracks, taps)
+        if is_thick:
+            thick += canvas.shapes_of(canvas.instance, "ThickGateOx")
+        x_gate = last + SLOT_GAP + COLUMN - 0.15
+        if is_thick and kinds[index + 1] != "h":
+            canvas.box("ThickGateOx", min(box[0] for box in thick), min(box[1] for box in thick),
+                       max(box[2] for box in thick), max(box[3] for box in thick))
+            thick = []
+            x_gate += 1.2
     return x_gate
 
 
@@ -474,15 +522,18 @@ def draw_clamp(layout):
 
 # pa_bias: thin-oxide logic, replica servo, fast-charge reference and bypass
 #
-# Drawn like pa_clamp: an nMOS row over the VSS rail, a pMOS row under the
-# VDD rail, one Metal3 track per net in the channel between them and every
-# device in an x slot of its own. The thick-oxide nMOS sit together at the
-# right of the row. The resistors lie under the VSS rail past the rows and
-# the 2 pF cap_cmim beside them. The replica XMR is drawn in the pair array,
-# and VB and IBIAS come down to their tracks on Metal4 from the cell's top.
+# An nMOS row over the VSS rail and a pMOS row under the VDD rail, with the
+# channel between them. From the left: the enable and fast-charge logic by
+# the port tracks, the servo's PMOS mirror, the fast-charge PMOS mirror, the
+# thick-oxide groups, and the bypass switch with its dummy at the right end,
+# next to the two resistors on GB, so that GB stays a few um long. The
+# mirrors are matched groups of one unit finger with dummies at their ends.
+# The resistors lie under the VSS rail past the rows and the 2 pF cap_cmim
+# beside them. The replica XMR is drawn in the pair array, and VB and IBIAS
+# come down on Metal4 from the cell's top.
 
-BIAS_DEVICES = [
-    # name, type (h: thick oxide), w, l, ng, drain, gate, source
+BIAS_LOGIC = [
+    # name, type, w, l, ng, drain, gate, source
     ("IE1", "n", 1.0, 0.13, 1, "ENB", "EN", "VSS"),
     ("IE2", "p", 2.0, 0.13, 1, "ENB", "EN", "VDD"),
     ("IF1", "n", 2.0, 0.13, 1, "FCB", "FC", "VSS"),
@@ -491,39 +542,65 @@ BIAS_DEVICES = [
     ("ID2", "p", 4.0, 0.13, 1, "FCD", "FCB", "VDD"),
     ("CV", "n", 1.0, 0.13, 1, "VB", "ENB", "VSS"),
     ("SE", "n", 4.0, 0.13, 1, "SE", "EN", "VSS"),
-    ("PA", "p", 5.0, 0.5, 1, "SD", "SD", "VDD"),
-    ("PB", "p", 20.0, 0.5, 2, "VB", "SD", "VDD"),
     ("PE", "p", 1.0, 0.13, 1, "SD", "EN", "VDD"),
+]
+
+# Servo mirror, XPA to XPB 1 to 4 in 5 um fingers, common centroid
+BIAS_SERVO_MIRROR = matched("servo", "p", 5.0, 0.5, "-BBABB-", {
+    "A": ("PA", "SD", "SD", "VDD"),
+    "B": ("PB", "VB", "SD", "VDD"),
+})
+
+BIAS_SERVO_SWITCHES = [
     ("PH", "p", 10.0, 0.5, 1, "SS", "IBIAS", "PH"),
     ("RS", "p", 20.0, 0.13, 4, "RHA", "FCD", "VB"),
-    ("FS", "n", 8.0, 0.13, 1, "NS", "FCD", "VSS"),
-    ("P1", "p", 20.0, 0.2, 2, "NP", "NP", "VDD"),
+    ("MC", "n", 8.0, 0.13, 1, "NS", "FCD", "VSS"),
     ("PU", "p", 2.0, 0.13, 1, "NP", "FCD", "VDD"),
-    ("P2", "p", 200.0, 0.2, 20, "VF", "NP", "VDD"),
+]
+
+# Fast-charge mirror, XP1 to XP2 1 to 10 in 10 um fingers, XP1 split about the middle
+BIAS_FAST_MIRROR = matched("fast", "p", 10.0, 0.2, "-" + "F" * 6 + "P" + "F" * 8 + "P" + "F" * 6 + "-", {
+    "P": ("P1", "NP", "NP", "VDD"),
+    "F": ("P2", "VF", "NP", "VDD"),
+})
+
+# Sense and VB load, XMS to XRL 2 to 1 in the replica's 6 um finger, common centroid
+BIAS_SENSE = matched("sense", "h", 6.0, 0.45, "-SRSSRS-", {
+    "S": ("MS", "SD", "IBIAS", "SS"),
+    "R": ("RL", "VB", "VB", "VSS"),
+})
+
+# Fast replica XMF and its reference XMM, 10 to 1, XMM at the middle of XMF
+BIAS_FAST_REPLICA = matched("replica", "h", 6.0, 0.45, "-" + "F" * 40 + "M" * 8 + "F" * 40 + "-", {
+    "M": ("MM", "NP", "VB", "NS"),
+    "F": ("MF", "VF", "VF", "VSS"),
+})
+
+BIAS_BYPASS = [
     ("BP", "p", 100.0, 0.13, 20, "GB", "FCB", "VF"),
     ("BD", "p", 50.0, 0.13, 10, "GB", "FC", "GB"),
-    ("RL", "h", 12.0, 0.45, 2, "VB", "VB", "VSS"),
-    ("MS", "h", 24.0, 0.45, 4, "SD", "IBIAS", "SS"),
-    ("MM", "h", 48.0, 0.45, 8, "NP", "VB", "NS"),
-    ("MF", "h", 480.0, 0.45, 80, "VF", "VF", "VSS"),
 ]
-BIAS_TRACKS = ["VSS", "GCT", "EN", "FC", "ENB", "FCB", "FCD", "RHA", "VB", "IBIAS", "SD",
-               "SS", "SE", "PH", "NS", "NP", "GB", "VF", "VDD"]
+
+BIAS_FLOOR = (BIAS_BYPASS + BIAS_LOGIC + BIAS_SERVO_MIRROR + BIAS_SERVO_SWITCHES[:2] + BIAS_SENSE
+              + BIAS_FAST_REPLICA + BIAS_SERVO_SWITCHES[2:] + BIAS_FAST_MIRROR)
+
+BIAS_TRACKS = ["VSS", "GCT", "EN", "FC", "ENB", "FCB", "RHA", "VB", "FCD", "IBIAS", "SD",
+               "SS", "SE", "PH", "NS", "NP", "VF", "GB", "VDD"]
 BIAS_PORTS = ["GCT", "EN", "FC", "IBIAS"]
 BIAS_RESISTORS = [
-    # kit cell, w, l, first head, second head, row y, left end past the rows
-    ("rppd", 1.0, 13.0, "SS", "SE", -2.6, 1.0),
-    ("rppd", 1.0, 7.4, "VDD", "PH", -5.6, 2.2),
-    ("rhigh", 2.0, 1.4, "RHA", "GB", -8.6, 3.0),
-    ("rppd", 2.0, 7.2, "GCT", "GB", -12.1, 5.8),
+    # kit cell, w, l, first head, second head, row y, left end
+    ("rppd", 2.0, 7.2, "GCT", "GB", -2.6, 1.6),
+    ("rhigh", 2.0, 1.4, "RHA", "GB", -6.1, 3.0),
+    ("rppd", 1.0, 13.0, "SS", "SE", -9.6, 4.3),
+    ("rppd", 1.0, 7.4, "VDD", "PH", -12.6, 5.5),
 ]
 BIAS_CAP_UM = 37.0
 
 
 def bias_rows():
     """Row heights of pa_bias, as draw_bias sets them."""
-    n_tallest = max(device[2] / device[4] for device in BIAS_DEVICES if device[1] != "p")
-    p_tallest = max(device[2] / device[4] for device in BIAS_DEVICES if device[1] == "p")
+    n_tallest = max(device[2] / device[4] for device in BIAS_FLOOR if device[1] != "p")
+    p_tallest = max(device[2] / device[4] for device in BIAS_FLOOR if device[1] == "p")
     channel = 2.6 + n_tallest + 1.0
     p_bottom = channel + TRACK_PITCH * len(BIAS_TRACKS) + 0.9
     return {"vss_top": 1.6, "n_bottom": 2.6, "channel": channel, "p_bottom": p_bottom,
@@ -541,14 +618,11 @@ def draw_bias(layout, drops):
     tracks = {net: bias_track_y(net) for net in BIAS_TRACKS}
     vdd_top, taps = start_logic_cell(canvas, rows, tracks)
 
-    # Place the devices, one slot each
-    row_end = draw_device_row(canvas, BIAS_DEVICES, rows, tracks, taps)
-
-    # Lay the resistors under the VSS rail
+    # Lay the resistors under the VSS rail at the left end
     heads_x = []
     for pcell, width, length, first, second, y, left in BIAS_RESISTORS:
         instance = canvas.device(pcell, {"w": f"{width}u", "l": f"{length}u", "b": "0"},
-                                 row_end + left + 0.43 + length, y, rotation=1)
+                                 left + 0.43 + length, y, rotation=1)
         heads = canvas.shapes_of(instance, "Metal1")
         for net, head in zip((first, second), heads):
             x = (head[0] + head[2]) / 2
@@ -558,11 +632,14 @@ def draw_bias(layout, drops):
             taps.setdefault(net, []).append(x)
             heads_x.append(x)
     heads_x.sort()
-    if any(b - a < 0.45 for a, b in zip(heads_x, heads_x[1:])):
+    if heads_x[0] < 1.65 or any(b - a < 0.45 for a, b in zip(heads_x, heads_x[1:])):
         raise ValueError(f"pa_bias: resistor risers too close, {heads_x}")
 
-    # Place the cap_cmim past the resistor heads
-    cap_x = max(heads_x) + 1.5
+    # Place the bypass, the logic and the matched groups
+    row_end = draw_device_row(canvas, BIAS_FLOOR, rows, tracks, taps, max(heads_x) + 0.8)
+
+    # Place the cap_cmim past the rows
+    cap_x = row_end + 1.0
     cap_y = 2.4
     cap = BIAS_CAP_UM
     canvas.device("cmim", {"w": f"{cap}u", "l": f"{cap}u"}, cap_x, cap_y)
