@@ -310,36 +310,38 @@ def finish_logic_cell(canvas, rows, taps, tracks, ports, right, row_end, vdd_top
 
 # pa_clamp: thin-oxide PD buffer, GCT clamp and fast-charge one-shot
 #
-# One row of nMOS over the VSS rail and one of pMOS under the VDD rail, each
-# device in an x slot of its own, so that the Metal2 risers of the two rows
-# never share a column. Every net but the rails has one Metal3 track in the
-# channel between the rows. The two rppd lie under the VSS rail and the
-# cap_cmim beside the rows.
+# One row of nMOS over the VSS rail and one of pMOS under the VDD rail, with
+# the channel between them. The GCT clamp sits at the left edge by the GCT
+# entry, then the PD buffer and the EN driver by their ports, the one-shot's
+# driver and reset, the Schmitt trigger, and the FC driver at the right end
+# next to its degeneration resistor. The two rppd lie under the VSS rail past
+# the rows and the cap_cmim beside them.
 
-CLAMP_DEVICES = [
-    # name, type, w, l, ng, drain, gate, source
+CLAMP_FLOOR = [
+    # name, type, w, l, ng, drain, gate, source (or the nets of a stack's strips)
+    ("MN4", "n", 4.0, 0.13, 2, "GCT", "PDI", "VSS"),
     ("MN1", "n", 0.3, 0.13, 1, "PDB", "PD", "VSS"),
     ("MP1", "p", 0.5, 0.13, 1, "PDB", "PD", "VDD"),
     ("MN2", "n", 0.5, 0.13, 1, "PDI", "PDB", "VSS"),
     ("MP2", "p", 1.0, 0.13, 1, "PDI", "PDB", "VDD"),
     ("MN3", "n", 1.0, 0.13, 1, "EN", "PDI", "VSS"),
     ("MP3", "p", 2.0, 0.13, 1, "EN", "PDI", "VDD"),
-    ("MN4", "n", 4.0, 0.13, 2, "GCT", "PDI", "VSS"),
     ("MN12", "n", 0.5, 0.13, 1, "ER", "PDI", "VSS"),
     ("MP12", "p", 1.0, 0.13, 1, "ER", "PDI", "VDD"),
     ("MN5", "n", 0.5, 0.13, 1, "X", "PDI", "VSS"),
-    ("MP6", "p", 1.0, 0.13, 1, "A", "X", "VDD"),
-    ("MP7", "p", 1.0, 0.13, 1, "Y", "X", "A"),
-    ("MN7", "n", 0.5, 0.13, 1, "Y", "X", "B"),
-    ("MN6", "n", 0.5, 0.13, 1, "B", "X", "VSS"),
+
+    # Schmitt trigger: each stack is one two-finger device, its middle strip the inner node
     ("MN8", "n", 0.3, 0.13, 1, "B", "Y", "VDD"),
+    ("MN6+MN7", "n", 1.0, 0.13, 2, None, "X", ("VSS", "B", "Y")),
+    ("MP6+MP7", "p", 2.0, 0.13, 2, None, "X", ("VDD", "A", "Y")),
     ("MP8", "p", 0.3, 0.13, 1, "A", "Y", "VSS"),
     ("MN9", "n", 0.5, 0.13, 1, "Z", "Y", "VSS"),
     ("MP9", "p", 1.0, 0.13, 1, "Z", "Y", "VDD"),
+
+    ("MN11", "n", 0.5, 0.13, 1, "FC", "PDI", "VSS"),
     ("MP10", "p", 4.0, 0.13, 1, "S", "Z", "VDD"),
     ("MP11", "p", 4.0, 0.13, 1, "FC", "PDI", "S"),
     ("MN10", "n", 1.0, 1.0, 1, "FC", "Z", "FS"),
-    ("MN11", "n", 0.5, 0.13, 1, "FC", "PDI", "VSS"),
 ]
 CLAMP_TRACKS = ["VSS", "GCT", "PD", "PDB", "PDI", "EN", "ER", "X", "B", "A", "Y", "Z",
                 "S", "FC", "FS", "VDD"]
@@ -483,8 +485,8 @@ def draw_clamp(layout):
     tracks = {net: clamp_track_y(net) for net in CLAMP_TRACKS}
     vdd_top, taps = start_logic_cell(canvas, rows, tracks)
 
-    # Place the devices, one slot each
-    row_end = draw_device_row(canvas, CLAMP_DEVICES, rows, tracks, taps)
+    # Place the devices as the floor plan lists them
+    row_end = draw_device_row(canvas, CLAMP_FLOOR, rows, tracks, taps)
 
     # Lay the rppd under the VSS rail
     def resistor(length, y, left):
@@ -1527,7 +1529,7 @@ def clamp_rows():
     channel = 5.6
     channel_top = channel + TRACK_PITCH * len(CLAMP_TRACKS)
     p_bottom = channel_top + 0.9
-    tallest = max(device[2] / device[4] for device in CLAMP_DEVICES if device[1] == "p")
+    tallest = max(device[2] / device[4] for device in CLAMP_FLOOR if device[1] == "p")
     return {"vss_top": 1.6, "n_bottom": 2.6, "channel": channel, "p_bottom": p_bottom,
             "vdd_bottom": p_bottom + tallest + 0.9}
 
