@@ -360,12 +360,32 @@ def via_pad(canvas, x, y):
     canvas.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
-def riser(canvas, x, y_from, y_to):
-    """Metal2 from a Via1 at y_from to a Via2 on the Metal3 track at y_to."""
+def riser(canvas, x, y_from, y_to, net=None):
+    """Metal2 from a Via1 at y_from to a Via2 on the Metal3 track at y_to.
+
+    Stacked groups share x. A riser that would touch another net's riser
+    stops the build, and one that lands on its own net's track beside a
+    riser from the other row is bridged to it on Metal2 and shares its Via2.
+    """
     low, high = sorted((y_from, y_to))
     high = max(high, low + 0.6)
+    via = True
+    if net is not None:
+        risers = canvas.__dict__.setdefault("risers", [])
+        for other_x, other_low, other_high, other, other_to in risers:
+            apart = abs(other_x - x)
+            if apart >= RISER + 0.21 or other_low >= high + 0.51 or low >= other_high + 0.51:
+                continue
+            if other == net and apart > 0.001 and abs(other_to - y_to) < 0.001:
+                canvas.box("Metal2", min(x, other_x) - RISER / 2, y_to - 0.25,
+                           max(x, other_x) + RISER / 2, y_to + 0.25)
+                via = False
+            elif other != net or apart > 0.001:
+                raise ValueError(f"{canvas.name}: {net} riser at x {x:.2f} meets {other}")
+        risers.append((x, low, high, net, y_to))
     canvas.box("Metal2", x - RISER / 2, low - 0.15, x + RISER / 2, high + 0.15)
-    canvas.box("Via2", x - 0.095, y_to - 0.095, x + 0.095, y_to + 0.095)
+    if via:
+        canvas.box("Via2", x - 0.095, y_to - 0.095, x + 0.095, y_to + 0.095)
 
 
 def draw_mos(canvas, device, x_gate, rows, tracks, taps):
@@ -415,7 +435,7 @@ def draw_mos(canvas, device, x_gate, rows, tracks, taps):
         canvas.box("Metal1", x - 0.08, min(head_y - 0.17, bottom), x + 0.08, max(head_y + 0.17, top))
     else:
         canvas.box("Via1", x_gate - 0.095, head_y - 0.095, x_gate + 0.095, head_y + 0.095)
-        riser(canvas, x_gate, head_y, tracks[gate])
+        riser(canvas, x_gate, head_y, tracks[gate], gate)
         taps.setdefault(gate, []).append(x_gate)
 
     # Tie rail strips in Metal1, riser the rest
@@ -429,7 +449,7 @@ def draw_mos(canvas, device, x_gate, rows, tracks, taps):
                 canvas.box("Metal1", x - 0.08, top - 0.1, x + 0.08, rows["vdd_bottom"] + 0.2)
         else:
             via_pad(canvas, x, middle)
-            riser(canvas, x, middle, tracks[net])
+            riser(canvas, x, middle, tracks[net], net)
             taps.setdefault(net, []).append(x)
     return origin_x + strips[-1].center().x
 
@@ -455,15 +475,22 @@ def matched(name, kind, finger, length, pattern, members):
 
 
 def draw_device_row(canvas, floor, rows, tracks, taps, x_gate=2.0):
-    """Place a logic cell's devices left to right, one x slot each; returns the row end.
+    """Place a logic cell's devices left to right; returns the row end.
 
-    A run of thick-oxide devices keeps 1.2 um more at each end than the
-    thin-oxide slots and is covered by one ThickGateOx box, so that the
-    devices' own boxes merge.
+    Each device takes an x slot of its own, except in a stack, where a pMOS
+    group lies over an nMOS group, shifted by hand so that their risers
+    miss each other. A run of thick-oxide devices keeps 1.2 um more at each
+    end than the thin-oxide slots and is covered by one ThickGateOx box, so
+    that the devices' own boxes merge.
     """
     thick = []
     kinds = [device[1] for device in floor] + [None]
     for index, device in enumerate(floor):
+        if device[0] == "stack":
+            _, upper, lower, shift = device
+            x_gate = max(draw_device_row(canvas, lower, rows, tracks, taps, x_gate),
+                         draw_device_row(canvas, upper, rows, tracks, taps, x_gate + shift))
+            continue
         is_thick = device[1] == "h"
         if is_thick and (index == 0 or kinds[index - 1] != "h"):
             x_gate += 1.2
@@ -583,11 +610,13 @@ BIAS_BYPASS = [
     ("BD", "p", 50.0, 0.13, 10, "GB", "FC", "GB"),
 ]
 
-BIAS_FLOOR = (BIAS_BYPASS + BIAS_LOGIC + BIAS_SERVO_MIRROR + BIAS_SERVO_SWITCHES[:2] + BIAS_SENSE
-              + BIAS_FAST_REPLICA + BIAS_SERVO_SWITCHES[2:] + BIAS_FAST_MIRROR)
+BIAS_FLOOR = (BIAS_BYPASS + BIAS_LOGIC
+              + [("stack", BIAS_SERVO_MIRROR, BIAS_SENSE, 3.3)]
+              + BIAS_SERVO_SWITCHES
+              + [("stack", BIAS_FAST_MIRROR, BIAS_FAST_REPLICA, 8.0)])
 
-BIAS_TRACKS = ["VSS", "GCT", "EN", "FC", "ENB", "FCB", "RHA", "VB", "FCD", "IBIAS", "SD",
-               "SS", "SE", "PH", "NS", "NP", "VF", "GB", "VDD"]
+BIAS_TRACKS = ["VSS", "GCT", "EN", "FC", "ENB", "FCB", "SE", "PH", "IBIAS", "SS", "NS", "FCD", "VB",
+               "RHA", "SD", "VF", "NP", "GB", "VDD"]
 BIAS_PORTS = ["GCT", "EN", "FC", "IBIAS"]
 BIAS_RESISTORS = [
     # kit cell, w, l, first head, second head, row y, left end
@@ -599,10 +628,19 @@ BIAS_RESISTORS = [
 BIAS_CAP_UM = 37.0
 
 
+def flat(floor):
+    """Every device of a floor plan, stacks opened."""
+    devices = []
+    for item in floor:
+        devices += flat(item[1]) + flat(item[2]) if item[0] == "stack" else [item]
+    return devices
+
+
 def bias_rows():
     """Row heights of pa_bias, as draw_bias sets them."""
-    n_tallest = max(device[2] / device[4] for device in BIAS_FLOOR if device[1] != "p")
-    p_tallest = max(device[2] / device[4] for device in BIAS_FLOOR if device[1] == "p")
+    devices = flat(BIAS_FLOOR)
+    n_tallest = max(device[2] / device[4] for device in devices if device[1] != "p")
+    p_tallest = max(device[2] / device[4] for device in devices if device[1] == "p")
     channel = 2.6 + n_tallest + 1.0
     p_bottom = channel + TRACK_PITCH * len(BIAS_TRACKS) + 0.9
     return {"vss_top": 1.6, "n_bottom": 2.6, "channel": channel, "p_bottom": p_bottom,
@@ -630,7 +668,7 @@ def draw_bias(layout, drops):
             x = (head[0] + head[2]) / 2
             y_head = (head[1] + head[3]) / 2
             canvas.box("Via1", x - 0.095, y_head - 0.095, x + 0.095, y_head + 0.095)
-            riser(canvas, x, y_head, tracks[net])
+            riser(canvas, x, y_head, tracks[net], net)
             taps.setdefault(net, []).append(x)
             heads_x.append(x)
     heads_x.sort()
