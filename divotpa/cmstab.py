@@ -215,10 +215,22 @@ def fit_centre_tap(frequency, admittance, branches=1):
         error = (model(p) - admittance) / np.abs(admittance)
         return np.concatenate([error.real, error.imag])
 
-    start = np.log([1e4, 50e-15, 50.0, 5e-12] + ([500.0, 100e-15] if branches == 2 else []))
-    fit = least_squares(residual, start, method="lm", max_nfev=20000)
+    # Start the bias side both below and above the damper's resistance,
+    # because from one start the fit can settle with the bias side folded
+    # into rpar, and keep the closer fit
+    starts = [[1e4, 50e-15, 50.0, 5e-12]]
+    if branches == 2:
+        starts = [starts[0] + [500.0, 100e-15], starts[0] + [2e3, 40e-15]]
+    fits = [least_squares(residual, np.log(start), method="lm", max_nfev=20000) for start in starts]
+    fit = min(fits, key=lambda result: np.max(np.abs(residual(result.x))))
     worst = float(np.max(np.abs(residual(fit.x))))
-    return dict(zip(names, np.exp(fit.x))), worst
+    values = dict(zip(names, np.exp(fit.x)))
+
+    # Name the branch with the larger capacitor the damper, where the loop goes
+    if branches == 2 and values["cfar"] > values["cdamp"]:
+        values["rdamp"], values["riso"] = values["riso"], values["rdamp"]
+        values["cdamp"], values["cfar"] = values["cfar"], values["cdamp"]
+    return values, worst
 
 
 def winding_resistance(params, inductance):

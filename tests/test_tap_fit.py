@@ -41,6 +41,29 @@ def test_two_branches_recovered():
         assert fit[name] == pytest.approx(value, rel=1e-2), name
 
 
+def test_damper_is_the_branch_with_the_larger_capacitor():
+    known = {"rpar": 3.5e3, "cpar": 60e-15, "rdamp": 2.06e3, "cdamp": 31e-15,
+             "riso": 148.5, "cfar": 2.78e-12}
+    fit, error = cmstab.fit_centre_tap(FREQUENCY, admittance(**known), branches=2)
+    print("fit:", fit, "error:", error)
+    assert fit["rdamp"] == pytest.approx(148.5, rel=1e-2)
+    assert fit["cdamp"] == pytest.approx(2.78e-12, rel=1e-2)
+    assert fit["riso"] == pytest.approx(2.06e3, rel=1e-2)
+
+
+@pytest.mark.parametrize("corner", ["ff_hot", "ff_cold"])
+def test_recorded_gct_taps_fit_with_the_damper_named(corner):
+    """Records of cmstab at the fast corners, where a single start once swapped
+    the branches (ff_hot) or folded the bias side into rpar (ff_cold)."""
+    path = Path(__file__).resolve().parent / "cases" / f"ygct_{corner}.dat"
+    frequency, y = cmstab.read_admittance(path)
+    fit, error = cmstab.fit_centre_tap(frequency, y, branches=2)
+    print(f"{corner}: {fit}, error {error:.2%}")
+    assert error < 0.005
+    assert 120 < fit["rdamp"] < 200 and 2e-12 < fit["cdamp"] < 4e-12
+    assert 1e3 < fit["riso"] < 3e3 and 20e-15 < fit["cfar"] < 60e-15
+
+
 def test_one_branch_cannot_fit_two():
     """Left with one branch, the bias side shows as a fit error of percents."""
     y = admittance(8.2e3, 87e-15, 170.0, 3.03e-12, 860.0, 97e-15)
