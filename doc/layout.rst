@@ -30,23 +30,50 @@ What is drawn
      - 46.2 x 55.5
      - cap_cmim of 45 x 45 um from GCT to DMP and rppd w=3.5u l=2u from DMP to VSS, drawn in the same way. In the schematic it is still part of pa_bias (XCG, XRG).
    * - pa_clamp
-     - 81.2 x 28.1
-     - The netlist of pa_clamp as it is: 22 thin-oxide devices in an nMOS row and a pMOS row, one Metal3 track for each net in the channel between them, the two rppd under the VSS rail and the 20 x 20 um cap_cmim beside the rows.
+     - 78.3 x 28.1
+     - The 22 thin-oxide devices of pa_clamp in an nMOS row and a pMOS row, placed as a floor plan from the GCT clamp at the left edge to the FC driver at the right end, with each Schmitt stack drawn as one two-finger device. The two rppd lie under the VSS rail past the rows and the 20 x 20 um cap_cmim beside them.
    * - pa_bias
-     - 218.1 x 52.3
-     - The netlist of pa_bias without XCG, XRG and the replica XMR: 12 thin-oxide nMOS and pMOS and four sg13_hv_nmos (XRL, both sense and reference devices, XMF) in an nMOS row and a pMOS row, one Metal3 track for each of 19 nets in the channel (GB among them, the bias side of GCT), the three rppd (XRI among them) and the rhigh under the VSS rail and the 37 x 37 um cap_cmim beside them.
+     - 211.9 x 52.8
+     - pa_bias without XCG, XRG and the replica XMR: the isolation rppd XRI, the rhigh and the other two rppd under the VSS rail at the left end, the bypass switch and its dummy beside them, the thin-oxide logic, and the three mirrors as matched groups with dummies, each PMOS group stacked over its nMOS group. The 37 x 37 um cap_cmim is at the right end.
    * - pa_pair
      - 178.9 x 76.0
      - The netlist of pa_pair as it is: 45 active and 21 neutralising sg13_hv_nmos w=30u l=0.45u ng=5 a side in six rows of 22 unit slots, a two-finger dummy at each row end, and the two 17.4 x 17.4 um drain cap_cmim at the drain exits. The two middle slots of row 1 in each half hold one finger of the replica XMR of pa_bias between two-finger dummies.
    * - pa_core
-     - 356.7 x 186.7
+     - 356.7 x 187.2
      - The frame: the parts above, the port feeds, the VSS frame, the joins between pa_clamp and pa_bias, and the VB and IBIAS lines from the replica to pa_bias.
 
 Both dampers have the same plan. The centre tap enters on TopMetal1 at one edge, above a VSS strap of Metal1 to Metal5 that carries the VSS port of the entry. The rppd lies across that edge, between the strap and the capacitors, with its width along the edge. The current goes up into the top plates, comes back on the Metal5 bottom plates to the resistor head, and returns through the strap under the entry. No VSS metal lies under the bottom plates, because a plate there would bypass the resistor.
 
-In pa_clamp every device has an x slot of its own, so the Metal2 risers of the two rows never share a column. Sources on a rail reach it in Metal1. The ports PD, GCT, EN and FC are Metal3 tracks that end at the left edge, and VDD and VSS are the Metal1 rails.
+pa_clamp and pa_bias are logic cells of two rows: nMOS over the VSS rail at the bottom, pMOS under the VDD rail at the top, and a channel of 0.3 um Metal3 tracks between them at a 0.6 um pitch. Each device's gate is contacted one column left of its first strip, strips on the row's rail reach it in Metal1, and the other strips and the gate rise on Metal2 to their net's track. The ports are Metal3 tracks that end at the left edge (PD, GCT, EN and FC in pa_clamp, GCT, EN, FC and IBIAS in pa_bias), and VDD and VSS are the Metal1 rails. The order of the devices along the rows and of the tracks across the channel is set by hand in layout/pa_core.py.
 
-pa_bias is drawn in the same way, with the ports GCT, EN, FC and IBIAS as Metal3 tracks at the left edge. The four thick-oxide devices sit together at the right end of the nMOS row, 1.2 um further apart than the thin-oxide slots, and XMF alone takes about 70 um of it. VB and IBIAS come in from the replica on two Metal4 drops from the cell's top edge, each ending on a Via3 on its own track. IBIAS drops over XMF, under the pair's middle. VB drops 2 um past the clamp's right edge, so its track is extended by only about 4 um past XMM's gate. The resistors lie in three rows under the VSS rail past the device rows, their heads in columns of their own, and the cap_cmim has its bottom plate tied to the VSS rail on Metal1 to Metal5 and its top plate brought down to the IBIAS track on a stack past its right edge. Every track is 0.3 um of Metal3, GCT and VF too, although they carry the 2 mA of the fast charge while FC is high. Current density is not checked.
+In pa_clamp the GCT clamp XMN4 sits at the left edge, so GCT reaches it in a few um. The PD buffer and the EN driver follow, then the one-shot's driver XMP12 and XMN12 with the reset XMN5, the Schmitt trigger and the FC driver at the right end next to its degeneration resistor XR10. The two series stacks of the Schmitt trigger (XMP6 with XMP7, XMN6 with XMN7) are each one two-finger device whose middle strip is the inner node A or B, so the trigger takes six slots.
+
+pa_bias is laid out from the GCT entry at its left edge:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Part
+     - Drawn
+   * - Resistors
+     - XRI (GCT to GB), the rhigh XRH (RHA to GB), XRM and XRP in four rows under the VSS rail at the left end, each head rising to its track in a column of its own. GCT ends at XRI's head about 3 um from the edge.
+   * - Bypass
+     - XBP and its half-size dummy XBD side by side next to the resistors, so that GB runs about 20 um from the resistor heads to the two devices.
+   * - Logic
+     - XIE, XIF, XID, XCV, XSE and XPE in slots of their own.
+   * - Servo column
+     - The mirror XPA and XPB in 5 um fingers, pattern D B B A B B D, over the sense device XMS and the VB load XRL in the replica's 6 um finger, pattern D S R S S R S D. Both groups are common-centroid.
+   * - Switches
+     - XPH, XRS, XMC and XPU in slots of their own.
+   * - Fast column
+     - The mirror XP1 and XP2 in 10 um fingers, six XP2, one XP1, eight XP2, one XP1 and six XP2 between dummies, over XMF and XMM in the replica's finger, 40 XMF, eight XMM and 40 XMF between dummies. XMM carries the VB-referenced current as the replica does, so it shares XMF's orientation, finger and centroid.
+   * - XCD
+     - The 2 pF cap_cmim at the right end, its bottom plate tied to the VSS rail on Metal1 to Metal5 and its top plate brought down to the IBIAS track on a stack past its right edge.
+
+A run of one member's fingers in a group is one device with shared diffusion, and D is a dummy finger of the group's unit with every terminal on the row's rail, which LVS drops. The groups of one column share their x range, so a riser of the upper group can meet a riser of the lower one in the channel. The script stops when risers of two nets would touch, and bridges two risers of one net that land on its track side by side. The shift of each PMOS group over its nMOS group (3.3 and 8.0 um) was picked with that check. The fast mirror sits over the left half of XMF, clear of XMM's NP risers in the middle. Each run of thick-oxide devices keeps 1.2 um more at its ends than the thin-oxide slots and is covered by one ThickGateOx box.
+
+The tracks are ordered so that in a column every net of the lower group alone (IBIAS, SS, NS and VB in the fast column) has its track below the nets of the upper group. VB's neighbours are FCD and RHA, both driven or held during operation, and IBIAS is kept away from VB. GB runs near the top of the channel, away from GCT at the bottom. VB and IBIAS come in from the replica on two Metal4 drops from the cell's top edge, each ending on a Via3 on its own track. IBIAS drops under the pair's middle, and VB 2 um past the clamp's right edge. Every track is 0.3 um of Metal3, GCT and VF too, although they carry the 2 mA of the fast charge while FC is high. Current density is not checked.
 
 Floorplan
 ---------
@@ -87,7 +114,7 @@ The inputs enter on the left edge and the outputs leave on the right edge. Each 
 
 The gate feeds run on TopMetal1 and TopMetal2 together, 6 um wide, round the GCT damper and into the pair 1 to 4 um above and below the strap. The drain exits leave the pair on TopMetal2 12 to 14 um from the strap and rise to the drain ports on the same stacked feed.
 
-A VSS frame of Metal1 to Metal5, 3 um wide, joins the pair's VSS bar at its left end and its cap post at its right end to the VSS straps of the two entries, passing outside the feeds. pa_clamp sits under the left part of the frame and pa_bias under pa_clamp, their left edges in line, so that EN, FC and VDD are joined by three Metal2 columns in the 1 um between the frame and the two cells. Their VSS rails are tied to the frame on Metal1. pa_bias is wider than the room under the pair, so it is placed below the pair and the clamp, and the core grows downwards to 186.7 um.
+A VSS frame of Metal1 to Metal5, 3 um wide, joins the pair's VSS bar at its left end and its cap post at its right end to the VSS straps of the two entries, passing outside the feeds. pa_clamp sits under the left part of the frame and pa_bias under pa_clamp, their left edges in line, so that EN, FC and VDD are joined by three Metal2 columns in the 1 um between the frame and the two cells. Their VSS rails are tied to the frame on Metal1. pa_bias is wider than the room under the pair, so it is placed below the pair and the clamp, and the core grows downwards to 187.2 um.
 
 VB and IBIAS leave the pair at its bottom edge, in the middle of the array, and cross the empty space under the pair to pa_bias. 12 um below the pair both change to Metal4. IBIAS then drops straight to its track, and VB jogs left to its drop past the clamp. The jog is kept 12 um below the pair because, just under its edge, it would run 50 um along the pair's bottom DP track.
 
@@ -480,12 +507,88 @@ VB and IBIAS gain about 12 and 7 fF of wiring, most of it to VSS along the 100 t
 
 As in the pair alone, most of the gate and drain figures are the devices' own fringe capacitance, which Magic returns as wiring because the extracted devices carry pre_layout=0. The frame adds about 18 fF to VSS on each gate and 26 fF on each drain over the pair extracted alone.
 
-GB is the bias side of the gate centre tap. The bypass switch XBP, its dummy XBD and the replica's rhigh sit on it, behind the 1 kohm rppd XRI, because with them on GCT the tap held 92 fF of wiring and about 100 fF of junction, which shunted the damper and took the least damping to 0.047 (doc/failures.rst). The GB track runs beside VF, away from GCT.
+GB is the bias side of the gate centre tap. The bypass switch XBP, its dummy XBD and the replica's rhigh sit on it, behind the 1 kohm rppd XRI, because with them on GCT the tap held 92 fF of wiring and about 100 fF of junction, which shunted the damper and took the least damping to 0.047 (doc/failures.rst). The GB track runs near the top of the channel, away from GCT.
+
+pa_bias and pa_clamp as a floor plan
+------------------------------------
+
+The table compares the extraction of commit 5a34eef, where pa_bias and pa_clamp gave each device a slot in netlist order, with that of commit 544c1d6, where they are drawn as the floor plan above (``make extract``, wiring capacitance summed over every capacitor that the netlist puts on the net).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 30 12 32
+
+   * - Net
+     - 5a34eef (fF)
+     - Largest parts (fF)
+     - 544c1d6 (fF)
+     - Largest parts (fF)
+   * - GCT
+     - 56.1
+     - VSS 32.5, GN 4.1, EN 3.9, damper middle node 3.9
+     - 36.8
+     - VSS 24.3, GN 4.1, damper middle node 3.9, GP 2.0
+   * - GB
+     - 63.2
+     - VF 41.9, NP 5.6, VSS 5.2, PH 2.6
+     - 40.1
+     - VF 25.7, VDD 5.7, VSS 3.3, SS 2.2
+   * - VB
+     - 58.9
+     - VSS 18.9, RHA 16.1, IBIAS 11.5, VDD 2.5
+     - 54.6
+     - VSS 19.9, RHA 10.7, FCD 5.9, NS 4.2, IBIAS 2.5
+   * - IBIAS
+     - 63.5
+     - VSS 26.1, VB 11.5, SD 9.9, SS 5.9
+     - 65.1
+     - VSS 28.8, SS 15.0, PH 10.5, VB 2.5
+
+GCT falls by 19 fF because its track now ends at XRI near the left edge, where it ran the width of the cell to the resistors at the right end. GB couples only 0.01 fF to GCT. Most of what remains on GB is the 20 fingers of XBP, whose GB and VF strips alternate. VB to IBIAS falls from 11.5 to 2.5 fF, because their tracks are no longer neighbours.
+
+``signoff extract`` on commit 544c1d6 gives 892 transistors: 792 sg13_hv_nmos fingers (98 of them in pa_bias, four of those dummies), 19 sg13_lv_nmos and 81 sg13_lv_pmos (four dummies in pa_bias), and the merged netlist holds 53 instances. XPB is entered with four fingers of 5 um (ng=4), so that it shares XPA's unit finger.
+
+The figures below are from ``signoff sim signoff/divotpa.toml BENCH --corner CORNER -j 2``, without mismatch samples, on the design of 5a34eef and on commit 3e1994f. Both columns' damping uses the GCT fit of 3e1994f, which names the damper as the branch with the larger capacitor. On 5a34eef the loops are closed at the entry (9.4 and 3.0 pH), and on 3e1994f at the pair's strap (40.1 and 65.4 pH). The fit of 5a34eef itself exchanged the two branches at ff_hot, which put the loop in series with the bias side, and gave the same damping to four digits at ss_hot and ff_hot because its loops were small.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Corner
+     - 5a34eef
+     - 3e1994f
+   * - VB overshoot after a 5% IBIAS step (%)
+     - ff_hot, ss_cold
+     - 7.92, 3.13
+     - 7.83, 3.11
+   * - IBIAS headroom (V)
+     - ss_cold
+     - 0.2599
+     - 0.2622
+   * - Least damping
+     - ss_hot, ff_hot
+     - 0.1101, 0.1170
+     - 0.1144, 0.1104
+   * - Least damping
+     - tt, ss_cold, ff_cold
+     - 0.1206, 0.1112, 0.1169
+     - 0.1210, 0.1169, 0.1107
+   * - Wake-up (ns)
+     - ss_cold, ff_hot
+     - 75.9, 42.8
+     - 75.1, 42.4
+   * - Fast charge end (ns)
+     - ss_cold, ff_hot
+     - not run
+     - 20.7, 10.8
+
+With less capacitance on GCT and GB, the gate mode near 50 GHz at the slow corners is better damped, and the least-damped root there is now a gate mode near 9.3 GHz with no bias line. The fast corners' gate loop near 10.7 GHz at 2 nH of bias line is damped less, 0.1112 at ff_hot with the loops closed at the entry and 0.1104 with the loops to the pair. The worst corner of the row moves from ss_hot to ff_hot, at about the same value.
 
 Simulating the extracted core
 -----------------------------
 
-Magic extracts every finger of a multi-finger device as a device of its own, so the core reads as 877 transistors where the CI budget allows 150. ``make extract`` runs ``signoff extract`` and then layout/merge_fingers.py, which merges the fingers that are exactly in parallel (same gate, bulk, model, width and length, source and drain on the same two nets in either order) into one instance with m set to their count. The models configuration simulates that netlist through ``extracted`` in its pa_core entry, and the sign-off checks that it matches the schematic. It holds 51 transistors. Capacitors and resistors pass through unchanged.
+Magic extracts every finger of a multi-finger device as a device of its own, so the core reads as 877 transistors (892 on commit 544c1d6) where the CI budget allows 150. ``make extract`` runs ``signoff extract`` and then layout/merge_fingers.py, which merges the fingers that are exactly in parallel (same gate, bulk, model, width and length, source and drain on the same two nets in either order) into one instance with m set to their count. The models configuration simulates that netlist through ``extracted`` in its pa_core entry, and the sign-off checks that it matches the schematic. It holds 51 transistors (53 on commit 544c1d6, with the dummies of pa_bias). Capacitors and resistors pass through unchanged.
 
 Currents, charges and the kit's per-instance gate resistance scale with m exactly as N instances in parallel do. The junctions are summed per net over each group and shared equally over its instances. tests/test_merge_fingers.py runs a small core in ngspice both ways and finds the DC current and both admittances equal to 1e-11. Two things differ from Magic's own netlist:
 
@@ -507,4 +610,5 @@ In the netlist that ``signoff extract`` writes, the neutraliser fingers carry mo
 Not drawn yet
 -------------
 
-- pa_bias in the room under the pair. At 216.6 um it is wider than the room, so the core is taller than planned.
+- pa_bias in the room under the pair. At 211.9 um it is wider than the room, so the core is taller than planned.
+- Nets drawn as the floor plan wants them inside pa_bias and pa_clamp. The devices and groups are placed by hand, but every net other than the rails still has one Metal3 track in the channel, drawn from its first riser to its last.

@@ -143,7 +143,7 @@ The times are wall-clock times of `signoff sim` at tt on commit 244fc59, on the 
 
 cmstab runs one ngspice deck at the corner, through the kit's corner models and the sign-off's netlist. It measures the pair as a common-mode two-port at its operating point (gates tied, drains tied, Y halved), and the admittance of each centre-tap network from 0.3 to 30 GHz, to which it fits a parallel R and C and a series R and C. Every element shared at a centre tap carries both halves' currents, so it enters the half-circuit at twice its impedance (half its capacitance). The solver finds the zeros of the loop determinant of equations 1 to 4 of the cited analysis, polishes them on the determinant evaluated from the element values, and checks them against the generalized eigenvalues of the nodal matrices. It sweeps the bias line from 0 to 2 nH and prints the least damping ratio (zeta_min), the same with twice the balun's inter-winding capacitance (zeta_min_2cw), and the frequency of the least-damped root (zeta_freq_ghz). Roots are judged below 200 GHz.
 
-The GCT network holds the damper at the tap and the bias side behind its isolation resistor, so cmstab fits it with a second series R and C (riso, cfar). Each damper's loop inductance, estimated from the drawn geometry by `make layout`, is put in series with its damper branch. At every corner the least-damped root is the gate loop near 11 GHz at 2 nH of bias line, or a gate mode near 50 GHz at 0 nH. The neutralising devices add to Cgd in the common mode, and the GCT damper's resistor (about 170 ohm) is set between the two modes, which want it larger and smaller. Where the solver's two methods disagree only by a decaying real root that the loop determinant cancels against a pole of a tap network (the decoupler's wiring capacitance discharging through its resistor, near 100 GHz), the eigenvalue is kept. With a VSS shield drawn under the GCT damper's capacitor (the planted fault gct_damper_shield) the least damping falls to 0.039 at ss_hot.
+The GCT network holds the damper at the tap and the bias side behind its isolation resistor, so cmstab fits it with a second series R and C (riso, cfar). Each damper's loop inductance, estimated from the drawn geometry by `make layout` from the tap entry through the VSS frame to the pair's strap, is put in series with its damper branch, which the fit takes to be the branch with the larger capacitor. In the whole run on commit fbbb89c the least-damped root at every corner was the gate loop near 11 GHz at 2 nH of bias line, or a gate mode near 50 GHz at 0 nH. With pa_bias and pa_clamp drawn as a floor plan (commit 544c1d6), the slow corners' least-damped root is a gate mode near 9.3 GHz at 0 nH (doc/layout.rst). The neutralising devices add to Cgd in the common mode, and the GCT damper's resistor (about 170 ohm) is set between the two modes, which want it larger and smaller. Where the solver's two methods disagree only by a decaying real root that the loop determinant cancels against a pole of a tap network (the decoupler's wiring capacitance discharging through its resistor, near 100 GHz), the eigenvalue is kept. With a VSS shield drawn under the GCT damper's capacitor (the planted fault gct_damper_shield) the least damping falls to 0.039 at ss_hot.
 
 ## Tests
 
