@@ -63,6 +63,7 @@ class Canvas:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.name = name
+        self.risers = []
 
     def layer(self, name, purpose=0):
         number, datatype = LAYERS[name]
@@ -371,8 +372,7 @@ def riser(canvas, x, y_from, y_to, net=None):
     high = max(high, low + 0.6)
     via = True
     if net is not None:
-        risers = canvas.__dict__.setdefault("risers", [])
-        for other_x, other_low, other_high, other, other_to in risers:
+        for other_x, other_low, other_high, other, other_to in canvas.risers:
             apart = abs(other_x - x)
             if apart >= RISER + 0.21 or other_low >= high + 0.51 or low >= other_high + 0.51:
                 continue
@@ -382,7 +382,7 @@ def riser(canvas, x, y_from, y_to, net=None):
                 via = False
             elif other != net or apart > 0.001:
                 raise ValueError(f"{canvas.name}: {net} riser at x {x:.2f} meets {other}")
-        risers.append((x, low, high, net, y_to))
+        canvas.risers.append((x, low, high, net, y_to))
     canvas.box("Metal2", x - RISER / 2, low - 0.15, x + RISER / 2, high + 0.15)
     if via:
         canvas.box("Via2", x - 0.095, y_to - 0.095, x + 0.095, y_to + 0.095)
@@ -552,14 +552,13 @@ def draw_clamp(layout):
 # pa_bias: thin-oxide logic, replica servo, fast-charge reference and bypass
 #
 # An nMOS row over the VSS rail and a pMOS row under the VDD rail, with the
-# channel between them. From the left: the enable and fast-charge logic by
-# the port tracks, the servo's PMOS mirror, the fast-charge PMOS mirror, the
-# thick-oxide groups, and the bypass switch with its dummy at the right end,
-# next to the two resistors on GB, so that GB stays a few um long. The
-# mirrors are matched groups of one unit finger with dummies at their ends.
-# The resistors lie under the VSS rail past the rows and the 2 pF cap_cmim
-# beside them. The replica XMR is drawn in the pair array, and VB and IBIAS
-# come down on Metal4 from the cell's top.
+# channel between them. From the GCT entry at the left: the resistors under
+# the VSS rail, the bypass switch and its dummy next to the two on GB, the
+# enable and fast-charge logic, the servo column, the switches and the fast
+# column. In each column a PMOS mirror lies over its thick-oxide group, all
+# of them matched groups of one unit finger with dummies at their ends. The
+# 2 pF cap_cmim is at the right end. The replica XMR is drawn in the pair
+# array, and VB and IBIAS come down on Metal4 from the cell's top.
 
 BIAS_LOGIC = [
     # name, type, w, l, ng, drain, gate, source
