@@ -321,7 +321,7 @@ The feeds and the windings beyond the ports are modelled elsewhere, so their bar
    * - pa_decap, DCT to VSS
      - 3.0 pH
      - 65.4 pH
-     - the frame's 103 um bars and 55 um edges (80 and 35 pH partial self), 10 um outside the DP and DN exits, and the 46 um strap stub to the pair's far end
+     - the frame's 103 um bars and 55 um edges (80 and 35 pH partial self), 10 um outside the DP and DN exits, and the 46 um strap stub past the drain caps to the array's VSS bar
    * - GCT damper, GCT to VSS
      - 9.4 pH
      - 40.1 pH
