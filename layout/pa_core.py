@@ -63,6 +63,7 @@ class Canvas:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.name = name
+        self.risers = []
 
     def layer(self, name, purpose=0):
         number, datatype = LAYERS[name]
@@ -257,9 +258,10 @@ def draw_damper(layout, name, tap, unit_um, columns, rows, res_width, res_length
                  (2 * strap_half, strap_top - strap_bottom, 0)),
         loop.Bar("VSS strap, Metal5", (centre, strap_y, bottom_z), (centre, entry_y, bottom_z),
                  (2 * strap_half, 0, z_thick("Metal5"))),
-        loop.Bar("entry, VSS to tap", (centre, entry_y, bottom_z), (centre, entry_y, top_z),
-                 (feed, 2.0, 0)),
     ]
+    canvas.bars = bars
+    canvas.entry = loop.Bar("entry, VSS to tap", (centre, entry_y, bottom_z), (centre, entry_y, top_z),
+                            (feed, 2.0, 0))
     return canvas, bars
 
 
@@ -309,36 +311,38 @@ def finish_logic_cell(canvas, rows, taps, tracks, ports, right, row_end, vdd_top
 
 # pa_clamp: thin-oxide PD buffer, GCT clamp and fast-charge one-shot
 #
-# One row of nMOS over the VSS rail and one of pMOS under the VDD rail, each
-# device in an x slot of its own, so that the Metal2 risers of the two rows
-# never share a column. Every net but the rails has one Metal3 track in the
-# channel between the rows. The two rppd lie under the VSS rail and the
-# cap_cmim beside the rows.
+# One row of nMOS over the VSS rail and one of pMOS under the VDD rail, with
+# the channel between them. The GCT clamp sits at the left edge by the GCT
+# entry, then the PD buffer and the EN driver by their ports, the one-shot's
+# driver and reset, the Schmitt trigger, and the FC driver at the right end
+# next to its degeneration resistor. The two rppd lie under the VSS rail past
+# the rows and the cap_cmim beside them.
 
-CLAMP_DEVICES = [
-    # name, type, w, l, ng, drain, gate, source
+CLAMP_FLOOR = [
+    # name, type, w, l, ng, drain, gate, source (or the nets of a stack's strips)
+    ("MN4", "n", 4.0, 0.13, 2, "GCT", "PDI", "VSS"),
     ("MN1", "n", 0.3, 0.13, 1, "PDB", "PD", "VSS"),
     ("MP1", "p", 0.5, 0.13, 1, "PDB", "PD", "VDD"),
     ("MN2", "n", 0.5, 0.13, 1, "PDI", "PDB", "VSS"),
     ("MP2", "p", 1.0, 0.13, 1, "PDI", "PDB", "VDD"),
     ("MN3", "n", 1.0, 0.13, 1, "EN", "PDI", "VSS"),
     ("MP3", "p", 2.0, 0.13, 1, "EN", "PDI", "VDD"),
-    ("MN4", "n", 4.0, 0.13, 2, "GCT", "PDI", "VSS"),
     ("MN12", "n", 0.5, 0.13, 1, "ER", "PDI", "VSS"),
     ("MP12", "p", 1.0, 0.13, 1, "ER", "PDI", "VDD"),
     ("MN5", "n", 0.5, 0.13, 1, "X", "PDI", "VSS"),
-    ("MP6", "p", 1.0, 0.13, 1, "A", "X", "VDD"),
-    ("MP7", "p", 1.0, 0.13, 1, "Y", "X", "A"),
-    ("MN7", "n", 0.5, 0.13, 1, "Y", "X", "B"),
-    ("MN6", "n", 0.5, 0.13, 1, "B", "X", "VSS"),
+
+    # Schmitt trigger: each stack is one two-finger device, its middle strip the inner node
     ("MN8", "n", 0.3, 0.13, 1, "B", "Y", "VDD"),
+    ("MN6+MN7", "n", 1.0, 0.13, 2, None, "X", ("VSS", "B", "Y")),
+    ("MP6+MP7", "p", 2.0, 0.13, 2, None, "X", ("VDD", "A", "Y")),
     ("MP8", "p", 0.3, 0.13, 1, "A", "Y", "VSS"),
     ("MN9", "n", 0.5, 0.13, 1, "Z", "Y", "VSS"),
     ("MP9", "p", 1.0, 0.13, 1, "Z", "Y", "VDD"),
+
+    ("MN11", "n", 0.5, 0.13, 1, "FC", "PDI", "VSS"),
     ("MP10", "p", 4.0, 0.13, 1, "S", "Z", "VDD"),
     ("MP11", "p", 4.0, 0.13, 1, "FC", "PDI", "S"),
     ("MN10", "n", 1.0, 1.0, 1, "FC", "Z", "FS"),
-    ("MN11", "n", 0.5, 0.13, 1, "FC", "PDI", "VSS"),
 ]
 CLAMP_TRACKS = ["VSS", "GCT", "PD", "PDB", "PDI", "EN", "ER", "X", "B", "A", "Y", "Z",
                 "S", "FC", "FS", "VDD"]
@@ -357,16 +361,40 @@ def via_pad(canvas, x, y):
     canvas.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
-def riser(canvas, x, y_from, y_to):
-    """Metal2 from a Via1 at y_from to a Via2 on the Metal3 track at y_to."""
+def riser(canvas, x, y_from, y_to, net=None):
+    """Metal2 from a Via1 at y_from to a Via2 on the Metal3 track at y_to.
+
+    Stacked groups share x. A riser that would touch another net's riser
+    stops the build, and one that lands on its own net's track beside a
+    riser from the other row is bridged to it on Metal2 and shares its Via2.
+    """
     low, high = sorted((y_from, y_to))
     high = max(high, low + 0.6)
+    via = True
+    if net is not None:
+        for other_x, other_low, other_high, other, other_to in canvas.risers:
+            apart = abs(other_x - x)
+            if apart >= RISER + 0.21 or other_low >= high + 0.51 or low >= other_high + 0.51:
+                continue
+            if other == net and apart > 0.001 and abs(other_to - y_to) < 0.001:
+                canvas.box("Metal2", min(x, other_x) - RISER / 2, y_to - 0.25,
+                           max(x, other_x) + RISER / 2, y_to + 0.25)
+                via = False
+            elif other != net or apart > 0.001:
+                raise ValueError(f"{canvas.name}: {net} riser at x {x:.2f} meets {other}")
+        canvas.risers.append((x, low, high, net, y_to))
     canvas.box("Metal2", x - RISER / 2, low - 0.15, x + RISER / 2, high + 0.15)
-    canvas.box("Via2", x - 0.095, y_to - 0.095, x + 0.095, y_to + 0.095)
+    if via:
+        canvas.box("Via2", x - 0.095, y_to - 0.095, x + 0.095, y_to + 0.095)
 
 
 def draw_mos(canvas, device, x_gate, rows, tracks, taps):
-    """Place one MOS with its gate head one column left of its first strip."""
+    """Place one MOS with its gate head one column left of its first strip.
+
+    The source field may be a tuple of one net a strip, for a series stack
+    drawn as one device. A gate on the row's rail is tied to the first strip
+    in Metal1, which is how the dummies are drawn.
+    """
     name, kind, width, length, fingers, drain, gate, source = device
     pcell = {"n": "nmos", "p": "pmos", "h": "nmosHV"}[kind]
     kind = "p" if kind == "p" else "n"
@@ -387,22 +415,33 @@ def draw_mos(canvas, device, x_gate, rows, tracks, taps):
         origin_y = rows["p_bottom"]
         bottom, top = origin_y, origin_y + finger
         head_y = bottom - 0.25
-    canvas.place(variant, origin_x, origin_y)
+    canvas.instance = canvas.place(variant, origin_x, origin_y)
+    rail = "VSS" if kind == "n" else "VDD"
+    if isinstance(source, tuple):
+        nets = list(source)
+    else:
+        nets = [source if index % 2 == 0 else drain for index in range(len(strips))]
+    if len(nets) != len(strips):
+        raise ValueError(f"{canvas.name}: {name} has {len(strips)} strips, {len(nets)} nets")
 
     # Contact the gate bar
     canvas.box("GatPoly", x_gate - 0.15, head_y - 0.15, origin_x + poly_right, head_y + 0.15)
     canvas.box("Cont", x_gate - 0.08, head_y - 0.08, x_gate + 0.08, head_y + 0.08)
     canvas.box("Metal1", x_gate - 0.15, head_y - 0.17, x_gate + 0.15, head_y + 0.17)
-    canvas.box("Via1", x_gate - 0.095, head_y - 0.095, x_gate + 0.095, head_y + 0.095)
-    riser(canvas, x_gate, head_y, tracks[gate])
-    taps.setdefault(gate, []).append(x_gate)
+    if gate == rail:
+        # Tie a dummy's gate to its first strip, which is on the rail
+        x = origin_x + first
+        canvas.box("Metal1", x_gate - 0.15, head_y - 0.17, x + 0.08, head_y + 0.17)
+        canvas.box("Metal1", x - 0.08, min(head_y - 0.17, bottom), x + 0.08, max(head_y + 0.17, top))
+    else:
+        canvas.box("Via1", x_gate - 0.095, head_y - 0.095, x_gate + 0.095, head_y + 0.095)
+        riser(canvas, x_gate, head_y, tracks[gate], gate)
+        taps.setdefault(gate, []).append(x_gate)
 
-    # Tie rail sources in Metal1, riser the rest
-    rail = "VSS" if kind == "n" else "VDD"
+    # Tie rail strips in Metal1, riser the rest
     middle = (bottom + top) / 2
-    for index, strip in enumerate(strips):
+    for strip, net in zip(strips, nets):
         x = origin_x + strip.center().x
-        net = source if index % 2 == 0 else drain
         if net == rail:
             if kind == "n":
                 canvas.box("Metal1", x - 0.08, rows["vss_top"] - 0.2, x + 0.08, bottom + 0.1)
@@ -410,21 +449,60 @@ def draw_mos(canvas, device, x_gate, rows, tracks, taps):
                 canvas.box("Metal1", x - 0.08, top - 0.1, x + 0.08, rows["vdd_bottom"] + 0.2)
         else:
             via_pad(canvas, x, middle)
-            riser(canvas, x, middle, tracks[net])
+            riser(canvas, x, middle, tracks[net], net)
             taps.setdefault(net, []).append(x)
     return origin_x + strips[-1].center().x
 
 
-def draw_device_row(canvas, devices, rows, tracks, taps):
-    """Place a logic cell's devices left to right, one slot each; returns the row end.
+def matched(name, kind, finger, length, pattern, members):
+    """Devices of a matched group along a row, one unit finger a pattern letter.
 
-    A thick-oxide device keeps 1.2 um more on each side than the thin-oxide slots.
+    Each run of one letter is a device of shared diffusion, and '-' is a
+    dummy finger with every terminal on the row's rail.
     """
-    x_gate = 2.0
-    for device in devices:
-        gap = 1.2 if device[1] == "h" else 0.0
-        last = draw_mos(canvas, device, x_gate + gap, rows, tracks, taps)
-        x_gate = last + SLOT_GAP + COLUMN - 0.15 + gap
+    rail = "VDD" if kind == "p" else "VSS"
+    members = dict(members, **{"-": (f"{name}_dummy", rail, rail, rail)})
+    devices = []
+    run = 1
+    for index, letter in enumerate(pattern):
+        if index + 1 < len(pattern) and pattern[index + 1] == letter:
+            run += 1
+            continue
+        label, drain, gate, source = members[letter]
+        devices.append((label, kind, finger * run, length, run, drain, gate, source))
+        run = 1
+    return devices
+
+
+def draw_device_row(canvas, floor, rows, tracks, taps, x_gate=2.0):
+    """Place a logic cell's devices left to right; returns the row end.
+
+    Each device takes an x slot of its own, except in a stack, where a pMOS
+    group lies over an nMOS group, shifted by hand so that their risers
+    miss each other. A run of thick-oxide devices keeps 1.2 um more at each
+    end than the thin-oxide slots and is covered by one ThickGateOx box, so
+    that the devices' own boxes merge.
+    """
+    thick = []
+    kinds = [device[1] for device in floor] + [None]
+    for index, device in enumerate(floor):
+        if device[0] == "stack":
+            _, upper, lower, shift = device
+            x_gate = max(draw_device_row(canvas, lower, rows, tracks, taps, x_gate),
+                         draw_device_row(canvas, upper, rows, tracks, taps, x_gate + shift))
+            continue
+        is_thick = device[1] == "h"
+        if is_thick and (index == 0 or kinds[index - 1] != "h"):
+            x_gate += 1.2
+        last = draw_mos(canvas, device, x_gate, rows, tracks, taps)
+        if is_thick:
+            thick += canvas.shapes_of(canvas.instance, "ThickGateOx")
+        x_gate = last + SLOT_GAP + COLUMN - 0.15
+        if is_thick and kinds[index + 1] != "h":
+            canvas.box("ThickGateOx", min(box[0] for box in thick), min(box[1] for box in thick),
+                       max(box[2] for box in thick), max(box[3] for box in thick))
+            thick = []
+            x_gate += 1.2
     return x_gate
 
 
@@ -434,8 +512,8 @@ def draw_clamp(layout):
     tracks = {net: clamp_track_y(net) for net in CLAMP_TRACKS}
     vdd_top, taps = start_logic_cell(canvas, rows, tracks)
 
-    # Place the devices, one slot each
-    row_end = draw_device_row(canvas, CLAMP_DEVICES, rows, tracks, taps)
+    # Place the devices as the floor plan lists them
+    row_end = draw_device_row(canvas, CLAMP_FLOOR, rows, tracks, taps)
 
     # Lay the rppd under the VSS rail
     def resistor(length, y, left):
@@ -473,15 +551,17 @@ def draw_clamp(layout):
 
 # pa_bias: thin-oxide logic, replica servo, fast-charge reference and bypass
 #
-# Drawn like pa_clamp: an nMOS row over the VSS rail, a pMOS row under the
-# VDD rail, one Metal3 track per net in the channel between them and every
-# device in an x slot of its own. The thick-oxide nMOS sit together at the
-# right of the row. The resistors lie under the VSS rail past the rows and
-# the 2 pF cap_cmim beside them. The replica XMR is drawn in the pair array,
-# and VB and IBIAS come down to their tracks on Metal4 from the cell's top.
+# An nMOS row over the VSS rail and a pMOS row under the VDD rail, with the
+# channel between them. From the GCT entry at the left: the resistors under
+# the VSS rail, the bypass switch and its dummy next to the two on GB, the
+# enable and fast-charge logic, the servo column, the switches and the fast
+# column. In each column a PMOS mirror lies over its thick-oxide group, all
+# of them matched groups of one unit finger with dummies at their ends. The
+# 2 pF cap_cmim is at the right end. The replica XMR is drawn in the pair
+# array, and VB and IBIAS come down on Metal4 from the cell's top.
 
-BIAS_DEVICES = [
-    # name, type (h: thick oxide), w, l, ng, drain, gate, source
+BIAS_LOGIC = [
+    # name, type, w, l, ng, drain, gate, source
     ("IE1", "n", 1.0, 0.13, 1, "ENB", "EN", "VSS"),
     ("IE2", "p", 2.0, 0.13, 1, "ENB", "EN", "VDD"),
     ("IF1", "n", 2.0, 0.13, 1, "FCB", "FC", "VSS"),
@@ -490,39 +570,76 @@ BIAS_DEVICES = [
     ("ID2", "p", 4.0, 0.13, 1, "FCD", "FCB", "VDD"),
     ("CV", "n", 1.0, 0.13, 1, "VB", "ENB", "VSS"),
     ("SE", "n", 4.0, 0.13, 1, "SE", "EN", "VSS"),
-    ("PA", "p", 5.0, 0.5, 1, "SD", "SD", "VDD"),
-    ("PB", "p", 20.0, 0.5, 2, "VB", "SD", "VDD"),
     ("PE", "p", 1.0, 0.13, 1, "SD", "EN", "VDD"),
+]
+
+# Servo mirror, XPA to XPB 1 to 4 in 5 um fingers, common centroid
+BIAS_SERVO_MIRROR = matched("servo", "p", 5.0, 0.5, "-BBABB-", {
+    "A": ("PA", "SD", "SD", "VDD"),
+    "B": ("PB", "VB", "SD", "VDD"),
+})
+
+BIAS_SERVO_SWITCHES = [
     ("PH", "p", 10.0, 0.5, 1, "SS", "IBIAS", "PH"),
     ("RS", "p", 20.0, 0.13, 4, "RHA", "FCD", "VB"),
-    ("FS", "n", 8.0, 0.13, 1, "NS", "FCD", "VSS"),
-    ("P1", "p", 20.0, 0.2, 2, "NP", "NP", "VDD"),
+    ("MC", "n", 8.0, 0.13, 1, "NS", "FCD", "VSS"),
     ("PU", "p", 2.0, 0.13, 1, "NP", "FCD", "VDD"),
-    ("P2", "p", 200.0, 0.2, 20, "VF", "NP", "VDD"),
+]
+
+# Fast-charge mirror, XP1 to XP2 1 to 10 in 10 um fingers, XP1 split about the middle
+BIAS_FAST_MIRROR = matched("fast", "p", 10.0, 0.2, "-" + "F" * 6 + "P" + "F" * 8 + "P" + "F" * 6 + "-", {
+    "P": ("P1", "NP", "NP", "VDD"),
+    "F": ("P2", "VF", "NP", "VDD"),
+})
+
+# Sense and VB load, XMS to XRL 2 to 1 in the replica's 6 um finger, common centroid
+BIAS_SENSE = matched("sense", "h", 6.0, 0.45, "-SRSSRS-", {
+    "S": ("MS", "SD", "IBIAS", "SS"),
+    "R": ("RL", "VB", "VB", "VSS"),
+})
+
+# Fast replica XMF and its reference XMM, 10 to 1, XMM at the middle of XMF
+BIAS_FAST_REPLICA = matched("replica", "h", 6.0, 0.45, "-" + "F" * 40 + "M" * 8 + "F" * 40 + "-", {
+    "M": ("MM", "NP", "VB", "NS"),
+    "F": ("MF", "VF", "VF", "VSS"),
+})
+
+BIAS_BYPASS = [
     ("BP", "p", 100.0, 0.13, 20, "GB", "FCB", "VF"),
     ("BD", "p", 50.0, 0.13, 10, "GB", "FC", "GB"),
-    ("RL", "h", 12.0, 0.45, 2, "VB", "VB", "VSS"),
-    ("MS", "h", 24.0, 0.45, 4, "SD", "IBIAS", "SS"),
-    ("MM", "h", 48.0, 0.45, 8, "NP", "VB", "NS"),
-    ("MF", "h", 480.0, 0.45, 80, "VF", "VF", "VSS"),
 ]
-BIAS_TRACKS = ["VSS", "GCT", "EN", "FC", "ENB", "FCB", "FCD", "RHA", "VB", "IBIAS", "SD",
-               "SS", "SE", "PH", "NS", "NP", "GB", "VF", "VDD"]
+
+BIAS_FLOOR = (BIAS_BYPASS + BIAS_LOGIC
+              + [("stack", BIAS_SERVO_MIRROR, BIAS_SENSE, 3.3)]
+              + BIAS_SERVO_SWITCHES
+              + [("stack", BIAS_FAST_MIRROR, BIAS_FAST_REPLICA, 8.0)])
+
+BIAS_TRACKS = ["VSS", "GCT", "EN", "FC", "ENB", "FCB", "SE", "PH", "IBIAS", "SS", "NS", "FCD", "VB",
+               "RHA", "SD", "VF", "NP", "GB", "VDD"]
 BIAS_PORTS = ["GCT", "EN", "FC", "IBIAS"]
 BIAS_RESISTORS = [
-    # kit cell, w, l, first head, second head, row y, left end past the rows
-    ("rppd", 1.0, 13.0, "SS", "SE", -2.6, 1.0),
-    ("rppd", 1.0, 7.4, "VDD", "PH", -5.6, 2.2),
-    ("rhigh", 2.0, 1.4, "RHA", "GB", -8.6, 3.0),
-    ("rppd", 2.0, 7.2, "GCT", "GB", -12.1, 5.8),
+    # kit cell, w, l, first head, second head, row y, left end
+    ("rppd", 2.0, 7.2, "GCT", "GB", -2.6, 1.6),
+    ("rhigh", 2.0, 1.4, "RHA", "GB", -6.1, 3.0),
+    ("rppd", 1.0, 13.0, "SS", "SE", -9.6, 4.3),
+    ("rppd", 1.0, 7.4, "VDD", "PH", -12.6, 5.5),
 ]
 BIAS_CAP_UM = 37.0
 
 
+def flat(floor):
+    """Every device of a floor plan, stacks opened."""
+    devices = []
+    for item in floor:
+        devices += flat(item[1]) + flat(item[2]) if item[0] == "stack" else [item]
+    return devices
+
+
 def bias_rows():
     """Row heights of pa_bias, as draw_bias sets them."""
-    n_tallest = max(device[2] / device[4] for device in BIAS_DEVICES if device[1] != "p")
-    p_tallest = max(device[2] / device[4] for device in BIAS_DEVICES if device[1] == "p")
+    devices = flat(BIAS_FLOOR)
+    n_tallest = max(device[2] / device[4] for device in devices if device[1] != "p")
+    p_tallest = max(device[2] / device[4] for device in devices if device[1] == "p")
     channel = 2.6 + n_tallest + 1.0
     p_bottom = channel + TRACK_PITCH * len(BIAS_TRACKS) + 0.9
     return {"vss_top": 1.6, "n_bottom": 2.6, "channel": channel, "p_bottom": p_bottom,
@@ -540,28 +657,28 @@ def draw_bias(layout, drops):
     tracks = {net: bias_track_y(net) for net in BIAS_TRACKS}
     vdd_top, taps = start_logic_cell(canvas, rows, tracks)
 
-    # Place the devices, one slot each
-    row_end = draw_device_row(canvas, BIAS_DEVICES, rows, tracks, taps)
-
-    # Lay the resistors under the VSS rail
+    # Lay the resistors under the VSS rail at the left end
     heads_x = []
     for pcell, width, length, first, second, y, left in BIAS_RESISTORS:
         instance = canvas.device(pcell, {"w": f"{width}u", "l": f"{length}u", "b": "0"},
-                                 row_end + left + 0.43 + length, y, rotation=1)
+                                 left + 0.43 + length, y, rotation=1)
         heads = canvas.shapes_of(instance, "Metal1")
         for net, head in zip((first, second), heads):
             x = (head[0] + head[2]) / 2
             y_head = (head[1] + head[3]) / 2
             canvas.box("Via1", x - 0.095, y_head - 0.095, x + 0.095, y_head + 0.095)
-            riser(canvas, x, y_head, tracks[net])
+            riser(canvas, x, y_head, tracks[net], net)
             taps.setdefault(net, []).append(x)
             heads_x.append(x)
     heads_x.sort()
-    if any(b - a < 0.45 for a, b in zip(heads_x, heads_x[1:])):
+    if heads_x[0] < 1.65 or any(b - a < 0.45 for a, b in zip(heads_x, heads_x[1:])):
         raise ValueError(f"pa_bias: resistor risers too close, {heads_x}")
 
-    # Place the cap_cmim past the resistor heads
-    cap_x = max(heads_x) + 1.5
+    # Place the bypass, the logic and the matched groups
+    row_end = draw_device_row(canvas, BIAS_FLOOR, rows, tracks, taps, max(heads_x) + 0.8)
+
+    # Place the cap_cmim past the rows
+    cap_x = row_end + 1.0
     cap_y = 2.4
     cap = BIAS_CAP_UM
     canvas.device("cmim", {"w": f"{cap}u", "l": f"{cap}u"}, cap_x, cap_y)
@@ -1357,6 +1474,22 @@ def draw_core(layout, pair, damper, decap, clamp, bias):
             canvas.box(layer, x - 0.12 if layer == "Metal1" else x - 0.15, y - half, clamp_x + 0.3, y + half)
             canvas.box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
+    # Trace each damper's return through the frame to the pair's strap
+    pair_left = pair_x + (pair.vss_left[0] + pair.vss_left[1]) / 2
+    pair_right_bar = pair_x + pair_extent()[1] + 3.0 - PAIR_VSS_END / 2
+    canvas.meshes = {
+        "pa_gct_damper": frame_meshes(
+            [turned(bar, lambda x, y: (y, damper.centre - x)) for bar in damper.bars],
+            1.0, (left_bar + left_top) / 2, (left_post[0] + left_post[1]) / 2, pair_left,
+            (gate_low + gate_high) / 2, gate_jog + CORE_FEED / 2, gate_y + CORE_FEED / 2,
+            damper.strap_half, "gate"),
+        "pa_decap": frame_meshes(
+            [turned(bar, lambda x, y: (right_edge - y, x - decap.centre)) for bar in decap.bars],
+            right_edge - 1.0, (right_bar + right_top) / 2, (right_post[0] + right_post[1]) / 2,
+            pair_right_bar, (exit_low + exit_high) / 2, drain_jog + CORE_FEED / 2,
+            drain_y + CORE_FEED / 2, decap.strap_half, "drain"),
+    }
+
     # Label the ports
     canvas.pin("TopMetal1", "GCT", 0.0, -damper.feed / 2, 2.0, damper.feed / 2)
     canvas.pin("TopMetal1", "DCT", right_edge - 2.0, -decap.feed / 2, right_edge, decap.feed / 2)
@@ -1369,12 +1502,71 @@ def draw_core(layout, pair, damper, decap, clamp, bias):
     return canvas
 
 
+def turned(bar, move):
+    """A damper bar in the core, its cell turned a quarter by move(x, y)."""
+    start = move(*bar.start[:2]) + (bar.start[2],)
+    end = move(*bar.end[:2]) + (bar.end[2],)
+    size = (bar.size[1], bar.size[0], bar.size[2])
+    return loop.Bar(bar.name, start, end, size, bar.closing)
+
+
+def frame_meshes(damper, entry_x, bar_y, post_x, strap_x, exit_y, jog_x, port_y, strap_half, feed):
+    """The damper's loop closed at the pair's strap, one mesh for each half of the frame.
+
+    The VSS current leaves the damper's strap, splits between the frame's
+    two halves and meets again on the post beside the pair, which it joins
+    on the strap stub. The loop is closed through the pair's feed on that
+    half back to the port and across the port edge. The feeds and the
+    windings are modelled elsewhere, so their bars close the loop only.
+    """
+    frame_z, frame_t = (STACK_Z["Metal1"][0] + STACK_Z["Metal5"][1]) / 2, 4.5
+    stub_z, stub_t = (STACK_Z["Metal1"][0] + STACK_Z["Metal3"][1]) / 2, 2.44
+    feed_z, feed_t = z_mid("TopMetal2"), z_thick("TopMetal2")
+    side = 1.0 if strap_x > entry_x else -1.0
+    frame_x = entry_x + side * 0.5
+    meshes = []
+    for sign in (1.0, -1.0):
+        y_bar, y_exit, y_port = sign * bar_y, sign * exit_y, sign * port_y
+        half = "upper" if sign > 0 else "lower"
+        frame = [
+            loop.Bar("strap into frame", (entry_x, 0, z_mid("Metal5")), (entry_x, 0, frame_z),
+                     (CORE_VSS, 2 * strap_half, 0)),
+            loop.Bar("strap to frame edge", (entry_x, 0, frame_z), (frame_x, 0, frame_z),
+                     (0, 2 * strap_half, frame_t)),
+            loop.Bar(f"frame edge, {half}", (frame_x, 0, frame_z), (frame_x, y_bar, frame_z),
+                     (CORE_VSS, 0, frame_t)),
+            loop.Bar(f"frame bar, {half}", (frame_x, y_bar, frame_z), (post_x, y_bar, frame_z),
+                     (0, CORE_VSS, frame_t)),
+            loop.Bar(f"frame post, {half}", (post_x, y_bar, frame_z), (post_x, 0, frame_z),
+                     (CORE_VSS, 0, frame_t)),
+            loop.Bar("post into stub", (post_x, 0, frame_z), (post_x, 0, stub_z),
+                     (CORE_VSS, 2 * PAIR_STRAP, 0)),
+            loop.Bar("stub to pair strap", (post_x, 0, stub_z), (strap_x, 0, stub_z),
+                     (0, 2 * PAIR_STRAP, stub_t)),
+        ]
+        closing = [
+            ((strap_x, 0, stub_z), (strap_x, 0, feed_z), (PAIR_VSS_END, 2 * PAIR_STRAP, 0)),
+            ((strap_x, 0, feed_z), (strap_x, y_exit, feed_z), (PAIR_VSS_END, 0, feed_t)),
+            ((strap_x, y_exit, feed_z), (jog_x, y_exit, feed_z), (0, 3.0, feed_t)),
+            ((jog_x, y_exit, feed_z), (jog_x, y_port, feed_z), (CORE_FEED, 0, feed_t)),
+            ((jog_x, y_port, feed_z), (entry_x, y_port, feed_z), (0, CORE_FEED, feed_t)),
+            ((entry_x, y_port, feed_z), (entry_x, 0, feed_z), (2.0, 0, feed_t)),
+            ((entry_x, 0, feed_z), (entry_x, 0, z_mid("TopMetal1")), (2.0, 2.0, 0)),
+        ]
+        names = ("strap up to the feed", "into the feed", "feed to the jog", "feed jog",
+                 "feed to the port", "across the port edge", "port to the tap")
+        closing = [loop.Bar(f"{feed} {name}, {half}", *bar, closing=True)
+                   for name, bar in zip(names, closing)]
+        meshes.append((0.5, damper + frame + closing))
+    return meshes
+
+
 def clamp_rows():
     """Row heights of pa_clamp, as draw_clamp sets them."""
     channel = 5.6
     channel_top = channel + TRACK_PITCH * len(CLAMP_TRACKS)
     p_bottom = channel_top + 0.9
-    tallest = max(device[2] / device[4] for device in CLAMP_DEVICES if device[1] == "p")
+    tallest = max(device[2] / device[4] for device in CLAMP_FLOOR if device[1] == "p")
     return {"vss_top": 1.6, "n_bottom": 2.6, "channel": channel, "p_bottom": p_bottom,
             "vdd_bottom": p_bottom + tallest + 0.9}
 
@@ -1390,8 +1582,8 @@ def main():
     layout.technology_name = "sg13g2"
 
     # Draw the parts and the frame
-    decap, decap_loop = draw_decap(layout)
-    damper, damper_loop = draw_gct_damper(layout)
+    decap, _ = draw_decap(layout)
+    damper, _ = draw_gct_damper(layout)
     clamp = draw_clamp(layout)
     bias = draw_bias(layout, bias_drops(damper, clamp))
     pair = draw_pair(layout)
@@ -1400,10 +1592,13 @@ def main():
         box = canvas.cell.dbbox()
         print(f"{canvas.name:<14} {box.width():7.1f} x {box.height():6.1f} um")
 
-    # Estimate the damper loops, each closed at its entry
+    # Estimate the damper loops, closed at the pair's strap
+    for name, canvas in (("pa_decap", decap), ("GCT damper", damper)):
+        value = loop.loop_inductance(canvas.bars + [canvas.entry])
+        print(f"{name}: closed at its entry, {value * 1e12:.1f} pH")
     estimates = {
-        "pa_decap": loop.report("pa_decap, DCT to VSS", decap_loop),
-        "pa_gct_damper": loop.report("GCT damper, GCT to VSS", damper_loop),
+        "pa_decap": loop.report("pa_decap, DCT to the pair's VSS", core.meshes["pa_decap"]),
+        "pa_gct_damper": loop.report("GCT damper, GCT to the pair's VSS", core.meshes["pa_gct_damper"]),
     }
 
     # Write each part, the core and the estimates
@@ -1411,8 +1606,8 @@ def main():
         write_cell(layout, canvas.cell, os.path.join(OUT, f"{canvas.name}.gds"))
     path = os.path.join(OUT, "loop_inductance.json")
     with open(path, "w") as handle:
-        json.dump({name: {"loop_h": value, "bars": len(bars)} for (name, value), bars
-                   in zip(estimates.items(), (decap_loop, damper_loop))}, handle, indent=1)
+        json.dump({name: {"loop_h": value, "bars": sum(len(bars) for _, bars in core.meshes[name])}
+                   for name, value in estimates.items()}, handle, indent=1)
     print(f"wrote {os.path.relpath(path, ROOT)}")
 
 
