@@ -43,7 +43,7 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # Every sign-off configuration, each run to its end
-check: test model extract
+check: model extract test
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

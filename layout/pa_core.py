@@ -609,10 +609,11 @@ def draw_bias(layout, drops):
 # the room at the middle of the array, where the TopMetal2 gate feeds end,
 # and the drain tracks meet TopMetal1 collectors beyond the right end.
 #
-# The replica XMR of pa_bias is one finger at the centre of each half's row
-# 1, between two-finger dummies in the room, so its centroid is the pair's.
-# Its gate VB (Metal2) and drain IBIAS (Metal3) join across the centre strap
-# and leave the lower half down the gap between the two gate collectors.
+# The replica XMR of pa_bias is one four-finger diffusion of the pair's
+# fingers, centred on the strap in the room, its two middle fingers XMR and
+# the outer two dummies, so its centroid is the pair's and each XMR finger
+# is an inner finger. VB (Metal2) and IBIAS (Metal3) leave it downwards
+# between the two gate collectors.
 
 PAIR_UNIT = {"w": "30u", "l": "0.45u", "ng": "5"}
 PAIR_DUMMY = {"w": "12u", "l": "0.45u", "ng": "2"}
@@ -622,8 +623,8 @@ PAIR_ACTIVE = 4.45
 PAIR_PITCH = 5.0
 PAIR_COLUMNS = 22
 PAIR_ROOM_SLOTS = 2            # middle of the array: the gate collectors and the replica
-PAIR_REPLICA = {"w": "6u", "l": "0.45u", "ng": "1"}
-PAIR_REPLICA_ACTIVE = 1.13
+PAIR_REPLICA = {"w": "24u", "l": "0.45u", "ng": "4"}   # XMR's two fingers between two dummy fingers
+PAIR_REPLICA_ACTIVE = 3.62
 PAIR_DUMMY_ACTIVE = 1.96
 PAIR_UNIT_GAP = 0.55           # active to active between neighbouring devices of a row
 PAIR_STRAP = 0.8               # half width of the centre VSS strap
@@ -721,7 +722,7 @@ def pair_room():
 
 
 def pair_replica_x():
-    """Left edge of the replica finger's active area, centred in the room."""
+    """Left edge of the replica's active area, centred in the room."""
     left, right = pair_room()
     centre = (left - PAIR_PITCH + PAIR_ACTIVE + right) / 2
     return snap(centre - PAIR_REPLICA_ACTIVE / 2)
@@ -730,47 +731,81 @@ def pair_replica_x():
 def pair_replica_exits():
     """x ranges of the VB (Metal2) and IBIAS (Metal3) lines that leave the replica."""
     x0 = pair_replica_x()
-    drain = x0 + strip_x(1)
-    return {"VB": (x0, x0 + 0.3), "IBIAS": (drain - 0.145, drain + 0.145)}
+    drain = x0 + strip_x(2)
+    return {"VB": (x0 + strip_x(1) + 0.13, x0 + strip_x(1) + 0.43), "IBIAS": (drain - 0.145, drain + 0.145)}
+
+
+def replica_geometry(layout):
+    """Strip centres and finger spans of the replica cell, from the kit's PCell."""
+    cell = layout.create_cell("nmosHV", "SG13_dev", PAIR_REPLICA)
+
+    def boxes(layer):
+        region = kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
+        return sorted(poly.bbox().to_dtype(layout.dbu) for poly in region.each())
+
+    strips = [(box.left + box.right) / 2 for box in boxes("Metal1")]
+    fingers = [(box.left, box.right) for box in boxes("GatPoly")]
+    return cell, strips, fingers, boxes("Activ")[0].right
 
 
 def draw_replica(canvas, layout, dummy):
-    """One replica finger in row 1 of a half, a dummy on each side.
+    """The replica XMR across the centre strap, in the room between the collectors.
 
-    The source strip goes to the centre strap in Metal1. The gate is lifted
-    to a Metal2 line and the drain to a Metal3 line, both running from the
-    drain end to y = 0, where they meet the other half's. VB runs the whole
-    finger in both halves, so that the two halves' DP and DN pads see the
-    same VB, and only the lower half continues it out of the array.
+    One four-finger diffusion of the pair's 6 um fingers, drawn like a unit:
+    the two middle fingers are XMR and share the IBIAS strip, and the outer
+    fingers are dummies on VSS, so each XMR finger is an inner finger with a
+    shared source strip, as in the units. The diffusion is centred on y = 0,
+    so it maps onto itself in the mirror between the halves. Its gates are
+    contacted at both ends and joined on Metal2 (VB), the IBIAS strip is
+    lifted to Metal3 along its length, and both leave downwards.
     """
-    _, sign, base = PAIR_ROWS[0]
+    cell, strips, fingers, active = replica_geometry(layout)
     x0 = pair_replica_x()
-    for x in (x0 - PAIR_UNIT_GAP - PAIR_DUMMY_ACTIVE, x0 + PAIR_REPLICA_ACTIVE + PAIR_UNIT_GAP):
-        canvas.place(dummy, x, base)
-        row = Row(canvas, x, sign, base)
-        draw_heads(row, 2, 0, 0, tie=(0.07, 1.89))
-        draw_sources(row, [0, 1, 2])
-    canvas.place(layout.create_cell("nmosHV", "SG13_dev", PAIR_REPLICA), x0, base)
-    row = Row(canvas, x0, sign, base)
-    draw_sources(row, [0])
+    y0 = -PAIR_FINGER / 2
+    canvas.place(cell, x0, y0)
 
-    # Contact the gate and run VB along the finger
-    left = finger_x(0)
-    centre = left + 0.225
-    row.box("GatPoly", left, -0.47, left + 0.45, -0.1)
-    row.box("Cont", centre - 0.08, -0.40, centre + 0.08, -0.24)
-    row.box("Metal1", centre - 0.145, -0.50, centre + 0.145, -0.14)
-    row.box("Via1", centre - 0.095, -0.415, centre + 0.095, -0.225)
-    row.box("Metal2", 0.0, -0.50, centre + 0.145, -0.14)
-    row.box("Metal2", 0.0, -base, 0.3, 5.95)
+    # Place a two-finger dummy on each side, as a unit's neighbours
+    for x in (x0 - PAIR_UNIT_GAP - PAIR_DUMMY_ACTIVE, x0 + active + PAIR_UNIT_GAP):
+        canvas.place(dummy, x, y0)
+        for sign in (1, -1):
+            row = Row(canvas, x, sign, sign * y0)
+            draw_heads(row, 2, 0, 0, tie=(0.07, 1.89))
+            draw_sources(row, [0, 1, 2])
 
-    # Lift the drain to Metal3 and run IBIAS along the finger
-    x = strip_x(1)
-    for metal in ("Metal1", "Metal2"):
-        row.box(metal, x - 0.145, 4.85, x + 0.145, 5.95)
+    # Contact every gate at both ends, tie the outer fingers to their strips
+    for sign in (1, -1):
+        row = Row(canvas, x0, sign, sign * y0)
+        for index, (left, right) in enumerate(fingers):
+            centre = (left + right) / 2
+            row.box("GatPoly", left, -0.47, right, -0.1)
+            row.box("Cont", centre - 0.08, -0.40, centre + 0.08, -0.24)
+            row.box("Metal1", centre - 0.145, -0.50, centre + 0.145, -0.14)
+            if index in (1, 2):
+                row.box("Via1", centre - 0.095, -0.415, centre + 0.095, -0.225)
+        for first, second in ((0, 1), (3, 4)):
+            row.box("Metal1", strips[first] - 0.08, -0.50, strips[second] + 0.08, -0.14)
+        for index in (0, 1, 3, 4):
+            row.box("Metal1", strips[index] - 0.08, -0.50, strips[index] + 0.08, 0.1)
+        row.box("Metal2", strips[1] - 0.15, -0.50, strips[3] + 0.15, -0.14)
+
+    # Join the two ends' VB bars over the source strips
+    for index in (1, 3):
+        canvas.box("Metal2", x0 + strips[index] - 0.15, y0 - 0.5, x0 + strips[index] + 0.15, -y0 + 0.5)
+
+    # Lift the IBIAS strip to Metal3 along its length
+    x = x0 + strips[2]
+    reach = PAIR_FINGER / 2 - 0.3
+    for metal in ("Metal1", "Metal2", "Metal3"):
+        canvas.box(metal, x - 0.145, -reach - 0.05, x + 0.145, reach + 0.05)
     for cut in ("Via1", "Via2"):
-        row.cuts(cut, x - 0.095, 4.9, x + 0.095, 5.9)
-    row.box("Metal3", x - 0.145, -base, x + 0.145, 5.95)
+        canvas.cut_array(cut, 0.19, 0.22, x - 0.095, -reach, x + 0.095, reach)
+    return (x0 - PAIR_UNIT_GAP - PAIR_DUMMY_ACTIVE, x0 + active + PAIR_UNIT_GAP + PAIR_DUMMY_ACTIVE)
+
+
+def pair_strap_cut():
+    """x range where the centre strap's Metal1 is cut for the IBIAS strip."""
+    x = pair_replica_x() + strip_x(2)
+    return (x - 0.145 - 0.25, x + 0.145 + 0.25)
 
 
 def pair_collectors():
@@ -942,9 +977,6 @@ def draw_pair_half(layout, name, crossing):
             draw_heads(row, 2, 0, 0, tie=(0.07, 1.89))
             draw_sources(row, [0, 1, 2])
 
-    # Place the replica finger
-    draw_replica(canvas, layout, dummy)
-
     # Wire each unit's heads, sources and drain end
     for (key, column), (kind, side, row) in units_of.items():
         sources, drains = unit_strips(kind, side)
@@ -1018,7 +1050,9 @@ def draw_pair_half(layout, name, crossing):
     # Strap the sources of rows 2 and 3 and tie the substrate under it
     length = pair_slot_x(PAIR_COLUMNS - 1) + PAIR_ACTIVE + 0.55 + 1.96 + 3.0
     canvas.box("Metal1", -0.5, PAIR_G2_STRAP[0], length, PAIR_G2_STRAP[1])
-    canvas.box("Metal1", -0.5, 0.0, length, PAIR_STRAP)
+    cut = pair_strap_cut()
+    canvas.box("Metal1", -0.5, 0.0, cut[0], PAIR_STRAP)
+    canvas.box("Metal1", cut[1], 0.0, length, PAIR_STRAP)
     middle = (PAIR_G2_STRAP[0] + PAIR_G2_STRAP[1]) / 2
     canvas.device("ptap1", {"w": f"{length - 1.5:.3f}u", "l": "1.0u"}, 0.25, middle - 0.5)
     return canvas
@@ -1058,9 +1092,14 @@ def draw_pair(layout):
     top = max(PAIR_DRAIN_TRACKS["D3B"][1], PAIR_DRAIN_TRACKS["D3A"][1])
     g2_top = PAIR_G2_STRAP[1]
 
-    # Tie the centre strap to the substrate, bar the strap ends
+    # Place the replica across the centre strap
+    span = draw_replica(canvas, layout, layout.create_cell("nmosHV", "SG13_dev", PAIR_DUMMY))
+
+    # Tie the centre strap to the substrate on both sides of the replica, bar the strap ends
     strap_end = right + 3.0
-    canvas.device("ptap1", {"w": f"{strap_end - 1.75:.3f}u", "l": "1.0u"}, 0.25, -0.5)
+    tie_gap = (span[0] - 1.0, span[1] + 1.0)
+    canvas.device("ptap1", {"w": f"{tie_gap[0] - 0.25:.3f}u", "l": "1.0u"}, 0.25, -0.5)
+    canvas.device("ptap1", {"w": f"{strap_end - 1.5 - tie_gap[1]:.3f}u", "l": "1.0u"}, tie_gap[1], -0.5)
     vss_left = (-0.5, -0.5 + PAIR_VSS_END)
     vss_right = (strap_end - PAIR_VSS_END, strap_end)
     for x1, x2 in (vss_left, vss_right):
@@ -1137,10 +1176,9 @@ def draw_pair(layout):
     # Bring VB and IBIAS out of the lower half between the gate collectors
     exits = pair_replica_exits()
     vb, ibias = exits["VB"], exits["IBIAS"]
-    base = PAIR_ROWS[0][2]
     bottom = -PAIR_DRAIN_TRACKS["D3B"][1]
-    canvas.box("Metal2", vb[0], bottom, vb[1], -(base + 5.95))
-    canvas.box("Metal3", ibias[0], bottom, ibias[1], -(base + 5.95))
+    canvas.box("Metal2", vb[0], bottom, vb[1], -PAIR_FINGER / 2 - 0.14)
+    canvas.box("Metal3", ibias[0], bottom, ibias[1], -PAIR_FINGER / 2 + 0.3)
     canvas.exits = exits
     canvas.exit_y = bottom
 
