@@ -1059,8 +1059,24 @@ def draw_pair_half(layout, name, crossing):
 
 
 PAIR_VSS_END = 2.4             # width of the VSS bars at the array ends
+PAIR_RING = 1.0                # width of the substrate tie ring
 PAIR_DRAIN_COLLECTOR = 3.0     # width of the TopMetal1 drain collectors
 PAIR_CAP_UM = 17.4
+
+
+def draw_tie_ring(canvas, x1, y1, x2, y2):
+    """A ptap ring of PAIR_RING width on Metal1 inside the box."""
+    width = PAIR_RING
+    sides = ((x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2),
+             (x1 + width, y1, x2 - width, y1 + width), (x1 + width, y2 - width, x2 - width, y2))
+    for index, (a, b, c, d) in enumerate(sides):
+        for layer in ("Activ", "Substrate", "Metal1"):
+            canvas.box(layer, a, b, c, d)
+        canvas.box("pSD", a - 0.03, b - 0.03, c + 0.03, d + 0.03)
+        if index < 2:
+            canvas.cut_array("Cont", 0.16, 0.18, a + 0.2, b + 0.2, c - 0.2, d - 0.2)
+        else:
+            canvas.cut_array("Cont", 0.16, 0.18, a + 0.3, b + 0.2, c - 0.3, d - 0.2)
 
 
 def pair_extent():
@@ -1104,8 +1120,14 @@ def draw_pair(layout):
     vss_right = (strap_end - PAIR_VSS_END, strap_end)
     for x1, x2 in (vss_left, vss_right):
         canvas.stack("Metal1", "Metal3", x1, -g2_top, x2, g2_top)
-    canvas.box("ThickGateOx", left - 0.5, -(PAIR_ROWS[2][2] + PAIR_FINGER + 0.55),
-               right + 0.5, PAIR_ROWS[2][2] + PAIR_FINGER + 0.55)
+    oxide_top = PAIR_ROWS[2][2] + PAIR_FINGER + 0.55
+    canvas.box("ThickGateOx", left - 0.5, -oxide_top, right + 0.5, oxide_top)
+
+    # Ring the array with a substrate tie, crossed by the VSS joins at both ends
+    ring = (vss_left[0] - 0.6 - PAIR_RING, -(oxide_top + 0.5 + PAIR_RING),
+            vss_right[1] + 0.6 + PAIR_RING, oxide_top + 0.5 + PAIR_RING)
+    draw_tie_ring(canvas, *ring)
+    canvas.ring = ring
 
     # Draw the gate tracks: side A above the strap is GP, below it GN
     # A track that a collector of the other net crosses is cut there and
