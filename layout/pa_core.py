@@ -7,6 +7,7 @@ import klayout.db as kdb
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
+import current_density as current  # noqa: E402
 import loop_inductance as loop  # noqa: E402
 
 OUT = os.environ.get("LAYOUT_OUT", os.path.join(ROOT, "build", "layout"))
@@ -100,11 +101,13 @@ class Canvas:
         for metal in METALS[low:high + 1]:
             self.box(metal, x1, y1, x2, y2)
         if not cuts:
-            return
+            return {}
+        counts = {}
         for metal in METALS[low + 1:high + 1]:
             cut, size, space, below, above = CUTS[metal]
             margin = max(below, above, 0.15)
-            self.cut_array(cut, size, space, x1 + margin, y1 + margin, x2 - margin, y2 - margin)
+            counts[cut] = self.cut_array(cut, size, space, x1 + margin, y1 + margin, x2 - margin, y2 - margin)
+        return counts
 
     def pin(self, layer, net, x1, y1, x2, y2):
         """Label a port: a pin box and its text, on metal that is drawn under it."""
@@ -635,6 +638,7 @@ PAIR_LINK_INSET = 0.8          # Metal5 gate links of rows 2 and 3, from the slo
 # and the y of the active edge on the gate side
 PAIR_ROWS = (("U1", 1, 1.48), ("U2", -1, 17.0), ("U3", 1, 19.96))
 PAIR_G2_STRAP = (17.68, 19.28)
+PAIR_OUTER_BAR = (26.75, 28.2, 37.75)   # Metal1 from, Metal2 to Metal4 from, top
 
 # Tracks of the upper half, (bottom, top) in um
 PAIR_GATE_TRACKS = {"C0": (2.0, 4.0), "G2A": (16.0, 18.0), "G2B": (22.0, 24.0)}
@@ -830,6 +834,7 @@ class Row:
         self.x0 = x0
         self.sign = sign
         self.base = base
+        self.counts = {}
 
     def y(self, local):
         return self.base + self.sign * local
@@ -841,7 +846,9 @@ class Row:
         size, default = VIA_SIZES[cut]
         space = default if space is None else space
         low, high = sorted((self.y(y1), self.y(y2)))
-        return self.canvas.cut_array(cut, size, space, self.x0 + x1, low, self.x0 + x2, high)
+        count = self.canvas.cut_array(cut, size, space, self.x0 + x1, low, self.x0 + x2, high)
+        self.counts[cut] = self.counts.get(cut, 0) + count
+        return count
 
     def local(self, y):
         return (y - self.base) * self.sign
@@ -903,10 +910,11 @@ def draw_sources(row, strips):
 def draw_drain_end(row, strips, via_low, via_high):
     """Vias on each drain strip between via_low and via_high, Metal2 stubs
     up to a Metal2 bar beyond the fingers."""
+    row.strip_vias = []
     for index in strips:
         x = strip_x(index)
         row.box("Metal1", x - 0.145, via_low - 0.05, x + 0.145, min(via_high + 0.05, PAIR_FINGER))
-        row.cuts("Via1", x - 0.095, via_low, x + 0.095, via_high)
+        row.strip_vias.append(row.cuts("Via1", x - 0.095, via_low, x + 0.095, via_high))
         row.box("Metal2", x - 0.145, via_low - 0.05, x + 0.145, PAIR_FINGER + 0.56)
     first, last = strip_x(strips[0]), strip_x(strips[-1])
     row.box("Metal2", first - 0.145, PAIR_FINGER + 0.2, last + 0.145, PAIR_FINGER + 0.56)
@@ -947,7 +955,7 @@ def draw_drain_stack(row, strips, pad_low, pad_high, width=None):
     row.box("Metal5", first - 0.31, pad_low, last + 0.31, pad_high)
     row.cuts("TopVia1", first + 0.11, pad_low + 0.42, last - 0.11, pad_high - 0.42)
     x1, y1, x2, y2 = row.box("TopMetal1", first - 0.31, pad_low, last + 0.31, pad_high)
-    row.canvas.cut_array("TopVia2", 0.9, 1.06, x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5)
+    row.counts["TopVia2"] = row.canvas.cut_array("TopVia2", 0.9, 1.06, x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5)
     return (x1, y1, x2, y2)
 
 
@@ -959,6 +967,7 @@ def draw_pair_half(layout, name, crossing):
     unit = layout.create_cell("nmosHV", "SG13_dev", PAIR_UNIT)
     dummy = layout.create_cell("nmosHV", "SG13_dev", PAIR_DUMMY)
     pads = {key: [] for key in PAIR_DRAIN_TRACKS}
+    canvas.stacks = []
     part = (0.2, 1.6) if crossing == "left" else (PAIR_ACTIVE - 1.6, PAIR_ACTIVE - 0.2)
     orient = {key: pair_orientations(units[:PAIR_COLUMNS // 2]) + pair_orientations(units[PAIR_COLUMNS // 2:])
               for key, units in rows.items()}
@@ -981,11 +990,17 @@ def draw_pair_half(layout, name, crossing):
     for (key, column), (kind, side, row) in units_of.items():
         sources, drains = unit_strips(kind, side)
         draw_sources(row, sources)
+        if key == "U3":
+            # Run row 3's sources on to the outer bar too, a second return past the drain bar
+            for index in sources:
+                x = strip_x(index)
+                row.box("Metal1", x - 0.08, PAIR_FINGER - 0.1, x + 0.08, row.local(PAIR_OUTER_BAR[0]) + 0.1)
         # Where row 1 crosses to the other half, keep Metal3 and Metal4 to
         # this half's part of the slot, out from under the other's riser
         crosses = key == "U1" and PAIR_NETS[kind][0] == "B"
         draw_heads(row, 5, 0.42, PAIR_ACTIVE - 0.42, upper=part if crosses else None)
         gate, drain = PAIR_NETS[kind]
+        row.counts = {}
 
         # Lift the drains: row 1 to the D1 B track, row 2 to D1 A, row 3 to D3
         if key == "U1":
@@ -1005,6 +1020,8 @@ def draw_pair_half(layout, name, crossing):
             draw_drain_end(row, drains, 4.9, 5.9)
         width = 2.6 if low > PAIR_FINGER + 1.0 else None
         pads[("D1" if key != "U3" else "D3") + drain].append(draw_drain_stack(row, drains, low, high, width))
+        if kind.startswith("M"):
+            canvas.stacks.append((row.counts, row.strip_vias))
 
     # Link rows 1 and 2 across the drain channel
     for column in range(PAIR_COLUMNS):
@@ -1055,12 +1072,53 @@ def draw_pair_half(layout, name, crossing):
     canvas.box("Metal1", cut[1], 0.0, length, PAIR_STRAP)
     middle = (PAIR_G2_STRAP[0] + PAIR_G2_STRAP[1]) / 2
     canvas.device("ptap1", {"w": f"{length - 1.5:.3f}u", "l": "1.0u"}, 0.25, middle - 0.5)
+
+    # Double both straps on Metal2 to Metal4, clear of the gate heads and of the room
+    # The room keeps the replica's Metal2 and Metal3 on the centre strap, and the
+    # risers carry the G2 strap there.
+    room = pair_room()
+    risers = pair_risers()
+    canvas.strap_vias = []
+    ends = (-0.5 + PAIR_VSS_END, length - PAIR_VSS_END)
+    for low, high, gap in ((0.0, PAIR_STRAP - 0.06, room),
+                           (PAIR_G2_STRAP[0] + 0.06, PAIR_G2_STRAP[1] - 0.06, (risers[0][0], risers[1][1]))):
+        for x1, x2 in ((ends[0], gap[0]), (gap[1], ends[1])):
+            counts = canvas.stack("Metal1", "Metal4", x1, low, x2, high)
+            canvas.strap_vias.append(min(counts.values()) / (x2 - x1))
+
+    # Draw the outer VSS bar past row 3, Metal2 to Metal4 clear of the row 3 drain plates
+    # Metal2 and Metal3 stop short of the lower half's VB and IBIAS exits.
+    exits = pair_exit_gap()
+    canvas.box("Metal1", -0.5, PAIR_OUTER_BAR[0], length, PAIR_OUTER_BAR[2])
+    for x1, x2 in ((ends[0], exits[0]), (exits[1], ends[1])):
+        canvas.stack("Metal1", "Metal4", x1, PAIR_OUTER_BAR[1], x2, PAIR_OUTER_BAR[2])
+    for metal in ("Metal1", "Metal4"):
+        canvas.box(metal, exits[0], PAIR_OUTER_BAR[1], exits[1], PAIR_OUTER_BAR[2])
+
+    # Rise from the centre strap to the outer bar in the room, one each side of the replica
+    for x1, x2 in risers:
+        canvas.stack("Metal1", "Metal4", x1, 0.0, x2, PAIR_OUTER_BAR[1])
+    canvas.length = length
     return canvas
+
+
+def pair_risers():
+    """x ranges of the two VSS risers in the room, mirrored about its centre."""
+    left, right = pair_room()
+    centre = (left - PAIR_PITCH + PAIR_ACTIVE + right) / 2
+    return ((centre - 4.425, centre - 2.33), (centre + 2.33, centre + 4.425))
+
+
+def pair_exit_gap():
+    """x range that the outer bars leave to VB and IBIAS on Metal2 and Metal3."""
+    exits = pair_replica_exits()
+    return (exits["VB"][0] - 0.3, exits["IBIAS"][1] + 0.3)
 
 
 PAIR_VSS_END = 2.4             # width of the VSS bars at the array ends
 PAIR_RING = 1.0                # width of the substrate tie ring
-PAIR_DRAIN_COLLECTOR = 3.0     # width of the TopMetal1 drain collectors
+PAIR_RIGHT_JOIN = 3.4          # half height of the VSS join from the right end to the cap post
+PAIR_DRAIN_COLLECTOR = 4.0     # width of the TopMetal1 drain collectors, two TopVia2 a track
 PAIR_CAP_UM = 17.4
 
 
@@ -1102,11 +1160,13 @@ def draw_pair(layout):
     lower = draw_pair_half(layout, "pa_pair_lower", "right")
     canvas.place(upper.cell)
     canvas.place(lower.cell, mirror=True)
+    canvas.stacks = upper.stacks + lower.stacks
+    canvas.strap_vias = upper.strap_vias + lower.strap_vias
+    canvas.length = upper.length
     left, right = pair_extent()
     feed_left = pair_feed_left()
     (gp1, gp2), (gn1, gn2) = pair_collectors()
     top = max(PAIR_DRAIN_TRACKS["D3B"][1], PAIR_DRAIN_TRACKS["D3A"][1])
-    g2_top = PAIR_G2_STRAP[1]
 
     # Place the replica across the centre strap
     span = draw_replica(canvas, layout, layout.create_cell("nmosHV", "SG13_dev", PAIR_DUMMY))
@@ -1118,8 +1178,9 @@ def draw_pair(layout):
     canvas.device("ptap1", {"w": f"{strap_end - 1.5 - tie_gap[1]:.3f}u", "l": "1.0u"}, tie_gap[1], -0.5)
     vss_left = (-0.5, -0.5 + PAIR_VSS_END)
     vss_right = (strap_end - PAIR_VSS_END, strap_end)
+    bar_top = PAIR_OUTER_BAR[2]
     for x1, x2 in (vss_left, vss_right):
-        canvas.stack("Metal1", "Metal3", x1, -g2_top, x2, g2_top)
+        canvas.stack("Metal1", "Metal5", x1, -bar_top, x2, bar_top)
     oxide_top = PAIR_ROWS[2][2] + PAIR_FINGER + 0.55
     canvas.box("ThickGateOx", left - 0.5, -oxide_top, right + 0.5, oxide_top)
 
@@ -1171,8 +1232,8 @@ def draw_pair(layout):
             canvas.box("TopMetal2", left, span[0], track_end, span[1])
             collector = collector_dp if net == "DP" else collector_dn
             middle = (span[0] + span[1]) / 2
-            canvas.cut_array("TopVia2", 0.9, 1.06, collector[0] + 0.5, middle - 0.45, collector[1] - 0.5,
-                             middle + 0.45)
+            canvas.collector_vias = min(getattr(canvas, "collector_vias", 99), canvas.cut_array(
+                "TopVia2", 0.9, 1.06, collector[0] + 0.5, middle - 0.45, collector[1] - 0.5, middle + 0.45))
             spans[net].append(span)
     for net, collector in (("DP", collector_dp), ("DN", collector_dn)):
         low = min(span[0] for span in spans[net])
@@ -1193,7 +1254,7 @@ def draw_pair(layout):
         canvas.cut_array("TopVia2", 0.9, 1.06, cap_x + 1.1, middle - 0.45, cap_x + PAIR_CAP_UM - 1.1, middle + 0.45)
     plate = cap_y + PAIR_CAP_UM + 0.6
     canvas.stack("Metal1", "Metal5", post[0], -plate, post[1], plate)
-    canvas.stack("Metal1", "Metal3", vss_right[1], -PAIR_STRAP, post[0], PAIR_STRAP)
+    canvas.stack("Metal1", "Metal5", vss_right[1], -PAIR_RIGHT_JOIN, post[0], PAIR_RIGHT_JOIN)
 
     # Bring VB and IBIAS out of the lower half between the gate collectors
     exits = pair_replica_exits()
@@ -1340,9 +1401,23 @@ def draw_core(layout, pair, damper, decap, clamp, bias):
         y1, y2 = sorted((sign * right_bar, sign * right_top))
         piece(right_post[1], y1, right_edge - CORE_VSS, y2)
     piece(left_post[0], -left_top, left_post[1], left_top)
-    canvas.stack("Metal1", "Metal3", left_post[1], -PAIR_STRAP, pair_x + pair.vss_left[0] + 0.1, PAIR_STRAP)
+    join = PAIR_OUTER_BAR[2]
+    canvas.stack("Metal1", "Metal5", left_post[1], -join, pair_x + pair.vss_left[0] + 0.1, join)
     piece(right_post[0], -right_top, right_post[1], right_top, pair.post_top + 0.5)
     canvas.pin("Metal5", "VSS", 0.0, left_bar, CORE_VSS, left_top)
+
+    # Double the pair's return to the VSS port on both top metals
+    # The whole supply current comes back through the left post and the stub
+    # beside the port. TopMetal2 keeps 2 um from the gate feeds that cross the
+    # post, and the lower stub stays on Metal1 to Metal5 under the GCT column.
+    canvas.stack("Metal5", "TopMetal2", 0.0, left_bar, left_post[0], left_top)
+    for sign in (1, -1):
+        y1, y2 = sorted((sign * (PAIR_FEED[1] + 2.0), sign * left_top))
+        canvas.stack("TopMetal1", "TopMetal2", left_post[0], y1, left_post[1], y2)
+    canvas.stack("Metal5", "TopMetal1", left_post[0], -left_top, left_post[1], left_top)
+    canvas.pin("TopMetal2", "VSS", 0.0, left_bar, CORE_VSS, left_top)
+    canvas.return_width = CORE_VSS
+    canvas.join_length = pair_x + pair.vss_left[0] - left_post[1]
 
     # Place the clamp
     canvas.place(clamp.cell, clamp_x, clamp_y)
@@ -1429,6 +1504,171 @@ def draw_core(layout, pair, damper, decap, clamp, bias):
     return canvas
 
 
+# Current density of the pair and its supply paths
+#
+# The drain side is a tree, so each path's share of the supply current is
+# counted from the units behind it. The VSS side is a mesh of straps, risers,
+# bars and end bars, solved as a resistor network with each active unit's
+# current injected at its own slot and the left post as the return.
+
+SUPPLIES = (("quiescent", 12.5), ("Psat, ff_cold", 57.16 / 1.32), ("VSWR 2, ff_cold", 54.0))
+UNIT_SHARE = 1 / 90            # each of the 90 active units carries an equal share
+
+
+def active(kind):
+    return 1 if kind.startswith("M") else 0
+
+
+def pair_track_units():
+    """Active units behind each drain track of the upper half."""
+    rows = pair_rows()
+    units = {key: 0 for key in PAIR_DRAIN_TRACKS}
+    for column in range(PAIR_COLUMNS):
+        drain = PAIR_NETS[rows["U2"][column]][1]
+        units["D1" + drain] += active(rows["U1"][column]) + active(rows["U2"][column])
+        units["D3" + PAIR_NETS[rows["U3"][column]][1]] += active(rows["U3"][column])
+    return units
+
+
+def vss_network(pair, join_length):
+    """The pair's VSS mesh as a resistor network, with each unit's share injected."""
+    rows = pair_rows()
+    network = current.Network()
+    metals = ("Metal2", "Metal3", "Metal4")
+    strap = [("Metal1", 2 * PAIR_STRAP)] + [(metal, 2 * (PAIR_STRAP - 0.06)) for metal in metals]
+    g2 = [("Metal1", PAIR_G2_STRAP[1] - PAIR_G2_STRAP[0])] + [
+        (metal, PAIR_G2_STRAP[1] - PAIR_G2_STRAP[0] - 0.12) for metal in metals]
+    outer = [("Metal1", PAIR_OUTER_BAR[2] - PAIR_OUTER_BAR[0])] + [
+        (metal, PAIR_OUTER_BAR[2] - PAIR_OUTER_BAR[1]) for metal in metals]
+    riser_width = pair_risers()[0][1] - pair_risers()[0][0]
+    riser = [(metal, riser_width) for metal in ("Metal1",) + metals]
+    end_bar = [(metal, PAIR_VSS_END) for metal in METALS[:5]]
+    ends = {"L": pair.vss_left[0] + PAIR_VSS_END / 2, "R": pair.length - PAIR_VSS_END / 2}
+    rise = {side: (x1 + x2) / 2 for side, (x1, x2) in zip(("rl", "rr"), pair_risers())}
+    column_x = [pair_slot_x(column) + PAIR_ACTIVE / 2 for column in range(PAIR_COLUMNS)]
+    half = PAIR_COLUMNS // 2
+    levels = {"C": 0.0, "G": sum(PAIR_G2_STRAP) / 2, "O": (PAIR_OUTER_BAR[1] + PAIR_OUTER_BAR[2]) / 2}
+
+    def chain(path, nodes, layers, gap_layers=None, gap=None):
+        for (x1, a), (x2, b) in zip(nodes, nodes[1:]):
+            use = gap_layers if gap is not None and (a, b) == gap else layers
+            network.bar(path, a, b, use, x2 - x1)
+
+    # Straps and bars along x
+    left = [(column_x[c], ("C", c)) for c in range(half)]
+    right = [(column_x[c], ("C", c)) for c in range(half, PAIR_COLUMNS)]
+    chain("centre strap", [(ends["L"], ("E", "L", "C"))] + left + [(rise["rl"], ("C", "rl"))], strap)
+    chain("centre strap", [(rise["rr"], ("C", "rr"))] + right + [(ends["R"], ("E", "R", "C"))], strap)
+    for h in (1, -1):
+        nodes = ([(ends["L"], ("E", "L", "G", h))] + [(column_x[c], ("G", h, c)) for c in range(half)]
+                 + [(rise["rl"], ("G", h, "rl")), (rise["rr"], ("G", h, "rr"))]
+                 + [(column_x[c], ("G", h, c)) for c in range(half, PAIR_COLUMNS)]
+                 + [(ends["R"], ("E", "R", "G", h))])
+        chain("G2 strap", nodes, g2, g2[:1], (("G", h, "rl"), ("G", h, "rr")))
+        chain("outer bar", [(ends["L"], ("E", "L", "O", h))] + [(column_x[c], ("O", h, c)) for c in range(half)]
+              + [(rise["rl"], ("O", h, "rl")), (rise["rr"], ("O", h, "rr"))]
+              + [(column_x[c], ("O", h, c)) for c in range(half, PAIR_COLUMNS)]
+              + [(ends["R"], ("E", "R", "O", h))], outer)
+
+        # Row 3's source strips, from the G2 strap through the unit to the outer bar
+        for column in range(PAIR_COLUMNS):
+            count = len(unit_strips(rows["U3"][column], "SD")[0])
+            if not count:
+                continue
+            strips = [("Metal1", 0.16)] * count
+            finger_middle = PAIR_ROWS[2][2] + PAIR_FINGER / 2
+            network.bar("row 3 source strips", ("G", h, column), ("S", h, column), strips,
+                        finger_middle - levels["G"])
+            network.bar("row 3 source strips", ("S", h, column), ("O", h, column), strips,
+                        PAIR_OUTER_BAR[0] - finger_middle)
+
+        # Risers and end bars along y
+        for side in ("rl", "rr"):
+            network.bar("riser", ("C", side), ("G", h, side), riser, levels["G"])
+            network.bar("riser", ("G", h, side), ("O", h, side), riser, levels["O"] - levels["G"])
+        for side in ("L", "R"):
+            network.bar("end bar", ("E", side, "C"), ("E", side, "G", h), end_bar, levels["G"])
+            network.bar("end bar", ("E", side, "G", h), ("E", side, "O", h), end_bar, levels["O"] - levels["G"])
+
+        # Join the left end bar to the frame's post, a slice of the join for each level
+        middle = (levels["G"] + levels["O"]) / 2
+        for key, height in (("G", middle - levels["G"] / 2), ("O", PAIR_OUTER_BAR[2] - middle)):
+            network.bar("VSS join to the frame", ("E", "L", key, h), "post",
+                        [(metal, height) for metal in METALS[:5]], join_length)
+    network.bar("VSS join to the frame", ("E", "L", "C"), "post",
+                [(metal, levels["G"]) for metal in METALS[:5]], join_length)
+
+    # Inject each active unit's share at its slot
+    injections = {}
+    for column in range(PAIR_COLUMNS):
+        injections[("C", column)] = 2 * active(rows["U1"][column]) * UNIT_SHARE
+        for h in (1, -1):
+            injections[("G", h, column)] = active(rows["U2"][column]) * UNIT_SHARE
+            if active(rows["U3"][column]):
+                injections[("S", h, column)] = UNIT_SHARE
+    return network, injections
+
+
+def current_rows(pair, core):
+    """Rows of (path, drawn, share of the supply current, limit in mA)."""
+    rows = []
+    per_finger = UNIT_SHARE / 5
+    strip_contacts = 17
+    rows.append(("Source and drain strip of two fingers", "Metal1, 0.16 um",
+                 2 * per_finger, current.metal_capacity([("Metal1", 0.16)])))
+    rows.append(("Contacts of a strip", f"{strip_contacts} contacts",
+                 2 * per_finger, current.cut_capacity("Cont", strip_contacts)))
+
+    # Drain side, one side of the pair
+    stacks = pair.stacks
+    via1 = min(min(vias) for _, vias in stacks)
+    rows.append(("Drain strip to Metal2", f"{via1} Via1 a strip", 2 * per_finger,
+                 current.cut_capacity("Via1", via1)))
+    for cut in ("Via2", "Via3", "Via4", "TopVia1", "TopVia2"):
+        count = min(counts[cut] for counts, _ in stacks)
+        rows.append((f"Drain stack of a unit and its linked neighbour, {cut}", f"{count} {cut}",
+                     2 * UNIT_SHARE, current.cut_capacity(cut, count)))
+    tracks = pair_track_units()
+    exit_units = tracks["D1A"]
+    busiest = max(tracks.values())
+    side_units = sum(tracks.values())
+    rows.append(("Drain track", "TopMetal2, 2 um", busiest * UNIT_SHARE,
+                 current.metal_capacity([("TopMetal2", 2.0)])))
+    rows.append(("Drain track to its collector", f"{pair.collector_vias} TopVia2", busiest * UNIT_SHARE,
+                 current.cut_capacity("TopVia2", pair.collector_vias)))
+    lower = tracks["D1B"] + tracks["D3B"]
+    rows.append(("Drain collector", f"TopMetal1, {PAIR_DRAIN_COLLECTOR:g} um",
+                 max(lower, tracks["D3A"]) * UNIT_SHARE,
+                 current.metal_capacity([("TopMetal1", PAIR_DRAIN_COLLECTOR)])))
+    rows.append(("Drain collector to the exit track", f"{pair.collector_vias} TopVia2",
+                 (side_units - exit_units) * UNIT_SHARE, current.cut_capacity("TopVia2", pair.collector_vias)))
+    rows.append(("Drain exit to the port feed", "TopMetal2, 2 um", 0.5,
+                 current.metal_capacity([("TopMetal2", 2.0)])))
+    rows.append(("DP and DN port feed", f"TopMetal1 and TopMetal2, {CORE_FEED:g} um", 0.5,
+                 current.metal_capacity([("TopMetal1", CORE_FEED), ("TopMetal2", CORE_FEED)])))
+
+    # Source side: strap vias, then the mesh
+    density = min(pair.strap_vias)
+    rows.append(("Strap vias between Metal1 and Metal4, per slot", f"{int(density * PAIR_PITCH)} of each",
+                 2 * UNIT_SHARE, current.cut_capacity("Via1", int(density * PAIR_PITCH))))
+    network, injections = vss_network(pair, core.join_length)
+    drawn = {"centre strap": "Metal1 1.6 um, Metal2 to Metal4 1.48 um",
+             "G2 strap": "Metal1 1.6 um, Metal2 to Metal4 1.48 um (Metal1 alone between the risers)",
+             "outer bar": "Metal1 11 um, Metal2 to Metal4 9.55 um",
+             "riser": "Metal1 to Metal4, 2.1 um",
+             "row 3 source strips": "Metal1, 0.16 um, two or three a unit", "end bar": "Metal1 to Metal5, 2.4 um",
+             "VSS join to the frame": "Metal1 to Metal5, 75.5 um"}
+    for path, (share, capacity) in network.solve(injections, "post").items():
+        rows.append((path[0].upper() + path[1:], drawn[path], share, capacity))
+    total = current.metal_capacity([(metal, core.return_width) for metal in METALS])
+    rows.append(("Frame post and stub to the VSS port", f"Metal1 to TopMetal2, {core.return_width:g} um",
+                 1.0, total))
+    crossing = current.metal_capacity([(metal, core.return_width) for metal in METALS[:6]])
+    rows.append(("Frame post under the gate feeds", f"Metal1 to TopMetal1, {core.return_width:g} um",
+                 0.5, crossing))
+    return rows
+
+
 def clamp_rows():
     """Row heights of pa_clamp, as draw_clamp sets them."""
     channel = 5.6
@@ -1466,6 +1706,13 @@ def main():
         "pa_gct_damper": loop.report("GCT damper, GCT to VSS", damper_loop),
     }
 
+    # Check the current density of every supply path
+    rows = current_rows(pair, core)
+    lines = current.table(rows, SUPPLIES)
+    print("\n".join(lines))
+    for failure in current.failures(rows, SUPPLIES):
+        print(f"over the limit: {failure}")
+
     # Write each part, the core and the estimates
     for canvas in (decap, damper, clamp, bias, pair, core):
         write_cell(layout, canvas.cell, os.path.join(OUT, f"{canvas.name}.gds"))
@@ -1473,6 +1720,10 @@ def main():
     with open(path, "w") as handle:
         json.dump({name: {"loop_h": value, "bars": len(bars)} for (name, value), bars
                    in zip(estimates.items(), (decap_loop, damper_loop))}, handle, indent=1)
+    print(f"wrote {os.path.relpath(path, ROOT)}")
+    path = os.path.join(OUT, "current_density.rst")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
     print(f"wrote {os.path.relpath(path, ROOT)}")
 
 
