@@ -638,7 +638,8 @@ PAIR_LINK_INSET = 0.8          # Metal5 gate links of rows 2 and 3, from the slo
 # and the y of the active edge on the gate side
 PAIR_ROWS = (("U1", 1, 1.48), ("U2", -1, 17.0), ("U3", 1, 19.96))
 PAIR_G2_STRAP = (17.68, 19.28)
-PAIR_OUTER_BAR = (26.75, 28.2, 37.75)   # Metal1 from, Metal2 to Metal4 from, top
+PAIR_OUTER_BAR = (28.6, 28.6, 40.0)     # Metal1 from, Metal2 and Metal3 from, top
+PAIR_STRAP_UPPER = (1.0, 0.8)  # Metal2 to Metal4 of the centre and G2 straps, centred, past the wide end
 
 # Tracks of the upper half, (bottom, top) in um
 PAIR_GATE_TRACKS = {"C0": (2.0, 4.0), "G2A": (16.0, 18.0), "G2B": (22.0, 24.0)}
@@ -1073,33 +1074,45 @@ def draw_pair_half(layout, name, crossing):
     middle = (PAIR_G2_STRAP[0] + PAIR_G2_STRAP[1]) / 2
     canvas.device("ptap1", {"w": f"{length - 1.5:.3f}u", "l": "1.0u"}, 0.25, middle - 0.5)
 
-    # Double both straps on Metal2 to Metal4, clear of the gate heads and of the room
+    # Double both straps on Metal2 to Metal4, clear of the room
     # The room keeps the replica's Metal2 and Metal3 on the centre strap, and the
-    # risers carry the G2 strap there.
+    # risers carry the G2 strap there. Beside the gate heads the upper metals
+    # are 1.0 and 0.8 um wide, because at the minimum space they added about 140 fF to
+    # each gate. Only the first three slots, where the whole strap meets the left end
+    # bar, keeps the full width.
     room = pair_room()
     risers = pair_risers()
     canvas.strap_vias = []
     ends = (-0.5 + PAIR_VSS_END, length - PAIR_VSS_END)
-    for low, high, gap in ((0.0, PAIR_STRAP - 0.06, room),
-                           (PAIR_G2_STRAP[0] + 0.06, PAIR_G2_STRAP[1] - 0.06, (risers[0][0], risers[1][1]))):
-        for x1, x2 in ((ends[0], gap[0]), (gap[1], ends[1])):
+    g2_middle = sum(PAIR_G2_STRAP) / 2
+    wide = pair_wide_end()
+    for full, narrow, gap in (((0.0, PAIR_STRAP - 0.06), (0.0, PAIR_STRAP_UPPER[0] / 2), room),
+                              ((PAIR_G2_STRAP[0] + 0.06, PAIR_G2_STRAP[1] - 0.06),
+                               (g2_middle - PAIR_STRAP_UPPER[1] / 2, g2_middle + PAIR_STRAP_UPPER[1] / 2),
+                               (risers[0][0], risers[1][1]))):
+        for x1, x2, (low, high) in ((ends[0], wide, full), (wide, gap[0], narrow), (gap[1], ends[1], narrow)):
             counts = canvas.stack("Metal1", "Metal4", x1, low, x2, high)
             canvas.strap_vias.append(min(counts.values()) / (x2 - x1))
 
-    # Draw the outer VSS bar past row 3, Metal2 to Metal4 clear of the row 3 drain plates
-    # Metal2 and Metal3 stop short of the lower half's VB and IBIAS exits.
+    # Draw the outer VSS bar past row 3 on Metal1 to Metal3
+    # It keeps 0.65 um past the row 3 drain plates and stays under Metal4, so
+    # that it adds little to the drains. Metal2 and Metal3 stop short of the
+    # lower half's VB and IBIAS exits.
     exits = pair_exit_gap()
     canvas.box("Metal1", -0.5, PAIR_OUTER_BAR[0], length, PAIR_OUTER_BAR[2])
     for x1, x2 in ((ends[0], exits[0]), (exits[1], ends[1])):
-        canvas.stack("Metal1", "Metal4", x1, PAIR_OUTER_BAR[1], x2, PAIR_OUTER_BAR[2])
-    for metal in ("Metal1", "Metal4"):
-        canvas.box(metal, exits[0], PAIR_OUTER_BAR[1], exits[1], PAIR_OUTER_BAR[2])
+        canvas.stack("Metal1", "Metal3", x1, PAIR_OUTER_BAR[1], x2, PAIR_OUTER_BAR[2])
 
     # Rise from the centre strap to the outer bar in the room, one each side of the replica
     for x1, x2 in risers:
         canvas.stack("Metal1", "Metal4", x1, 0.0, x2, PAIR_OUTER_BAR[1])
     canvas.length = length
     return canvas
+
+
+def pair_wide_end():
+    """x up to which both straps keep their full width from the left end bar."""
+    return pair_slot_x(3)
 
 
 def pair_risers():
@@ -1112,7 +1125,7 @@ def pair_risers():
 def pair_exit_gap():
     """x range that the outer bars leave to VB and IBIAS on Metal2 and Metal3."""
     exits = pair_replica_exits()
-    return (exits["VB"][0] - 0.3, exits["IBIAS"][1] + 0.3)
+    return (exits["VB"][0] - 0.65, exits["IBIAS"][1] + 0.65)
 
 
 PAIR_VSS_END = 2.4             # width of the VSS bars at the array ends
@@ -1185,8 +1198,8 @@ def draw_pair(layout):
     canvas.box("ThickGateOx", left - 0.5, -oxide_top, right + 0.5, oxide_top)
 
     # Ring the array with a substrate tie, crossed by the VSS joins at both ends
-    ring = (vss_left[0] - 0.6 - PAIR_RING, -(oxide_top + 0.5 + PAIR_RING),
-            vss_right[1] + 0.6 + PAIR_RING, oxide_top + 0.5 + PAIR_RING)
+    ring = (vss_left[0] - 0.6 - PAIR_RING, -(PAIR_OUTER_BAR[0] + PAIR_RING),
+            vss_right[1] + 0.6 + PAIR_RING, PAIR_OUTER_BAR[0] + PAIR_RING)
     draw_tie_ring(canvas, *ring)
     canvas.ring = ring
 
@@ -1535,11 +1548,13 @@ def vss_network(pair, join_length):
     rows = pair_rows()
     network = current.Network()
     metals = ("Metal2", "Metal3", "Metal4")
-    strap = [("Metal1", 2 * PAIR_STRAP)] + [(metal, 2 * (PAIR_STRAP - 0.06)) for metal in metals]
-    g2 = [("Metal1", PAIR_G2_STRAP[1] - PAIR_G2_STRAP[0])] + [
+    strap = [("Metal1", 2 * PAIR_STRAP)] + [(metal, PAIR_STRAP_UPPER[0]) for metal in metals]
+    g2 = [("Metal1", PAIR_G2_STRAP[1] - PAIR_G2_STRAP[0])] + [(metal, PAIR_STRAP_UPPER[1]) for metal in metals]
+    strap_end = [("Metal1", 2 * PAIR_STRAP)] + [(metal, 2 * (PAIR_STRAP - 0.06)) for metal in metals]
+    g2_end = [("Metal1", PAIR_G2_STRAP[1] - PAIR_G2_STRAP[0])] + [
         (metal, PAIR_G2_STRAP[1] - PAIR_G2_STRAP[0] - 0.12) for metal in metals]
     outer = [("Metal1", PAIR_OUTER_BAR[2] - PAIR_OUTER_BAR[0])] + [
-        (metal, PAIR_OUTER_BAR[2] - PAIR_OUTER_BAR[1]) for metal in metals]
+        (metal, PAIR_OUTER_BAR[2] - PAIR_OUTER_BAR[1]) for metal in metals[:2]]
     riser_width = pair_risers()[0][1] - pair_risers()[0][0]
     riser = [(metal, riser_width) for metal in ("Metal1",) + metals]
     end_bar = [(metal, PAIR_VSS_END) for metal in METALS[:5]]
@@ -1549,22 +1564,25 @@ def vss_network(pair, join_length):
     half = PAIR_COLUMNS // 2
     levels = {"C": 0.0, "G": sum(PAIR_G2_STRAP) / 2, "O": (PAIR_OUTER_BAR[1] + PAIR_OUTER_BAR[2]) / 2}
 
-    def chain(path, nodes, layers, gap_layers=None, gap=None):
+    def chain(path, nodes, layers, gap_layers=None, gap=None, end_layers=None):
         for (x1, a), (x2, b) in zip(nodes, nodes[1:]):
             use = gap_layers if gap is not None and (a, b) == gap else layers
+            if end_layers is not None and x2 <= pair_wide_end():
+                use = end_layers
             network.bar(path, a, b, use, x2 - x1)
 
     # Straps and bars along x
     left = [(column_x[c], ("C", c)) for c in range(half)]
     right = [(column_x[c], ("C", c)) for c in range(half, PAIR_COLUMNS)]
-    chain("centre strap", [(ends["L"], ("E", "L", "C"))] + left + [(rise["rl"], ("C", "rl"))], strap)
+    chain("centre strap", [(ends["L"], ("E", "L", "C"))] + left + [(rise["rl"], ("C", "rl"))], strap,
+          end_layers=strap_end)
     chain("centre strap", [(rise["rr"], ("C", "rr"))] + right + [(ends["R"], ("E", "R", "C"))], strap)
     for h in (1, -1):
         nodes = ([(ends["L"], ("E", "L", "G", h))] + [(column_x[c], ("G", h, c)) for c in range(half)]
                  + [(rise["rl"], ("G", h, "rl")), (rise["rr"], ("G", h, "rr"))]
                  + [(column_x[c], ("G", h, c)) for c in range(half, PAIR_COLUMNS)]
                  + [(ends["R"], ("E", "R", "G", h))])
-        chain("G2 strap", nodes, g2, g2[:1], (("G", h, "rl"), ("G", h, "rr")))
+        chain("G2 strap", nodes, g2, g2[:1], (("G", h, "rl"), ("G", h, "rr")), g2_end)
         chain("outer bar", [(ends["L"], ("E", "L", "O", h))] + [(column_x[c], ("O", h, c)) for c in range(half)]
               + [(rise["rl"], ("O", h, "rl")), (rise["rr"], ("O", h, "rr"))]
               + [(column_x[c], ("O", h, c)) for c in range(half, PAIR_COLUMNS)]
@@ -1652,12 +1670,13 @@ def current_rows(pair, core):
     rows.append(("Strap vias between Metal1 and Metal4, per slot", f"{int(density * PAIR_PITCH)} of each",
                  2 * UNIT_SHARE, current.cut_capacity("Via1", int(density * PAIR_PITCH))))
     network, injections = vss_network(pair, core.join_length)
-    drawn = {"centre strap": "Metal1 1.6 um, Metal2 to Metal4 1.48 um",
-             "G2 strap": "Metal1 1.6 um, Metal2 to Metal4 1.48 um (Metal1 alone between the risers)",
-             "outer bar": "Metal1 11 um, Metal2 to Metal4 9.55 um",
+    upper = [f"Metal2 to Metal4 {width:g} um (1.48 um in the first three slots)" for width in PAIR_STRAP_UPPER]
+    drawn = {"centre strap": f"Metal1 1.6 um, {upper[0]}",
+             "G2 strap": f"Metal1 1.6 um, {upper[1]}, Metal1 alone between the risers",
+             "outer bar": f"Metal1 to Metal3, {PAIR_OUTER_BAR[2] - PAIR_OUTER_BAR[0]:.2f} um",
              "riser": "Metal1 to Metal4, 2.1 um",
              "row 3 source strips": "Metal1, 0.16 um, two or three a unit", "end bar": "Metal1 to Metal5, 2.4 um",
-             "VSS join to the frame": "Metal1 to Metal5, 75.5 um"}
+             "VSS join to the frame": f"Metal1 to Metal5, {2 * PAIR_OUTER_BAR[2]:g} um"}
     for path, (share, capacity) in network.solve(injections, "post").items():
         rows.append((path[0].upper() + path[1:], drawn[path], share, capacity))
     total = current.metal_capacity([(metal, core.return_width) for metal in METALS])
