@@ -19,7 +19,8 @@ MISMATCH_SAMPLES := 30
 MODEL := build/models/divotpa.osdi
 RECORD_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
 
-.PHONY: deps model typical test check plots layout extract layout-plot gate-resistance crossings vswr mismatch model-records
+.PHONY: deps model typical test check plots layout extract layout-plot gate-resistance crossings vswr mismatch model-records \
+	ratio-mismatch current-density
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -106,6 +107,22 @@ mismatch: deps model extract
 	    --cases "$(MISMATCH_CASES)" --samples $(MISMATCH_SAMPLES) \
 	    --seconds $$(( $$(date +%s) - start )) || status=1; \
 	exit $$status
+
+# Pair ratio over fixed-seed mismatch samples, recorded in doc/layout.rst
+RATIO_CONFIG := crossings/pa_core-mismatch.toml
+RATIO_SAMPLES := 30
+ratio-mismatch: deps model extract
+	@start=$$(date +%s); status=0; rm -rf build/ratio-mismatch; \
+	signoff sim $(RATIO_CONFIG) core --corner tt --samples $(RATIO_SAMPLES) -j 2 \
+	    --out build/ratio-mismatch || status=1; \
+	$(PYTHON) -m divotpa.crossings ratio-mismatch --config $(RATIO_CONFIG) --build build/ratio-mismatch \
+	    --corners tt --samples $(RATIO_SAMPLES) --page doc/layout.rst \
+	    --seconds $$(( $$(date +%s) - start )) || status=1; \
+	exit $$status
+
+# Current density table of the drawn supply paths, recorded in doc/layout.rst
+current-density: layout
+	$(PYTHON) layout/current_density.py build/layout/current_density.rst doc/layout.rst
 
 # Gate resistance of the pair, extracted against schematic (doc/layout.rst)
 gate-resistance: extract

@@ -180,7 +180,7 @@ def write_section(page, key, lines):
     page.write_text(head + begin + "\n\n" + "\n".join(lines) + "\n\n" + end + tail)
 
 
-def run_note(target, seconds, root=Path(".")):
+def run_note(target, seconds, root=Path("."), jobs="three"):
     """Sentence that names the run: commit, date, changes and time taken."""
     def git(*arguments):
         return subprocess.run(["git", *arguments], cwd=root, check=True,
@@ -192,7 +192,7 @@ def run_note(target, seconds, root=Path(".")):
     day = datetime.date.today().isoformat()
     return (f"These figures are from ``make {target}`` on commit {commit}{state}, "
             f"run on {day}. It took {seconds / 60:.1f} minutes of wall-clock time "
-            f"with three simulations at a time.")
+            f"with {jobs} simulations at a time.")
 
 
 def _judge(label, row, values, failures):
@@ -393,9 +393,70 @@ def mismatch(arguments):
     return lines, failures
 
 
+def sample_sigma(values):
+    """Mean and sample standard deviation (n - 1) of at least two values."""
+    if len(values) < 2:
+        raise ValueError("a spread needs two samples or more")
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def ratio_mismatch(arguments):
+    """The pair ratio's spread over the mismatch samples, against the row's bound on sigma/mean."""
+    rows = {row.name: row for row in load_rows(arguments.config)}
+    row = rows["pair_ratio_spread"]
+    corner = arguments.corners[0]
+    folder = Path(arguments.build) / "spec" / row.bench / corner
+    failures = []
+    found = sorted(folder.parent.glob(f"{corner}_sample_*"))
+    if len(found) != arguments.samples:
+        failures.append(f"{folder.parent} holds {len(found)} samples at {corner}, not {arguments.samples}")
+    try:
+        nominal = read_figures(folder, [row.figure])[row.figure]
+    except (OSError, ValueError) as error:
+        failures.append(f"nominal run: {error}")
+        nominal = None
+
+    # Read each sample, listing those that give no figure
+    samples = {}
+    for index in range(1, arguments.samples + 1):
+        try:
+            samples[index] = read_figures(folder.parent / f"{corner}_sample_{index}", [row.figure])[row.figure]
+        except (OSError, ValueError) as error:
+            failures.append(f"sample {index}: {error}")
+    for failure in failures:
+        print(f"ratio-mismatch: {failure}")
+    lines = [run_note("ratio-mismatch", arguments.seconds, jobs="two"), ""]
+    if len(samples) < 2:
+        failures.append(f"{len(samples)} samples gave a figure, too few for a spread")
+        return lines + [f"Only {len(samples)} samples gave a figure, so no spread is given.", ""] + [
+            f"- {failure}" for failure in failures], failures
+    mean, sigma = sample_sigma(list(samples.values()))
+    relative = sigma / mean
+    status = "met" if row.meets(relative) and len(samples) == arguments.samples else "missed"
+    if not row.meets(relative):
+        failures.append(f"sigma/mean {100 * relative:.2f}% is over {100 * row.most:g}%")
+    print(f"ratio-mismatch: {row.figure} at {corner}: nominal {number(nominal) if nominal else 'none'}, "
+          f"mean {number(mean)}, sigma {number(sigma)} ({100 * relative:.2f}%) over {len(samples)} samples: "
+          f"{status}")
+
+    lines += list_table(["Corner", "Nominal", "Mean", "Sigma", "Sigma/mean", "Least", "Greatest",
+                         "Bound", "Status"],
+                        [[corner, "none" if nominal is None else number(nominal), number(mean), number(sigma),
+                          f"{100 * relative:.2f}%", number(min(samples.values())),
+                          number(max(samples.values())), f"{100 * row.most:g}%", status]],
+                        [8, 9, 9, 8, 9, 9, 9, 7, 7])
+    lines += ["", "The samples, by number: " + ", ".join(
+        f"{index} {number(value)}" for index, value in samples.items()) + "."]
+    lost = [failure for failure in failures if failure.startswith(("sample", "nominal"))]
+    lines += [""] + (["Runs that gave no figure:", ""] + [f"- {failure}" for failure in lost]
+                     if lost else ["Every sample gave its figure."])
+    return lines, failures
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m divotpa.crossings")
-    parser.add_argument("target", choices=["crossings", "vswr", "mismatch"])
+    parser.add_argument("target", choices=["crossings", "vswr", "mismatch", "ratio-mismatch"])
     parser.add_argument("--config", required=True)
     parser.add_argument("--build", required=True)
     parser.add_argument("--seconds", type=float, required=True)
@@ -407,13 +468,14 @@ def main(argv):
     parser.add_argument("--page", default=str(PAGE))
     arguments = parser.parse_args(argv)
     needs = {"crossings": ("corners", "benches"), "vswr": ("corners", "phases"),
-             "mismatch": ("cases", "samples")}[arguments.target]
+             "mismatch": ("cases", "samples"), "ratio-mismatch": ("corners", "samples")}[arguments.target]
     for name in needs:
         if not getattr(arguments, name):
             parser.error(f"{arguments.target} needs --{name}")
 
     # Tabulate, record on the page, then report what failed
-    table = {"crossings": crossings, "vswr": vswr, "mismatch": mismatch}[arguments.target]
+    table = {"crossings": crossings, "vswr": vswr, "mismatch": mismatch,
+             "ratio-mismatch": ratio_mismatch}[arguments.target]
     lines, failures = table(arguments)
     write_section(arguments.page, arguments.target, lines)
     print(f"{arguments.target}: table written to {arguments.page}")

@@ -172,3 +172,44 @@ def test_mismatch_lists_a_sample_without_figures(tmp_path, monkeypatch):
     assert "- dmkick at ff_cold, sample 3" in text
     assert any("sample 3" in failure for failure in failures)
     assert any("1 of 3 samples meet row kick" in failure for failure in failures)
+
+
+# Pair ratio under mismatch
+
+def ratio_run(tmp_path, values, nominal=125.0):
+    folder = tmp_path / "spec" / "core"
+    log(folder / "tt", "run.log", f"pair_ratio = {nominal}\n")
+    for index, value in enumerate(values, 1):
+        log(folder / f"tt_sample_{index}", "run.log", "" if value is None else f"pair_ratio = {value}\n")
+    return crossings.argparse.Namespace(
+        config="crossings/pa_core-mismatch.toml", build=str(tmp_path), seconds=60,
+        corners=["tt"], samples=len(values))
+
+
+def test_sample_sigma_known_answer():
+    mean, sigma = crossings.sample_sigma([1.0, 2.0, 3.0, 4.0])
+    print("mean, sigma:", mean, sigma)
+    assert mean == pytest.approx(2.5)
+    assert sigma == pytest.approx(math.sqrt(5 / 3))
+    with pytest.raises(ValueError):
+        crossings.sample_sigma([1.0])
+
+
+@pytest.mark.parametrize("values, passed", [([100.0, 110.0, 120.0], False), ([120.0, 121.0, 122.0], True)])
+def test_ratio_spread_against_its_bound(tmp_path, monkeypatch, values, passed):
+    monkeypatch.setattr(crossings, "run_note", lambda target, seconds, jobs: "run note")
+    monkeypatch.chdir(ROOT)
+    lines, failures = crossings.ratio_mismatch(ratio_run(tmp_path, values))
+    text = "\n".join(lines)
+    print(text)
+    assert ("met" if passed else "missed") in text
+    assert (not failures) == passed
+
+
+def test_ratio_sample_without_figure_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "run_note", lambda target, seconds, jobs: "run note")
+    monkeypatch.chdir(ROOT)
+    lines, failures = crossings.ratio_mismatch(ratio_run(tmp_path, [120.0, None, 121.0]))
+    text = "\n".join(lines)
+    assert "- sample 2" in text
+    assert any("sample 2" in failure for failure in failures)
