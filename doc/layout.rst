@@ -36,8 +36,8 @@ What is drawn
      - 218.1 x 52.3
      - The netlist of pa_bias without XCG, XRG and the replica XMR: 12 thin-oxide nMOS and pMOS and four sg13_hv_nmos (XRL, both sense and reference devices, XMF) in an nMOS row and a pMOS row, one Metal3 track for each of 19 nets in the channel (GB among them, the bias side of GCT), the three rppd (XRI among them) and the rhigh under the VSS rail and the 37 x 37 um cap_cmim beside them.
    * - pa_pair
-     - 178.9 x 76.0
-     - The netlist of pa_pair as it is: 45 active and 21 neutralising sg13_hv_nmos w=30u l=0.45u ng=5 a side in six rows of 22 unit slots, a two-finger dummy at each row end, and the two 17.4 x 17.4 um drain cap_cmim at the drain exits. The two middle slots of row 1 in each half hold one finger of the replica XMR of pa_bias between two-finger dummies.
+     - 180.9 x 80.0
+     - The netlist of pa_pair as it is: 45 active and 21 neutralising sg13_hv_nmos w=30u l=0.45u ng=5 a side in six rows of 22 unit slots, a two-finger dummy at each row end, and the two 17.4 x 17.4 um drain cap_cmim at the drain exits. The replica XMR of pa_bias sits across the centre strap in the middle of the array, a ptap ring surrounds the array and outer VSS bars run past both row 3s.
    * - pa_core
      - 356.7 x 186.7
      - The frame: the parts above, the port feeds, the VSS frame, the joins between pa_clamp and pa_bias, and the VB and IBIAS lines from the replica to pa_bias.
@@ -87,7 +87,7 @@ The inputs enter on the left edge and the outputs leave on the right edge. Each 
 
 The gate feeds run on TopMetal1 and TopMetal2 together, 6 um wide, round the GCT damper and into the pair 1 to 4 um above and below the strap. The drain exits leave the pair on TopMetal2 12 to 14 um from the strap and rise to the drain ports on the same stacked feed.
 
-A VSS frame of Metal1 to Metal5, 3 um wide, joins the pair's VSS bar at its left end and its cap post at its right end to the VSS straps of the two entries, passing outside the feeds. pa_clamp sits under the left part of the frame and pa_bias under pa_clamp, their left edges in line, so that EN, FC and VDD are joined by three Metal2 columns in the 1 um between the frame and the two cells. Their VSS rails are tied to the frame on Metal1. pa_bias is wider than the room under the pair, so it is placed below the pair and the clamp, and the core grows downwards to 186.7 um.
+A VSS frame of Metal1 to Metal5, 3 um wide, joins the pair's VSS bar at its left end and its cap post at its right end to the VSS straps of the two entries, passing outside the feeds. The left post of the frame and the upper stub from it to the VSS port also take TopMetal1 and TopMetal2 (TopMetal2 only from 2 um past the gate feeds that cross the post), and the port is labelled on Metal5 and TopMetal2, because the whole supply current returns this way. pa_clamp sits under the left part of the frame and pa_bias under pa_clamp, their left edges in line, so that EN, FC and VDD are joined by three Metal2 columns in the 1 um between the frame and the two cells. Their VSS rails are tied to the frame on Metal1. pa_bias is wider than the room under the pair, so it is placed below the pair and the clamp, and the core grows downwards to 186.7 um.
 
 VB and IBIAS leave the pair at its bottom edge, in the middle of the array, and cross the empty space under the pair to pa_bias. 12 um below the pair both change to Metal4. IBIAS then drops straight to its track, and VB jogs left to its drop past the clamp. The jog is kept 12 um below the pair because, just under its edge, it would run 50 um along the pair's bottom DP track.
 
@@ -98,7 +98,7 @@ The pair array
 
 The array has two halves, mirror images about the centre VSS strap at y = 0, and the lower half is the upper half with the two sides exchanged. A unit drawn for side A is a P device in the upper half and an N device in the lower half, so each x slot holds a P unit in one half and an N unit in the other, both sides have the same centroid in x and in y, and every route of the P side is the mirror image of the N side's. The exceptions are the x positions of the collectors, which sit side by side, and of the row 1 gate crossings described below.
 
-Each half has three rows of 22 unit slots, every unit an sg13_hv_nmos w=30u l=0.45u ng=5 with its fingers along y, and a two-finger dummy at each row end. The middle two slots of every row carry the gate collectors, and those of row 1 also hold the replica, which is described below. The units of each row follow a four-slot pattern, mirrored about the middle, where M is an active device and N a neutraliser, and the letter is the side of its gate:
+Each half has three rows of 22 unit slots, every unit an sg13_hv_nmos w=30u l=0.45u ng=5 with its fingers along y, and a two-finger dummy at each row end. The middle two slots of every row carry the gate collectors and two VSS risers, and the replica sits across the centre strap between them, as described below. The units of each row follow a four-slot pattern, mirrored about the middle, where M is an active device and N a neutraliser, and the letter is the side of its gate:
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +119,7 @@ Each half has three rows of 22 unit slots, every unit an sg13_hv_nmos w=30u l=0.
 
 The active devices of the two sides alternate along every row. A neutraliser NB has its gate on side B and its source and drain on side A's drain, and it sits next to an active device of side B, either in its own row or across the gate channel, where it shares that device's gate connection. The last slot of row 3 holds a neutraliser in place of an active device, which gives 45 active devices and 21 neutralisers a half, and so XM1, XM2, XN1 and XN2 of the netlist in full over the two halves. Where two rows face each other, the units of one slot have the same drain (rows 1 and 2) or the same gate (rows 2 and 3), so one Metal2 link or one Metal5 link serves both. Every active device turns its source strip towards a neighbour of the other drain, so no two strips of DP and DN face each other.
 
-Every finger is contacted at its gate end, and the contacts are strapped on Metal2 to Metal4 across the unit and lifted on Metal5 to the gate track. The sources run down in Metal1 past the gate contacts to the VSS strap of their gate channel, which has a substrate tie under it. The drains are lifted at the drain end of their strips to a TopMetal1 pad under the drain track. The tracks run the length of the rows:
+Every finger is contacted at its gate end, and the contacts are strapped on Metal2 to Metal4 across the unit and lifted on Metal5 to the gate track. The sources run down in Metal1 past the gate contacts to the VSS strap of their gate channel, which has a substrate tie under it. Row 3's source strips also continue past the drain end to the outer VSS bar, so that its sources have two returns. The drains are lifted at the drain end of their strips to a TopMetal1 pad under the drain track. The tracks run the length of the rows:
 
 .. list-table::
    :header-rows: 1
@@ -148,12 +148,14 @@ Every finger is contacted at its gate end, and the contacts are strapped on Meta
 
 Row 1's gates all go to the two tracks next to the centre strap, one in each half, so a row 1 unit with its gate on side B crosses the strap to the other half's track. The two halves cross in different parts of the slot, 1.25 um apart. Gate and drain tracks are on different top metals and lie apart in y, so no gate track lies over a drain track. Two tracks of one kind in one channel are 4 um apart, and the outer drain tracks of row 3 are 8 um apart, beyond the reach of the extraction's sideways coupling.
 
-Two TopMetal1 gate collectors, 2.6 um wide, run the height of the array in the middle slots, GP to the left of GN, and join every gate track of their net, so each gate track is fed from its centre. Where a collector passes a gate track of the other net, that track is cut and bridged on TopMetal2. The GP and GN feeds come in on TopMetal2 over the two row 1 tracks and end just past the collectors. The drain tracks run to two TopMetal1 drain collectors, 3 um wide and 6 um apart, beyond the right end of the array, and the DP and DN exits continue two of the tracks over the drain cap_cmim, which sit 8.5 um further right with a VSS post beside them. VSS bars of Metal1 to Metal3 join the strap ends at both ends of the array.
+Two TopMetal1 gate collectors, 2.6 um wide, run the height of the array in the middle slots, GP to the left of GN, and join every gate track of their net, so each gate track is fed from its centre. Where a collector passes a gate track of the other net, that track is cut and bridged on TopMetal2. The GP and GN feeds come in on TopMetal2 over the two row 1 tracks and end just past the collectors. The drain tracks run to two TopMetal1 drain collectors, 4 um wide and 6 um apart, beyond the right end of the array, each track joined to its collector by two TopVia2, and the DP and DN exits continue two of the tracks over the drain cap_cmim, which sit 8.5 um further right with a VSS post beside them. VSS end bars of Metal1 to Metal5 join the straps and the outer bars at both ends of the array. The supply paths are described under Supply paths and current density.
 
 The replica
 -----------
 
-The replica XMR of pa_bias (w=12u ng=2 in its netlist) is drawn as two one-finger sg13_hv_nmos w=6u l=0.45u, one in row 1 of each half, centred in the two middle slots. The two fingers are mirror images about the centre strap, so the replica has the pair's centroid in x and in y and sees the same gradient. Each finger has a two-finger dummy on each side, 0.55 um away as between the units, with their gates and strips on the strap. The dummies sit under the gate collectors and the replica in the 1.66 um between them. LVS merges the two fingers into XMR and drops the shorted dummies, so the schematic is unchanged.
+The replica XMR of pa_bias (w=12u l=0.45u ng=2 in its netlist) is drawn as the two inner fingers of one four-finger sg13_hv_nmos diffusion of the pair's own 6 um fingers, with the pair's strip pitch of 0.83 um. The outer two fingers are dummies, their gates and strips on VSS. The diffusion is centred on the centre strap in the room between the gate collectors, so it maps onto itself in the mirror between the halves and its centroid is the pair's in x and y. A two-finger dummy sits 0.55 um from each side of it, as the units sit from each other. LVS merges the two fingers into XMR and drops the shorted dummies, so cells/pa_bias.spice is unchanged.
+
+The strips are, from left to right, VSS, VSS, IBIAS, VSS and VSS. Each XMR finger therefore has a shared source strip on one side and the shared IBIAS strip on the other, as an inner finger of a unit has, so Magic extracts the same junction areas for both. The kit's stress terms (length of diffusion, well proximity) are zero in its models, so this drawing, rather than the simulation, is what makes XMR a replica in silicon. No pair finger lies on the strap, so the neighbours across the source strips are dummy fingers.
 
 .. list-table::
    :header-rows: 1
@@ -164,113 +166,332 @@ The replica XMR of pa_bias (w=12u ng=2 in its netlist) is drawn as two one-finge
      - Route
    * - VSS
      - Metal1
-     - The source strip runs to the centre strap past the gate contact, as in the units.
+     - The source strips cross the centre strap, whose Metal1 is cut 0.25 um clear of the IBIAS strip on each side.
    * - VB
      - Metal2
-     - A line over the source strip from the finger's drain end, past the gate contact, to the strap, where the two halves join. In the lower half it continues down the array.
+     - Every gate is contacted at both ends. Each end's two contacts are joined by a Metal2 bar, and two Metal2 lines over the inner source strips join the two bars. VB leaves the lower bar downwards.
    * - IBIAS
      - Metal3
-     - A line over the drain strip from Via1 and Via2 at the drain end to the strap, where the two halves join. In the lower half it continues down the array.
+     - The drain strip is lifted on Via1 and Via2 along its length to a Metal3 line, which leaves downwards.
 
-VB and IBIAS leave the lower half at its bottom edge between the two gate collectors, about 0.27 um clear of each. They never pass under a collector, so they stay out of every place where a TopMetal2 drain track crosses a gate collector, which is where a gate couples to its own side's drain in the room. On the way out they cross the lower half's four drain tracks (DP, DN, DN and DP from the strap outwards) and its two outer gate tracks (GN on its TopMetal2 bridge, then GP). The Metal2 and Metal3 lines are the lowest that can be used, to keep them far from the TopMetal2 drain tracks. Both halves' row 1 wiring is the same, so each net meets the P side in one half where it meets the N side in the other. Only the exit through rows 2 and 3 and below the pair has no mirror image.
+VB and IBIAS leave the lower half between the two gate collectors, about 0.13 and 0.7 um clear of them. An exit 0.115 um from IBIAS once merged VB into IBIAS in Magic's extraction, although KLayout saw the two apart, so the two lines keep 0.25 um.
 
-The wiring capacitance between the replica's nets and the pair, from ``signoff extract signoff/pa_core.toml pa_core`` on commit c2f69ba, is:
+The drain and source junctions of each finger, from ``signoff extract signoff/pa_core.toml pa_core`` before (commit 5a34eef) and after the redrawing, are given below. The pair's inner fingers are its active fingers whose strips are both shared, 270 of its 450 active fingers.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 28 18 18 18 18
+
+   * - Fingers
+     - ad (um2)
+     - as (um2)
+     - pd (um)
+     - ps (um)
+   * - XMR, one-finger devices (5a34eef)
+     - 2.04
+     - 2.04
+     - 12.68
+     - 12.68
+   * - XMR, inner fingers (this revision)
+     - 1.14
+     - 1.14
+     - 6.38
+     - 6.38
+   * - Pair, inner fingers
+     - 1.14
+     - 1.14
+     - 6.38
+     - 6.38
+
+tests/test_replica_junction.py checks this on the extracted netlist, and extracts the core itself when the netlist is missing or older than the layout script or the cells. It allows 1%, because Magic prints three digits, where an end strip reads 79% more area than a shared one.
+
+pair_ratio from ``signoff run signoff/pa_core.toml`` moved from 126.82 to 126.13 at tt, from 121.90 to 121.02 at ss_hot and from 132.4 to 131.87 at ff_cold (commit 94c3a0b against 5a34eef), well inside its 90 to 140.
+
+The spread of the ratio under mismatch is read by ``make ratio-mismatch``. It runs the core bench of signoff/pa_core.toml at tt with 30 fixed-seed mismatch samples, through crossings/pa_core-mismatch.toml, whose row bounds one sigma over the mean at 6%, and writes the table below. The extracted core is merged finger by finger (see Simulating the extracted core), so XMR draws its offset as one two-finger instance and each side of the pair as its merged groups.
+
+.. begin ratio-mismatch (written by make ratio-mismatch, edits here are lost)
+
+These figures are from ``make ratio-mismatch`` on commit 17496f3a6b, run on 2026-12-23. It took 2.5 minutes of wall-clock time with two simulations at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 9 9 8 9 9 9 7 7
+
+   * - Corner
+     - Nominal
+     - Mean
+     - Sigma
+     - Sigma/mean
+     - Least
+     - Greatest
+     - Bound
+     - Status
+   * - tt
+     - 126.13
+     - 126.54
+     - 4.2984
+     - 3.40%
+     - 117.57
+     - 135.24
+     - 6%
+     - met
+
+The samples, by number: 1 126.79, 2 124.63, 3 124.56, 4 123.09, 5 123.22, 6 128.85, 7 130.88, 8 131.01, 9 132.85, 10 128.64, 11 127.9, 12 126.62, 13 125.34, 14 125.42, 15 131.94, 16 126.98, 17 129.02, 18 127.33, 19 124.24, 20 117.57, 21 119.41, 22 128.26, 23 133.22, 24 121.61, 25 135.24, 26 128.46, 27 123.08, 28 119.74, 29 128.82, 30 121.54.
+
+Every sample gave its figure.
+
+.. end ratio-mismatch
+
+Substrate ring
+--------------
+
+A ptap ring, 1 um of Activ under Metal1 with a contact row, surrounds the pair array on VSS. Its sides run 0.6 um outside the end bars, and its top and bottom lie inside the outer VSS bars. The VSS joins at both ends of the array cross it, and these join it to the frame (the left join) and to the cap post, and so to the right post of the frame. The straps' own ties under the centre strap and the G2 straps stay as they were. The centre strap's tie is cut for the replica and its dummies, 1 um clear of them.
+
+Supply paths and current density
+--------------------------------
+
+The supply current enters the core at DP and DN, from the output transformer's centre tap, and returns at the VSS port. The VDD port carries only the bias and clamp currents, and DCT carries none. Each drain's current runs from its port feed along the exit track to its collector, out along four drain tracks and down a stack at every unit to its drain strips. The VSS side is a mesh. Row 1's sources feed the centre strap, and rows 2 and 3 feed the G2 strap of their half, which row 3's source strips also join to the outer VSS bar past the row. Two risers in the room join the centre strap, the G2 straps and the outer bars, and the end bars join them all at both ends of the array. There is no VSS path from the right end to the port other than through the array, so the whole current leaves by the left join and the left post of the frame.
+
+``make layout`` computes the table from the geometry that it draws. The widths come from the drawing constants, and the via counts from the cut arrays that the script places. The drain side is a tree, so each path's share is counted from the active units behind it. The VSS mesh is solved as a resistor network in which each active unit injects one 90th of the supply current at its own slot, and each path's worst bar is shown. A stack of metals shares its current in proportion to each layer's conductance, with the typical sheet resistances of the kit's Magic extraction rules (Metal1 110, Metal2 to Metal5 88, TopMetal1 18 and TopMetal2 11 mohm a square), and it holds when every layer is within its own limit. Where the post of the frame passes under the gate feeds it has no TopMetal2, and half the supply current is taken to pass there, because the join feeds the post evenly over its height.
+
+The limits are those of the SG13G2 Process Specification, Rev. 1.2, section 2.15 (Maximum Current Densities, 11 years at 105 C): Metal1 1 mA/um (0.36 mA for widths of 0.16 to 0.36 um), Metal2 to Metal5 2 mA/um (0.6 mA for 0.2 to 0.3 um), TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.3 mA a contact, 0.4 mA a Via1 to Via4, 1.4 mA a TopVia1 and 10 mA a TopVia2.
+
+The three currents are the quiescent point (6.2 mA each side, 12.5 mA from the supply), Psat at ff_cold and the worst VSWR 2 phase. Psat's current is the supply power of the sweep's top level, 57.16 mW at 7 dBm in, over 1.32 V, which is 43.3 mA (``signoff sim signoff/divotpa.toml sweep --corner ff_cold -j 2``, its post log, on commit 5a34eef). The VSWR 2 current, 54 mA at ff_cold, is from a review run and was not repeated here.
+
+Before this revision the straps were 1.6 um of Metal1 alone (1.6 mA), and the G2 strap of a half took 33 units, 4.6 mA at the quiescent point, to its ends. The left join was 1.6 um of Metal1 to Metal3, about 5.6 mA, the frame's post 3 um of Metal1 to Metal5, about 18 mA, and each drain collector met its exit track on one TopVia2, 13.0 mA at Psat against 10 mA. Every path now holds at all three currents. Its widening was:
+
+- both straps doubled on Metal2 to Metal4, the full 1.48 um in the first three slots from the left end bar and 1.0 um (centre) and 0.8 um (G2) beyond them,
+- outer VSS bars of Metal1 to Metal3, 11.4 um wide, past both row 3s, with row 3's source strips run on to them,
+- two Metal1 to Metal4 risers, 2.1 um wide, in the room beside the replica, from the centre strap to the outer bars,
+- end bars and the left join of Metal1 to Metal5 over the full 80 um height, and the right join of Metal1 to Metal5 over 6.8 um,
+- drain collectors 4 um wide, with two TopVia2 a track,
+- TopMetal1 and TopMetal2 on the left post of the frame and on the stub to the VSS port.
+
+A VSS connection made at the port on Metal5 alone takes only 6 mA. The SoC must join it on the top metals, which are labelled there too.
+
+The widening moves the extracted capacitance, on which the tuning depends. The figures are the sums over every capacitor on the net in ``signoff extract signoff/pa_core.toml pa_core``, before the widening (commit 3c33ded, which has the redrawn replica and the ring) and after it (commit 70ead92):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 52
 
    * - Net
-     - GP (fF)
-     - GN (fF)
-     - DP (fF)
-     - DN (fF)
-   * - VB
-     - 0.34
-     - 0.20
-     - 0.19
-     - 0.07
-   * - IBIAS
-     - 0.43
-     - 0.31
-     - 0.14
-     - 0.09
+     - 3c33ded (fF)
+     - 70ead92 (fF)
+     - Cause
+   * - GP
+     - 399.8
+     - 473.7
+     - Metal2 to Metal4 of the straps beside the gate heads, and under the gates' Metal5 links
+   * - GN
+     - 400.7
+     - 474.3
+     - the same
+   * - DP
+     - 335.8
+     - 360.1
+     - the outer bars under the row 3 drain tracks and beside the drain plates, and the wider collectors
+   * - DN
+     - 335.0
+     - 358.0
+     - the same
 
-The sides differ by 0.26 fF on the gates and 0.17 fF on the drains, less than the core's own difference of about 1 fF between GN and GP, and every same-side and opposite-side coupling between gate and drain is within 0.02 fF of its value before the move. The extraction does not model gradients, so no figure here shows what the move gains in matching.
+The straps' upper metals at the full width and at the minimum space from the gate heads added about 140 fF to each gate, 96 fF of it on the G2 straps, and an outer bar of Metal1 to Metal4 that ran beside and under the row 3 drain plates added about 55 fF to each drain. Both were drawn narrower or further away. The G2 strap's upper metals at 0.8 um over the whole strap put it 6% over its limit at the VSWR 2 current, which is why the first three slots stay wide. The gate-to-drain and DP-to-DN couplings move by 0.6 fF or less.
 
-The table compares the whole amplifier on the extracted core before the move (commit 7343c48) and after it (commit c2f69ba). pair_ratio is from ``signoff run signoff/pa_core.toml`` and the rest from ``signoff sim signoff/divotpa.toml BENCH --corner CORNER``, all at nominal. The mismatch samples of idle and wake are not compared, because the two extractions name and order the instances differently, so each fixed-seed sample draws differently.
+``signoff sim signoff/divotpa.toml gain sparam --corner ss_hot -j 2`` on commit 70ead92 gives the figures below, against the results of the README (commit fbbb89c), which are the base.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 18 16 16 16
+   :widths: 30 20 20 30
 
-   * - Figure
-     - Bench
-     - Corner
-     - 7343c48
-     - c2f69ba
-   * - pair_ratio
-     - core
-     - tt, ss_hot
-     - 126.82, 121.90
-     - 126.82, 121.90
-   * - Gain at 2.45 GHz (dB)
-     - gain
-     - tt, ss_hot
-     - 14.298, 12.403
-     - 14.296, 12.402
-   * - s11 at 2.45 GHz (dB)
-     - gain
-     - tt, ss_hot
-     - -19.846, -19.772
-     - -19.808, -19.808
-   * - Gain over the band (dB)
-     - sparam
-     - tt, ss_hot
-     - 14.019, 12.139
-     - 14.016, 12.138
-   * - s12 (dB)
-     - sparam
-     - tt, ss_hot
-     - -43.847, -45.603
-     - -43.852, -45.607
+   * - Figure at ss_hot
+     - Base
+     - 70ead92
+     - Row
+   * - gain (dB)
+     - 12.13
+     - 11.84
+     - at least 10
+   * - gain_band (dB)
+     - 11.84
+     - 11.45
+     - at least 10
+   * - s11 (dB)
+     - not at ss_hot
+     - -20.71
+     - at most -10
    * - mu_min
-     - sparam
-     - tt, ss_hot
-     - 1.0020, 1.0019
-     - 1.0020, 1.0019
-   * - Least damping
-     - cmstab
-     - tt, ss_hot
-     - 0.1214, 0.1109
-     - 0.1218, 0.1112
-   * - Least damping, twice the inter-winding capacitance
-     - cmstab
-     - tt, ss_hot
-     - 0.0986, 0.0893
-     - 0.0986, 0.0893
-   * - Quiescent power (mW)
-     - idle
-     - tt, ss_hot
-     - 14.035, 11.911
-     - 14.032, 11.909
-   * - IBIAS headroom (V)
-     - idle
-     - tt, ss_hot
-     - 0.4819, 0.3702
-     - 0.4819, 0.3702
-   * - VB overshoot after a 5% IBIAS step (%)
-     - biasstep
-     - tt, ss_hot
-     - 2.19, 2.55
-     - 2.22, 2.58
-   * - Wake-up (ns)
-     - wake
-     - tt, ss_cold
-     - 99.54, 133.42
-     - 99.54, 133.83
+     - not at ss_hot
+     - 1.0039
+     - at least 1
+   * - s12 (dB)
+     - not at ss_hot
+     - -46.07
+     - at most -20
 
-Apart from the servo's overshoot, every figure moves by less than 0.5%. s11 moves by 0.04 dB at both corners. A scratch run of gain at tt, with only the capacitances on GP and GN of c2f69ba put into the netlist of 7343c48, gives the same s11 to three decimals, so the shift comes from the 0.5 to 0.8 fF that VB and IBIAS add on each gate. VB's extra wiring raises the overshoot from 2.19 to 2.22% at tt and from 2.55 to 2.58% at ss_hot, against the row's 10%, and the wake-up at ss_cold by 0.4 ns. The twice-capacitance damping, a stretch row, is under its 0.1 both before and after.
+The added gate capacitance costs about 0.3 dB of gain and 0.4 dB of band gain at ss_hot, and every row is still met there. The other corners were not run.
+
+
+.. begin current-density (written by make current-density, edits here are lost)
+
+This table is generated by ``make current-density`` from the geometry that layout/pa_core.py draws. Each current is in mA, with its ratio to the path's limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 10 12 12 12
+
+   * - Path
+     - Drawn
+     - Limit (mA)
+     - quiescent (mA, ratio)
+     - Psat, ff_cold (mA, ratio)
+     - VSWR 2, ff_cold (mA, ratio)
+   * - Source and drain strip of two fingers
+     - Metal1, 0.16 um
+     - 0.36
+     - 0.06, 0.15
+     - 0.19, 0.53
+     - 0.24, 0.67
+   * - Contacts of a strip
+     - 17 contacts
+     - 5.10
+     - 0.06, 0.01
+     - 0.19, 0.04
+     - 0.24, 0.05
+   * - Drain strip to Metal2
+     - 2 Via1 a strip
+     - 0.80
+     - 0.06, 0.07
+     - 0.19, 0.24
+     - 0.24, 0.30
+   * - Drain stack of a unit and its linked neighbour, Via2
+     - 5 Via2
+     - 2.00
+     - 0.28, 0.14
+     - 0.96, 0.48
+     - 1.20, 0.60
+   * - Drain stack of a unit and its linked neighbour, Via3
+     - 5 Via3
+     - 2.00
+     - 0.28, 0.14
+     - 0.96, 0.48
+     - 1.20, 0.60
+   * - Drain stack of a unit and its linked neighbour, Via4
+     - 9 Via4
+     - 3.60
+     - 0.28, 0.08
+     - 0.96, 0.27
+     - 1.20, 0.33
+   * - Drain stack of a unit and its linked neighbour, TopVia1
+     - 2 TopVia1
+     - 2.80
+     - 0.28, 0.10
+     - 0.96, 0.34
+     - 1.20, 0.43
+   * - Drain stack of a unit and its linked neighbour, TopVia2
+     - 1 TopVia2
+     - 10.00
+     - 0.28, 0.03
+     - 0.96, 0.10
+     - 1.20, 0.12
+   * - Drain track
+     - TopMetal2, 2 um
+     - 32.00
+     - 2.50, 0.08
+     - 8.66, 0.27
+     - 10.80, 0.34
+   * - Drain track to its collector
+     - 2 TopVia2
+     - 20.00
+     - 2.50, 0.12
+     - 8.66, 0.43
+     - 10.80, 0.54
+   * - Drain collector
+     - TopMetal1, 4 um
+     - 60.00
+     - 3.06, 0.05
+     - 10.59, 0.18
+     - 13.20, 0.22
+   * - Drain collector to the exit track
+     - 2 TopVia2
+     - 20.00
+     - 3.75, 0.19
+     - 12.99, 0.65
+     - 16.20, 0.81
+   * - Drain exit to the port feed
+     - TopMetal2, 2 um
+     - 32.00
+     - 6.25, 0.20
+     - 21.65, 0.68
+     - 27.00, 0.84
+   * - DP and DN port feed
+     - TopMetal1 and TopMetal2, 6 um
+     - 154.67
+     - 6.25, 0.04
+     - 21.65, 0.14
+     - 27.00, 0.17
+   * - Strap vias between Metal1 and Metal4, per slot
+     - 10 of each
+     - 4.00
+     - 0.28, 0.07
+     - 0.96, 0.24
+     - 1.20, 0.30
+   * - Centre strap
+     - Metal1 1.6 um, Metal2 to Metal4 1 um (1.48 um in the first three slots)
+     - 7.15
+     - 1.50, 0.21
+     - 5.20, 0.73
+     - 6.48, 0.91
+   * - G2 strap
+     - Metal1 1.6 um, Metal2 to Metal4 0.8 um (1.48 um in the first three slots), Metal1 alone between the risers
+     - 4.60
+     - 0.92, 0.20
+     - 3.17, 0.69
+     - 3.95, 0.86
+   * - Outer bar
+     - Metal1 to Metal3, 11.40 um
+     - 39.90
+     - 4.08, 0.10
+     - 14.13, 0.35
+     - 17.62, 0.44
+   * - Row 3 source strips
+     - Metal1, 0.16 um, two or three a unit
+     - 1.08
+     - 0.21, 0.20
+     - 0.73, 0.68
+     - 0.91, 0.84
+   * - Riser
+     - Metal1 to Metal4, 2.1 um
+     - 9.95
+     - 0.95, 0.10
+     - 3.29, 0.33
+     - 4.11, 0.41
+   * - End bar
+     - Metal1 to Metal5, 2.4 um
+     - 14.40
+     - 0.87, 0.06
+     - 3.01, 0.21
+     - 3.75, 0.26
+   * - VSS join to the frame
+     - Metal1 to Metal5, 80 um
+     - 81.66
+     - 3.86, 0.05
+     - 13.38, 0.16
+     - 16.69, 0.20
+   * - Frame post and stub to the VSS port
+     - Metal1 to TopMetal2, 3 um
+     - 66.33
+     - 12.50, 0.19
+     - 43.30, 0.65
+     - 54.00, 0.81
+   * - Frame post under the gate feeds
+     - Metal1 to TopMetal1, 3 um
+     - 36.33
+     - 6.25, 0.17
+     - 21.65, 0.60
+     - 27.00, 0.74
+
+.. end current-density
 
 Damper loop inductance
 ----------------------
@@ -345,6 +566,8 @@ Every part was checked by the sign-off with a configuration of kind analog that 
 The sign-off runs no density rules on a cell without density = true and no antenna rules. The checks of the whole core are signoff/pa_core.toml, which the CI runs beside the models configuration.
 
 With the replica in the pair array, ``signoff run signoff/pa_core.toml`` on commit c2f69ba found no DRC violation, and LVS matched 74 devices and 37 nets on both sides. The parts alone were not checked again. pa_pair now holds the replica, whose VB and IBIAS carry no label in it, and pa_bias lacks XMR, so each would need a one-off schematic of its own.
+
+With the replica redrawn across the centre strap, the ptap ring and the widened supply paths, ``signoff run signoff/pa_core.toml`` on commit 70ead92 (2026-12-23) found no DRC violation, LVS matched 67 devices and the 10 ports, and it ended SIGNOFF PASS. The pair ratio read 126.13 at tt, 121.02 at ss_hot, 121.17 at ss_cold, 127.40 at ff_hot and 131.87 at ff_cold, and the planted replica_length fault was caught at 194.16 at ff_cold. The fault's patch now changes the length of the four-finger replica cell, whose wiring follows the kit's PCell, and the faulted copy still extracts and matches its schematic. DRC was not run on it.
 
 Flat LVS of the core found two faults of the frame that the parts alone could not show, and both are mended in this revision. The TopMetal2 column that brought GCT down the left edge to pa_clamp crossed the GN feed and shorted GCT to GN, which DRC does not see. The GCT damper was still drawn with the rppd of w=4.3u, where the netlist now has w=3.5u.
 
