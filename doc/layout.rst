@@ -39,7 +39,7 @@ What is drawn
      - 180.9 x 80.0
      - The netlist of pa_pair as it is: 45 active and 21 neutralising sg13_hv_nmos w=30u l=0.45u ng=5 a side in six rows of 22 unit slots, a two-finger dummy at each row end, and the two 17.4 x 17.4 um drain cap_cmim at the drain exits. The replica XMR of pa_bias sits across the centre strap in the middle of the array, a ptap ring surrounds the array and outer VSS bars run past both row 3s.
    * - pa_core
-     - 356.7 x 186.7
+     - 358.7 x 186.7
      - The frame: the parts above, the port feeds, the VSS frame, the joins between pa_clamp and pa_bias, and the VB and IBIAS lines from the replica to pa_bias.
 
 Both dampers have the same plan. The centre tap enters on TopMetal1 at one edge, above a VSS strap of Metal1 to Metal5 that carries the VSS port of the entry. The rppd lies across that edge, between the strap and the capacitors, with its width along the edge. The current goes up into the top plates, comes back on the Metal5 bottom plates to the resistor head, and returns through the strap under the entry. No VSS metal lies under the bottom plates, because a plate there would bypass the resistor.
