@@ -1524,6 +1524,8 @@ def draw_core(layout, pair, damper, decap, clamp, bias):
 # bars and end bars, solved as a resistor network with each active unit's
 # current injected at its own slot and the left post as the return.
 
+# Supply currents in mA: Psat is the sweep's top level at ff_cold, 57.16 mW at
+# 1.32 V, and the VSWR 2 figure is the worst phase of a review run
 SUPPLIES = (("quiescent", 12.5), ("Psat, ff_cold", 57.16 / 1.32), ("VSWR 2, ff_cold", 54.0))
 UNIT_SHARE = 1 / 90            # each of the 90 active units carries an equal share
 
