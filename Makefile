@@ -19,7 +19,8 @@ MISMATCH_SAMPLES := 30
 MODEL := build/models/divotpa.osdi
 RECORD_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
 
-.PHONY: deps model typical test check plots layout extract layout-plot gate-resistance crossings vswr mismatch junctions model-records
+.PHONY: deps model typical test check plots layout extract layout-plot gate-resistance crossings vswr mismatch \
+	junctions model-records ratio-mismatch current-density
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -43,7 +44,7 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # Every sign-off configuration, each run to its end
-check: test model extract
+check: model extract test
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
@@ -121,6 +122,22 @@ junctions: deps model extract
 	$(PYTHON) -m divotpa.crossings junctions --config $(CONFIG) --build build/junctions \
 	    --corners $(JUNCTION_CORNERS) --seconds $$(( $$(date +%s) - start )) || status=1; \
 	exit $$status
+
+# Pair ratio over fixed-seed mismatch samples, recorded in doc/layout.rst
+RATIO_CONFIG := crossings/pa_core-mismatch.toml
+RATIO_SAMPLES := 30
+ratio-mismatch: deps model extract
+	@start=$$(date +%s); status=0; rm -rf build/ratio-mismatch; \
+	signoff sim $(RATIO_CONFIG) core --corner tt --samples $(RATIO_SAMPLES) -j 2 \
+	    --out build/ratio-mismatch || status=1; \
+	$(PYTHON) -m divotpa.crossings ratio-mismatch --config $(RATIO_CONFIG) --build build/ratio-mismatch \
+	    --corners tt --samples $(RATIO_SAMPLES) --page doc/layout.rst \
+	    --seconds $$(( $$(date +%s) - start )) || status=1; \
+	exit $$status
+
+# Current density table of the drawn supply paths, recorded in doc/layout.rst
+current-density: layout
+	$(PYTHON) layout/current_density.py build/layout/current_density.rst doc/layout.rst
 
 # Gate resistance of the pair, extracted against schematic (doc/layout.rst)
 gate-resistance: extract
