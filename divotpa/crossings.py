@@ -429,6 +429,9 @@ def junctions(arguments):
     lines += list_table(["Row (figure)", "Limit", "Neutraliser junctions"]
                         + list(arguments.corners) + ["Status"], table,
                         [14, 9, 12] + [9] * len(arguments.corners) + [12])
+    return lines, failures
+
+
 def sample_sigma(values):
     """Mean and sample standard deviation (n - 1) of at least two values."""
     if len(values) < 2:
