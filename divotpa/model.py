@@ -27,6 +27,11 @@ LEVEL_S = 12e-9
 LEVEL_STEP_S = 0.5e-9
 SMOOTHNESS_RANGE = (0.2, 20.0)
 
+# Largest excess of a back-off level over its linear output that is left out of
+# the smoothness fit rather than refused: the transient level against the AC gain
+# read 0.012 dB at ff_cold
+UNCOMPRESSED_DB = 0.05
+
 # Comparison and records
 TARGET_OUTPUT_DBM = 8.0
 RECORD_LEVELS_DBM = np.linspace(-25.0, 14.0, 40)
@@ -254,8 +259,10 @@ def rapp_db(x, smooth):
 def fit_smoothness(linear_db, output_db):
     """Rapp smoothness from outputs at known linear outputs, both in dB of saturation.
 
-    The fit is least squares in dB. An output at or above saturation or above
-    its linear output, or a fit that ends at the edge of the range, raises
+    The fit is least squares in dB. A level that is not compressed below its
+    linear output by more than UNCOMPRESSED_DB tells nothing of the knee and is
+    left out. An output at or above saturation, one further above its linear
+    output, no level left, or a fit that ends at the edge of the range raises
     ValueError.
     """
     linear = np.asarray(linear_db, dtype=float)
@@ -264,9 +271,18 @@ def fit_smoothness(linear_db, output_db):
         raise ValueError("linear and measured outputs must be matching lists")
     if not (np.all(np.isfinite(linear)) and np.all(np.isfinite(output))):
         raise ValueError("outputs must be finite")
-    if np.any(output >= 0) or np.any(output >= linear):
+    if np.any(output >= 0) or np.any(output > linear + UNCOMPRESSED_DB):
         raise ValueError("an output is not compressed below both saturation and "
                          "its linear value")
+
+    # Leave out the levels that show no compression
+    compressed = output < linear
+    for level, value in zip(linear[~compressed], output[~compressed]):
+        print(f"model: the level {-level:g} dB below saturation reads {value - level:+.4f} dB "
+              "against its linear output and is left out of the smoothness fit", flush=True)
+    if not compressed.any():
+        raise ValueError("no level is compressed below its linear value")
+    linear, output = linear[compressed], output[compressed]
     x = 10 ** (linear / 20)
     low, high = SMOOTHNESS_RANGE
     fit = least_squares(lambda p: rapp_db(x, p[0]) - output, [1.5], bounds=([low], [high]))
@@ -305,9 +321,9 @@ def extract(run):
     print(f"model: {psat_dbm:.3f} dBm at {OVERDRIVE_DBM:g} dBm in", flush=True)
 
     # Fit the smoothness to the back-off levels
-    # A rising drive step pulls GCT down, and it recovers over about 75 ns. So
-    # the 6 dB level comes first, from the idle bias, and the 0 dB level after
-    # the overdrive. At tt the 0 dB level read 0.23 dB below the sweep at the
+    # A rising drive step pulls GCT down, and it recovers over several gate-bias
+    # time constants. So the 6 dB level comes first, from the idle bias, and the
+    # 0 dB level after the overdrive. At tt the 0 dB level read 0.23 dB below the sweep at the
     # same input 12 ns after a 6 dB rising step, and 0.01 dB below it when
     # entered from the overdrive.
     drives = backoff_drives(gain_db, psat_dbm)

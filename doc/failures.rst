@@ -283,3 +283,8 @@ The extracted core's transistor count
 -------------------------------------
 
 Magic extracts every finger as a device, so the first extraction of the core held 869 transistors against the CI budget of 150, and the dmkick bench at tt took 108 s on it against 6.3 s on the schematic (signoff sim on 2026-12-22). Fingers that are exactly in parallel are now merged into one instance with m before the benches simulate the core (layout/merge_fingers.py), 51 instances in all, and dmkick takes 13.8 s. The merge also spreads the junction that Magic lumps onto one finger of a device whose source and drain share a net over all of that device's fingers. Lumped, the neutralisers' junction read 1.40 mS of loss on each drain at 2.45 GHz against 0.165 mS spread, and gain at tt read 0.5 dB lower (doc/layout.rst). Magic's count itself stays over the budget and is listed in signoff/pending.
+
+The model's smoothness fit at ff_cold
+-------------------------------------
+
+With the fast bias path the model bench stopped at ff_cold in the whole sign-off run of commit 3bf1cb8: the 6 dB back-off level read 0.011 dB above its linear output, which the AC run sets, and the smoothness fit refused it as uncompressed. The transistors at ff_cold now expand by 0.115 dB before they compress (the model bench's gain_expansion_db), where the slower bias had drooped under each level. A level within 0.05 dB of its linear output carries nothing of the knee, so the fit now leaves it out and says so, and still refuses a larger excess. The smoothness at ff_cold then comes from the 0 dB level alone, and the model's P1dB is 0.06 dB from the transistors' there (signoff sim model at ff_cold and ff_hot, 2026-12-23).

@@ -86,7 +86,7 @@ Parameters
      - Carrier of the quadrature, 2.45 GHz
      - Fixed
 
-None of the parameters is taken at the P1dB knee, and none is fitted to the P1dB that the model is compared with. The 6 dB level is run first, from the idle bias. The 0 dB level follows a repeat of the +7 dBm level, because a rising drive step pulls GCT down and it recovers over about 75 ns. At tt the 0 dB level read 0.23 dB below the power sweep at the same input when it was entered by the 6 dB rising step, and 0.01 dB below when it was entered from the overdrive.
+None of the parameters is taken at the P1dB knee, and none is fitted to the P1dB that the model is compared with. The 6 dB level is run first, from the idle bias. The 0 dB level follows a repeat of the +7 dBm level, because a rising drive step pulls GCT down and it recovers over several time constants of the gate bias (about 75 ns when the order was chosen, 15 to 26 ns with the present bias path, biastau bench). At tt the 0 dB level read 0.23 dB below the power sweep at the same input when it was entered by the 6 dB rising step, and 0.01 dB below when it was entered from the overdrive.
 
 The values below are from the model bench at the five corners in the whole sign-off run of 2026-12-22 on commit fbbb89c, with pa_core extracted (``signoff run signoff/divotpa.toml``).
 
@@ -236,7 +236,7 @@ What the model leaves out
 - AM-PM. The transistors' phase first rises and then falls with drive, which a single term with the Rapp curve's knee cannot follow, so the model has none.
 - Supply and temperature. The card holds one corner, and the model does not move between corners.
 - Drive-dependent supply current. The VDD current is the idle one at every drive, so the model gives no PAE.
-- Memory of the gate bias under drive. In the transistors a drive step moves GCT, which recovers over about 75 ns. The model's compression follows the envelope within 1 ns.
+- Memory of the gate bias under drive. In the transistors a drive step moves GCT, which recovers with a time constant of 15 to 26 ns (biastau bench). The model's compression follows the envelope within 1 ns.
 - Frequency response. The model's gain is that of the carrier at every frequency. Its quadrature is scaled for 2.45 GHz, and at the band edges (2.40 and 2.4835 GHz) this moves the small-signal gain by under 0.1 dB and the envelope that sets the compression by up to 0.2 dB. Far from the band the model is not the circuit.
 - Load. The output is 50 ohm behind a Norton source, with no load pull, reverse transmission, harmonics or noise.
 - Wake-up shape. The bias state is first order, so only the 1 dB wake time matches the transistors.

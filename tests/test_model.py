@@ -123,6 +123,16 @@ def test_fit_smoothness_recovers_rapp(smooth):
     assert model.fit_smoothness(linear[1:], output[1:]) == pytest.approx(smooth, rel=1e-6)
 
 
+def test_fit_smoothness_leaves_out_an_uncompressed_level(capsys):
+    # a 6 dB level 0.012 dB above linear, as the transient read at ff_cold
+    smooth = 1.7
+    output = float(model.rapp_db(1.0, smooth))
+    for excess in (0.0, 0.012, model.UNCOMPRESSED_DB):
+        found = model.fit_smoothness([-6.0, 0.0], [-6.0 + excess, output])
+        assert found == pytest.approx(smooth, rel=1e-6)
+    assert "left out of the smoothness fit" in capsys.readouterr().out
+
+
 def test_rapp_db_at_saturation_drive():
     # x = 1 compresses by 3.01 / p dB below the linear output
     assert model.rapp_db(1.0, 1.5) == pytest.approx(-10 * math.log10(2) / 1.5)
@@ -131,7 +141,9 @@ def test_rapp_db_at_saturation_drive():
 @pytest.mark.parametrize("linear, output, message", [
     ([0.0], [0.5], "not compressed"),
     ([-6.0, 0.0], [-5.0, -1.0], "not compressed"),
-    ([-6.0, 0.0], [-6.0, -3.0], "not compressed"),
+    ([-6.0, 0.0], [-5.9, -3.0], "not compressed"),
+    ([-6.0, 0.0], [-5.99, 0.01], "not compressed"),
+    ([-6.0], [-5.99], "no level is compressed"),
     ([-6.0, 0.0], [-6.5], "matching"),
     ([0.0], [float("nan")], "finite"),
     ([0.0], [-1e-4], "edge"),
