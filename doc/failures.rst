@@ -173,6 +173,8 @@ Input match on the extracted core
 
 On the extracted core S11 at ff_cold rose to -9.19 dB with the 0.8 and 3.1 nH balun (whole sign-off run of 2026-12-22 on the extracted core). The extraction adds about 400 fF of wiring to each gate. A grid of primary and secondary inductances was run with sparam at four corners and sweep at ss_hot and ff_cold. P1dB at ss_hot falls with the secondary (9.35, 9.09, 8.95 and 8.80 dBm at 3.1, 3.0, 2.95 and 2.9 nH) while S11 at ff_cold improves (-9.2, -11.9, -13.8 and -16.3 dB). The balun is now 0.75 and 2.95 nH.
 
+The widened VSS straps of the pair array added about 74 fF to each gate, and S11 at ff_cold rose to -10.97 dB (whole sign-off run of 2026-12-23 on commit 4d2c599), within the row but with less margin than the 1.7 dB spread that 30 mismatch samples had shown there. sparam at the five corners and sweep at ss_hot and ff_cold on extracted scratch copies (2026-12-23) gave, for primary and secondary: 0.75 and 2.8 nH, -14.3 dB worst (ss_hot); 0.7 and 2.8 nH, -15.1 dB worst and P1dB 9.14 dBm at ss_hot; 0.7 and 2.85 nH, -15.0 dB worst (ff_cold) and 9.31 dBm; 0.72 and 2.9 nH, -12.6 dB at ff_cold; against 9.57 dBm with 0.75 and 2.95 nH. The balun is now 0.7 and 2.85 nH.
+
 Load mismatch at ff_cold on the extracted core
 ----------------------------------------------
 

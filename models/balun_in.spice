@@ -4,9 +4,10 @@
 * winding are left uncoupled, which makes a half-winding's common-mode
 * inductance exactly half the winding's.
 .subckt balun_in P1 P2 SP SN CT
-* 0.75 and 2.95 nH: S11 of -13.6 dB or less at every corner on the extracted core,
-* where a larger secondary gives more P1dB at ss_hot and less match at ff_cold.
-.param lpri=0.75n lsec=2.95n k=0.75 q=10 f0=2.45g cw=300f cend=30f
+* 0.70 and 2.85 nH: S11 of -15.0 dB or less at every corner on the extracted core
+* with the widened pair straps, where a larger secondary gives more P1dB at ss_hot
+* and less match at ff_cold.
+.param lpri=0.7n lsec=2.85n k=0.75 q=10 f0=2.45g cw=300f cend=30f
 
 * primary, P1 to P2, centre PM
 LPA P1 PA1 {lpri/2}
