@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/divotpa.toml
 CONFIGS := signoff/pa_core.toml $(CONFIG)
-BENCHES := gain sparam sweep wake idle cmstep clamp cmstab dmkick cmring overstress outloss biasstep model
+BENCHES := gain sparam sweep wake idle biastau cmstep clamp cmstab dmkick cmring overstress outloss biasstep model
 
 # Runs outside CI, recorded in doc/crossings.rst
 OUTSIDE := crossings/divotpa-crossings.toml

@@ -96,9 +96,9 @@ Run the tests and the whole sign-off (this is the test command that CI runs):
 
     make check
 
-`make check` compiles the behavioural model with OpenVAF (`make model`, into build/models/divotpa.osdi, which every run of the configuration loads), draws the core (`make layout`), extracts it (`make extract`, which runs `signoff extract` and merges the parallel fingers of the extracted netlist), and then runs `signoff run` on each configuration in signoff/: pa_core.toml, the drawn core's own checks and row, and divotpa.toml, every row of the specification on the whole amplifier with the extracted core.
+`make check` compiles the behavioural model with OpenVAF (`make model`, into build/models/divotpa.osdi, which every run of the configuration loads), draws the core (`make layout`), extracts it (`make extract`, which runs `signoff extract` and merges the parallel fingers of the extracted netlist), runs the tests, some of which read the extracted netlist, and then runs `signoff run` on each configuration in signoff/: pa_core.toml, the drawn core's own checks and row, and divotpa.toml, every row of the specification on the whole amplifier with the extracted core.
 
-Both commands install the Python packages of requirements.txt first. Three more targets run outside CI and record their tables in doc/crossings.rst: `make crossings` (each block's shortest bench at the crossings of the specification's ranges beyond the five corners), `make vswr` (the differential kick into VSWR 2 loads at eight phases) and `make mismatch` (30 mismatch samples of sparam and cmstab). `make model-records` runs the model's AM-AM and AM-PM over 40 input levels and its wake-up at the five corners (doc/model.rst). `make plots` draws the datasheet's plots from the last sign-off run. `make gate-resistance` reads the pair's gate resistance on the extracted core and on the schematic (doc/layout.rst). `make ratio-mismatch` runs 30 mismatch samples of the pair's current over IBIAS, and `make current-density` writes the current of every supply path of the drawn core against the kit's limits, both into doc/layout.rst. While you work on one bench, run it at one corner, for example `signoff sim signoff/divotpa.toml sweep --corner tt`. Each run leaves its deck, log and waveforms in build/signoff/.
+Both commands install the Python packages of requirements.txt first. Four more targets run outside CI and record their tables in doc/crossings.rst: `make crossings` (each block's shortest bench at the crossings of the specification's ranges beyond the five corners), `make vswr` (the differential kick into VSWR 2 loads at eight phases), `make mismatch` (30 mismatch samples of sparam and cmstab) and `make junctions` (gain and sparam with the neutralisers' junctions at their drawn values, beside the extracted ones that the sign-off simulates). `make model-records` runs the model's AM-AM and AM-PM over 40 input levels and its wake-up at the five corners (doc/model.rst). `make plots` draws the datasheet's plots from the last sign-off run. `make gate-resistance` reads the pair's gate resistance on the extracted core and on the schematic (doc/layout.rst). `make ratio-mismatch` runs 30 mismatch samples of the pair's current over IBIAS, and `make current-density` writes the current of every supply path of the drawn core against the kit's limits, both into doc/layout.rst. While you work on one bench, run it at one corner, for example `signoff sim signoff/divotpa.toml sweep --corner tt`. Each run leaves its deck, log and waveforms in build/signoff/.
 
 ## Blocks
 
@@ -114,7 +114,7 @@ Both commands install the Python packages of requirements.txt first. Three more 
 | balun_in | models/balun_in.spice | P1 P2 SP SN CT |
 | xfmr_out | models/xfmr_out.spice | PP PN CT S1 S2 |
 
-The transformers are lumped models with Q of 10 at 2.45 GHz, k of 0.75, 300 fF between the winding centres and 30 fF at each winding end. The balun is 0.75 nH primary and 2.95 nH secondary, and the output transformer 2.8 nH and 1.2 nH. pa_core joins the four leaves, and layout/pa_core.py (`make layout`) draws it as one block. The benches simulate its extraction, not its schematic (doc/layout.rst). In pa_bias the bypass switch, its dummy and the replica's rhigh sit on GB, behind a 1 kohm rppd from GCT, so that their capacitance does not shunt the GCT damper. The replica's two fingers are drawn as the inner fingers of a four-finger diffusion across the middle of the pair's array. pa_match holds the output tuning and a snubber (about 100 ohm in series with 0.1 pF) that damps the output transformer's upper resonance into VSWR 2 loads.
+The transformers are lumped models with Q of 10 at 2.45 GHz, k of 0.75, 300 fF between the winding centres and 30 fF at each winding end. The balun is 0.7 nH primary and 2.85 nH secondary, and the output transformer 2.8 nH and 1.2 nH. pa_core joins the four leaves, and layout/pa_core.py (`make layout`) draws it as one block. The benches simulate its extraction, not its schematic (doc/layout.rst). In pa_bias the bypass switch, its dummy and the replica's rhigh sit on GB, behind a 1 kohm rppd from GCT, so that their capacitance does not shunt the GCT damper. The replica's two fingers are drawn as the inner fingers of a four-finger diffusion across the middle of the pair's array. pa_match holds the output tuning and a snubber (about 100 ohm in series with 0.1 pF) that damps the output transformer's upper resonance into VSWR 2 loads.
 
 ## Benches
 
@@ -147,4 +147,4 @@ The GCT network holds the damper at the tap and the bias side behind its isolati
 
 ## Tests
 
-`python3 -m pytest -q tests` runs the measurement tests and the solver tests. The solver tests reproduce the published Section III roots (40.94 GHz damped, 23.45 GHz unstable) and the Section IV-B root (30.72 GHz), compare a bare half-circuit's ringing in ngspice with the solver, show that the half-circuit with its doubled shared elements responds exactly as the full two-sided netlist does, check that a capacitor across the drains leaves the common-mode two-port unchanged, and hold a mismatch case in which a cancelled factor once counted as a second root. The S-parameter tests check the stability factor against hand-worked two-ports, and the ringing tests check the damped-sinusoid fit of the kick benches. tests/test_crossings.py checks the tables of the outside-CI targets, tests/test_loop_inductance.py the damper loop estimate of the layout, tests/test_merge_fingers.py the merge of the extracted fingers (also in ngspice), tests/test_replica_junction.py the replica's extracted junctions against the pair's inner fingers, tests/test_current_density.py the current density sums, tests/test_tap_fit.py the centre-tap fits, tests/test_model.py and tests/test_model_osdi.py the model's parameter extraction and the compiled model in ngspice, and tests/test_plots.py the plot generator's reading of the records. tests/faults holds the planted faults that the sign-off applies to a copy of the project: a VSS shield under the GCT damper's capacitor in the layout (gct_damper_shield, caught by the damping row), a match capacitor entered 2.5 um wide in pa_match (match_cap_width, caught by the output_loss row), and, in signoff/pa_core.toml, the replica drawn and entered at 0.5 um (replica_length, caught by the pair_ratio row), which moves the model's supply current and gain.
+`python3 -m pytest -q tests` runs the measurement tests and the solver tests. The solver tests reproduce the published Section III roots (40.94 GHz damped, 23.45 GHz unstable) and the Section IV-B root (30.72 GHz), compare a bare half-circuit's ringing in ngspice with the solver, show that the half-circuit with its doubled shared elements responds exactly as the full two-sided netlist does, check that a capacitor across the drains leaves the common-mode two-port unchanged, and hold a mismatch case in which a cancelled factor once counted as a second root. The S-parameter tests check the stability factor against hand-worked two-ports, and the ringing tests check the damped-sinusoid fit of the kick benches. tests/test_settled.py and tests/test_measure.py check the settled-level fits of the wake, idle and biastau records, including records that still drift, tests/test_drawn_junctions.py the neutraliser junctions of make junctions, tests/test_crossings.py checks the tables of the outside-CI targets, tests/test_loop_inductance.py the damper loop estimate of the layout, tests/test_merge_fingers.py the merge of the extracted fingers (also in ngspice), tests/test_replica_junction.py the replica's extracted junctions against the pair's inner fingers, tests/test_current_density.py the current density sums, tests/test_tap_fit.py the centre-tap fits, tests/test_model.py and tests/test_model_osdi.py the model's parameter extraction and the compiled model in ngspice, and tests/test_plots.py the plot generator's reading of the records. tests/faults holds the planted faults that the sign-off applies to a copy of the project: a VSS shield under the GCT damper's capacitor in the layout (gct_damper_shield, caught by the damping row), a match capacitor entered 2.5 um wide in pa_match (match_cap_width, caught by the output_loss row), and, in signoff/pa_core.toml, the replica drawn and entered at 0.5 um (replica_length, caught by the pair_ratio row), which moves the model's supply current and gain.
