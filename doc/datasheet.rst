@@ -1,9 +1,11 @@
 divotpa datasheet
 =================
 
-divotpa is a 2.45 GHz transformer-coupled push-pull PA driver, a hard macro on IHP SG13G2 for a duty-cycled radio SoC. It delivers at least 8 dBm of output P1dB into 50 ohm from 1.08 to 1.32 V over -40 to 105 C, powers down to under 1 uA, and wakes within 150 ns of PD falling. A single-ended 50 ohm input drives a lumped balun into the gates of a neutralised pair of thick-oxide nMOS, whose drains drive a lumped output transformer and pa_match into the 50 ohm load. The pair is biased from a replica of its own finger, drawn in the pair's array, and both centre taps carry a common-mode damper sized with a root solver on the common-mode half-circuit.
+divotpa is a 2.45 GHz transformer-coupled push-pull PA driver, a hard macro on IHP SG13G2 for a duty-cycled radio SoC. It delivers at least 8 dBm of output P1dB into 50 ohm from 1.08 to 1.32 V over -40 to 105 C, powers down to under 1 uA, and wakes within 80 ns of PD falling. A single-ended 50 ohm input drives a lumped balun into the gates of a neutralised pair of thick-oxide nMOS, whose drains drive a lumped output transformer and pa_match into the 50 ohm load. The pair is biased from a replica of its own finger, drawn as the two inner fingers of a diffusion in the middle of the pair's array, and both centre taps carry a common-mode damper sized with a root solver on the common-mode half-circuit.
 
-Every figure below names where it comes from: the extracted layout of pa_core with pa_match and the transformers as schematics ("extracted"), the schematic, or the behavioural model. Unless another run is named, the figures are from the whole sign-off run (``signoff run signoff/divotpa.toml`` and ``signoff run signoff/pa_core.toml``) of 2026-12-22 on commit fbbb89c.
+Every figure below names where it comes from. "Extracted" means the extracted layout of pa_core with pa_match and the transformers as schematics. The other sources are the schematic and the behavioural model. Unless another run is named, the figures are from the whole sign-off runs of 2026-12-23 on commit 4d2c599 (``signoff run signoff/divotpa.toml`` and ``signoff run signoff/pa_core.toml``). The first ended SIGNOFF OPEN, because three of the design's own budgets are missed (see Not run), and the second SIGNOFF PASS. The sign-off prints "met on the schematic" beside rows of the extracted core, because pa_match has no layout.
+
+The balun was retuned after that run, from 0.75 and 2.95 nH to 0.7 and 2.85 nH, to win back the input match at ff_cold that the widened supply straps of the pair had taken (Design failures, section Input match on the extracted core). Scratch runs of the retune read S11 of -15.0 dB or less at every corner and P1dB of 9.31 dBm at ss_hot. The tables below are of the 0.75 and 2.95 nH balun, and no whole sign-off run of the retuned design has been made yet.
 
 Block diagram
 -------------
@@ -34,16 +36,16 @@ Pins
      - Single-ended, 50 ohm, ground-referenced through the balun's primary
    * - RFOUT
      - RF output
-     - Single-ended into 50 ohm; DC at VSS through the output transformer's secondary
+     - Single-ended into 50 ohm, DC at VSS through the output transformer's secondary
    * - PD
      - digital input
-     - High powers the macro down; low starts the fast-charge phase and then normal operation
+     - High powers the macro down, and low starts the fast-charge phase and then normal operation
    * - IBIAS
      - bias input
-     - 50 uA sourced by the SoC's PMOS mirror from VDD; the macro keeps at least 0.2 V of headroom for it
+     - 50 uA sourced by the SoC's PMOS mirror from VDD. The macro keeps at least 0.2 V of headroom for it
    * - VDD
      - supply
-     - 1.08 to 1.32 V; the output transformer's centre tap and the core's logic
+     - 1.08 to 1.32 V, for the output transformer's centre tap and the core's logic
    * - VSS
      - ground
      - Substrate and every return
@@ -66,10 +68,10 @@ Operating conditions
      -
    * - IBIAS
      - 50 uA
-     - The pair carries 121.9 to 132.4 times IBIAS a side
+     - The pair carries 126.5 times IBIAS a side as stated, within 10% at every corner and at both supply ends (see Electrical characteristics)
    * - PD high, low
-     - above 0.7 VDD, below 0.3 VDD
-     - Driven through about 100 ohm with 100 ps edges in every bench
+     - 0.7 VDD or more, 0.3 VDD or less
+     - The input switches at 0.515 to 0.553 VDD rising and 0.456 to 0.495 VDD falling, which the pd_high_level and pd_low_level rows hold inside these levels. The benches drive PD through about 100 ohm with 100 ps edges
    * - Carrier
      - 2.40 to 2.4835 GHz
      - Tuned for 2.45 GHz
@@ -78,7 +80,7 @@ Operating conditions
      - The range over which the common-mode damping is shown
    * - Load
      - 50 ohm, or any load of VSWR 2
-     - Outside CI: the differential kick into VSWR 2 at eight phases (doc/crossings.rst)
+     - Outside CI, the differential kick into VSWR 2 at eight phases (Crossings, load mismatch and mismatch, section Load mismatch), on an earlier design
 
 Absolute limits
 ---------------
@@ -92,22 +94,22 @@ Absolute limits
      - Note
    * - Rated input
      - 3 dBm available
-     - Up to it the pair's VDS, VGD and VGS stay within the 3.0 V safe-operating-area limits of the kit's sg13_hv_nmos model cards at every corner, PD low or high (worst 2.77 V, vds at ff_cold)
+     - Up to it the pair's VDS, VGD and VGS stay within the 3.0 V safe-operating-area limits of the kit's sg13_hv_nmos model cards at every corner, PD low or high (worst 2.74 V, vds at ff_cold)
    * - Load VSWR
      - 2, any phase
-     - No differential mode grows; the least damping ratio is 0.101 (90 degrees, 40 + j30 ohm, at ff_cold; make vswr on commit c89b3d9)
+     - No differential mode grows. The least damping ratio is 0.101 at 90 degrees (40 + j30 ohm) at ff_cold, from make vswr on commit c89b3d9, before the gate-bias path was rebuilt
    * - Supply
      - 1.32 V
      - The highest supply simulated
 
-The pair's length of 0.45 um is the thick-oxide device's minimum. The process specification (section HV-NMOS) states the 3.3 V maximum for lengths of 0.6 um and more and characterises the 0.45 um device at 3.3 V, as the design's plan records it; the specification itself was not read here. One attempt at 0.6 um gave 8.18 dB of gain at ss_hot on the schematic, so the pair stays at 0.45 um, and the peak rows above hold its voltages to the model cards' 3.0 V.
+The pair's length of 0.45 um is the thick-oxide device's minimum. The process specification (section HV-NMOS) states the 3.3 V maximum for lengths of 0.6 um and more and characterises the 0.45 um device at 3.3 V, as the design's plan records it. The specification itself was not read for this datasheet. One attempt at 0.6 um gave 8.18 dB of gain at ss_hot on the schematic, so the pair stays at 0.45 um, and the peak rows above hold its voltages to the model cards' 3.0 V.
 
-Every drain swings past the model cards' 1.6 V limit on drain-to-bulk voltage (VDB_MAX) on every cycle, even at small signal, because the drains sit at VDD. That limit disagrees with the 12 V junction breakdown that the process specification gives, as the design review records it, and the design is not held to it.
+Every drain swings past the model cards' 1.6 V limit on drain-to-bulk voltage (VDB_MAX) on every cycle, even at small signal, because the drains sit at VDD. That limit disagrees with the 12 V junction breakdown that the process specification gives (Design review, R23). No row judges it, and the sign-off's pending list carries it as not met (vdb_max).
 
 Electrical characteristics
 --------------------------
 
-The limits are the specification's and the project's rows. Worst is the worst value over the five corners (and the mismatch samples where a row has them), with its corner; Typical is the value at tt.
+The limits are the specification's rows and the project's own. Worst is the worst value over the five corners, and over the mismatch samples where a row has them, with its corner. Typical is the value at tt. The pair's ratio is judged by the core bench of signoff/pa_core.toml at nine points, the five corners and the slow process at 1.32 V and the fast process at 1.08 V, each hot and cold. Its IBIAS comes from the bench's PMOS mirror and reads 47.4 to 50.2 uA, so the pair's current spreads a little more than its ratio.
 
 .. list-table::
    :header-rows: 1
@@ -121,94 +123,118 @@ The limits are the specification's and the project's rows. Worst is the worst va
      - From
    * - Small-signal gain, 50 ohm to 50 ohm, 2.45 GHz
      - 10 dB min
-     - 12.13 dB
+     - 11.85 dB
      - ss_hot
-     - 14.13 dB
+     - 13.80 dB
      - extracted
    * - Gain from 2.40 to 2.4835 GHz
      - 10 dB min
-     - 11.84 dB
+     - 11.46 dB
      - ss_hot
-     - 
+     - 13.40 dB
      - extracted
    * - Output P1dB, 2.45 GHz
      - 8 dBm min
-     - 9.02 dBm
+     - 9.57 dBm
      - ss_hot
-     - 10.75 dBm
+     - 11.25 dBm
      - extracted
    * - Saturated output power (stretch)
      - 12 dBm
-     - 12.50 dBm
+     - 12.48 dBm
      - ss_hot
-     - 13.79 dBm
+     - 13.78 dBm
      - extracted
    * - PAE at 8 dBm output
      - 18% min
-     - 23.3%
+     - 23.2%
      - ff_hot
-     - 26.0%
+     - 25.8%
      - extracted
    * - Input reflection S11, 2.45 GHz
      - -10 dB max
-     - -13.55 dB
+     - -10.97 dB
      - ff_cold
-     - -19.71 dB
+     - -15.24 dB
      - extracted
    * - Reverse transmission S12, 2.45 GHz
      - -20 dB max
-     - -42.37 dB
+     - -42.70 dB
      - ff_cold
-     - 
+     - -44.31 dB
      - extracted
    * - Stability factor mu, 0.1 to 30 GHz
      - 1 min
      - 1.0039
      - ss_cold
-     - 
+     - 1.0045
      - extracted
    * - Differential damping after a drain kick, 50 ohm
      - 0.1 min
      - 0.118
      - ss_cold
-     - 
+     - 0.120
      - extracted
    * - Common-mode damping, solver, bias line 0 to 2 nH
      - 0.1 min
-     - 0.111
-     - ss_hot
-     - 0.122
+     - 0.1105
+     - ff_hot
+     - 0.1212
      - extracted
    * - Common-mode damping, twice the balun's winding capacitance (stretch)
      - 0.1
      - 0.089 (missed)
      - ss_hot
-     - 
+     - 0.098
      - extracted
    * - Common-mode damping after a kick into GCT, 2 nH
      - 0.1 min
+     - 0.127
+     - ff_hot
      - 0.136
-     - ff_cold
-     - 0.148
      - extracted
    * - Common-mode ripple under drive, every sweep level
      - 2 mV max
-     - 1.09 mV
+     - 0.88 mV
      - ff_cold
-     - 
+     - 0.37 mV
      - extracted
-   * - Wake-up, PD release to within 1 dB, -10 dBm tone
+   * - Wake-up, PD release to within 1 dB of the settled output, -10 dBm tone
      - 150 ns max
-     - 126.9 ns
+     - 75.1 ns
      - ss_cold
-     - 99.1 ns
+     - 55.1 ns
      - extracted
-   * - Fast-charge phase end after PD release
+   * - Gate-bias time constant at GCT after a drive step from -25 to 3 dBm
+     - 40 ns max
+     - 25.5 ns
+     - ss_cold
+     - 19.4 ns
+     - extracted
+   * - Gate-bias time constant at GCT after the fast-charge phase
+     - 40 ns max
+     - 26.4 ns
+     - ss_cold
+     - 19.4 ns
+     - extracted
+   * - Fast-charge phase end after PD release, first wake and after a 20 ns power-down
      - 25 ns max
-     - 20.7 ns
+     - 21.5 ns
      - ss_cold
-     - 
-     - extracted
+     - 14.8 ns
+     - schematic, pa_clamp alone
+   * - PD level that powers the macro down, slow rising PD
+     - 0.7 VDD max
+     - 0.553 VDD
+     - ss_cold
+     - 0.523 VDD
+     - schematic, pa_clamp alone
+   * - PD level that wakes the macro, slow falling PD
+     - 0.3 VDD min
+     - 0.456 VDD
+     - ss_cold
+     - 0.490 VDD
+     - schematic, pa_clamp alone
    * - Drain common-mode settling after PD release
      - 30 ns max
      - 28 ns
@@ -221,76 +247,92 @@ The limits are the specification's and the project's rows. Worst is the worst va
      - every corner
      - 2 ns
      - extracted
-   * - Transient gain after PD release, -10 dBm
+   * - Settled transient gain after PD release, -10 dBm
      - 10 dB min
-     - 11.84 dB
+     - 11.72 dB
      - ss_hot
-     - 13.44 dB (worst of 6 samples)
+     - 13.69 dB (13.46 dB, worst of 6 samples)
      - extracted
    * - Quiescent power, VDD and IBIAS, PD low
      - 20 mW max at tt
-     - 14.37 mW
+     - 16.47 mW
      - tt, worst of 10 samples
-     - 14.04 mW
+     - 15.05 mW
      - extracted
    * - Power-down current, VDD and IBIAS
      - 10 uA max at ff_hot
-     - 0.49 uA
+     - 0.51 uA
      - ff_hot
-     - 
+     -
      - extracted
    * - Bias headroom VDD - V(IBIAS)
      - 0.2 V min
-     - 0.284 V
+     - 0.252 V
      - ss_cold, worst of 10 samples
-     - 
+     - 0.464 V
      - extracted
    * - Overshoot of VB after a 5% IBIAS step
      - 10% max
-     - 4.45%
-     - ff_cold
-     - 
+     - 7.74%
+     - ff_hot
+     - 4.89%
      - extracted
-   * - Pair current over IBIAS, each side
-     - 90 to 140
-     - 121.9 to 132.4
-     - ss_hot to ff_cold
-     - 126.8
+   * - Pair current over IBIAS, each side, stated as 126.5
+     - 113.9 to 139.2
+     - 121.1 to 131.9
+     - ss_hot to ff_cold, of 9 points
+     - 126.2
+     - extracted, pa_core alone
+   * - Distance of the pair's ratio from 126.5
+     - 10% max
+     - 4.29%
+     - ff_cold
+     - 0.25%
+     - extracted, pa_core alone
+   * - Pair current, each side, PD low
+     - none
+     - 5.75 to 6.59 mA
+     - ss_cold to ff_cold, of 9 points
+     - 6.23 mA
      - extracted, pa_core alone
    * - Peak VDS, VGD, VGS up to the rated input
      - 3.0 V max
-     - 2.77, 2.71, 1.40 V
+     - 2.74, 2.65, 1.40 V
      - ff_cold, ff_cold, ss_cold
-     - 
+     - 2.34, 2.23, 1.31 V
      - extracted
    * - Peak VDS, VGD, VGS with PD high at the rated input
      - 3.0 V max
-     - 1.40, 1.95, 0.62 V
+     - 1.41, 1.96, 0.64 V
      - ff_hot, ff_hot, ss_hot
-     - 
+     - 1.23, 1.75, 0.61 V
      - extracted
    * - Output network loss, xfmr_out with pa_match
      - 1.3 dB max
-     - 1.26 dB
+     - 1.256 dB
      - ss_cold
-     - 
+     - 1.245 dB
      - schematic (passive)
    * - Model P1dB against the transistors
      - 1 dB max
-     - 0.25 dB
-     - ss_cold
-     - 0.18 dB
+     - 0.14 dB
+     - ss_hot
+     - 0.03 dB
      - model against extracted
+
+The wake-up and quiescent figures are read from settled records. The wake record runs 600 ns past PD release and the idle record 900 ns, each is fitted with one exponential, and the bench fails when the last windows still drift from the fitted final value. At ss_cold the wake record is 22 of the envelope's time constants long.
 
 Mismatch
 --------
 
-Fixed-seed mismatch samples, on the extracted core. The sign-off runs ten at tt for the quiescent power (13.70 mW mean, 3.3% one sigma, from 12.64 to 14.37 mW) and ten at ss_cold for the bias headroom (0.284 to 0.297 V); six at tt for the transient gain (13.44 to 13.88 dB). Outside CI, ``make mismatch`` ran 30 samples of sparam at ff_cold (S11 -14.25 to -12.50 dB, mu_min 1.0051 to 1.0052, gain over the band 14.55 to 15.49 dB) and of cmstab at ss_hot (least damping 0.1097 to 0.1112), on commit c89b3d9 (doc/crossings.rst). The extracted core's parallel fingers are merged, so each group of them draws one offset for its mean (doc/layout.rst).
+The samples have fixed seeds and run on the extracted core. The sign-off runs ten at tt for the quiescent power (14.25 to 16.47 mW, mean 14.99 mW, 4.9% one sigma), ten at ss_cold for the bias headroom (0.252 to 0.274 V) and six at tt for the transient gain (13.46 to 13.67 dB). The spread of the quiescent power is wider than the 3.3% one sigma of the earlier bias path, and two of the ten samples lie above 16 mW.
+
+Outside CI, ``make ratio-mismatch`` ran 30 samples of the pair's ratio at tt on commit 17496f3: 3.40% one sigma, from 117.6 to 135.2 (Layout, section The replica). ``make mismatch`` ran 30 samples of sparam at ff_cold and of cmstab at ss_hot on commit c89b3d9, before the gate-bias path was rebuilt and the pair's supply straps were widened (Crossings, load mismatch and mismatch, section Mismatch). There S11 at ff_cold spread from -14.25 to -12.50 dB about a nominal of -13.55 dB. In the sign-off run above it reads -10.97 dB nominal, and with the same spread its worst sample would lie near -9.9 dB, past the row. You should therefore treat the S11 row at ff_cold of that design as unconfirmed under mismatch. The retuned balun is meant to restore the margin, and neither design had been sampled when the run above was made. The extracted core's parallel fingers are merged, so each group of them draws one offset for its mean (Layout, section Simulating the extracted core).
 
 Behavioural model
 -----------------
 
-models/divotpa.va is a Verilog-A model of the macro, compiled by OpenVAF, for system simulations (doc/model.rst). Its parameters come from short runs of the transistor circuit at the same corner, and it has no events. Against the transistors' power sweep at the same corner:
+models/divotpa.va is a Verilog-A model of the macro, compiled by OpenVAF, for system simulations, described in the Behavioural model guide. Its parameters come from short runs of the transistor circuit at the same corner, and it has no events. Against the transistors' power sweep at the same corner:
 
 .. list-table::
    :header-rows: 1
@@ -301,32 +343,39 @@ models/divotpa.va is a Verilog-A model of the macro, compiled by OpenVAF, for sy
      - Difference
      - Gain difference at 8 dBm
    * - tt
-     - 10.75 dBm
-     - 10.57 dBm
-     - 0.18 dB
-     - -0.08 dB
+     - 11.25 dBm
+     - 11.21 dBm
+     - 0.03 dB
+     - -0.11 dB
    * - ss_hot
-     - 9.02 dBm
-     - 8.82 dBm
-     - 0.20 dB
-     - -0.06 dB
-   * - ss_cold
-     - 9.82 dBm
      - 9.57 dBm
-     - 0.25 dB
-     - -0.12 dB
-   * - ff_hot
-     - 11.80 dBm
-     - 11.56 dBm
-     - 0.25 dB
-     - -0.04 dB
-   * - ff_cold
-     - 12.49 dBm
-     - 12.35 dBm
+     - 9.42 dBm
      - 0.14 dB
-     - -0.03 dB
+     - -0.07 dB
+   * - ss_cold
+     - 10.39 dBm
+     - 10.39 dBm
+     - 0.00 dB
+     - -0.15 dB
+   * - ff_hot
+     - 12.01 dBm
+     - 12.02 dBm
+     - 0.01 dB
+     - -0.09 dB
+   * - ff_cold
+     - 12.81 dBm
+     - 12.75 dBm
+     - 0.06 dB
+     - -0.10 dB
 
-The model carries no AM-PM. At tt the transistors' phase rises by 12.8 degrees from small signal to -3 dBm input and falls back to -1.0 degrees at +7 dBm, so the model's phase error reaches 12.8 degrees near compression (the model records of the sign-off run above, doc/model.rst).
+The model carries no AM-PM and no gain expansion. At tt the transistors' phase rises by 11.1 degrees from small signal to -3 dBm input and falls back to -1.3 degrees at +7 dBm, so the model's phase error reaches 11.1 degrees near compression. At ff_cold the transistors' gain rises by 0.115 dB above small signal before it compresses, and at ff_hot by 0.016 dB. The phase figures are from the model records written from the model bench of the run above (Behavioural model guide, section Records).
+
+Band of the models
+------------------
+
+The balun and the output transformer are lumped models. Each winding has a series resistance fixed to give Q of 10 at 2.45 GHz, a coupling of 0.75, and its inter-winding and end capacitance at a few nodes, so its loss does not grow with frequency as a drawn winding's does and it has no distributed resonance of its own. The extraction of pa_core is capacitance only, so the wiring's resistance and inductance are missing, apart from the two damper loops that are estimated from the drawn geometry (66.6 pH for the decoupler and 40.1 pH for the GCT damper). At the carrier and through the band these models are what the design was tuned on, and the figures there hold as far as the lumped windings hold.
+
+The stability figures reach far higher. The sparam bench judges mu up to 30 GHz, and the root solver judges common-mode roots below 200 GHz. In the run above the least-damped common-mode root is the gate loop at 10.7 GHz with 2 nH of bias line (tt, ff_hot and ff_cold) or a gate mode at 9.3 GHz with no bias line (ss_hot and ss_cold). The same element values, solved again for every root, also hold roots near 56 and 70 GHz, damped at 0.134 or more. Every figure above a few times the carrier (mu_min, the damping rows, cmring and the stretch row) therefore rests on lumped windings and a capacitance-only extraction. It tells you what these models do, not what the silicon will do. Confirming those figures needs electromagnetic models of the drawn balun and output transformer that hold to about 100 GHz, with their frequency-dependent loss and distributed capacitance, an extraction of the core's wiring resistance and inductance in place of the loop estimates, and the solver and the kick benches run again on them.
 
 Plots
 -----
@@ -359,15 +408,16 @@ Plots
 
    pa_core as drawn.
 
-The plots are made by ``make plots`` (doc/plots.py) from the sign-off run named above, and the layout by ``make layout-plot``.
+The plots other than the layout are from the whole sign-off run of 2026-12-22 on commit fbbb89c. That run predates the rebuilt gate-bias path and the widened straps, so the wake plot shows the old wake-up (126.9 ns at ss_cold on its short record) and the sweep reads P1dB 0.5 dB lower at ss_hot than the tables above. ``make plots`` (doc/plots.py) redraws them from the last sign-off run, and ``make layout-plot`` draws the layout.
 
 Not run
 -------
 
-- The sweep's 12 ns levels read P1dB low, by about 0.5 dB at ss_hot on the schematic against 40 ns levels. P1dB is not yet resolved to 0.1 dB (signoff/pending).
-- Wiring resistance: the extraction is capacitance only. The pair's gate resistance is the kit's per-instance figure, 0.19 ohm a side on the extracted core against 0.93 ohm on the schematic (make gate-resistance), and the wiring's own estimate is in doc/layout.rst. The dampers' loop inductances, closed through the VSS frame at the pair's strap, are estimated from the drawn geometry (66.6 pH for the decoupler and 40.1 pH for the GCT damper) and entered in the solver, not extracted.
-- The balun, the output transformer and the bias line are lumped models, and pa_match is simulated as a schematic.
-- No noise, no harmonics into the load and no temperature or supply law of the behavioural model between the corners (doc/model.rst).
-- The power-down current is judged at ff_hot alone and the quiescent power at tt alone, as the specification sets them; the crossings of doc/crossings.rst show both at five more combinations.
-- The drain-to-bulk voltage is not held to the model cards' 1.6 V, as stated under absolute limits.
-- The design's own budgets that are not met (quiescent power 14.04 mW against 14 mW, wake-up 126.9 ns against 100 ns, common-mode damping 0.111 against 0.12) are listed in signoff/pending with their attempts in doc/failures.rst.
+- The sweep's 12 ns levels end before the gate bias has recovered from each drive step (time constant 22.5 ns at ss_hot), so P1dB is not yet resolved to 0.1 dB. With the old 75 ns bias path, 40 ns levels read 9.49 to 9.60 dBm at ss_hot where the sweep read 9.02 dBm (Design failures, section P1dB and the sweep's level steps). Settled levels have not been run on the design of the run above, and the item stays in the pending list (p1db_resolution).
+- Wiring resistance and inductance, as described under Band of the models. The pair's gate resistance is the kit's per-instance figure, 0.19 ohm a side on the extracted core against 0.93 ohm on the schematic (make gate-resistance, 2026-12-22, before the straps were widened). The wiring's own estimate is in Layout, section Extracted pair.
+- The junctions of the neutralising devices. The sign-off's extraction gives each drain about 190 fF more junction than is drawn. ``make junctions`` runs gain and sparam with the drawn values outside the sign-off, and its table names the commit it ran on (Crossings, load mismatch and mismatch, section Neutraliser junctions as drawn). At the time of the run above that table was from commit c6fec68, before the straps were widened, and both netlists met the rows there.
+- No noise, no harmonics into the load, and no temperature or supply law of the behavioural model between the corners (Behavioural model guide, section What the model leaves out).
+- The power-down current is judged at ff_hot alone and the quiescent power at tt alone, as the specification sets them. ``make crossings`` showed both at five more combinations on commit c89b3d9, before the gate-bias path was rebuilt.
+- The drain-to-bulk voltage is not held to the model cards' 1.6 V, as stated under Absolute limits.
+
+The design's own budgets are goals of the two sign-off configurations. In the run above the goals for wake-up (75.1 ns against 100 ns), both gate-bias time constants (25.5 and 26.4 ns against 30 ns), power-down current (0.51 uA against 1 uA) and the pair's ratio (4.29% from 126.5 against 6%) are met. Three are missed: quiescent power (16.47 mW in the worst of ten samples at tt and 15.05 mW nominal, against 14 mW), common-mode damping (0.1105 at ff_hot against 0.12) and output network loss (1.256 dB at ss_cold against 1.2 dB). These, the drain load, the damper loop of the decoupler, the extracted transistor count, the sweep's P1dB resolution, the stretch row damping_2cw, the extractor's junctions and VDB_MAX are listed in the sign-off's pending list, and the attempts at each are in Design failures.

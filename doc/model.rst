@@ -60,11 +60,11 @@ Parameters
    * - smooth
      - none
      - Rapp smoothness p
-     - Least-squares fit to two 12 ns levels whose linear output would lie 6 dB and 0 dB below psat_dbm
+     - Least-squares fit to two 12 ns levels whose linear output would lie 6 dB and 0 dB below psat_dbm. A level that reads at or up to 0.05 dB above its linear output is left out, and a larger excess stops the bench
    * - tau_bias
      - s
      - Bias time constant after a PD edge
-     - Wake transient of the wake bench, as its 1 dB wake time over 2.22
+     - A 250 ns wake transient of the transistors (benches/model_wake.sp), read as the wake bench reads its 1 dB wake time, over 2.22
    * - idd_on, idd_off
      - A
      - VDD current with PD low and with PD high
@@ -86,9 +86,13 @@ Parameters
      - Carrier of the quadrature, 2.45 GHz
      - Fixed
 
-None of the parameters is taken at the P1dB knee, and none is fitted to the P1dB that the model is compared with. The 6 dB level is run first, from the idle bias. The 0 dB level follows a repeat of the +7 dBm level, because a rising drive step pulls GCT down and it recovers over several time constants of the gate bias (about 75 ns when the order was chosen, 15 to 26 ns with the present bias path, biastau bench). At tt the 0 dB level read 0.23 dB below the power sweep at the same input when it was entered by the 6 dB rising step, and 0.01 dB below when it was entered from the overdrive.
+None of the parameters is taken at the P1dB knee, and none is fitted to the P1dB that the model is compared with. The 6 dB level is run first, from the idle bias. The 0 dB level follows a repeat of the +7 dBm level, because a rising drive step pulls GCT down and it recovers over several time constants of the gate bias. That time constant was about 75 ns when the order was chosen, and with the present bias path it is 14.7 to 25.5 ns after a drive step (the biastau bench in the run named below). At tt the 0 dB level read 0.23 dB below the power sweep at the same input when it was entered by the 6 dB rising step, and 0.01 dB below when it was entered from the overdrive.
 
-The values below are from the model bench at the five corners in the whole sign-off run of 2026-12-22 on commit fbbb89c, with pa_core extracted (``signoff run signoff/divotpa.toml``).
+A level that shows no compression carries nothing of the knee. Where a level reads at or above its linear output, which the AC run sets, by no more than 0.05 dB, the fit leaves it out and prints so, and the smoothness comes from the other level alone. At ff_cold in the run below the 6 dB level reads 0.011 dB above its linear output and is left out (Design failures, section The model's smoothness fit at ff_cold).
+
+tau_bias is a fit to the 1 dB wake time, so it holds the delay of the fast-charge phase as well as the bias's own approach. It is 19.3 to 33.8 ns, longer than the gate-bias time constant of 14.2 to 26.4 ns that the biastau bench reads after the fast-charge phase. The transient's 250 ns record gives the same wake time as the wake bench's 600 ns record to within 0.01 ns at every corner.
+
+The values below are from the model bench at the five corners in the whole sign-off runs of 2026-12-23 on commit 4d2c599, with pa_core extracted (``signoff run signoff/divotpa.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -103,50 +107,50 @@ The values below are from the model bench at the five corners in the whole sign-
      - idd_off (uA)
      - r_ibias (kohm)
    * - tt
-     - 14.125
-     - 139.03
-     - 13.641
-     - 1.643
-     - 44.68
-     - 11.65
-     - 0.0032
-     - 14.49
+     - 13.796
+     - 132.41
+     - 13.635
+     - 1.872
+     - 24.81
+     - 12.49
+     - 0.0034
+     - 14.87
    * - ss_hot
-     - 12.132
-     - 135.22
-     - 12.360
-     - 1.507
-     - 45.78
-     - 11.04
-     - 0.0331
-     - 14.53
+     - 11.847
+     - 128.35
+     - 12.342
+     - 1.682
+     - 30.15
+     - 11.78
+     - 0.0349
+     - 15.13
    * - ss_cold
-     - 14.433
-     - 131.64
-     - 13.079
-     - 1.541
-     - 57.19
-     - 9.78
+     - 14.062
+     - 125.07
+     - 13.084
+     - 1.770
+     - 33.83
+     - 11.48
      - 0.0001
-     - 16.62
+     - 17.22
    * - ff_hot
-     - 13.018
-     - 146.18
-     - 13.987
-     - 1.868
-     - 33.46
-     - 12.57
-     - 0.4901
-     - 14.14
+     - 12.700
+     - 139.68
+     - 13.958
+     - 2.120
+     - 19.29
+     - 12.85
+     - 0.5103
+     - 14.47
    * - ff_cold
-     - 15.400
-     - 142.51
-     - 14.703
-     - 1.905
-     - 44.31
-     - 12.34
-     - 0.0027
-     - 14.90
+     - 15.033
+     - 136.45
+     - 14.704
+     - 2.114
+     - 22.05
+     - 13.21
+     - 0.0029
+     - 15.15
 
 Compiling and using the model
 -----------------------------
@@ -156,8 +160,8 @@ Compiling and using the model
 ::
 
    NPA rfin rfout pd ibias vdd 0 divotpa_tt
-   .model divotpa_tt divotpa gain_db=14.125 phase_deg=139.03 psat_dbm=13.641
-   + smooth=1.643 tau_bias=44.68n idd_on=11.65m idd_off=3.2n r_ibias=14.49k
+   .model divotpa_tt divotpa gain_db=13.796 phase_deg=132.41 psat_dbm=13.635
+   + smooth=1.872 tau_bias=24.81n idd_on=12.49m idd_off=3.39n r_ibias=14.87k
 
 Each run of the model bench writes the card of its corner to divotpa_model.spice in its run folder.
 
@@ -181,7 +185,7 @@ The model bench (``python3 -m divotpa.model``, a command bench) runs the block s
    * - gain_expansion_db
      - Largest gain of the transistor sweep above its lowest level, which a model without an expansion term cannot follow
 
-The decks are benches/model_ac.sp, model_levels.sp, model_wake.sp and model_idle.sp, with the model's subcircuit in benches/model_dut.spice. The bench fails when any run fails or any figure cannot be read. It takes 100 to 110 s a corner with two corners at once, of which the transistor sweep takes about 50 s and the wake transient about 33 s.
+The decks are benches/model_ac.sp, model_levels.sp, model_wake.sp and model_idle.sp, with the model's subcircuit in benches/model_dut.spice. The bench fails when any run fails or any figure cannot be read. In the run named above, with the other benches running beside it, it took 108 to 126 s a corner, of which the transistor sweep took 54 to 69 s and the wake transient about 35 s.
 
 In the same run:
 
@@ -194,41 +198,41 @@ In the same run:
      - p1db_error_db
      - gain_error_8dbm_db
    * - tt
-     - 10.751
-     - 10.572
-     - 0.179
-     - -0.077
+     - 11.246
+     - 11.212
+     - 0.034
+     - -0.110
    * - ss_hot
-     - 9.017
-     - 8.816
-     - 0.201
-     - -0.057
+     - 9.566
+     - 9.424
+     - 0.142
+     - -0.066
    * - ss_cold
-     - 9.820
-     - 9.571
-     - 0.249
-     - -0.117
+     - 10.387
+     - 10.386
+     - 0.000
+     - -0.148
    * - ff_hot
-     - 11.801
-     - 11.555
-     - 0.245
-     - -0.040
+     - 12.008
+     - 12.017
+     - 0.009
+     - -0.094
    * - ff_cold
-     - 12.492
-     - 12.351
-     - 0.140
-     - -0.026
+     - 12.812
+     - 12.753
+     - 0.059
+     - -0.099
 
-No corner's gain rises above its lowest level before it compresses, so gain_expansion_db reads 0 at every corner and the model carries no expansion term.
+At ff_cold the transistors' gain rises by 0.115 dB above its lowest level before it compresses, and at ff_hot by 0.016 dB. gain_expansion_db reads 0 at the other three corners. With the slower bias path the gain drooped under each level and no corner expanded. The model carries no expansion term, and at ff_cold its P1dB is still within 0.06 dB of the transistors'.
 
 Records
 -------
 
 ``make model-records`` runs the model bench at the five corners into build/model and then writes build/model/records.md. It holds each corner's card, the model's output and phase over 40 input levels from -25 to +14 dBm, the model's and the transistors' wake-up envelopes after PD release, and, at tt, the phase of both sweeps from the bench's records. It runs outside CI.
 
-``python3 -m divotpa.model records build/signoff/divotpa`` writes the same records from a sign-off run's model bench. In the records of the sign-off run above (on the extracted core), the model's wake time is within 8.6 ns of the transistors' at every corner (96.7 against 99.1 ns at tt, 118.3 against 126.9 ns at ss_cold), because tau_bias is taken from the wake transient's 1 dB time. The envelopes differ on the way: the transistors' output overshoots at the fast corners and sags before it settles at the slow ones, where the model's first-order bias state rises smoothly. At tt the transistors' phase rises by 12.8 degrees from the lowest level to -3 dBm input and falls to -1.0 degrees at +7 dBm, while the model's phase stays at its small-signal value, so the model's AM-PM error is 12.79 degrees at its largest. On the schematic, in the first five-corner run, the same comparison gave 12.2 degrees.
+``python3 -m divotpa.model records build/signoff/divotpa`` writes the same records from a sign-off run's model bench. The figures below are from records written that way from a copy of the run named above (on the extracted core). The model's wake time is within 0.41 ns of the transistors' at every corner (55.05 against 55.05 ns at tt, 74.64 against 75.05 ns at ss_cold), because tau_bias is taken from the same 1 dB time. The envelopes differ on the way. The transistors' output stays low through most of the fast-charge phase (5 to 15 ns after release, depending on the corner) and then rises faster than the model's, whose first-order bias state starts rising at release, until the two meet 60 to 80 ns after release. At tt the transistors' phase rises by 11.1 degrees from the lowest level to -3 dBm input and falls to -1.3 degrees at +7 dBm, while the model's phase stays at its small-signal value, so the model's AM-PM error is 11.08 degrees at its largest. On the earlier bias path the same comparison gave 12.79 degrees, and on the schematic, in the first five-corner run, 12.2 degrees.
 
-The order of the smoothness levels (the 0 dB level entered from the +7 dBm overdrive) was chosen once, at tt on the schematic, after the rising order had read the model's P1dB 0.73 dB off there (doc/failures.rst). No parameter is fitted to P1dB.
+The order of the smoothness levels (the 0 dB level entered from the +7 dBm overdrive) was chosen once, at tt on the schematic, after the rising order had read the model's P1dB 0.73 dB off there (Design failures, section Block levels entered by a rising step). No parameter is fitted to P1dB.
 
 What the model leaves out
 -------------------------
@@ -236,7 +240,8 @@ What the model leaves out
 - AM-PM. The transistors' phase first rises and then falls with drive, which a single term with the Rapp curve's knee cannot follow, so the model has none.
 - Supply and temperature. The card holds one corner, and the model does not move between corners.
 - Drive-dependent supply current. The VDD current is the idle one at every drive, so the model gives no PAE.
-- Memory of the gate bias under drive. In the transistors a drive step moves GCT, which recovers with a time constant of 15 to 26 ns (biastau bench). The model's compression follows the envelope within 1 ns.
+- Gain expansion. The transistors expand by up to 0.115 dB (ff_cold) before they compress, and a Rapp gain never rises above its small-signal value.
+- Memory of the gate bias under drive. In the transistors a drive step moves GCT, which recovers with a time constant of 14.7 to 25.5 ns (biastau bench). The model's compression follows the envelope within 1 ns.
 - Frequency response. The model's gain is that of the carrier at every frequency. Its quadrature is scaled for 2.45 GHz, and at the band edges (2.40 and 2.4835 GHz) this moves the small-signal gain by under 0.1 dB and the envelope that sets the compression by up to 0.2 dB. Far from the band the model is not the circuit.
 - Load. The output is 50 ohm behind a Norton source, with no load pull, reverse transmission, harmonics or noise.
 - Wake-up shape. The bias state is first order, so only the 1 dB wake time matches the transistors.
