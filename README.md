@@ -1,6 +1,6 @@
 # divotpa
 
-divotpa is a 2.45 GHz push-pull PA driver hard macro on IHP SG13G2 for a duty-cycled radio SoC. A single-ended 50 ohm input drives a lumped balun whose secondary feeds the gates of a pair of thick-oxide nMOS (sg13_hv_nmos, L 0.45 um, 225 fingers of 6 um a side). The pair is neutralised by off devices of its own finger, gate on one side and source and drain on the other side's drain, so the neutralising overlap follows the pair's Cgd over corners and in extraction. The drains drive a lumped output transformer, tuned by a capacitor from each drain to VSS and by pa_match at RFOUT, into a 50 ohm load. The pair is biased from a replica of its own finger through rhigh at the balun centre tap (GCT), and a servo holds the replica's drain so that the SoC's bias source keeps its headroom at 1.08 V. Both centre taps carry a common-mode damper, a cap_cmim in series with an rppd resistor, sized with the common-mode root solver. PD high clamps the gates and cuts every bias current, and PD low starts a fast-charge phase of 11 to 21 ns, depending on the corner, that brings the bias up.
+divotpa is a 2.45 GHz push-pull PA driver hard macro on IHP SG13G2 for a duty-cycled radio SoC. A single-ended 50 ohm input drives a lumped balun whose secondary feeds the gates of a pair of thick-oxide nMOS (sg13_hv_nmos, L 0.45 um, 225 fingers of 6 um a side). The pair is neutralised by off devices of its own finger, gate on one side and source and drain on the other side's drain, so the neutralising overlap follows the pair's Cgd over corners and in extraction. The drains drive a lumped output transformer, tuned by a capacitor from each drain to VSS and by pa_match at RFOUT, into a 50 ohm load. The pair is biased from a replica of its own finger through rhigh at the balun centre tap (GCT), and a servo holds the replica's drain so that the SoC's bias source keeps its headroom at 1.08 V. Both centre taps carry a common-mode damper, a cap_cmim in series with an rppd resistor, sized with the common-mode root solver. PD high clamps the gates and cuts every bias current, and PD low starts a fast-charge phase of 11 to 22 ns, depending on the corner, that brings the bias up, and the gate bias then settles with a time constant of 15 to 26 ns.
 
 The design target is at least 8 dBm output P1dB from 1.08 to 1.32 V over -40 to 105 C, with no common-mode oscillation. Common-mode stability is judged by a root solver on the common-mode half-circuit (divotpa/halfcircuit.py), after "Common-Mode Stability Analysis of a Transformer-Based Push-Pull Power Amplifier", Sections III and IV. Its device elements and centre-tap networks come from ngspice at each corner.
 
@@ -18,71 +18,88 @@ The design target is at least 8 dBm output P1dB from 1.08 to 1.32 V over -40 to 
 
 ## Results
 
-Every figure below is from the whole sign-off runs (`signoff run signoff/divotpa.toml` and `signoff run signoff/pa_core.toml`) of 2026-12-22 on commit fbbb89c, with pa_core simulated from its extracted layout (Magic's capacitance extraction, parallel fingers merged, doc/layout.rst) and pa_match and the transformers as schematics. Both ended SIGNOFF PASS. The sign-off marks a row "met on the schematic" because pa_match has no layout. A corner name is process, supply and temperature: tt is 1.2 V and 27 C, ss_hot 1.08 V and 105 C, ss_cold 1.08 V and -40 C, ff_hot 1.32 V and 105 C, ff_cold 1.32 V and -40 C. The datasheet (doc/datasheet.rst) gives the same figures with their conditions.
+Every figure below is from the whole sign-off runs (`signoff run signoff/divotpa.toml` and `signoff run signoff/pa_core.toml`) of 2026-12-23 on commit 2ea39a8, with pa_core simulated from its extracted layout (Magic's capacitance extraction, parallel fingers merged, doc/layout.rst) and pa_match and the transformers as schematics. pa_core.toml ended SIGNOFF PASS. divotpa.toml ended SIGNOFF OPEN: every row is met, and the open items are three design budgets, judged as goals of the configuration and listed in signoff/pending. The sign-off marks a row "met on the schematic" because pa_match has no layout. A corner name is process, supply and temperature: tt is 1.2 V and 27 C, ss_hot 1.08 V and 105 C, ss_cold 1.08 V and -40 C, ff_hot 1.32 V and 105 C, ff_cold 1.32 V and -40 C. The datasheet (doc/datasheet.rst) gives the same figures with their conditions.
 
 | Row | Limit | Worst figure | Corner | From | Status |
 |---|---|---|---|---|---|
-| gain | at least 10 dB | 12.13 dB | ss_hot | extracted core | met |
-| p1db | at least 8 dBm | 9.02 dBm | ss_hot | extracted core | met, read low by the sweep (see below) |
-| pae | at least 18% | 23.33% | ff_hot | extracted core | met |
-| damping | at least 0.1 | 0.111 | ss_hot | extracted core | met |
-| wake | at most 150 ns | 126.9 ns | ss_cold | extracted core | met |
-| pd_current | at most 10 uA | 0.49 uA | ff_hot | extracted core | met |
-| quiescent | at most 20 mW | 14.37 mW | tt, worst of 10 mismatch samples | extracted core | met |
+| gain | at least 10 dB | 11.97 dB | ss_hot | extracted core | met |
+| p1db | at least 8 dBm | 9.31 dBm | ss_hot | extracted core | met, read low by the sweep (see below) |
+| pae | at least 18% | 23.24% | ff_hot | extracted core | met |
+| damping | at least 0.1 | 0.107 | ff_hot | extracted core | met |
+| wake | at most 150 ns | 77.1 ns | ss_cold | extracted core, settled record | met |
+| pd_current | at most 10 uA | 0.51 uA | ff_hot | extracted core | met |
+| quiescent | at most 20 mW | 16.47 mW | tt, worst of 10 mismatch samples | extracted core | met |
 | cm_supply_step | at most 30 ns | 2 ns | every corner | extracted core | met |
 | cm_pd_step | at most 30 ns | 28 ns | tt | extracted core | met |
-| function_tt | at least 10 dB | 13.44 dB | tt, worst of 6 mismatch samples | extracted core | met |
-| function | at least 10 dB | 11.84 dB | ss_hot | extracted core | met |
-| model_p1db | at most 1 dB | 0.25 dB | ss_cold | model against the extracted core | met |
-| psat (stretch) | at least 12 dBm | 12.50 dBm | ss_hot | extracted core | met |
-| damping_2cw (stretch) | at least 0.1 | 0.089 | ss_hot | extracted core | missed |
+| function_tt | at least 10 dB | 13.73 dB | tt, worst of 6 mismatch samples | extracted core | met |
+| function | at least 10 dB | 11.86 dB | ss_hot | extracted core | met |
+| model_p1db | at most 1 dB | 0.11 dB | ss_cold | model against the extracted core | met |
+| psat (stretch) | at least 12 dBm | 12.51 dBm | ss_hot | extracted core | met |
+| damping_2cw (stretch) | at least 0.1 | 0.088 | ss_hot | extracted core | missed |
 
 The project adds rows of its own to the sign-off configurations, from the same runs.
 
 | Row | Limit | Worst figure | Corner | From | Status |
 |---|---|---|---|---|---|
 | mu_min, 0.1 to 30 GHz | at least 1 | 1.0039 | ss_cold | extracted core | met |
-| s11 at 2.45 GHz | at most -10 dB | -13.55 dB | ff_cold | extracted core | met |
-| s12 at 2.45 GHz | at most -20 dB | -42.37 dB | ff_cold | extracted core | met |
-| gain_band, 2.40 to 2.4835 GHz | at least 10 dB | 11.84 dB | ss_hot | extracted core | met |
-| dmkick | at least 0.1 | 0.118 | ss_cold | extracted core | met |
-| cmring | at least 0.1 | 0.136 | ff_cold | extracted core | met |
-| vds_peak, up to the rated 3 dBm input | at most 3.0 V | 2.77 V | ff_cold | extracted core | met |
-| vgd_peak, up to the rated 3 dBm input | at most 3.0 V | 2.71 V | ff_cold | extracted core | met |
+| s11 at 2.45 GHz | at most -10 dB | -15.01 dB | ff_cold | extracted core | met |
+| s12 at 2.45 GHz | at most -20 dB | -42.32 dB | ff_cold | extracted core | met |
+| gain_band, 2.40 to 2.4835 GHz | at least 10 dB | 11.72 dB | ss_hot | extracted core | met |
+| dmkick | at least 0.1 | 0.114 | ss_cold | extracted core | met |
+| cmring | at least 0.1 | 0.124 | ff_hot | extracted core | met |
+| vds_peak, up to the rated 3 dBm input | at most 3.0 V | 2.76 V | ff_cold | extracted core | met |
+| vgd_peak, up to the rated 3 dBm input | at most 3.0 V | 2.68 V | ff_cold | extracted core | met |
 | vgs_peak, up to the rated 3 dBm input | at most 3.0 V | 1.40 V | ss_cold | extracted core | met |
-| pd_vds_peak, pd_vgd_peak, pd_vgs_peak, PD high at 3 dBm | at most 3.0 V | 1.95 V (vgd) | ff_hot | extracted core | met |
+| pd_vds_peak, pd_vgd_peak, pd_vgs_peak, PD high at 3 dBm | at most 3.0 V | 1.93 V (vgd) | ff_hot | extracted core | met |
 | output_loss | at most 1.3 dB | 1.26 dB | ss_cold | schematic (passive: xfmr_out and pa_match) | met |
-| cm_residue, every sweep level after the first | at most 2 mV | 1.09 mV | ff_cold | extracted core | met |
-| ibias_headroom | at least 0.2 V | 0.286 V | ss_cold | extracted core | met |
-| ibias_headroom_mismatch, 10 samples at ss_cold | at least 0.2 V | 0.284 V | ss_cold, sample 6 | extracted core | met |
-| bias_loop_overshoot | at most 10% | 4.45% | ff_cold | extracted core | met |
-| fast_charge_end | at most 25 ns | 20.7 ns | ss_cold | extracted core | met |
-| fast_charge_end_short_pd | at most 25 ns | 20.7 ns | ss_cold | extracted core | met |
-| pair_ratio (pa_core alone) | 90 to 140 | 132.4 | ff_cold (121.9 at ss_hot) | extracted core, pa_core alone | met |
+| cm_residue, every sweep level after the first | at most 2 mV | 1.52 mV | ff_cold | extracted core | met |
+| ibias_headroom | at least 0.2 V | 0.263 V | ss_cold | extracted core | met |
+| ibias_headroom_mismatch, 10 samples at ss_cold | at least 0.2 V | 0.252 V | ss_cold, sample 1 | extracted core | met |
+| gate_tau, GCT's recovery after a drive step to 3 dBm | at most 40 ns | 26.3 ns | ss_cold | extracted core | met |
+| gate_tau_wake, GCT's approach after the fast-charge phase | at most 40 ns | 26.4 ns | ss_cold | extracted core | met |
+| bias_loop_overshoot | at most 10% | 7.74% | ff_hot | extracted core | met |
+| fast_charge_end | at most 25 ns | 21.5 ns | ss_cold | pa_clamp's schematic alone, FC loaded as in the core | met |
+| fast_charge_end_short_pd | at most 25 ns | 21.5 ns | ss_cold | pa_clamp's schematic alone, FC loaded as in the core | met |
+| pd_high_level, PD rising | at most 0.7 VDD | 0.553 VDD | ss_cold | pa_clamp's schematic alone | met |
+| pd_low_level, PD falling | at least 0.3 VDD | 0.456 VDD | ss_cold | pa_clamp's schematic alone | met |
+| pair_ratio (pa_core alone) | 113.9 to 139.2 | 121.1 to 131.9 | ss_hot to ff_cold | extracted core, pa_core alone | met |
+| pair_ratio_error, from the stated 126.5 | at most 10% | 4.29% | ff_cold | extracted core, pa_core alone, nine corners | met |
 
-At tt the small-signal gain is 14.13 dB, S11 -19.7 dB, P1dB 10.75 dBm, PAE at 8 dBm 26.0%, and the quiescent power 14.04 mW nominal. Over ten mismatch samples at tt the quiescent power spreads by 3.3% one sigma.
+The design's budgets that a run can judge are goals of the two configurations, judged in the same runs.
+
+| Goal | Budget | Worst figure | Corner | Status |
+|---|---|---|---|---|
+| quiescent power | at most 14 mW | 16.47 mW (15.05 mW nominal) | tt, worst of 10 mismatch samples | missed, pending |
+| wake-up | at most 100 ns | 77.1 ns | ss_cold | met |
+| common-mode damping | at least 0.12 | 0.107 | ff_hot | missed, pending |
+| gate-bias time constant, drive step and wake-up | at most 30 ns | 26.4 ns | ss_cold | met |
+| power-down current | at most 1 uA | 0.51 uA | ff_hot | met |
+| output loss | at most 1.2 dB | 1.26 dB | ss_cold | missed, pending |
+| pair ratio from the stated 126.5 | at most 6% | 4.29% | ff_cold | met |
+
+At tt the small-signal gain is 14.07 dB, S11 -24.3 dB, P1dB 10.99 dBm, PAE at 8 dBm 25.8%, the wake-up 56.7 ns, the gate-bias time constant 19.9 ns and the quiescent power 15.05 mW nominal. The pair carries 121.1 to 131.9 times IBIAS a side over the five corners and both supply ends of each process, 5.7 to 6.6 mA at 50 uA. Over ten mismatch samples at tt the quiescent power spreads by 4.9% one sigma, and over 30 samples the pair's ratio by 3.4% (make ratio-mismatch, doc/layout.rst).
 
 ![Power sweep at the five corners](doc/sweep.png)
 
-`make plots` (doc/plots.py) draws this and the datasheet's other plots (doc/pae.png, sparam.png, wake.png, cmroots.png and model.png) from the same run. The dotted lines mark the rated input of 3 dBm and the 8 dBm output of the PAE row.
+`make plots` (doc/plots.py) draws this and the datasheet's other plots (doc/pae.png, sparam.png, wake.png, cmroots.png and model.png) from the last sign-off run, here the run on commit 2ea39a8. The dotted lines mark the rated input of 3 dBm and the 8 dBm output of the PAE row.
 
-The common mode is judged twice at every corner: by the solver (damping) and by a kick into GCT on the transistors (cmring). The solver's least-damped root is the gate loop near 11 GHz at 2 nH of bias line at the fast corners, and a gate mode near 50 GHz with no bias line at the others. cmring, which runs with 2 nH, sees the gate loop a little lower in frequency and better damped.
+The common mode is judged twice at every corner: by the solver (damping) and by a kick into GCT on the transistors (cmring). With the 0.7 and 2.85 nH balun the solver's least-damped root is the gate loop near 10.9 GHz at the fast corners and at tt, and a gate mode near 9.4 GHz at the slow corners. cmring, which runs with 2 nH of bias line, sees the gate loop near 10.2 to 10.4 GHz and better damped.
 
-| Corner | cmstab zeta_min | at | solver at 2 nH | cmring |
-|---|---|---|---|---|
-| tt | 0.122 | 49.9 GHz, 0 nH | 0.132 at 10.95 GHz | 0.148 at 10.29 GHz |
-| ss_hot | 0.111 | 50.0 GHz, 0 nH | 0.152 at 10.93 GHz | 0.164 at 10.19 GHz |
-| ss_cold | 0.112 | 50.0 GHz, 0 nH | 0.151 at 10.93 GHz | 0.162 at 10.19 GHz |
-| ff_hot | 0.117 | 10.96 GHz, 2 nH | 0.117 at 10.96 GHz | 0.137 at 10.30 GHz |
-| ff_cold | 0.117 | 10.96 GHz, 2 nH | 0.117 at 10.96 GHz | 0.136 at 10.34 GHz |
+| Corner | cmstab zeta_min | at | cmring |
+|---|---|---|---|
+| tt | 0.118 | 10.86 GHz | 0.132 at 10.27 GHz |
+| ss_hot | 0.113 | 9.44 GHz | 0.137 at 10.15 GHz |
+| ss_cold | 0.116 | 9.44 GHz | 0.138 at 10.16 GHz |
+| ff_hot | 0.107 | 10.94 GHz | 0.124 at 10.37 GHz |
+| ff_cold | 0.108 | 10.94 GHz | 0.124 at 10.37 GHz |
 
-The solver column at 2 nH is worked by doc/plots.py from the element values that each corner's cmstab run prints.
+The gate bias reaches GCT through a 20 um switch, about 1 kohm of rhigh and the 1 kohm isolation rppd from a VB that the replica servo holds stiff, and recovers from a drive step or the end of the fast-charge phase with a time constant of 15 to 26 ns (biastau bench). The wake and idle records run 600 and 900 ns past PD release and fail when their last windows still drift, so every figure that waits for the bias is read settled. With the earlier 75 ns bias the wake-up at ss_cold read 126.9 ns on a 250 ns record and 153.4 ns settled, over the row (doc/failures.rst, "Gate-bias recovery and wake-up").
 
-P1dB is read conservatively. The gate bias recovers from each drive step with a time constant of about 75 ns, and the sweep's 12 ns levels are measured before it has settled, so on the schematic P1dB at ss_hot read 9.0 dBm against 9.6 dBm with 40 ns levels at twice the density (doc/failures.rst). The sweep does not yet resolve P1dB to 0.1 dB, and that item is pending.
+P1dB is read conservatively. The sweep's 12 ns levels are shorter than the gate bias's time constant, so each level is measured with the bias a little short of its settled value. With the earlier 75 ns bias the sweep read 9.02 dBm at ss_hot where levels held for 270 ns read about 9.5 dBm, and with the present bias and the earlier balun it read 9.57 dBm. The sweep does not yet resolve P1dB to 0.1 dB, and that item is pending.
 
-The outside-CI runs in doc/crossings.rst were repeated on the extracted core (commit c89b3d9, the same design). Every row is met at the five crossings, and the stretch row damping_2cw is missed at the fast-transistor, slow-passive crossings as at the slow corners. Into loads of VSWR 2 at eight phases the least differential damping is 0.101 (90 degrees at ff_cold), with the snubber in pa_match. Over 30 mismatch samples the damping at ss_hot spreads from 0.1097 to 0.1112 and S11 at ff_cold from -14.25 to -12.50 dB, and every sample meets every row.
+The outside-CI runs in doc/crossings.rst and the ratio mismatch in doc/layout.rst were repeated on this design; each table names its commit, and the results are summarised in those pages.
 
-Every figure that is not met is listed in signoff/pending, which the sign-off prints: the tool's excess junction on the extracted drains, the sweep's P1dB resolution, the 0.12 damping target, the missed stretch row damping_2cw, and the design budgets of quiescent power, wake-up, drain load, output loss and extracted transistor count, each with its best figure and what was tried. The design review table is in doc/design_review.rst, the design failures with their fixes are in doc/failures.rst, the drawn core is described in doc/layout.rst and the behavioural model in doc/model.rst.
+Every figure that is not met is listed in signoff/pending, which the sign-off prints: the tool's excess junction on the extracted drains, with its own check, the sweep's P1dB resolution, the missed goals of common-mode damping, quiescent power and output loss, the missed stretch row damping_2cw, the drain load, decoupler loop and extracted transistor count, and the model cards' VDB_MAX, each with its best figure and what was tried. The design review table is in doc/design_review.rst, the design failures with their fixes are in doc/failures.rst, the drawn core is described in doc/layout.rst and the behavioural model in doc/model.rst.
 
 ## Set-up and use
 
