@@ -29,7 +29,8 @@ CM_STEP = 4e-12
 
 # Settled readings after PD release
 # A bias figure is read at least five time constants of the gate bias after
-# release, which is about 85 ns at ss_cold. The idle fits start later than
+# release. 425 ns is five of the 85 ns that the earlier bias path took at
+# ss_cold, and over fifteen of the present 26 ns. The idle fits start later than
 # the wake fit, because the supply current holds a faster second settling for
 # some 150 ns after release.
 LEAST_AFTER_RELEASE = 425e-9

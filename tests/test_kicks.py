@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from divotpa import benchpost  # noqa: E402
+from records import figures, write  # noqa: E402
 
 KICK_START = 1e-9
 KICK_END = 1.05e-9
@@ -38,19 +39,6 @@ def kick(t):
     return np.interp(t, [0, KICK_START - 5e-12, KICK_START + 5e-12,
                          KICK_END - 5e-12, KICK_END + 5e-12, t[-1]],
                      [0, 0, 1, 1, 0, 0])
-
-
-def write(path, t, columns):
-    names = ["time"] + list(columns)
-    rows = np.column_stack([t] + [columns[name] for name in columns])
-    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row)
-                                 for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def figures(text):
-    return {name: float(value) for name, value
-            in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
 
 
 def dm_record(folder, modes, gct_drift=0.0, stop=33e-9, saturate=None):

@@ -1,7 +1,6 @@
 """Tests of the settled bias figures on written records."""
 
 import math
-import re
 import shutil
 import sys
 from pathlib import Path
@@ -12,24 +11,12 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from divotpa import benchpost  # noqa: E402
+from records import figures, write  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 F0 = benchpost.CARRIER_HZ
 PERIOD = 1 / F0
 WAKE_CROSSING = math.log(1 / (1 - 10 ** (-1 / 20)))
-
-
-def write(path, t, columns):
-    names = ["time"] + list(columns)
-    rows = np.column_stack([t] + [columns[name] for name in columns])
-    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row)
-                                 for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def figures(text):
-    return {name: float(value) for name, value
-            in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
 
 
 def pd_drive(t, release, vdd=1.2):
