@@ -150,7 +150,7 @@ The long benches are not run at the crossings: sweep (p1db, pae, psat, the devic
 
 .. begin crossings (written by make crossings, edits here are lost)
 
-These figures are from ``make crossings`` on commit c89b3d93d9, run on 2026-12-22. It took 2.0 minutes of wall-clock time with three simulations at a time.
+These figures are from ``make crossings`` on commit 84ba9c6577, run on 2026-12-23. It took 3.9 minutes of wall-clock time with three simulations at a time.
 
 .. list-table::
    :header-rows: 1
@@ -168,11 +168,11 @@ These figures are from ``make crossings`` on commit c89b3d93d9, run on 2026-12-2
    * - pa_pair
      - gain (gain.gain_db)
      - at least 10 dB
-     - 12.725
-     - 12.75
-     - 14.996
-     - 12.211
-     - 14.557
+     - 12.714
+     - 12.641
+     - 14.912
+     - 12.153
+     - 14.521
      - met
    * - pa_pair
      - mu_min (sparam.mu_min)
@@ -186,119 +186,137 @@ These figures are from ``make crossings`` on commit c89b3d93d9, run on 2026-12-2
    * - pa_pair
      - s11 (sparam.s11_db)
      - at most -10 dB
-     - -16.224
-     - -20.142
-     - -21.474
-     - -16.141
-     - -12.602
+     - -18.728
+     - -19.658
+     - -26.543
+     - -18.655
+     - -13.879
      - met
    * - pa_pair
      - s12 (sparam.s12_db)
      - at most -20 dB
-     - -45.31
-     - -45.28
-     - -43.657
-     - -45.8
-     - -44.157
+     - -45.266
+     - -45.306
+     - -43.679
+     - -45.802
+     - -44.156
      - met
    * - pa_pair
      - gain_band (sparam.gain_band_db)
      - at least 10 dB
-     - 12.441
-     - 12.608
-     - 14.778
-     - 11.77
-     - 14.059
+     - 12.437
+     - 12.514
+     - 14.712
+     - 11.722
+     - 14.024
      - met
    * - pa_pair
      - dmkick (dmkick.dm_zeta)
      - at least 0.1
-     - 0.1208
-     - 0.12235
-     - 0.12196
-     - 0.12046
-     - 0.11929
+     - 0.11697
+     - 0.11758
+     - 0.11703
+     - 0.11602
+     - 0.11464
      - met
    * - pa_bias
      - pd_current (idle.pd_current_ua)
      - at most 10 uA
-     - 0.44455
-     - 0.033107
-     - 7.3e-05
-     - 0.44455
-     - 0.001281
+     - 0.46198
+     - 0.034928
+     - 7.7e-05
+     - 0.46198
+     - 0.001359
      - met (for information, the row is set at ff_hot)
    * - pa_bias
      - quiescent (idle.quiescent_mw)
      - at most 20 mW
-     - 13.149
-     - 12.688
-     - 12.005
-     - 12.431
-     - 11.358
+     - 13.369
+     - 12.835
+     - 12.567
+     - 13.308
+     - 13.451
      - met (for information, the row is set at tt)
    * - pa_bias
      - ibias_headroom (idle.ibias_headroom_v)
      - at least 0.2 V
-     - 0.46041
-     - 0.38191
-     - 0.29644
-     - 0.4471
-     - 0.40842
+     - 0.4416
+     - 0.35528
+     - 0.27271
+     - 0.42895
+     - 0.39244
      - met
    * - pa_bias
      - wake (wake.wake_ns)
      - at most 150 ns
-     - 70.154
-     - 76.684
-     - 98.317
-     - 92.195
-     - 116.68
+     - 45.664
+     - 54.235
+     - 58.317
+     - 58.317
+     - 67.705
      - met
    * - pa_bias
      - function (wake.gain_tran_db)
      - at least 10 dB
-     - 12.594
-     - 12.621
-     - 14.8
-     - 11.929
-     - 14.084
+     - 12.61
+     - 12.546
+     - 14.813
+     - 12.026
+     - 14.421
      - met
    * - pa_clamp
      - fast_charge_end (clamp.fc_end_ns)
      - at most 25 ns
-     - 11.668
-     - 13.943
-     - 15.126
-     - 16.079
-     - 16.566
+     - 12.419
+     - 14.733
+     - 15.839
+     - 16.934
+     - 17.342
      - met
    * - pa_clamp
      - fast_charge_end_short_pd (clamp.fc_end3_ns)
      - at most 25 ns
-     - 11.668
-     - 13.941
-     - 15.164
-     - 16.078
-     - 16.563
+     - 12.419
+     - 14.73
+     - 15.876
+     - 16.933
+     - 17.339
+     - met
+   * - pa_clamp
+     - pd_high_level (clamp.pd_high_frac)
+     - at most 0.7
+     - 0.52573
+     - 0.53653
+     - 0.55328
+     - 0.52574
+     - 0.52722
+     - met
+   * - pa_clamp
+     - pd_low_level (clamp.pd_low_frac)
+     - at least 0.3
+     - 0.49731
+     - 0.48345
+     - 0.45651
+     - 0.4973
+     - 0.49107
      - met
    * - pa_decap
      - damping (cmstab.zeta_min)
      - at least 0.1
-     - 0.11666
-     - 0.11607
-     - 0.11592
-     - 0.11115
-     - 0.11224
+     - 0.10742
+     - 0.10676
+     - 0.1069
+     - 0.11405
+     - 0.11662
      - met
    * - pa_decap
      - damping_2cw (cmstab.zeta_min_2cw)
      - at least 0.1
-     - 0.10375
-     - 0.10223
-     - 0.10658
-     - 0.09056
-     - 0.09509
+     - 0.10193
+     - 0.10059
+     - 0.10424
+     - 0.08896
+     - 0.09309
      - stretch row, missed at ff_wcs_1v08_hot, ff_wcs_1v08_cold
    * - pa_match
      - output_loss (outloss.outnet_loss_db)
@@ -312,7 +330,7 @@ These figures are from ``make crossings`` on commit c89b3d93d9, run on 2026-12-2
 
 .. end crossings
 
-In the run on commit c89b3d93d9, on the extracted core, every row was met at all five crossings. The least margins were the damping row at ff_wcs_1v08_hot (0.111), gain_band at ff_wcs_1v08_hot (11.77 dB), s11 at ff_wcs_1v08_cold (-12.6 dB) and the wake-up at ff_wcs_1v08_cold (116.7 ns). Bias headroom is least at ss_bcs_1v08_cold (0.296 V). The stretch row damping_2cw was under 0.1 at ff_wcs_1v08_hot (0.0906) and ff_wcs_1v08_cold (0.0951), as at the locked ss corners. mu_min is least at the top of the sweep (30.2 GHz) at every crossing. The screening of the supplies above was run on the schematic before the servo.
+In the run on commit 84ba9c6, on the extracted core with the fast bias path and the 0.7 and 2.85 nH balun, every row was met at all five crossings. Commits 004fbc8, 77982c5 and 84ba9c6 hold the circuit, benches and models of commit 2ea39a8, which the whole sign-off runs of 2026-12-23 judged; they differ from it in documents only. The least margins were the damping row at ss_bcs_1v08_hot (0.107), gain_band at ff_wcs_1v08_hot (11.72 dB), s11 at ff_wcs_1v08_cold (-13.9 dB) and the fast-charge end at ff_wcs_1v08_cold (17.3 ns). The wake-up is 67.7 ns or less, against 116.7 ns at ff_wcs_1v08_cold with the earlier 75 ns bias on commit c89b3d9, and the PD levels lie between 0.456 and 0.553 VDD. Bias headroom is least at ss_bcs_1v08_cold (0.273 V). The stretch row damping_2cw was under 0.1 at ff_wcs_1v08_hot (0.0890) and ff_wcs_1v08_cold (0.0931), as at the locked ss corners. The screening of the supplies above was run on the schematic before the servo.
 
 Load mismatch
 -------------
@@ -321,7 +339,7 @@ The differential kick of the dmkick bench (2 mA for 50 ps across the drains, PD 
 
 .. begin vswr (written by make vswr, edits here are lost)
 
-These figures are from ``make vswr`` on commit c89b3d93d9, run on 2026-12-22. It took 0.9 minutes of wall-clock time with three simulations at a time.
+These figures are from ``make vswr`` on commit 84ba9c6577, run on 2026-12-23. It took 1.1 minutes of wall-clock time with three simulations at a time.
 
 .. list-table::
    :header-rows: 1
@@ -337,72 +355,72 @@ These figures are from ``make vswr`` on commit c89b3d93d9, run on 2026-12-22. It
    * - 0
      - 100.00 + j0.00
      - none
-     - 0.11648
-     - 2.412
-     - 0.1115
-     - 2.434
+     - 0.11272
+     - 2.426
+     - 0.10834
+     - 2.429
    * - 45
      - 69.48 + j36.85
      - 2.394 nH
-     - 0.109
-     - 6.048
-     - 0.10412
-     - 6.521
+     - 0.10926
+     - 6.030
+     - 0.10438
+     - 6.502
    * - 90
      - 40.00 + j30.00
      - 1.949 nH
-     - 0.10689
-     - 6.123
-     - 0.1014
-     - 6.606
+     - 0.10712
+     - 6.106
+     - 0.10161
+     - 6.588
    * - 135
      - 28.08 + j14.89
      - 0.968 nH
-     - 0.12903
-     - 6.289
-     - 0.12427
-     - 6.817
+     - 0.12953
+     - 6.274
+     - 0.12476
+     - 6.800
    * - 180
      - 25.00 + j0.00
      - none
-     - 0.21484
-     - 5.719
-     - 0.22983
-     - 6.090
+     - 0.21639
+     - 5.700
+     - 0.23168
+     - 6.068
    * - 225
      - 28.08 - j14.89
      - 4.362 pF
-     - 0.19391
-     - 5.640
-     - 0.20555
-     - 6.005
+     - 0.19524
+     - 5.619
+     - 0.20716
+     - 5.981
    * - 270
      - 40.00 - j30.00
      - 2.165 pF
-     - 0.16014
-     - 2.013
-     - 0.11468
-     - 2.338
+     - 0.15908
+     - 2.007
+     - 0.11067
+     - 2.352
    * - 315
      - 69.48 - j36.85
      - 1.763 pF
-     - 0.13169
-     - 2.130
-     - 0.11131
-     - 2.363
+     - 0.13085
+     - 2.123
+     - 0.10744
+     - 2.371
    * - matched
      - 50
      - none
-     - 0.15556
-     - 5.868
-     - 0.12282
-     - 2.328
+     - 0.15633
+     - 5.849
+     - 0.11843
+     - 2.346
 
 Every case meets the dmkick row (at least 0.1).
 
 .. end vswr
 
-In the run on commit c89b3d93d9, on the extracted core with the snubber in pa_match, no case grew and every case met the dmkick row. The inductive loads of 45 and 90 degrees lower the 6 to 7 GHz mode, the upper resonance of the output transformer with its tuning, to 0.101 at 90 degrees at ff_cold, the least of the 16 cases. Before the snubber the same cases on the extracted core read 0.0987 and 0.0956 (make vswr on commit 7343c48, doc/failures.rst).
+In the run on commit 84ba9c6, with the snubber in pa_match, no case grew and every case met the dmkick row. The inductive load of 90 degrees lowers the 6 to 7 GHz mode, the upper resonance of the output transformer with its tuning, to 0.102 at ff_cold, the least of the 16 cases, as on commit c89b3d9 (0.101). Before the snubber the same cases on the extracted core read 0.0987 and 0.0956 (make vswr on commit 7343c48, doc/failures.rst).
 
 Mismatch
 --------
@@ -411,7 +429,7 @@ Mismatch
 
 .. begin mismatch (written by make mismatch, edits here are lost)
 
-These figures are from ``make mismatch`` on commit c89b3d93d9, run on 2026-12-22. It took 0.8 minutes of wall-clock time with three simulations at a time.
+These figures are from ``make mismatch`` on commit 77982c55ff, run on 2026-12-23. It took 1.0 minutes of wall-clock time with three simulations at a time.
 
 .. list-table::
    :header-rows: 1
@@ -433,60 +451,60 @@ These figures are from ``make mismatch`` on commit c89b3d93d9, run on 2026-12-22
      - 1.0051
      - 1.0052
      - 1.0052
-     - 1.0051 (sample 11)
+     - 1.0051 (sample 7)
      - 30 of 30
    * - sparam.s11_db
      - ff_cold
      - s11, at most -10 dB
-     - -13.553
-     - -14.248
-     - -13.45
-     - -12.495
-     - -12.495 (sample 21)
+     - -15.014
+     - -16.071
+     - -14.971
+     - -13.806
+     - -13.806 (sample 16)
      - 30 of 30
    * - sparam.s12_db
      - ff_cold
      - s12, at most -20 dB
-     - -42.365
-     - -42.734
-     - -42.411
-     - -42.019
-     - -42.019 (sample 8)
+     - -42.32
+     - -42.739
+     - -42.379
+     - -41.828
+     - -41.828 (sample 8)
      - 30 of 30
    * - sparam.gain_band_db
      - ff_cold
      - gain_band, at least 10 dB
-     - 15.094
-     - 14.545
-     - 15.06
-     - 15.491
-     - 14.545 (sample 2)
+     - 15.117
+     - 14.633
+     - 15.034
+     - 15.593
+     - 14.633 (sample 11)
      - 30 of 30
    * - cmstab.zeta_min
      - ss_hot
      - damping, at least 0.1
-     - 0.11111
-     - 0.10965
-     - 0.11045
-     - 0.11121
-     - 0.10965 (sample 19)
+     - 0.11335
+     - 0.11129
+     - 0.1128
+     - 0.11429
+     - 0.11129 (sample 9)
      - 30 of 30
    * - cmstab.zeta_min_2cw
      - ss_hot
      - damping_2cw, at least 0.1 (stretch)
-     - 0.08928
-     - 0.08846
-     - 0.088953
-     - 0.08987
-     - 0.08846 (sample 2)
+     - 0.08781
+     - 0.08664
+     - 0.08745
+     - 0.08832
+     - 0.08664 (sample 9)
      - 0 of 30
    * - cmstab.zeta_freq_ghz
      - ss_hot
      - none
-     - 50.112
-     - 50.112
-     - 50.117
-     - 50.125
+     - 9.4445
+     - 9.4423
+     - 9.4447
+     - 9.4484
      - none
      - no row
 
@@ -494,7 +512,7 @@ Every sample gave its figures.
 
 .. end mismatch
 
-In the run on commit c89b3d93d9, on the extracted core, every sample gave its figures and met every row. The least damping was 0.1097 (sample 19) against 0.1111 nominal, and S11 at ff_cold spread from -14.25 to -12.50 dB. The stretch row damping_2cw was under 0.1 in every sample (0.0885 to 0.0899), as it is nominally. The extracted core's merged fingers draw one mismatch offset for each group of parallel fingers (doc/layout.rst). An earlier run, on commit 51b227dbc7, stopped on two cmstab samples at the solver's own cross-check, which counted a real root twice (doc/failures.rst, "A cancelled factor counted as a second root").
+In the run on commit 77982c5, on the extracted core, every sample gave its figures and met every row. The least damping was 0.1113 (sample 9) against 0.1134 nominal at ss_hot, and S11 at ff_cold spread from -16.07 to -13.81 dB against -15.01 nominal. The stretch row damping_2cw was under 0.1 in every sample (0.0866 to 0.0883), as it is nominally. The extracted core's merged fingers draw one mismatch offset for each group of parallel fingers (doc/layout.rst). An earlier run, on commit 51b227dbc7, stopped on two cmstab samples at the solver's own cross-check, which counted a real root twice (doc/failures.rst, "A cancelled factor counted as a second root").
 
 Neutraliser junctions as drawn
 ------------------------------
@@ -503,7 +521,7 @@ The netlist that ``signoff extract`` writes gives each neutralising device, whos
 
 .. begin junctions (written by make junctions, edits here are lost)
 
-These figures are from ``make junctions`` on commit c6fec682ec with uncommitted changes to the sources, run on 2026-12-23. It took 0.3 minutes of wall-clock time with three simulations at a time.
+These figures are from ``make junctions`` on commit 004fbc814f, run on 2026-12-23. It took 0.4 minutes of wall-clock time with three simulations at a time.
 
 .. list-table::
    :header-rows: 1
@@ -521,56 +539,56 @@ These figures are from ``make junctions`` on commit c6fec682ec with uncommitted 
    * - gain (gain.gain_db)
      - at least 10 dB
      - as signoff extract gives them
-     - 14.093
-     - 12.072
-     - 14.358
-     - 12.996
-     - 15.378
+     - 14.066
+     - 11.975
+     - 14.299
+     - 13.015
+     - 15.422
      - met
    * - gain (gain.gain_db)
      - at least 10 dB
      - at their drawn values
-     - 14.208
-     - 12.37
-     - 14.632
-     - 12.935
-     - 15.316
+     - 14.204
+     - 12.295
+     - 14.594
+     - 12.978
+     - 15.383
      - met
    * - gain_band (sparam.gain_band_db)
      - at least 10 dB
      - as signoff extract gives them
-     - 13.784
-     - 11.787
-     - 13.995
-     - 12.751
-     - 15.073
+     - 13.769
+     - 11.716
+     - 13.955
+     - 12.777
+     - 15.117
      - met
    * - gain_band (sparam.gain_band_db)
      - at least 10 dB
      - at their drawn values
-     - 13.958
-     - 12.139
-     - 14.321
-     - 12.748
-     - 15.065
+     - 13.968
+     - 12.089
+     - 14.3
+     - 12.8
+     - 15.133
      - met
    * - s11 (sparam.s11_db)
      - at most -10 dB
      - as signoff extract gives them
-     - -19.782
-     - -19.621
-     - -20.949
-     - -17.409
-     - -13.583
+     - -24.328
+     - -19.355
+     - -25.376
+     - -20.413
+     - -15.014
      - met
    * - s11 (sparam.s11_db)
      - at most -10 dB
      - at their drawn values
-     - -19.349
-     - -19.42
-     - -20.451
-     - -17.14
-     - -13.424
+     - -23.612
+     - -19.332
+     - -24.663
+     - -20.06
+     - -14.842
      - met
 
 .. end junctions

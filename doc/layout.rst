@@ -238,7 +238,7 @@ The spread of the ratio under mismatch is read by ``make ratio-mismatch``. It ru
 
 .. begin ratio-mismatch (written by make ratio-mismatch, edits here are lost)
 
-These figures are from ``make ratio-mismatch`` on commit 17496f3a6b, run on 2026-12-23. It took 2.5 minutes of wall-clock time with two simulations at a time.
+These figures are from ``make ratio-mismatch`` on commit 004fbc814f, run on 2026-12-23. It took 2.1 minutes of wall-clock time with two simulations at a time.
 
 .. list-table::
    :header-rows: 1
@@ -254,16 +254,16 @@ These figures are from ``make ratio-mismatch`` on commit 17496f3a6b, run on 2026
      - Bound
      - Status
    * - tt
-     - 126.13
-     - 126.54
-     - 4.2984
-     - 3.40%
-     - 117.57
-     - 135.24
+     - 126.19
+     - 124.86
+     - 5.2552
+     - 4.21%
+     - 114.87
+     - 133.67
      - 6%
      - met
 
-The samples, by number: 1 126.79, 2 124.63, 3 124.56, 4 123.09, 5 123.22, 6 128.85, 7 130.88, 8 131.01, 9 132.85, 10 128.64, 11 127.9, 12 126.62, 13 125.34, 14 125.42, 15 131.94, 16 126.98, 17 129.02, 18 127.33, 19 124.24, 20 117.57, 21 119.41, 22 128.26, 23 133.22, 24 121.61, 25 135.24, 26 128.46, 27 123.08, 28 119.74, 29 128.82, 30 121.54.
+The samples, by number: 1 119.2, 2 133.67, 3 119.68, 4 131.16, 5 117.19, 6 114.87, 7 126.6, 8 128.26, 9 122.54, 10 123.53, 11 131.25, 12 120.39, 13 129.31, 14 121.57, 15 115.86, 16 121.12, 17 129.37, 18 124.6, 19 130.31, 20 128.72, 21 131.82, 22 122.95, 23 121.57, 24 130.34, 25 120.65, 26 126.18, 27 120.84, 28 127.84, 29 122.53, 30 131.96.
 
 Every sample gave its figure.
 

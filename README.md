@@ -77,7 +77,7 @@ The design's budgets that a run can judge are goals of the two configurations, j
 | output loss | at most 1.2 dB | 1.26 dB | ss_cold | missed, pending |
 | pair ratio from the stated 126.5 | at most 6% | 4.29% | ff_cold | met |
 
-At tt the small-signal gain is 14.07 dB, S11 -24.3 dB, P1dB 10.99 dBm, PAE at 8 dBm 25.8%, the wake-up 56.7 ns, the gate-bias time constant 19.9 ns and the quiescent power 15.05 mW nominal. The pair carries 121.1 to 131.9 times IBIAS a side over the five corners and both supply ends of each process, 5.7 to 6.6 mA at 50 uA. Over ten mismatch samples at tt the quiescent power spreads by 4.9% one sigma, and over 30 samples the pair's ratio by 3.4% (make ratio-mismatch, doc/layout.rst).
+At tt the small-signal gain is 14.07 dB, S11 -24.3 dB, P1dB 10.99 dBm, PAE at 8 dBm 25.8%, the wake-up 56.7 ns, the gate-bias time constant 19.9 ns and the quiescent power 15.05 mW nominal. The pair carries 121.1 to 131.9 times IBIAS a side over the five corners and both supply ends of each process, 5.7 to 6.6 mA at 50 uA. Over ten mismatch samples at tt the quiescent power spreads by 4.9% one sigma, and over 30 samples the pair's ratio by 4.2% (make ratio-mismatch, doc/layout.rst).
 
 ![Power sweep at the five corners](doc/sweep.png)
 
@@ -97,7 +97,7 @@ The gate bias reaches GCT through a 20 um switch, about 1 kohm of rhigh and the 
 
 P1dB is read conservatively. The sweep's 12 ns levels are shorter than the gate bias's time constant, so each level is measured with the bias a little short of its settled value. With the earlier 75 ns bias the sweep read 9.02 dBm at ss_hot where levels held for 270 ns read about 9.5 dBm, and with the present bias and the earlier balun it read 9.57 dBm. The sweep does not yet resolve P1dB to 0.1 dB, and that item is pending.
 
-The outside-CI runs in doc/crossings.rst and the ratio mismatch in doc/layout.rst were repeated on this design; each table names its commit, and the results are summarised in those pages.
+The outside-CI runs in doc/crossings.rst and the ratio mismatch in doc/layout.rst were repeated on this design, and each table names its commit. Every row is met at the five crossings, and the stretch row damping_2cw is missed at the fast-transistor, slow-passive crossings as at the slow corners. Into loads of VSWR 2 at eight phases the least differential damping is 0.102 (90 degrees at ff_cold). Over 30 mismatch samples the damping at ss_hot spreads from 0.1113 to 0.1143 and S11 at ff_cold from -16.07 to -13.81 dB, and every sample meets every row. With the neutralisers' junctions at their drawn values, gain, gain_band and S11 meet their rows at every corner, with 0.32 dB more gain at ss_hot.
 
 Every figure that is not met is listed in signoff/pending, which the sign-off prints: the tool's excess junction on the extracted drains, with its own check, the sweep's P1dB resolution, the missed goals of common-mode damping, quiescent power and output loss, the missed stretch row damping_2cw, the drain load, decoupler loop and extracted transistor count, and the model cards' VDB_MAX, each with its best figure and what was tried. The design review table is in doc/design_review.rst, the design failures with their fixes are in doc/failures.rst, the drawn core is described in doc/layout.rst and the behavioural model in doc/model.rst.
 
