@@ -3,9 +3,9 @@ divotpa datasheet
 
 divotpa is a 2.45 GHz transformer-coupled push-pull PA driver, a hard macro on IHP SG13G2 for a duty-cycled radio SoC. It delivers at least 8 dBm of output P1dB into 50 ohm from 1.08 to 1.32 V over -40 to 105 C, powers down to under 1 uA, and wakes within 80 ns of PD falling. A single-ended 50 ohm input drives a lumped balun into the gates of a neutralised pair of thick-oxide nMOS, whose drains drive a lumped output transformer and pa_match into the 50 ohm load. The pair is biased from a replica of its own finger, drawn as the two inner fingers of a diffusion in the middle of the pair's array, and both centre taps carry a common-mode damper sized with a root solver on the common-mode half-circuit.
 
-Every figure below names where it comes from. "Extracted" means the extracted layout of pa_core with pa_match and the transformers as schematics. The other sources are the schematic and the behavioural model. Unless another run is named, the figures are from the whole sign-off runs of 2026-12-23 on commit 4d2c599 (``signoff run signoff/divotpa.toml`` and ``signoff run signoff/pa_core.toml``). The first ended SIGNOFF OPEN, because three of the design's own budgets are missed (see Not run), and the second SIGNOFF PASS. The sign-off prints "met on the schematic" beside rows of the extracted core, because pa_match has no layout.
+Every figure below names where it comes from. "Extracted" means the extracted layout of pa_core with pa_match and the transformers as schematics. The other sources are the schematic and the behavioural model. Unless another run is named, the figures are from the whole sign-off runs of 2026-12-23 on commit 2ea39a8 (``signoff run signoff/divotpa.toml`` and ``signoff run signoff/pa_core.toml``), which is the design as it ships. The first ended SIGNOFF OPEN, with its 35 rows met and the stretch row damping_2cw missed, because three of the design's own budgets are missed (see Not run), and the second SIGNOFF PASS. The sign-off prints "met on the schematic" beside rows of the extracted core, because pa_match has no layout.
 
-The balun was retuned after that run, from 0.75 and 2.95 nH to 0.7 and 2.85 nH, to win back the input match at ff_cold that the widened supply straps of the pair had taken (Design failures, section Input match on the extracted core). Scratch runs of the retune read S11 of -15.0 dB or less at every corner and P1dB of 9.31 dBm at ss_hot. The tables below are of the 0.75 and 2.95 nH balun, and no whole sign-off run of the retuned design has been made yet.
+The balun is 0.7 nH primary and 2.85 nH secondary. It was retuned from 0.75 and 2.95 nH for the gate capacitance that the widened supply straps of the pair added, which had taken S11 at ff_cold to -10.97 dB in the whole sign-off run of commit 4d2c599 (Design failures, section Input match on the extracted core). With the retuned balun the sweep reads P1dB at ss_hot 0.26 dB lower than in that run (9.31 against 9.57 dBm), and the small-signal gain there 0.13 dB higher (11.97 against 11.85 dB).
 
 Block diagram
 -------------
@@ -80,7 +80,7 @@ Operating conditions
      - The range over which the common-mode damping is shown
    * - Load
      - 50 ohm, or any load of VSWR 2
-     - Outside CI, the differential kick into VSWR 2 at eight phases (Crossings, load mismatch and mismatch, section Load mismatch), on an earlier design
+     - Outside CI, the differential kick into VSWR 2 at eight phases (Crossings, load mismatch and mismatch, section Load mismatch)
 
 Absolute limits
 ---------------
@@ -94,10 +94,10 @@ Absolute limits
      - Note
    * - Rated input
      - 3 dBm available
-     - Up to it the pair's VDS, VGD and VGS stay within the 3.0 V safe-operating-area limits of the kit's sg13_hv_nmos model cards at every corner, PD low or high (worst 2.74 V, vds at ff_cold)
+     - Up to it the pair's VDS, VGD and VGS stay within the 3.0 V safe-operating-area limits of the kit's sg13_hv_nmos model cards at every corner, PD low or high (worst 2.76 V, vds at ff_cold)
    * - Load VSWR
      - 2, any phase
-     - No differential mode grows. The least damping ratio is 0.101 at 90 degrees (40 + j30 ohm) at ff_cold, from make vswr on commit c89b3d9, before the gate-bias path was rebuilt
+     - No differential mode grows. The least damping ratio is 0.102 at 90 degrees (40 + j30 ohm) at ff_cold, from make vswr on commit 84ba9c6, whose circuits, benches and layout are those of 2ea39a8
    * - Supply
      - 1.32 V
      - The highest supply simulated
@@ -123,27 +123,27 @@ The limits are the specification's rows and the project's own. Worst is the wors
      - From
    * - Small-signal gain, 50 ohm to 50 ohm, 2.45 GHz
      - 10 dB min
-     - 11.85 dB
+     - 11.97 dB
      - ss_hot
-     - 13.80 dB
+     - 14.07 dB
      - extracted
    * - Gain from 2.40 to 2.4835 GHz
      - 10 dB min
-     - 11.46 dB
+     - 11.72 dB
      - ss_hot
-     - 13.40 dB
+     - 13.77 dB
      - extracted
    * - Output P1dB, 2.45 GHz
      - 8 dBm min
-     - 9.57 dBm
+     - 9.31 dBm
      - ss_hot
-     - 11.25 dBm
+     - 10.99 dBm
      - extracted
    * - Saturated output power (stretch)
      - 12 dBm
-     - 12.48 dBm
+     - 12.51 dBm
      - ss_hot
-     - 13.78 dBm
+     - 13.81 dBm
      - extracted
    * - PAE at 8 dBm output
      - 18% min
@@ -153,15 +153,15 @@ The limits are the specification's rows and the project's own. Worst is the wors
      - extracted
    * - Input reflection S11, 2.45 GHz
      - -10 dB max
-     - -10.97 dB
+     - -15.01 dB
      - ff_cold
-     - -15.24 dB
+     - -24.33 dB
      - extracted
    * - Reverse transmission S12, 2.45 GHz
      - -20 dB max
-     - -42.70 dB
+     - -42.32 dB
      - ff_cold
-     - -44.31 dB
+     - -44.04 dB
      - extracted
    * - Stability factor mu, 0.1 to 30 GHz
      - 1 min
@@ -171,45 +171,45 @@ The limits are the specification's rows and the project's own. Worst is the wors
      - extracted
    * - Differential damping after a drain kick, 50 ohm
      - 0.1 min
-     - 0.118
+     - 0.114
      - ss_cold
-     - 0.120
+     - 0.116
      - extracted
    * - Common-mode damping, solver, bias line 0 to 2 nH
      - 0.1 min
-     - 0.1105
+     - 0.1075
      - ff_hot
-     - 0.1212
+     - 0.1182
      - extracted
    * - Common-mode damping, twice the balun's winding capacitance (stretch)
      - 0.1
-     - 0.089 (missed)
+     - 0.088 (missed)
      - ss_hot
-     - 0.098
+     - 0.097
      - extracted
    * - Common-mode damping after a kick into GCT, 2 nH
      - 0.1 min
-     - 0.127
+     - 0.124
      - ff_hot
-     - 0.136
+     - 0.132
      - extracted
    * - Common-mode ripple under drive, every sweep level
      - 2 mV max
-     - 0.88 mV
+     - 1.52 mV
      - ff_cold
-     - 0.37 mV
+     - 0.51 mV
      - extracted
    * - Wake-up, PD release to within 1 dB of the settled output, -10 dBm tone
      - 150 ns max
-     - 75.1 ns
+     - 77.1 ns
      - ss_cold
-     - 55.1 ns
+     - 56.7 ns
      - extracted
    * - Gate-bias time constant at GCT after a drive step from -25 to 3 dBm
      - 40 ns max
-     - 25.5 ns
+     - 26.3 ns
      - ss_cold
-     - 19.4 ns
+     - 19.9 ns
      - extracted
    * - Gate-bias time constant at GCT after the fast-charge phase
      - 40 ns max
@@ -249,9 +249,9 @@ The limits are the specification's rows and the project's own. Worst is the wors
      - extracted
    * - Settled transient gain after PD release, -10 dBm
      - 10 dB min
-     - 11.72 dB
+     - 11.86 dB
      - ss_hot
-     - 13.69 dB (13.46 dB, worst of 6 samples)
+     - 13.97 dB (13.73 dB, worst of 6 samples)
      - extracted
    * - Quiescent power, VDD and IBIAS, PD low
      - 20 mW max at tt
@@ -297,15 +297,15 @@ The limits are the specification's rows and the project's own. Worst is the wors
      - extracted, pa_core alone
    * - Peak VDS, VGD, VGS up to the rated input
      - 3.0 V max
-     - 2.74, 2.65, 1.40 V
+     - 2.76, 2.68, 1.40 V
      - ff_cold, ff_cold, ss_cold
-     - 2.34, 2.23, 1.31 V
+     - 2.35, 2.25, 1.32 V
      - extracted
    * - Peak VDS, VGD, VGS with PD high at the rated input
      - 3.0 V max
-     - 1.41, 1.96, 0.64 V
-     - ff_hot, ff_hot, ss_hot
-     - 1.23, 1.75, 0.61 V
+     - 1.39, 1.93, 0.61 V
+     - ff_hot, ff_hot, ff_hot
+     - 1.23, 1.71, 0.57 V
      - extracted
    * - Output network loss, xfmr_out with pa_match
      - 1.3 dB max
@@ -315,9 +315,9 @@ The limits are the specification's rows and the project's own. Worst is the wors
      - schematic (passive)
    * - Model P1dB against the transistors
      - 1 dB max
-     - 0.14 dB
-     - ss_hot
-     - 0.03 dB
+     - 0.11 dB
+     - ss_cold
+     - 0.09 dB
      - model against extracted
 
 The wake-up and quiescent figures are read from settled records. The wake record runs 600 ns past PD release and the idle record 900 ns, each is fitted with one exponential, and the bench fails when the last windows still drift from the fitted final value. At ss_cold the wake record is 22 of the envelope's time constants long.
@@ -325,9 +325,41 @@ The wake-up and quiescent figures are read from settled records. The wake record
 Mismatch
 --------
 
-The samples have fixed seeds and run on the extracted core. The sign-off runs ten at tt for the quiescent power (14.25 to 16.47 mW, mean 14.99 mW, 4.9% one sigma), ten at ss_cold for the bias headroom (0.252 to 0.274 V) and six at tt for the transient gain (13.46 to 13.67 dB). The spread of the quiescent power is wider than the 3.3% one sigma of the earlier bias path, and two of the ten samples lie above 16 mW.
+The samples have fixed seeds and run on the extracted core. The sign-off runs ten at tt for the quiescent power (14.25 to 16.47 mW, mean 14.99 mW, 4.9% one sigma), ten at ss_cold for the bias headroom (0.252 to 0.274 V) and six at tt for the transient gain (13.73 to 13.93 dB). The spread of the quiescent power is wider than the 3.3% one sigma of the earlier bias path, and two of the ten samples lie above 16 mW.
 
-Outside CI, ``make ratio-mismatch`` ran 30 samples of the pair's ratio at tt on commit 17496f3: 3.40% one sigma, from 117.6 to 135.2 (Layout, section The replica). ``make mismatch`` ran 30 samples of sparam at ff_cold and of cmstab at ss_hot on commit c89b3d9, before the gate-bias path was rebuilt and the pair's supply straps were widened (Crossings, load mismatch and mismatch, section Mismatch). There S11 at ff_cold spread from -14.25 to -12.50 dB about a nominal of -13.55 dB. In the sign-off run above it reads -10.97 dB nominal, and with the same spread its worst sample would lie near -9.9 dB, past the row. You should therefore treat the S11 row at ff_cold of that design as unconfirmed under mismatch. The retuned balun is meant to restore the margin, and neither design had been sampled when the run above was made. The extracted core's parallel fingers are merged, so each group of them draws one offset for its mean (Layout, section Simulating the extracted core).
+Outside CI, 30 more samples of each case below were run on the design of 2ea39a8. Each target ran on a later commit whose circuits, benches and layout are those of 2ea39a8, and its table names that commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 16 26 14
+
+   * - Figure
+     - Corner
+     - Nominal
+     - 30 samples
+     - Result
+   * - Pair current over IBIAS (make ratio-mismatch, commit 004fbc8)
+     - tt
+     - 126.19
+     - 114.9 to 133.7, mean 124.86
+     - 4.21% one sigma, within the 6% bound
+   * - S11 (make mismatch, commit 77982c5)
+     - ff_cold
+     - -15.01 dB
+     - -16.07 to -13.81 dB
+     - 30 of 30 meet the row
+   * - Common-mode damping, solver (make mismatch, commit 77982c5)
+     - ss_hot
+     - 0.11335
+     - 0.11129 to 0.11429
+     - 30 of 30 meet the row
+   * - Common-mode damping, twice the winding capacitance (stretch)
+     - ss_hot
+     - 0.08781
+     - 0.08664 to 0.08832
+     - 0 of 30 meet the stretch row, as nominally
+
+The pair's ratio is in Layout, section The replica, and the others in Crossings, load mismatch and mismatch, section Mismatch. The damping row's worst corner is ff_hot, where it was not sampled. The extracted core's parallel fingers are merged, so each group of them draws one offset for its mean (Layout, section Simulating the extracted core).
 
 Behavioural model
 -----------------
@@ -343,39 +375,39 @@ models/divotpa.va is a Verilog-A model of the macro, compiled by OpenVAF, for sy
      - Difference
      - Gain difference at 8 dBm
    * - tt
-     - 11.25 dBm
-     - 11.21 dBm
-     - 0.03 dB
-     - -0.11 dB
+     - 10.99 dBm
+     - 11.07 dBm
+     - 0.09 dB
+     - -0.04 dB
    * - ss_hot
-     - 9.57 dBm
-     - 9.42 dBm
-     - 0.14 dB
-     - -0.07 dB
-   * - ss_cold
-     - 10.39 dBm
-     - 10.39 dBm
-     - 0.00 dB
-     - -0.15 dB
-   * - ff_hot
-     - 12.01 dBm
-     - 12.02 dBm
-     - 0.01 dB
-     - -0.09 dB
-   * - ff_cold
-     - 12.81 dBm
-     - 12.75 dBm
+     - 9.31 dBm
+     - 9.25 dBm
      - 0.06 dB
-     - -0.10 dB
+     - 0.00 dB
+   * - ss_cold
+     - 10.06 dBm
+     - 10.17 dBm
+     - 0.11 dB
+     - -0.05 dB
+   * - ff_hot
+     - 11.92 dBm
+     - 11.94 dBm
+     - 0.02 dB
+     - -0.04 dB
+   * - ff_cold
+     - 12.68 dBm
+     - 12.76 dBm
+     - 0.08 dB
+     - -0.03 dB
 
-The model carries no AM-PM and no gain expansion. At tt the transistors' phase rises by 11.1 degrees from small signal to -3 dBm input and falls back to -1.3 degrees at +7 dBm, so the model's phase error reaches 11.1 degrees near compression. At ff_cold the transistors' gain rises by 0.115 dB above small signal before it compresses, and at ff_hot by 0.016 dB. The phase figures are from the model records written from the model bench of the run above (Behavioural model guide, section Records).
+The model carries no AM-PM and no gain expansion. At tt the transistors' phase rises by 11.8 degrees from small signal to -3 dBm input and falls back to -1.8 degrees at +7 dBm, so the model's phase error reaches 11.8 degrees near compression. In the run above the transistors' gain does not rise above its small-signal value at any corner. The phase figures are from the model records written from the model bench of the run above (Behavioural model guide, section Records).
 
 Band of the models
 ------------------
 
 The balun and the output transformer are lumped models. Each winding has a series resistance fixed to give Q of 10 at 2.45 GHz, a coupling of 0.75, and its inter-winding and end capacitance at a few nodes, so its loss does not grow with frequency as a drawn winding's does and it has no distributed resonance of its own. The extraction of pa_core is capacitance only, so the wiring's resistance and inductance are missing, apart from the two damper loops that are estimated from the drawn geometry (66.6 pH for the decoupler and 40.1 pH for the GCT damper). At the carrier and through the band these models are what the design was tuned on, and the figures there hold as far as the lumped windings hold.
 
-The stability figures reach far higher. The sparam bench judges mu up to 30 GHz, and the root solver judges common-mode roots below 200 GHz. In the run above the least-damped common-mode root is the gate loop at 10.7 GHz with 2 nH of bias line (tt, ff_hot and ff_cold) or a gate mode at 9.3 GHz with no bias line (ss_hot and ss_cold). The same element values, solved again for every root, also hold roots near 56 and 70 GHz, damped at 0.134 or more. Every figure above a few times the carrier (mu_min, the damping rows, cmring and the stretch row) therefore rests on lumped windings and a capacitance-only extraction. It tells you what these models do, not what the silicon will do. Confirming those figures needs electromagnetic models of the drawn balun and output transformer that hold to about 100 GHz, with their frequency-dependent loss and distributed capacitance, an extraction of the core's wiring resistance and inductance in place of the loop estimates, and the solver and the kick benches run again on them.
+The stability figures reach far higher. The sparam bench judges mu up to 30 GHz, and the root solver judges common-mode roots below 200 GHz. In the run above the least-damped common-mode root is the gate loop at 10.9 GHz with 2 nH of bias line (tt, ff_hot and ff_cold) or a gate mode at 9.44 GHz with no bias line (ss_hot and ss_cold). The element values that the run's cmstab logs print, solved again for every root over the same sweep of the bias line, also hold roots near 58 and 70 GHz, damped at 0.130 or more (0.130 at 58 GHz at ss_hot). Every figure above a few times the carrier (mu_min, the damping rows, cmring and the stretch row) therefore rests on lumped windings and a capacitance-only extraction. It tells you what these models do, not what the silicon will do. Confirming those figures needs electromagnetic models of the drawn balun and output transformer that hold to about 100 GHz, with their frequency-dependent loss and distributed capacitance, an extraction of the core's wiring resistance and inductance in place of the loop estimates, and the solver and the kick benches run again on them.
 
 Plots
 -----
@@ -408,16 +440,16 @@ Plots
 
    pa_core as drawn.
 
-The plots other than the layout are from the whole sign-off run of 2026-12-22 on commit fbbb89c. That run predates the rebuilt gate-bias path and the widened straps, so the wake plot shows the old wake-up (126.9 ns at ss_cold on its short record) and the sweep reads P1dB 0.5 dB lower at ss_hot than the tables above. ``make plots`` (doc/plots.py) redraws them from the last sign-off run, and ``make layout-plot`` draws the layout.
+The plots other than the layout are drawn by ``make plots`` (doc/plots.py) from the run named at the top, and ``make layout-plot`` draws the layout.
 
 Not run
 -------
 
-- The sweep's 12 ns levels end before the gate bias has recovered from each drive step (time constant 22.5 ns at ss_hot), so P1dB is not yet resolved to 0.1 dB. With the old 75 ns bias path, 40 ns levels read 9.49 to 9.60 dBm at ss_hot where the sweep read 9.02 dBm (Design failures, section P1dB and the sweep's level steps). Settled levels have not been run on the design of the run above, and the item stays in the pending list (p1db_resolution).
+- The sweep's 12 ns levels end before the gate bias has recovered from each drive step (time constant 22.8 ns at ss_hot), so P1dB is not yet resolved to 0.1 dB. With the old 75 ns bias path, 40 ns levels read 9.49 to 9.60 dBm at ss_hot where the sweep read 9.02 dBm (Design failures, section P1dB and the sweep's level steps). Settled levels have not been run on the design of the run above, and the item stays in the pending list (p1db_resolution).
 - Wiring resistance and inductance, as described under Band of the models. The pair's gate resistance is the kit's per-instance figure, 0.19 ohm a side on the extracted core against 0.93 ohm on the schematic (make gate-resistance, 2026-12-22, before the straps were widened). The wiring's own estimate is in Layout, section Extracted pair.
-- The junctions of the neutralising devices. The sign-off's extraction gives each drain about 190 fF more junction than is drawn. ``make junctions`` runs gain and sparam with the drawn values outside the sign-off, and its table names the commit it ran on (Crossings, load mismatch and mismatch, section Neutraliser junctions as drawn). At the time of the run above that table was from commit c6fec68, before the straps were widened, and both netlists met the rows there.
+- The junctions of the neutralising devices. The sign-off's extraction gives each drain about 190 fF more junction than is drawn. ``make junctions`` runs gain and sparam with the drawn values outside the sign-off (Crossings, load mismatch and mismatch, section Neutraliser junctions as drawn). On commit 004fbc8, whose circuits are those of 2ea39a8, both netlists meet gain, gain_band and s11 at every corner. With the drawn junctions the gain at ss_hot is 0.32 dB higher (12.30 dB) and S11 at ff_cold reads -14.84 dB.
 - No noise, no harmonics into the load, and no temperature or supply law of the behavioural model between the corners (Behavioural model guide, section What the model leaves out).
-- The power-down current is judged at ff_hot alone and the quiescent power at tt alone, as the specification sets them. ``make crossings`` showed both at five more combinations on commit c89b3d9, before the gate-bias path was rebuilt.
+- The power-down current is judged at ff_hot alone and the quiescent power at tt alone, as the specification sets them. ``make crossings`` on commit 84ba9c6, whose circuits are those of 2ea39a8, reads them at five more combinations at 1.08 V (Crossings, load mismatch and mismatch, section Crossings): at most 0.46 uA and 13.45 mW. The same run reads the damping row at 0.1068 at ss_bcs_1v08_hot, a little under its least at the five corners, and misses the stretch row damping_2cw at both ff_wcs crossings.
 - The drain-to-bulk voltage is not held to the model cards' 1.6 V, as stated under Absolute limits.
 
-The design's own budgets are goals of the two sign-off configurations. In the run above the goals for wake-up (75.1 ns against 100 ns), both gate-bias time constants (25.5 and 26.4 ns against 30 ns), power-down current (0.51 uA against 1 uA) and the pair's ratio (4.29% from 126.5 against 6%) are met. Three are missed: quiescent power (16.47 mW in the worst of ten samples at tt and 15.05 mW nominal, against 14 mW), common-mode damping (0.1105 at ff_hot against 0.12) and output network loss (1.256 dB at ss_cold against 1.2 dB). These, the drain load, the damper loop of the decoupler, the extracted transistor count, the sweep's P1dB resolution, the stretch row damping_2cw, the extractor's junctions and VDB_MAX are listed in the sign-off's pending list, and the attempts at each are in Design failures.
+The design's own budgets are goals of the two sign-off configurations. In the run above the goals for wake-up (77.1 ns against 100 ns), both gate-bias time constants (26.3 and 26.4 ns against 30 ns), power-down current (0.51 uA against 1 uA) and the pair's ratio (4.29% from 126.5 against 6%) are met. Three are missed: quiescent power (16.47 mW in the worst of ten samples at tt and 15.05 mW nominal, against 14 mW), common-mode damping (0.1075 at ff_hot against 0.12) and output network loss (1.256 dB at ss_cold against 1.2 dB). These, the drain load, the damper loop of the decoupler, the extracted transistor count, the sweep's P1dB resolution, the stretch row damping_2cw, the extractor's junctions and VDB_MAX are listed in the sign-off's pending list, and the attempts at each are in Design failures.

@@ -86,13 +86,13 @@ Parameters
      - Carrier of the quadrature, 2.45 GHz
      - Fixed
 
-None of the parameters is taken at the P1dB knee, and none is fitted to the P1dB that the model is compared with. The 6 dB level is run first, from the idle bias. The 0 dB level follows a repeat of the +7 dBm level, because a rising drive step pulls GCT down and it recovers over several time constants of the gate bias. That time constant was about 75 ns when the order was chosen, and with the present bias path it is 14.7 to 25.5 ns after a drive step (the biastau bench in the run named below). At tt the 0 dB level read 0.23 dB below the power sweep at the same input when it was entered by the 6 dB rising step, and 0.01 dB below when it was entered from the overdrive.
+None of the parameters is taken at the P1dB knee, and none is fitted to the P1dB that the model is compared with. The 6 dB level is run first, from the idle bias. The 0 dB level follows a repeat of the +7 dBm level, because a rising drive step pulls GCT down and it recovers over several time constants of the gate bias. That time constant was about 75 ns when the order was chosen, and with the present bias path it is 15.1 to 26.3 ns after a drive step (the biastau bench in the run named below). At tt the 0 dB level read 0.23 dB below the power sweep at the same input when it was entered by the 6 dB rising step, and 0.01 dB below when it was entered from the overdrive.
 
-A level that shows no compression carries nothing of the knee. Where a level reads at or above its linear output, which the AC run sets, by no more than 0.05 dB, the fit leaves it out and prints so, and the smoothness comes from the other level alone. At ff_cold in the run below the 6 dB level reads 0.011 dB above its linear output and is left out (Design failures, section The model's smoothness fit at ff_cold).
+A level that shows no compression carries nothing of the knee. Where a level reads at or above its linear output, which the AC run sets, by no more than 0.05 dB, the fit leaves it out and prints so, and the smoothness comes from the other level alone. In the run named below no level shows it, and both levels enter the fit at every corner. With the earlier balun of 0.75 and 2.95 nH, in the whole sign-off run of commit 4d2c599, the 6 dB level at ff_cold read 0.011 dB above its linear output and was left out (Design failures, section The model's smoothness fit at ff_cold).
 
-tau_bias is a fit to the 1 dB wake time, so it holds the delay of the fast-charge phase as well as the bias's own approach. It is 19.3 to 33.8 ns, longer than the gate-bias time constant of 14.2 to 26.4 ns that the biastau bench reads after the fast-charge phase. The transient's 250 ns record gives the same wake time as the wake bench's 600 ns record to within 0.01 ns at every corner.
+tau_bias is a fit to the 1 dB wake time, so it holds the delay of the fast-charge phase as well as the bias's own approach. It is 19.7 to 34.7 ns, longer than the gate-bias time constant of 14.2 to 26.4 ns that the biastau bench reads after the fast-charge phase. The transient's 250 ns record gives the same wake time as the wake bench's 600 ns record to within 0.01 ns at four corners. At tt it reads 56.28 ns against the wake bench's 56.68 ns, so the card's tau_bias at tt is fitted to a wake time 0.40 ns short of the wake row's figure. The cause of that difference has not been looked into.
 
-The values below are from the model bench at the five corners in the whole sign-off runs of 2026-12-23 on commit 4d2c599, with pa_core extracted (``signoff run signoff/divotpa.toml``).
+The values below are from the model bench at the five corners in the whole sign-off runs of 2026-12-23 on commit 2ea39a8, with pa_core extracted (``signoff run signoff/divotpa.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -107,47 +107,47 @@ The values below are from the model bench at the five corners in the whole sign-
      - idd_off (uA)
      - r_ibias (kohm)
    * - tt
-     - 13.796
-     - 132.41
-     - 13.635
-     - 1.872
-     - 24.81
+     - 14.066
+     - 140.44
+     - 13.663
+     - 1.802
+     - 25.36
      - 12.49
      - 0.0034
      - 14.87
    * - ss_hot
-     - 11.847
-     - 128.35
-     - 12.342
-     - 1.682
-     - 30.15
+     - 11.975
+     - 136.96
+     - 12.359
+     - 1.622
+     - 30.70
      - 11.78
      - 0.0349
      - 15.13
    * - ss_cold
-     - 14.062
-     - 125.07
-     - 13.084
-     - 1.770
-     - 33.83
+     - 14.299
+     - 133.30
+     - 13.088
+     - 1.690
+     - 34.75
      - 11.48
      - 0.0001
      - 17.22
    * - ff_hot
-     - 12.700
-     - 139.68
-     - 13.958
-     - 2.120
-     - 19.29
+     - 13.015
+     - 147.42
+     - 14.017
+     - 2.040
+     - 19.66
      - 12.85
      - 0.5103
      - 14.47
    * - ff_cold
-     - 15.033
-     - 136.45
-     - 14.704
-     - 2.114
-     - 22.05
+     - 15.422
+     - 143.61
+     - 14.742
+     - 2.095
+     - 22.42
      - 13.21
      - 0.0029
      - 15.15
@@ -160,8 +160,8 @@ Compiling and using the model
 ::
 
    NPA rfin rfout pd ibias vdd 0 divotpa_tt
-   .model divotpa_tt divotpa gain_db=13.796 phase_deg=132.41 psat_dbm=13.635
-   + smooth=1.872 tau_bias=24.81n idd_on=12.49m idd_off=3.39n r_ibias=14.87k
+   .model divotpa_tt divotpa gain_db=14.066 phase_deg=140.44 psat_dbm=13.663
+   + smooth=1.802 tau_bias=25.36n idd_on=12.49m idd_off=3.39n r_ibias=14.87k
 
 Each run of the model bench writes the card of its corner to divotpa_model.spice in its run folder.
 
@@ -185,7 +185,7 @@ The model bench (``python3 -m divotpa.model``, a command bench) runs the block s
    * - gain_expansion_db
      - Largest gain of the transistor sweep above its lowest level, which a model without an expansion term cannot follow
 
-The decks are benches/model_ac.sp, model_levels.sp, model_wake.sp and model_idle.sp, with the model's subcircuit in benches/model_dut.spice. The bench fails when any run fails or any figure cannot be read. In the run named above, with the other benches running beside it, it took 108 to 126 s a corner, of which the transistor sweep took 54 to 69 s and the wake transient about 35 s.
+The decks are benches/model_ac.sp, model_levels.sp, model_wake.sp and model_idle.sp, with the model's subcircuit in benches/model_dut.spice. The bench fails when any run fails or any figure cannot be read. In the whole sign-off run of commit 4d2c599, with the other benches running beside it, it took 108 to 126 s a corner, of which the transistor sweep took 54 to 69 s and the wake transient about 35 s. The run named above kept no timings of its own.
 
 In the same run:
 
@@ -198,39 +198,39 @@ In the same run:
      - p1db_error_db
      - gain_error_8dbm_db
    * - tt
-     - 11.246
-     - 11.212
-     - 0.034
-     - -0.110
+     - 10.989
+     - 11.075
+     - 0.085
+     - -0.035
    * - ss_hot
-     - 9.566
-     - 9.424
-     - 0.142
-     - -0.066
+     - 9.306
+     - 9.246
+     - 0.060
+     - -0.001
    * - ss_cold
-     - 10.387
-     - 10.386
-     - 0.000
-     - -0.148
+     - 10.056
+     - 10.165
+     - 0.109
+     - -0.047
    * - ff_hot
-     - 12.008
-     - 12.017
-     - 0.009
-     - -0.094
+     - 11.918
+     - 11.937
+     - 0.019
+     - -0.040
    * - ff_cold
-     - 12.812
-     - 12.753
-     - 0.059
-     - -0.099
+     - 12.678
+     - 12.757
+     - 0.079
+     - -0.028
 
-At ff_cold the transistors' gain rises by 0.115 dB above its lowest level before it compresses, and at ff_hot by 0.016 dB. gain_expansion_db reads 0 at the other three corners. With the slower bias path the gain drooped under each level and no corner expanded. The model carries no expansion term, and at ff_cold its P1dB is still within 0.06 dB of the transistors'.
+gain_expansion_db reads 0 at every corner. With the earlier balun, in the run of commit 4d2c599, the transistors' gain rose by 0.115 dB above its lowest level at ff_cold and by 0.016 dB at ff_hot before it compressed, and with the slower bias path before that it drooped under each level and no corner expanded. The model carries no expansion term.
 
 Records
 -------
 
 ``make model-records`` runs the model bench at the five corners into build/model and then writes build/model/records.md. It holds each corner's card, the model's output and phase over 40 input levels from -25 to +14 dBm, the model's and the transistors' wake-up envelopes after PD release, and, at tt, the phase of both sweeps from the bench's records. It runs outside CI.
 
-``python3 -m divotpa.model records build/signoff/divotpa`` writes the same records from a sign-off run's model bench. The figures below are from records written that way from a copy of the run named above (on the extracted core). The model's wake time is within 0.41 ns of the transistors' at every corner (55.05 against 55.05 ns at tt, 74.64 against 75.05 ns at ss_cold), because tau_bias is taken from the same 1 dB time. The envelopes differ on the way. The transistors' output stays low through most of the fast-charge phase (5 to 15 ns after release, depending on the corner) and then rises faster than the model's, whose first-order bias state starts rising at release, until the two meet 60 to 80 ns after release. At tt the transistors' phase rises by 11.1 degrees from the lowest level to -3 dBm input and falls to -1.3 degrees at +7 dBm, while the model's phase stays at its small-signal value, so the model's AM-PM error is 11.08 degrees at its largest. On the earlier bias path the same comparison gave 12.79 degrees, and on the schematic, in the first five-corner run, 12.2 degrees.
+``python3 -m divotpa.model records build/signoff/divotpa`` writes the same records from a sign-off run's model bench. The figures below are from records written that way from a copy of the model bench's folders of the run named above (on the extracted core). The model's wake time is within 0.41 ns of that of the bench's 250 ns transistor record at every corner (56.28 against 56.28 ns at tt, 76.68 against 77.09 ns at ss_cold), because tau_bias is taken from the same 1 dB time. The envelopes differ on the way. The transistors' output stays low through most of the fast-charge phase (5 to 15 ns after release, depending on the corner) and then rises faster than the model's, whose first-order bias state starts rising at release. From 80 ns after release the two differ by 0.17 dB or less at every corner. At tt the transistors' phase rises by 11.84 degrees from the lowest level to -3 dBm input and falls to -1.78 degrees at +7 dBm, while the model's phase stays at its small-signal value, so the model's AM-PM error is 11.84 degrees at its largest. With the earlier balun (run of commit 4d2c599) the same comparison gave 11.08 degrees, on the earlier bias path 12.79 degrees, and on the schematic, in the first five-corner run, 12.2 degrees.
 
 The order of the smoothness levels (the 0 dB level entered from the +7 dBm overdrive) was chosen once, at tt on the schematic, after the rising order had read the model's P1dB 0.73 dB off there (Design failures, section Block levels entered by a rising step). No parameter is fitted to P1dB.
 
@@ -240,8 +240,8 @@ What the model leaves out
 - AM-PM. The transistors' phase first rises and then falls with drive, which a single term with the Rapp curve's knee cannot follow, so the model has none.
 - Supply and temperature. The card holds one corner, and the model does not move between corners.
 - Drive-dependent supply current. The VDD current is the idle one at every drive, so the model gives no PAE.
-- Gain expansion. The transistors expand by up to 0.115 dB (ff_cold) before they compress, and a Rapp gain never rises above its small-signal value.
-- Memory of the gate bias under drive. In the transistors a drive step moves GCT, which recovers with a time constant of 14.7 to 25.5 ns (biastau bench). The model's compression follows the envelope within 1 ns.
+- Gain expansion. A Rapp gain never rises above its small-signal value. The transistors do not expand at any corner in the run named above, but with the earlier balun they expanded by up to 0.115 dB (ff_cold) before they compressed.
+- Memory of the gate bias under drive. In the transistors a drive step moves GCT, which recovers with a time constant of 15.1 to 26.3 ns (biastau bench). The model's compression follows the envelope within 1 ns.
 - Frequency response. The model's gain is that of the carrier at every frequency. Its quadrature is scaled for 2.45 GHz, and at the band edges (2.40 and 2.4835 GHz) this moves the small-signal gain by under 0.1 dB and the envelope that sets the compression by up to 0.2 dB. Far from the band the model is not the circuit.
 - Load. The output is 50 ohm behind a Norton source, with no load pull, reverse transmission, harmonics or noise.
 - Wake-up shape. The bias state is first order, so only the 1 dB wake time matches the transistors.
