@@ -2,7 +2,8 @@
 .subckt pa_pair GP GN DP DN VSS
 
 * common-source pair
-* 225 unit fingers of 6 um a side, 112.5 times the replica, about 5.6 mA at 50 uA IBIAS.
+* 225 unit fingers of 6 um a side, 112.5 times the replica as drawn. With the drains at VDD
+* and the replica's drain near VB the pair runs 121 to 132 times IBIAS, 5.75 to 6.6 mA a side.
 * The model adds a fixed gate resistance to every instance, so each side is
 * 45 devices of 5 fingers in parallel rather than one of 225.
 XM1 DP GP VSS VSS sg13_hv_nmos w=30u l=0.45u ng=5 m=45 ; L at the thick-oxide minimum for gm, see the datasheet on rating

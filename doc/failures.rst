@@ -289,4 +289,24 @@ Magic extracts every finger as a device, so the first extraction of the core hel
 The model's smoothness fit at ff_cold
 -------------------------------------
 
-With the fast bias path the model bench stopped at ff_cold in the whole sign-off run of commit 3bf1cb8: the 6 dB back-off level read 0.011 dB above its linear output, which the AC run sets, and the smoothness fit refused it as uncompressed. The transistors at ff_cold now expand by 0.115 dB before they compress (the model bench's gain_expansion_db), where the slower bias had drooped under each level. A level within 0.05 dB of its linear output carries nothing of the knee, so the fit now leaves it out and says so, and still refuses a larger excess. The smoothness at ff_cold then comes from the 0 dB level alone, and the model's P1dB is 0.06 dB from the transistors' there (signoff sim model at ff_cold and ff_hot, 2026-12-23).
+With the fast bias path the model bench stopped at ff_cold in the whole sign-off run of commit 3bf1cb8: the 6 dB back-off level read 0.011 dB above its linear output, which the AC run sets, and the smoothness fit refused it as uncompressed. The transistors at ff_cold now expand by 0.115 dB before they compress (the model bench's gain_expansion_db), where the slower bias had drooped under each level. A level within 0.05 dB of its linear output carries nothing of the knee, so the fit now leaves it out and says so, and still refuses a larger excess. The smoothness at ff_cold then comes from the 0 dB level alone, and the model's P1dB is 0.06 dB from the transistors' there (signoff sim model at ff_cold and ff_hot, 2026-12-23). With the 0.7 and 2.85 nH balun (commit 2ea39a8) no corner expands in the whole sign-off run, and both levels enter the fit at every corner; the rule stays for a corner that does.
+
+Supply paths over the kit's current limits
+------------------------------------------
+
+The first current-density table of the drawn core, written by the layout script from the drawn widths and via counts against the limits of the SG13G2 Process Specification (section 2.15, 105 C), found three paths over their limit at Psat (43.3 mA from the supply at ff_cold): each drain collector met its exit track on one TopVia2 (13 mA against 10 mA), the left VSS join carried about 5.6 mA and the frame's left post about 18 mA beyond their metals, and the G2 strap of each half carried 4.6 mA on Metal1 alone at the quiescent point. Nothing returns VSS from the array's right end except through the array, so the whole supply current leaves by the left join and post. The straps are now doubled on Metal2 to Metal4, outer VSS bars run past both row 3s, the end bars and joins stack Metal1 to Metal5, the collectors are 4 um wide with two TopVia2 a track, and the post and the stub to the VSS port take TopMetal1 and TopMetal2. Every path now holds at the worst VSWR 2 current (the centre strap at 0.91 of its limit). The first widening added about 140 fF to each gate, 96 fF of it on the G2 straps, so their upper metals were narrowed to 1.0 and 0.8 um except in the first three slots, which leaves about 74 fF a gate and cost 0.3 dB of gain at ss_hot. The balun was retuned for it (above, "Input match on the extracted core").
+
+VB merged into IBIAS by the extraction
+--------------------------------------
+
+The first drawing of the replica inside the pair's diffusion ran VB 0.115 um from the IBIAS line. KLayout saw the two apart, but Magic's extraction merged them into one net, and LVS failed. VB now runs 0.25 um from IBIAS.
+
+The GCT fit's branches swapped at ff_hot
+----------------------------------------
+
+cmstab fits the GCT network with two series branches, the damper and the bias side behind XRI, and puts the damper's loop inductance in series with the damper. On the design of commit 5a34eef the fit at ff_hot returned the branches in the other order, so the loop went in series with the bias side, and on the redrawn pa_bias at ff_cold it settled on a poor fit with 2.2% error. The fit now starts from two points and always names the branch with the larger capacitor as the damper. The ff_hot and ff_cold admittance records are test cases in tests/test_tap_fit.py, and both fail on the old code.
+
+The decoupler's loop through the frame
+--------------------------------------
+
+With each damper's loop closed through the VSS frame to the pair's strap, the decoupler's loop reads 66.6 pH against the 50 pH budget of a damper loop, because its return runs round the DP and DN exits to the pair's far end, about 100 um from the DCT entry. The GCT damper's reads 40.1 pH. The damping row includes both and is met, and the budget is listed in signoff/pending.
