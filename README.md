@@ -95,7 +95,7 @@ The common mode is judged twice at every corner: by the solver (damping) and by 
 
 The gate bias reaches GCT through a 20 um switch, about 1 kohm of rhigh and the 1 kohm isolation rppd from a VB that the replica servo holds stiff, and recovers from a drive step or the end of the fast-charge phase with a time constant of 15 to 26 ns (biastau bench). The wake and idle records run 600 and 900 ns past PD release and fail when their last windows still drift, so every figure that waits for the bias is read settled. With the earlier 75 ns bias the wake-up at ss_cold read 126.9 ns on a 250 ns record and 153.4 ns settled, over the row (doc/failures.rst, "Gate-bias recovery and wake-up").
 
-P1dB is read conservatively. The sweep's 12 ns levels are shorter than the gate bias's time constant, so each level is measured with the bias a little short of its settled value. With the earlier 75 ns bias the sweep read 9.02 dBm at ss_hot where levels held for 270 ns read about 9.5 dBm, and with the present bias and the earlier balun it read 9.57 dBm. The sweep does not yet resolve P1dB to 0.1 dB, and that item is pending.
+P1dB is read conservatively. The sweep's 12 ns levels are shorter than the gate bias's time constant, so each level is measured with the bias a little short of its settled value. With the earlier 75 ns bias the sweep read 9.02 dBm at ss_hot where levels held for 270 ns read about 9.5 dBm. With the present bias it reads 9.31 dBm, and read 9.57 dBm with the earlier 0.75 and 2.95 nH balun, which matched the input less well at ff_cold. The sweep does not yet resolve P1dB to 0.1 dB, and that item is pending.
 
 The outside-CI runs in doc/crossings.rst and the ratio mismatch in doc/layout.rst were repeated on this design, and each table names its commit. Every row is met at the five crossings, and the stretch row damping_2cw is missed at the fast-transistor, slow-passive crossings as at the slow corners. Into loads of VSWR 2 at eight phases the least differential damping is 0.102 (90 degrees at ff_cold). Over 30 mismatch samples the damping at ss_hot spreads from 0.1113 to 0.1143 and S11 at ff_cold from -16.07 to -13.81 dB, and every sample meets every row. With the neutralisers' junctions at their drawn values, gain, gain_band and S11 meet their rows at every corner, with 0.32 dB more gain at ss_hot.
 
@@ -137,24 +137,25 @@ The transformers are lumped models with Q of 10 at 2.45 GHz, k of 0.75, 300 fF b
 
 The benches in benches/ share one fixture (benches/fixture.spice): 1 nH and 0.1 ohm of package on VDD, 50 ohm source and load, PD through 100 ohm with 100 ps edges, IBIAS of 50 uA from a PMOS mirror and 2 nH of bias line. The figures are computed from the transient records by divotpa/benchpost.py, with the measurements in divotpa/measure.py.
 
-| Bench | Prints | CI time at tt |
+| Bench | Prints | Time at tt |
 |---|---|---|
-| gain | small-signal gain and S11 at 2.45 GHz | 1.1 s |
-| sparam | S-parameters from 0.1 to 30 GHz: least stability factor mu, S11 and S12 at 2.45 GHz, least gain over 2.40 to 2.4835 GHz | 1.6 s |
-| sweep | P1dB, PAE at 8 dBm, Psat, device peaks, common-mode residue under drive (20 levels of 12 ns, -25 to +7 dBm, 0.5 dB apart from -2 to +4 dBm) | 57.6 s |
-| wake | wake time and settled transient gain (6 mismatch samples at tt) | 40.8 s |
-| idle | power-down current, quiescent power, bias headroom (10 mismatch samples at tt, 10 at ss_cold) | 8.8 s |
-| cmstep | common-mode settling after PD release and a 5% supply step | 6.4 s |
-| clamp | pa_clamp alone, fast-charge timing | 13.6 s |
-| cmstab | common-mode damping from the root solver | 2.9 s |
-| dmkick | least damping of the differential mode after a 2 mA, 50 ps kick across the drains | 6.3 s |
-| cmring | least damping of the gate and drain common mode after a 1 mA, 20 ps kick into GCT, 2 nH bias line | 7.8 s |
-| overstress | device peaks with PD high and the rated 3 dBm input | 4.8 s |
-| outloss | loss of the output transformer with pa_match, and its drain-to-drain resistance | 0.8 s |
-| biasstep | overshoot of VB after a 5% step in IBIAS (the replica servo's stability) | 8.3 s |
-| model | the behavioural model's parameters from short block runs, then the model's and the transistors' power sweeps and the P1dB difference | about 105 s |
+| gain | small-signal gain and S11 at 2.45 GHz | 8.2 s |
+| sparam | S-parameters from 0.1 to 30 GHz: least stability factor mu, S11 and S12 at 2.45 GHz, least gain over 2.40 to 2.4835 GHz | 9.7 s |
+| sweep | P1dB, PAE at 8 dBm, Psat, device peaks, common-mode residue under drive (20 levels of 12 ns, -25 to +7 dBm, 0.5 dB apart from -2 to +4 dBm) | 75.2 s |
+| wake | wake time and settled transient gain, on a record of 600 ns after release that fails while it still drifts (6 mismatch samples at tt) | 99.2 s |
+| idle | power-down current, quiescent power, bias headroom, on a record of 900 ns after release that fails while it still drifts (10 mismatch samples at tt, 10 at ss_cold) | 22.7 s |
+| biastau | gate-bias time constants, fitted to GCT after a drive step from -25 to 3 dBm and after the fast-charge phase | 67.7 s |
+| cmstep | common-mode settling after PD release and a 5% supply step | 17.6 s |
+| clamp | pa_clamp alone with FC loaded as in the core: fast-charge timing, and the PD levels at which EN switches on slow ramps | 21.8 s |
+| cmstab | common-mode damping from the root solver | 12.4 s |
+| dmkick | least damping of the differential mode after a 2 mA, 50 ps kick across the drains | 15.4 s |
+| cmring | least damping of the gate and drain common mode after a 1 mA, 20 ps kick into GCT, 2 nH bias line | 16.8 s |
+| overstress | device peaks with PD high and the rated 3 dBm input | 13.5 s |
+| outloss | loss of the output transformer with pa_match, and its drain-to-drain resistance | 0.7 s |
+| biasstep | overshoot of VB after a 5% step in IBIAS (the replica servo's stability) | 18.0 s |
+| model | the behavioural model's parameters from short block runs, then the model's and the transistors' power sweeps and the P1dB difference | 127.5 s |
 
-The times are wall-clock times of `signoff sim` at tt on commit 244fc59, on the schematic, one bench after the other, on an 8-core machine, and the model bench's on the schematic from its first five-corner run. On the extracted core the sweep at tt takes 62.7 s (about 0.98 ms a timepoint), and the whole CI run of commit d0b0ef0 (`.ci/run` on a clean clone with an empty HOME, both configurations and their faults) took 5 min 21 s on 8 cores, of which the models configuration's spec check took 240 s.
+The times are wall-clock times of `signoff sim signoff/divotpa.toml BENCH --corner tt --samples 0 -j 1` on the extracted core of commit ac7b791, one bench after the other on an 8-core machine, each including the sign-off's own start-up of a few seconds. The whole CI run of commit ac7b791 (`.ci/run` on a clean clone with an empty HOME, 300 tests, both configurations and their faults) took 9 min 25 s on 8 cores, of which the models configuration's spec check took 431 s.
 
 ## Common-mode stability
 
