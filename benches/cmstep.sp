@@ -1,4 +1,4 @@
-divotpa common-mode settling after PD release and a supply step
+divotpa drain common-mode ripple after PD release and a supply step
 .param lbias=2n
 .include benches/fixture.spice
 

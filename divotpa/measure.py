@@ -513,7 +513,7 @@ def ripple(t, v, t_start, t_stop, window=2e-9):
 
 
 def settle_time(window_ends, ripples, t_event, threshold=2e-3):
-    """Return the settling time after t_event as a Settling.
+    """Return the time after t_event until the ripple stays at or under threshold.
 
     The time is the end of the last window whose ripple is above threshold,
     measured from t_event, or 0 if none is above. Windows that end at or

@@ -139,11 +139,11 @@ The limits are the specification's rows and the project's own. Worst is the wors
      - ss_hot
      - 10.99 dBm
      - extracted
-   * - Saturated output power (stretch)
-     - 12 dBm
-     - 12.51 dBm
+   * - Saturated output power (stretch), the sweep's highest output, read at 7 dBm input, 4 dB over the rated input. At the rated 3 dBm input the output at ss_hot is 11.47 dBm, under 12 dBm, so the stretch row is missed within the rating (``signoff sim signoff/divotpa.toml sweep --corner ss_hot`` on commit 03d8ba7, whose circuits, benches and layout are those of 2ea39a8)
+     - 12 dBm min
+     - 12.51 dBm at 7 dBm input
      - ss_hot
-     - 13.81 dBm
+     - 13.81 dBm at 7 dBm input
      - extracted
    * - PAE at 8 dBm output
      - 18% min
@@ -235,13 +235,13 @@ The limits are the specification's rows and the project's own. Worst is the wors
      - ss_cold
      - 0.490 VDD
      - schematic, pa_clamp alone
-   * - Drain common-mode settling after PD release
+   * - Drain common-mode ripple after PD release, no RF input: time until the ripple stays under 2 mV peak-to-peak about a straight line over 2 ns windows. The figure is a whole number of windows
      - 30 ns max
      - 28 ns
      - tt
      - 28 ns
      - extracted
-   * - Drain common-mode settling after a 5% supply step
+   * - Drain common-mode ripple after a 5% supply step, no RF input, read as after PD release: only the first 2 ns window is over 2 mV
      - 30 ns max
      - 2 ns
      - every corner
@@ -452,4 +452,4 @@ Not run
 - The power-down current is judged at ff_hot alone and the quiescent power at tt alone, as the specification sets them. ``make crossings`` on commit 84ba9c6, whose circuits are those of 2ea39a8, reads them at five more combinations at 1.08 V (Crossings, load mismatch and mismatch, section Crossings): at most 0.46 uA and 13.45 mW. The same run reads the damping row at 0.1068 at ss_bcs_1v08_hot, a little under its least at the five corners, and misses the stretch row damping_2cw at both ff_wcs crossings.
 - The drain-to-bulk voltage is not held to the model cards' 1.6 V, as stated under Absolute limits.
 
-The design's own budgets are goals of the two sign-off configurations. In the run above the goals for wake-up (77.1 ns against 100 ns), both gate-bias time constants (26.3 and 26.4 ns against 30 ns), power-down current (0.51 uA against 1 uA) and the pair's ratio (4.29% from 126.5 against 6%) are met. Three are missed: quiescent power (16.47 mW in the worst of ten samples at tt and 15.05 mW nominal, against 14 mW), common-mode damping (0.1075 at ff_hot against 0.12) and output network loss (1.256 dB at ss_cold against 1.2 dB). These, the drain load, the damper loop of the decoupler, the extracted transistor count, the sweep's P1dB resolution, the stretch row damping_2cw, the extractor's junctions and VDB_MAX are listed in the sign-off's pending list, and the attempts at each are in Design failures.
+The design's own budgets are goals of the two sign-off configurations. In the run above the goals for wake-up (77.1 ns against 100 ns), both gate-bias time constants (26.3 and 26.4 ns against 30 ns), power-down current (0.51 uA against 1 uA) and the pair's ratio (4.29% from 126.5 against 6%) are met. Three are missed: quiescent power (16.47 mW in the worst of ten samples at tt and 15.05 mW nominal, against 14 mW), common-mode damping (0.1075 at ff_hot against 0.12) and output network loss (1.256 dB at ss_cold against 1.2 dB). These, the drain load, the damper loop of the decoupler, the extracted transistor count, the sweep's P1dB resolution, the stretch rows damping_2cw and psat at the rated input, the extractor's junctions and VDB_MAX are listed in the sign-off's pending list, and the attempts at each are in Design failures.

@@ -34,10 +34,12 @@ Every figure below is from the whole sign-off runs (`signoff run signoff/divotpa
 | function_tt | at least 10 dB | 13.73 dB | tt, worst of 6 mismatch samples | extracted core | met |
 | function | at least 10 dB | 11.86 dB | ss_hot | extracted core | met |
 | model_p1db | at most 1 dB | 0.11 dB | ss_cold | model against the extracted core | met |
-| psat (stretch) | at least 12 dBm | 12.51 dBm | ss_hot | extracted core | met |
+| psat (stretch), the sweep's highest output | at least 12 dBm | 12.51 dBm at 7 dBm input, 4 dB over the rated input; 11.47 dBm at the rated 3 dBm input | ss_hot | extracted core | missed at the rated input, met only at 7 dBm input |
 | damping_2cw (stretch) | at least 0.1 | 0.088 | ss_hot | extracted core | missed |
 
-The project adds rows of its own to the sign-off configurations, from the same runs.
+The psat figure at the rated input is the sweep's 3 dBm level at ss_hot in `signoff sim signoff/divotpa.toml sweep --corner ss_hot` on commit 03d8ba7, whose circuits, benches and layout are those of 2ea39a8 and which read P1dB and Psat there as the whole run did.
+
+The project adds rows of its own to the sign-off configurations, from the same whole runs.
 
 | Row | Limit | Worst figure | Corner | From | Status |
 |---|---|---|---|---|---|
@@ -99,7 +101,7 @@ P1dB is read conservatively. The sweep's 12 ns levels are shorter than the gate 
 
 The outside-CI runs in doc/crossings.rst and the ratio mismatch in doc/layout.rst were repeated on this design, and each table names its commit. Every row is met at the five crossings, and the stretch row damping_2cw is missed at the fast-transistor, slow-passive crossings as at the slow corners. Into loads of VSWR 2 at eight phases the least differential damping is 0.102 (90 degrees at ff_cold). Over 30 mismatch samples the damping at ss_hot spreads from 0.1113 to 0.1143 and S11 at ff_cold from -16.07 to -13.81 dB, and every sample meets every row. With the neutralisers' junctions at their drawn values, gain, gain_band and S11 meet their rows at every corner, with 0.32 dB more gain at ss_hot.
 
-Every figure that is not met is listed in signoff/pending, which the sign-off prints: the tool's excess junction on the extracted drains, with its own check, the sweep's P1dB resolution, the missed goals of common-mode damping, quiescent power and output loss, the missed stretch row damping_2cw, the drain load, decoupler loop and extracted transistor count, and the model cards' VDB_MAX, each with its best figure and what was tried. The design review table is in doc/design_review.rst, the design failures with their fixes are in doc/failures.rst, the drawn core is described in doc/layout.rst and the behavioural model in doc/model.rst.
+Every figure that is not met is listed in signoff/pending, which the sign-off prints: the tool's excess junction on the extracted drains, with its own check, the sweep's P1dB resolution, the missed goals of common-mode damping, quiescent power and output loss, the missed stretch row damping_2cw, the stretch row psat at the rated input, the drain load, decoupler loop and extracted transistor count, and the model cards' VDB_MAX, each with its best figure and what was tried. The design review table is in doc/design_review.rst, the design failures with their fixes are in doc/failures.rst, the drawn core is described in doc/layout.rst and the behavioural model in doc/model.rst.
 
 ## Set-up and use
 
@@ -145,7 +147,7 @@ The benches in benches/ share one fixture (benches/fixture.spice): 1 nH and 0.1 
 | wake | wake time and settled transient gain, on a record of 600 ns after release that fails while it still drifts (6 mismatch samples at tt) | 99.2 s |
 | idle | power-down current, quiescent power, bias headroom, on a record of 900 ns after release that fails while it still drifts (10 mismatch samples at tt, 10 at ss_cold) | 22.7 s |
 | biastau | gate-bias time constants, fitted to GCT after a drive step from -25 to 3 dBm and after the fast-charge phase | 67.7 s |
-| cmstep | common-mode settling after PD release and a 5% supply step | 17.6 s |
+| cmstep | time until the drain common-mode ripple stays under 2 mV peak-to-peak about a straight line, in 2 ns windows, after PD release and after a 5% supply step | 17.6 s |
 | clamp | pa_clamp alone with FC loaded as in the core: fast-charge timing, and the PD levels at which EN switches on slow ramps | 21.8 s |
 | cmstab | common-mode damping from the root solver | 12.4 s |
 | dmkick | least damping of the differential mode after a 2 mA, 50 ps kick across the drains | 15.4 s |
