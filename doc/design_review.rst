@@ -244,7 +244,7 @@ The drawn core, signed off at every corner, was reviewed with runs of settled dr
      - The budget is 6% one sigma over 30 samples, run outside CI by make ratio-mismatch. IBIAS is not multiplied on chip.
      - make ratio-mismatch on commit 004fbc8, whose circuits and layout are those of 2ea39a8, reads 4.21% one sigma at tt, from 114.9 to 133.7 over 30 samples with a mean of 124.86 against 126.19 nominal (Layout, section The replica), within the 6% bound.
    * - D1
-     - Psat, read at 7 dBm input, stood as met within the rating, and the drain common-mode ripple rows were called settling.
+     - Psat, read at 7 dBm input, stood as met; the ripple rows were called settling.
      - medium
-     - The Psat rows name their input. The ripple rows say ripple.
-     - The datasheet and README rows.
+     - Psat rows name their input; ripple rows say ripple.
+     - Sweep at ss_hot, commit 03d8ba7: 11.47 dBm at 3 dBm input.
